@@ -8,20 +8,29 @@ SLICES := inv_1 tap_end
 TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3
 CELLS := $(SLICES) $(TILED)
 
-.PHONY: all library docs docs-current unit magic-tests check signoff cross pending test clean
+.PHONY: all library char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross pending test clean
 
 # Only make (all) writes the committed views. Every other build writes its own under
 # build/views, which sign-off compares with the committed ones.
 VIEWS ?= $(CURDIR)/build/views
 
 all:
-	$(MAKE) library VIEWS=$(CURDIR)/views
-	$(MAKE) docs
+	$(MAKE) views VIEWS=$(CURDIR)/views
+	$(MAKE) docs datasheets
 
 library:
 	mkdir -p build
-	LINESLICE_VIEWS=$(VIEWS) $(MAGIC) < scripts/build_library.tcl > build/library.log 2>&1 || { tail -20 build/library.log; exit 1; }
+	$(MAGIC) < scripts/build_library.tcl > build/library.log 2>&1 || { tail -20 build/library.log; exit 1; }
 	grep -q '^build: done' build/library.log
+
+# every cell at every corner, on the netlists of signoff extract
+char: library
+	$(TCLSH) tcl/lineslice/char_cli.tcl -corner all $(CELLS) > build/char.log 2>&1 || { tail -20 build/char.log; exit 1; }
+	tail -1 build/char.log
+
+views: char
+	LINESLICE_VIEWS=$(VIEWS) $(MAGIC) < scripts/build_views.tcl > build/views.log 2>&1 || { tail -20 build/views.log; exit 1; }
+	grep -q '^views: done' build/views.log
 
 DOCGEN = echo 'source tcl/lineslice/template.tcl; source tcl/lineslice/docgen.tcl; lineslice::docgen::template_md $(1)' | $(TCLSH)
 
@@ -34,19 +43,34 @@ docs-current:
 	$(call DOCGEN,build/template.md)
 	cmp build/template.md doc/template.md || { echo "doc/template.md is stale: run make docs" >&2; exit 1; }
 
+# datasheets from the committed Liberty files, beside the kit's gates
+DATASHEETS := inv_1
+
+datasheets:
+	$(TCLSH) scripts/datasheet.tcl $(DATASHEETS)
+
+datasheets-current:
+	mkdir -p build/datasheets
+	$(TCLSH) scripts/datasheet.tcl -out build/datasheets $(DATASHEETS)
+	for cell in $(DATASHEETS); do cmp build/datasheets/$$cell.md doc/datasheets/$$cell.md \
+		|| { echo "doc/datasheets/$$cell.md is stale: run make datasheets" >&2; exit 1; }; done
+
 unit:
 	$(TCLSH) tests/run_unit.tcl
 
-check: library
+check: views
 	$(TCLSH) tcl/lineslice/check_cli.tcl $(CELLS)
 
-signoff: library
+signoff: views
 	signoff run signoff/lineslice.toml
 
-# the tap bench's load figures against the capacitors of the extracted netlist
+# the tap bench's load figures against the capacitors of the extracted netlist, and the
+# datasheet's energy per transition against a second simulation
 cross: signoff
 	signoff extract signoff/lineslice.toml tap_end tap_end_x3
 	$(TCLSH) scripts/tap_load_cross.tcl
+	signoff sim signoff/lineslice.toml inv_energy --corner typ > build/inv_energy.txt 2>&1 || { cat build/inv_energy.txt; exit 1; }
+	$(TCLSH) scripts/energy_cross.tcl -sim build/inv_energy.txt
 
 pending:
 	@echo "== signoff/pending"
@@ -54,7 +78,7 @@ pending:
 
 # pending is printed whether or not sign-off passed
 test:
-	status=0; $(MAKE) unit docs-current magic-tests library check signoff cross || status=$$?; \
+	status=0; $(MAKE) unit docs-current datasheets-current magic-tests views check signoff cross || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -4,6 +4,7 @@ proc ::lineslice::cells::inv {options} {
     return {
         cell inv_1
         family inv
+        peer sg13g2_inv_1
         placer pair
         ports {
             A   {class input  use signal}

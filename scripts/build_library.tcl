@@ -1,4 +1,4 @@
-# Library build, fed to batch Magic on standard input by make
+# Library layouts and schematics, fed to batch Magic on standard input by make
 
 set steps {
     {lineslice gen inv}
@@ -7,12 +7,6 @@ set steps {
     {lineslice array tap_end -bits 3}
     {lineslice row row_tap_inv tap_end inv_1 inv_1 tap_end}
     {lineslice array row_tap_inv -bits 3}
-    {lineslice views inv_1}
-    {lineslice views tap_end}
-    {lineslice views inv_1_x3}
-    {lineslice views tap_end_x3}
-    {lineslice views row_tap_inv}
-    {lineslice views row_tap_inv_x3}
 }
 foreach step $steps {
     puts "build: $step"

@@ -7,7 +7,7 @@ if {![info exists ::harness::in_runner]} {
 source [file join $cli_tests .. tcl lineslice lineslice.tcl]
 
 # every error path must leave build/ untouched, so the tests point it at a fresh folder
-set ::lineslice::build [file join [file dirname [file tempfile scratch]] lineslice_cli_[pid]]
+set ::lineslice::build [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lineslice_cli_[pid]]
 file delete -force $::lineslice::build
 
 proc build_is_empty {} {
@@ -19,13 +19,19 @@ test "no subcommand names the subcommands" {
 }
 
 test "unknown subcommand names what is allowed" {
-    expect_error {lineslice draw inv} "lineslice: unknown subcommand 'draw'; allowed: rules, gen, chain, char, views, check, array, row"
+    expect_error {lineslice draw inv} "lineslice: unknown subcommand 'draw'; allowed: rules, gen, chain, char, views, check, array, row, datasheet"
 }
 
 test "planned subcommands say they are not built" {
     expect_error {lineslice chain -style doe -fanin 16 -stages 10 -phases 3} "lineslice: chain is not built yet"
     expect_error {lineslice rules -dump build/rules.tcl} "lineslice: rules is not built yet"
-    expect_error {lineslice char inv_1 -corner typ} "lineslice: char is not built yet"
+}
+
+test "char refuses an unknown corner, option or cell" {
+    expect_error {lineslice char inv_1 -corner hot} "lineslice: char inv_1: unknown corner 'hot'; allowed: typ, slow, fast, all"
+    expect_error {lineslice char inv_1 -temp 25} "lineslice: char inv_1: unknown option '-temp'; allowed: -corner"
+    expect_error {lineslice char nokit_inv -corner typ} "lineslice: char nokit_inv: no such cell built; run gen first"
+    expect_error {lineslice char} "lineslice: char: usage: char CELL*"
 }
 
 test "unknown family names the built ones" {

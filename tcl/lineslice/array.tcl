@@ -246,5 +246,6 @@ proc ::lineslice::build_tiled {name placements ports instances labels width heig
     }
     dict set arrays $name [dict create cell $name family array ports $ports devices {} function {} \
         instances $instances width $width height $height pins $pins]
+    netlist::write_file [build_path cells $name.tcl] [netlist::description [dict get $arrays $name] $width $height]
     return $name
 }

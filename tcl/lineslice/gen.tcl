@@ -46,8 +46,11 @@ proc ::lineslice::gen {args} {
 
     set topology [cells::$family $options]
     draw_slice $topology
-    netlist::write_file [build_path spice [dict get $topology cell].spice] [netlist::spice $topology]
-    return [dict get $topology cell]
+    set cell [dict get $topology cell]
+    netlist::write_file [build_path spice $cell.spice] [netlist::spice $topology]
+    netlist::write_file [build_path cells $cell.tcl] [netlist::description $topology \
+        [template::width_of [dict get $topology family]] $template::height]
+    return $cell
 }
 
 proc ::lineslice::draw_slice {topology} {

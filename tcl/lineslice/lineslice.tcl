@@ -3,12 +3,12 @@
 namespace eval ::lineslice {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable build [file join $root build]
-    variable subcommands {rules gen chain char views check array row}
-    variable pending_subcommands {rules chain char}
+    variable subcommands {rules gen chain char views check array row datasheet}
+    variable pending_subcommands {rules chain}
     namespace eval cells {}
 }
 
-foreach part {template draw frame place netlist gen views array check} {
+foreach part {template draw frame place netlist gen liberty char views array check} {
     source [file join $::lineslice::root tcl lineslice $part.tcl]
 }
 foreach topology [lsort [glob -directory [file join $::lineslice::root cells] *.tcl]] {
@@ -63,4 +63,36 @@ proc lineslice {args} {
         ::lineslice::fail "$subcommand is not built yet"
     }
     return [::lineslice::$subcommand {*}$args]
+}
+
+# char runs in tclsh, where the job pool can wait on its ngspice runs
+proc ::lineslice::char {args} {
+    if {[llength $args] < 1} {
+        fail "char: usage: char CELL ?-corner typ|slow|fast|all?"
+    }
+    set args [lassign $args cell]
+    set options [parse_options "char $cell" {corner value} $args]
+    set corner [expr {[dict exists $options corner] ? [dict get $options corner] : "all"}]
+    if {$corner ne "all" && ![dict exists $char::corners $corner]} {
+        fail "char $cell: unknown corner '$corner'; allowed: [join [dict keys $char::corners] {, }], all"
+    }
+    if {![file exists [file join $::lineslice::build cells $cell.tcl]]} {
+        fail "char $cell: no such cell built; run gen first"
+    }
+    set script [file join $::lineslice::root tcl lineslice char_cli.tcl]
+    if {[catch {exec tclsh $script -corner $corner $cell 2>@1} output]} {
+        fail "char $cell: $output"
+    }
+    return $output
+}
+
+proc ::lineslice::datasheet {args} {
+    if {[llength $args] != 1} {
+        fail "datasheet: usage: datasheet CELL"
+    }
+    set script [file join $::lineslice::root scripts datasheet.tcl]
+    if {[catch {exec tclsh $script [lindex $args 0] 2>@1} output]} {
+        fail "datasheet: $output"
+    }
+    return $output
 }

@@ -22,38 +22,10 @@ proc ::lineslice::netlist::spice {topology} {
     return [join $lines \n]
 }
 
-# Functional model only; the specify block comes from the Liberty file once it exists.
-# Each module sits in an include guard, and a tiled cell carries a copy of its slices'
-# modules, because signoff compiles each cell's file on its own.
-proc ::lineslice::netlist::verilog {topology} {
-    set cell [dict get $topology cell]
-    set lines [list "// $cell functional model, written by lineslice from its topology" "`timescale 1ns/1ps"]
-    foreach slice [submodules $topology] {
-        lappend lines "" {*}[verilog_module [::lineslice::topology_of $slice]]
-    }
-    lappend lines ""
-    lappend lines {*}[verilog_module $topology] ""
-    return [join $lines \n]
-}
-
-# Cells a tiled cell instantiates, leaves first, each once
-proc ::lineslice::netlist::submodules {topology} {
-    set order {}
-    if {![dict exists $topology instances]} {
-        return $order
-    }
-    foreach instance [dict get $topology instances] {
-        set slice [lindex $instance 1]
-        foreach cell [concat [submodules [::lineslice::topology_of $slice]] [list $slice]] {
-            if {$cell ni $order} {
-                lappend order $cell
-            }
-        }
-    }
-    return $order
-}
-
-proc ::lineslice::netlist::verilog_module {topology} {
+# One module a cell. A tiled cell is modelled by the functions of its outputs, not by
+# instances of its slices, so its specify paths are its own and no module is defined
+# twice when a design reads several cells. Delays are {input output rise fall} in ns.
+proc ::lineslice::netlist::verilog {topology {delays {}}} {
     set cell [dict get $topology cell]
     set guard LINESLICE_[string toupper $cell]_V
     set declarations {}
@@ -65,27 +37,22 @@ proc ::lineslice::netlist::verilog_module {topology} {
         lappend signals $port
         lappend declarations "    [dict get $info class] $port;"
     }
-    set lines [list "`ifndef $guard" "`define $guard" "module $cell ([join $signals {, }]);" {*}$declarations]
-    if {[dict exists $topology instances]} {
-        foreach instance [dict get $topology instances] {
-            lassign $instance inst slice connections
-            set pins {}
-            foreach port [dict keys [dict get [::lineslice::topology_of $slice] ports]] net $connections {
-                if {$port ni {VDD VSS}} {
-                    lappend pins ".$port\($net\)"
-                }
-            }
-            lappend lines "    $slice $inst ([join $pins {, }]);"
+    set lines [list "// $cell functional model, written by lineslice from its topology and the typ Liberty" \
+        "`timescale 1ns/1ps" "" "`ifndef $guard" "`define $guard" \
+        "module $cell ([join $signals {, }]);" {*}$declarations]
+    dict for {output expression} [functions $topology] {
+        lappend lines "    assign $output = [string map {! ~} $expression];"
+    }
+    if {[llength $delays]} {
+        lappend lines "" "    specify"
+        foreach arc $delays {
+            lassign $arc input output rise fall
+            lappend lines "        ($input => $output) = ($rise, $fall);"
         }
+        lappend lines "    endspecify"
     }
-    set function [dict get $topology function]
-    if {$function ne ""} {
-        lassign [split $function =] output expression
-        set expression [string map {! ~} [string trim $expression]]
-        lappend lines "    assign [string trim $output] = $expression;"
-    }
-    lappend lines "endmodule" "`endif"
-    return $lines
+    lappend lines "endmodule" "`endif" ""
+    return [join $lines \n]
 }
 
 proc ::lineslice::netlist::write_file {path text} {
@@ -93,4 +60,113 @@ proc ::lineslice::netlist::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# Cell description for char and datasheet: size, ports and the Liberty function of each
+# output in terms of the cell's own inputs
+proc ::lineslice::netlist::description {topology width height} {
+    set cell [dict get $topology cell]
+    set ports [dict create]
+    dict for {port info} [dict get $topology ports] {
+        dict set ports $port [list class [dict get $info class] use [dict get $info use]]
+    }
+    set lines [list "# $cell description, written by lineslice from its topology" \
+        [list cell $cell] [list width $width] [list height $height] [list ports $ports] \
+        [list functions [functions $topology]]]
+    if {[dict exists $topology peer]} {
+        lappend lines [list peer [dict get $topology peer]]
+    }
+    # a tiled cell keeps its whole topology, so a later session can write its views
+    if {[dict exists $topology instances]} {
+        lappend lines [list topology $topology]
+    }
+    return [join $lines \n]\n
+}
+
+proc ::lineslice::netlist::functions {topology} {
+    if {![dict exists $topology instances]} {
+        set function [dict get $topology function]
+        if {$function eq ""} {
+            return {}
+        }
+        lassign [split $function =] output expression
+        return [list [string trim $output] [string trim $expression]]
+    }
+
+    # net to expression, inputs standing for themselves
+    set known [dict create]
+    dict for {port info} [dict get $topology ports] {
+        if {[dict get $info class] eq "input"} {
+            dict set known $port $port
+        }
+    }
+    set pending [dict get $topology instances]
+    while {[llength $pending] > 0} {
+        set waiting {}
+        foreach instance $pending {
+            lassign $instance inst slice connections
+            set inner [::lineslice::topology_of $slice]
+            set map [dict create]
+            foreach port [dict keys [dict get $inner ports]] net $connections {
+                dict set map $port $net
+            }
+            set resolved 1
+            set outputs {}
+            dict for {output expression} [functions $inner] {
+                set terms [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression]
+                foreach term $terms {
+                    if {![dict exists $known [dict get $map $term]]} {
+                        set resolved 0
+                    }
+                }
+                lappend outputs $output $expression
+            }
+            if {!$resolved} {
+                lappend waiting $instance
+                continue
+            }
+            foreach {output expression} $outputs {
+                set text [substitute $expression [dict map {port net} $map {
+                    if {[dict exists $known $net]} {dict get $known $net} else {set net}
+                }]]
+                dict set known [dict get $map $output] $text
+            }
+        }
+        if {[llength $waiting] == [llength $pending]} {
+            error "[dict get $topology cell]: outputs of [join [lmap i $waiting {lindex $i 0}] {, }] depend on nets no input drives"
+        }
+        set pending $waiting
+    }
+
+    set result {}
+    dict for {port info} [dict get $topology ports] {
+        if {[dict get $info class] eq "output"} {
+            if {![dict exists $known $port]} {
+                error "[dict get $topology cell]: no instance drives output $port"
+            }
+            lappend result $port [dict get $known $port]
+        }
+    }
+    return $result
+}
+
+# Replaces each name in a Liberty expression, bracketing compound replacements, and
+# folds double negations so a buffer made of two inverters reads as its input
+proc ::lineslice::netlist::substitute {expression map} {
+    set out ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[^A-Za-z_\s]} $expression] {
+        if {[dict exists $map $token]} {
+            set value [dict get $map $token]
+            if {![regexp {^!?[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+                set value ($value)
+            }
+            append out $value
+        } else {
+            append out $token
+        }
+    }
+    while {[regsub -all {!!([A-Za-z_][A-Za-z0-9_]*)} $out {\1} out]
+           || [regsub -all {!\(!([A-Za-z_][A-Za-z0-9_]*)\)} $out {\1} out]
+           || [regsub -all {\(([A-Za-z_][A-Za-z0-9_]*)\)} $out {\1} out]} {}
+    return $out
 }

@@ -27,7 +27,7 @@ proc ::lineslice::views {args} {
     set leffile [build_path lef $cell.lef]
     write_lef $cell $leffile
     set vfile [build_path verilog $cell.v]
-    netlist::write_file $vfile [netlist::verilog $topology]
+    netlist::write_file $vfile [netlist::verilog $topology [specify_delays $topology]]
 
     set folder [file join $::lineslice::views $cell]
     file mkdir $folder
@@ -38,7 +38,40 @@ proc ::lineslice::views {args} {
     write_site_lef $site
     file mkdir [file join $::lineslice::views lef]
     file copy -force $site [file join $::lineslice::views lef lineslice_site.lef]
+    file mkdir [file join $::lineslice::views lib]
+    foreach corner [dict keys $char::corners] {
+        set library [liberty_path $corner]
+        file copy -force $library [file join $::lineslice::views lib [file tail $library]]
+    }
     return $folder
+}
+
+proc ::lineslice::liberty_path {corner} {
+    set path [build_path lib lineslice_[dict get $char::corners $corner suffix].lib]
+    if {![file exists $path]} {
+        fail "no Liberty file $path; run char first"
+    }
+    return $path
+}
+
+# Delays of each arc at the standard slew and load, from the typ Liberty
+proc ::lineslice::specify_delays {topology} {
+    set library [liberty::read [liberty_path typ]]
+    set group [liberty::cell $library [dict get $topology cell]]
+    set arcs {}
+    foreach output [liberty::pins $group output] {
+        set pin [liberty::pin $group $output]
+        foreach timing [liberty::subgroups $pin timing] {
+            set input [liberty::attribute $timing related_pin]
+            set values {}
+            foreach kind {cell_rise cell_fall} {
+                lappend values [format %.4f [liberty::lookup [liberty::table $timing $kind] \
+                    $char::standard_slew $char::standard_load]]
+            }
+            lappend arcs [list $input $output {*}$values]
+        }
+    }
+    return $arcs
 }
 
 proc ::lineslice::open_cell {cell} {
@@ -61,6 +94,14 @@ proc ::lineslice::topology_of {cell} {
         set topology [cells::$family {}]
         if {[dict get $topology cell] eq $cell} {
             return $topology
+        }
+    }
+    set path [file join $::lineslice::build cells $cell.tcl]
+    if {[file exists $path]} {
+        set description [char::read_description $path]
+        if {[dict exists $description topology]} {
+            dict set arrays $cell [dict get $description topology]
+            return [dict get $arrays $cell]
         }
     }
     fail "no topology makes cell '$cell'"

@@ -1,4 +1,4 @@
-// inv_1 functional model, written by lineslice from its topology
+// inv_1 functional model, written by lineslice from its topology and the typ Liberty
 `timescale 1ns/1ps
 
 `ifndef LINESLICE_INV_1_V
@@ -10,5 +10,9 @@ module inv_1 (A, Y, CK1, CK2, CK3);
     input CK2;
     input CK3;
     assign Y = ~A;
+
+    specify
+        (A => Y) = (0.0554, 0.0490);
+    endspecify
 endmodule
 `endif

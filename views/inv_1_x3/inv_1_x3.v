@@ -1,17 +1,5 @@
-// inv_1_x3 functional model, written by lineslice from its topology
+// inv_1_x3 functional model, written by lineslice from its topology and the typ Liberty
 `timescale 1ns/1ps
-
-`ifndef LINESLICE_INV_1_V
-`define LINESLICE_INV_1_V
-module inv_1 (A, Y, CK1, CK2, CK3);
-    input A;
-    output Y;
-    input CK1;
-    input CK2;
-    input CK3;
-    assign Y = ~A;
-endmodule
-`endif
 
 `ifndef LINESLICE_INV_1_X3_V
 `define LINESLICE_INV_1_X3_V
@@ -25,8 +13,14 @@ module inv_1_x3 (A0, Y0, A1, Y1, A2, Y2, CK1, CK2, CK3);
     input CK1;
     input CK2;
     input CK3;
-    inv_1 X0 (.A(A0), .Y(Y0), .CK1(CK1), .CK2(CK2), .CK3(CK3));
-    inv_1 X1 (.A(A1), .Y(Y1), .CK1(CK1), .CK2(CK2), .CK3(CK3));
-    inv_1 X2 (.A(A2), .Y(Y2), .CK1(CK1), .CK2(CK2), .CK3(CK3));
+    assign Y0 = ~A0;
+    assign Y1 = ~A1;
+    assign Y2 = ~A2;
+
+    specify
+        (A0 => Y0) = (0.0554, 0.0490);
+        (A1 => Y1) = (0.0554, 0.0490);
+        (A2 => Y2) = (0.0554, 0.0490);
+    endspecify
 endmodule
 `endif

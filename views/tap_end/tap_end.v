@@ -1,4 +1,4 @@
-// tap_end functional model, written by lineslice from its topology
+// tap_end functional model, written by lineslice from its topology and the typ Liberty
 `timescale 1ns/1ps
 
 `ifndef LINESLICE_TAP_END_V

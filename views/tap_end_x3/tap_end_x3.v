@@ -1,15 +1,5 @@
-// tap_end_x3 functional model, written by lineslice from its topology
+// tap_end_x3 functional model, written by lineslice from its topology and the typ Liberty
 `timescale 1ns/1ps
-
-`ifndef LINESLICE_TAP_END_V
-`define LINESLICE_TAP_END_V
-module tap_end (D, CK1, CK2, CK3);
-    input D;
-    input CK1;
-    input CK2;
-    input CK3;
-endmodule
-`endif
 
 `ifndef LINESLICE_TAP_END_X3_V
 `define LINESLICE_TAP_END_X3_V
@@ -20,8 +10,5 @@ module tap_end_x3 (D0, D1, D2, CK1, CK2, CK3);
     input CK1;
     input CK2;
     input CK3;
-    tap_end X0 (.D(D0), .CK1(CK1), .CK2(CK2), .CK3(CK3));
-    tap_end X1 (.D(D1), .CK1(CK1), .CK2(CK2), .CK3(CK3));
-    tap_end X2 (.D(D2), .CK1(CK1), .CK2(CK2), .CK3(CK3));
 endmodule
 `endif

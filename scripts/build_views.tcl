@@ -1,0 +1,19 @@
+# Views of the library cells after char, fed to batch Magic by make
+
+set steps {
+    {lineslice views inv_1}
+    {lineslice views tap_end}
+    {lineslice views inv_1_x3}
+    {lineslice views tap_end_x3}
+    {lineslice views row_tap_inv}
+    {lineslice views row_tap_inv_x3}
+}
+foreach step $steps {
+    puts "views: $step"
+    if {[catch {uplevel #0 $step} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
+puts "views: done"
+exit 0

@@ -1,0 +1,4 @@
+library (garbled_string) {
+  comment : "not closed;
+  time_unit : 1ns;
+}

@@ -1,0 +1,181 @@
+# Datasheet figures, peers and the written file
+
+set datasheet_tests [file dirname [file normalize [info script]]]
+if {![info exists ::harness::in_runner]} {
+    source [file join $datasheet_tests harness.tcl]
+}
+source [file join $datasheet_tests .. tcl lineslice liberty.tcl]
+source [file join $datasheet_tests .. tcl lineslice datasheet.tcl]
+set datasheet_root [file dirname $datasheet_tests]
+set datasheet_cases [file join $datasheet_tests cases liberty]
+set datasheet_views [file join $datasheet_cases views]
+set datasheet_cells [file join $datasheet_root cells]
+set datasheet_pdk_root [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}]
+set datasheet_scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lineslice_datasheet_[pid]]
+
+proc datasheet_ours {corner} {
+    return [::lineslice::datasheet::library [::lineslice::datasheet::our_library_path $::datasheet_views $corner]]
+}
+
+proc datasheet_kit {corner} {
+    return [::lineslice::datasheet::library [::lineslice::datasheet::kit_library_path $::datasheet_pdk_root $corner]]
+}
+
+proc datasheet_near {actual expected tolerance} {
+    if {abs($actual - $expected) > $tolerance} {
+        error "got $actual, expected $expected within $tolerance"
+    }
+}
+
+proc datasheet_row {rows label} {
+    foreach row $rows {
+        if {[lindex $row 0] eq $label} {
+            return $row
+        }
+    }
+    error "no row '$label' in: $rows"
+}
+
+proc datasheet_read {path} {
+    set channel [open $path r]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test "the peer comes from the cell's topology" {
+    set topology [::lineslice::datasheet::topology inv_1 $datasheet_cells]
+    expect_equal [dict get $topology family] inv
+    expect_equal [::lineslice::datasheet::peer $topology] sg13g2_inv_1
+}
+
+test "a cell without a peer or without a topology fails" {
+    set topology [::lineslice::datasheet::topology tap_end $datasheet_cells]
+    expect_error {::lineslice::datasheet::peer $topology} "datasheet: topology of cell tap_end names no peer kit gate"
+    expect_error {::lineslice::datasheet::topology nand2_1 $datasheet_cells} "datasheet: no topology in * makes cell nand2_1"
+    expect_error {::lineslice::datasheet::topology inv_1 $datasheet_cases} "datasheet: no topologies in *"
+}
+
+test "area ratio against a hand calculation" {
+    # 7.2576 um2 of ours against 5.4432 um2 of sg13g2_inv_1 is 4/3
+    set ours [::lineslice::datasheet::area [list [datasheet_ours typ_1p20V_25C] [datasheet_ours slow_1p08V_125C]] inv_1]
+    set kit [::lineslice::datasheet::area [list [datasheet_kit typ_1p20V_25C]] sg13g2_inv_1]
+    expect_equal $ours 7.2576
+    expect_equal $kit 5.4432
+    datasheet_near [expr {double($ours) / $kit}] [expr {4.0 / 3.0}] 1e-12
+    expect_equal [::lineslice::datasheet::ratio $ours $kit area] 1.33
+}
+
+test "energy per transition against a hand calculation" {
+    # ours at typ, on the grid at 0.040 ns and 0.010 pF: rise_power 0.0021 pJ, fall_power
+    # 0.0019 pJ, nom_voltage 1.2 V: (0.0021 + 0.0019 + 0.010 * 1.2^2) / 2 = 0.0092 pJ
+    set library [datasheet_ours typ_1p20V_25C]
+    set cell [::lineslice::liberty::cell $library inv_1]
+    datasheet_near [::lineslice::datasheet::energy $library $cell Y A 1] 9.2 1e-9
+
+    # the slow corner's 1.08 V: (0.0018 + 0.0016 + 0.010 * 1.08^2) / 2 = 0.007532 pJ
+    set library [datasheet_ours slow_1p08V_125C]
+    set cell [::lineslice::liberty::cell $library inv_1]
+    datasheet_near [::lineslice::datasheet::energy $library $cell Y A 1] 7.532 1e-9
+}
+
+test "corner figures: ours on the grid, the kit's interpolated, rise and fall apart" {
+    set rows [::lineslice::datasheet::corner_figures [datasheet_ours typ_1p20V_25C] [datasheet_kit typ_1p20V_25C] inv_1 sg13g2_inv_1]
+    expect_equal [lmap row $rows {lindex $row 0}] [list \
+        "A to Y delay, Y rising" "A to Y delay, Y falling" \
+        "A to Y transition, Y rising" "A to Y transition, Y falling" \
+        "A to Y energy per transition" "A input capacitance" leakage]
+
+    # our grid values 0.0622 and 0.05096 ns; the kit's from test_liberty's hand calculations
+    lassign [datasheet_row $rows "A to Y delay, Y rising"] label unit ours kit
+    expect_equal $unit ps
+    datasheet_near $ours 62.2 1e-9
+    datasheet_near $kit 54.2579 1e-3
+    lassign [datasheet_row $rows "A to Y delay, Y falling"] label unit ours kit
+    datasheet_near $ours 50.96 1e-9
+    datasheet_near $kit 49.1705 1e-3
+
+    lassign [datasheet_row $rows "A input capacitance"] label unit ours kit
+    expect_equal $unit fF
+    datasheet_near $ours 3.1 1e-9
+    datasheet_near $kit 2.86745 1e-9
+    lassign [datasheet_row $rows leakage] label unit ours kit
+    expect_equal [list $unit $ours $kit] {pW 95.0 63.0032}
+}
+
+test "our standard point must lie on our grid" {
+    set library [::lineslice::liberty::read [file join $datasheet_cases tables.lib]]
+    set timing [::lineslice::liberty::timing [::lineslice::liberty::pin [::lineslice::liberty::cell $library probe] Y] A]
+    expect_equal [::lineslice::datasheet::at_standard_point $library [::lineslice::liberty::table $timing cell_rise] 1] 0.062
+    expect_error {::lineslice::datasheet::at_standard_point $library [::lineslice::liberty::table $timing rise_transition] 1} \
+        "datasheet: the table at *tables.lib:* does not have 0.04 on its input_net_transition grid"
+}
+
+test "a pin, cell or library missing from either side fails" {
+    set other [::lineslice::liberty::read [file join $datasheet_cases other_pin.lib]]
+    expect_error {::lineslice::datasheet::corner_figures $other [datasheet_kit typ_1p20V_25C] inv_1 sg13g2_inv_1} \
+        "liberty: cell (sg13g2_inv_1) at *has no pin B"
+    expect_error {::lineslice::datasheet::corner_figures [datasheet_ours typ_1p20V_25C] [datasheet_kit typ_1p20V_25C] inv_2 sg13g2_inv_1} \
+        "liberty: *lineslice_typ_1p20V_25C.lib: library lineslice_typ_1p20V_25C has no cell inv_2"
+    expect_error {::lineslice::datasheet::corner_figures [datasheet_ours typ_1p20V_25C] [datasheet_kit typ_1p20V_25C] inv_1 sg13g2_inv_0} \
+        "liberty: *sg13g2_stdcell_typ_1p20V_25C.lib: library sg13g2_stdcell_typ_1p20V_25C has no cell sg13g2_inv_0"
+    expect_error {::lineslice::datasheet::check_corner [datasheet_ours typ_1p20V_25C] slow_1p08V_125C} \
+        "datasheet: nom_voltage is 1.2 in *, corner slow_1p08V_125C needs 1.08"
+}
+
+test "significant digits" {
+    expect_equal [::lineslice::datasheet::significant 54.2579 4] 54.26
+    expect_equal [::lineslice::datasheet::significant 0.0542579 4] 0.05426
+    expect_equal [::lineslice::datasheet::significant 9.99996 4] 10.00
+    expect_equal [::lineslice::datasheet::significant 2150 4] 2150
+    expect_equal [::lineslice::datasheet::significant 123456 4] 123456
+    expect_equal [::lineslice::datasheet::significant -0.27363 3] -0.274
+    expect_equal [::lineslice::datasheet::significant 0 4] 0
+}
+
+# The script runs in its own tclsh and the same datasheet is then written here, so the
+# two texts come from separate runs and must match byte for byte.
+test "the script writes the datasheet and a second run gives the same bytes" {
+    file delete -force $datasheet_scratch
+    set script [file join $datasheet_root scripts datasheet.tcl]
+    set code [catch {exec [info nameofexecutable] $script -views $datasheet_views \
+        -out [file join $datasheet_scratch first] inv_1 2>@1} output]
+    expect_equal $code 0
+    set first [datasheet_read [file join $datasheet_scratch first inv_1.md]]
+    set path [::lineslice::datasheet::write inv_1 [file join $datasheet_scratch second] $datasheet_views $datasheet_pdk_root $datasheet_cells]
+    set second [datasheet_read $path]
+    file delete -force $datasheet_scratch
+    expect_equal [string equal $first $second] 1
+
+    set lines [split $first \n]
+    expect_equal [string match "<!-- Generated by scripts/datasheet.tcl *-->" [lindex $lines 0]] 1
+    foreach expected {
+        "| area | um2 | 7.258 | 5.443 | 1.33 |"
+        "| A to Y delay, Y rising | ps | 62.20 | 54.26 | 1.15 |"
+        "| A to Y energy per transition | fJ | 9.200 | 8.875 | 1.04 |"
+        "## Slow corner (1.08 V, 125 C)"
+        "| slow_1p08V_125C | `tests/cases/liberty/views/lib/lineslice_slow_1p08V_125C.lib` | test fixture for tests/test_datasheet.tcl, its figures are made up | `sg13g2_stdcell_slow_1p08V_125C.lib` |"
+    } {
+        if {$expected ni $lines} {
+            error "no line '$expected' in the datasheet"
+        }
+    }
+    expect_equal [string match "*`make datasheets`*" $first] 1
+    expect_equal [regexp {20[0-9][0-9]-[0-9][0-9]|[0-9a-f]{40}} $first] 0
+}
+
+test "a missing library writes nothing for the cell" {
+    file delete -force $datasheet_scratch
+    set code [catch {exec [info nameofexecutable] [file join $datasheet_root scripts datasheet.tcl] \
+        -views $datasheet_cases -out $datasheet_scratch inv_1 2>@1} output]
+    set written [file exists [file join $datasheet_scratch inv_1.md]]
+    file delete -force $datasheet_scratch
+    expect_equal $code 1
+    expect_equal [string match "*cannot read *liberty/lib/lineslice_typ_1p20V_25C.lib: no such file*" $output] 1
+    expect_equal $written 0
+}
+
+if {!$::harness::in_runner} {
+    summary
+}

@@ -1,6 +1,6 @@
 # lineslice
 
-lineslice draws pitch-matched dynamic-logic slices (domino and Delayed Output Evaluation) for gate-level pipelines in IHP SG13G2 at 1.2 V. It runs inside Magic 8.3 with the kit's tech file, generates every slice from a transistor topology in `cells/`, and tiles slices by abutment. Each slice is a LEF block with its own views: Magic layout, SPICE schematic, LEF and Verilog, with Liberty to follow.
+lineslice draws pitch-matched dynamic-logic slices (domino and Delayed Output Evaluation) for gate-level pipelines in IHP SG13G2 at 1.2 V. It runs inside Magic 8.3 with the kit's tech file, generates every slice from a transistor topology in `cells/`, and tiles slices by abutment. Each slice is a LEF block with its own views: Magic layout, SPICE schematic, LEF, Verilog and Liberty at three corners.
 
 The first slices are the static output inverter `inv_1` and the tap and row-end slice `tap_end`, with three-bit arrays of each (R0, MX, R0), one row `tap_end inv_1 inv_1 tap_end` (`row_tap_inv`) and a three-bit array of that row. Everything else the plan names is listed in `signoff/pending`, one row each.
 
@@ -9,11 +9,13 @@ The first slices are the static output inverter `inv_1` and the tap and row-end 
 The machine needs Magic 8.3, ngspice, netgen, KLayout, Icarus Verilog, Yosys, OpenSTA, tclsh and the kit under `$PDK_ROOT` (default `/opt/pdk`). Sign-off is the command `signoff`, installed on the machine, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
-make          # build every cell from source into build/ and views/, and regenerate doc/template.md
+make          # build and characterise every cell into build/ and views/, and regenerate doc/template.md and the datasheets
 make test     # what CI runs
 ```
 
-`make test` runs the unit tests under tclsh and the gen tests in batch Magic, confirms that `doc/template.md` is current, builds the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole, and checks the tap slice's load figures against the extracted capacitance. It prints `signoff/pending` at the end and fails when any step fails.
+`make` runs gen in batch Magic, then `signoff extract` and char (ngspice, three corners) in tclsh, then views in batch Magic again, because the Verilog takes its delays from the typ Liberty.
+
+`make test` runs the unit tests under tclsh and the gen tests in batch Magic, confirms that `doc/template.md` and the datasheets are current, builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole, checks the tap slice's load figures against the extracted capacitance, and compares the datasheet's energy per transition with a second simulation. It prints `signoff/pending` at the end and fails when any step fails.
 
 ## Using it by hand
 
@@ -23,8 +25,10 @@ lineslice gen inv
 lineslice gen tap_end
 lineslice array inv_1 -bits 3
 lineslice row row_tap_inv tap_end inv_1 inv_1 tap_end
+lineslice char inv_1 -corner typ
 lineslice views inv_1
 lineslice check inv_1
+lineslice datasheet inv_1
 ```
 
 | command | writes |
@@ -32,9 +36,11 @@ lineslice check inv_1
 | `gen FAMILY` | `build/mag/CELL.mag`, `build/spice/CELL.spice` (the schematic, from the topology) |
 | `array CELL -bits N` | `CELL_xN`, bits alternating R0 and MX so neighbours share a rail |
 | `row NAME CELL ...` | a row of slices side by side, data track running through |
-| `views CELL` | `build/lef/CELL.lef`, `build/verilog/CELL.v`, and copies of all four views in `views/CELL/` |
+| `char CELL -corner typ\|slow\|fast\|all` | runs `signoff extract`, then ngspice in `build/char/CORNER/CELL/`, and writes `build/lib/lineslice_CORNER.lib` from every cell characterised at that corner |
+| `views CELL` | `build/lef/CELL.lef`, `build/verilog/CELL.v` (with specify delays from the typ Liberty), and copies of the four views in `views/CELL/` and of the three libraries in `views/lib/` |
 | `check CELL` | nothing; confirms the template numbers on the built layout and LEF |
+| `datasheet CELL` | `doc/datasheets/CELL.md`, the cell beside its nearest kit gate, from the committed Liberty |
 
-`rules`, `chain` and `char` are named in the plan and answer that they are not built yet. Unknown subcommands, families and options give a one-line error naming what is allowed.
+`char` runs in tclsh (`tcl/lineslice/char_cli.tcl`), so it can wait on its ngspice jobs; inside Magic the subcommand calls it. `rules` and `chain` are named in the plan and answer that they are not built yet. Unknown subcommands, families and options give a one-line error naming what is allowed.
 
-The template numbers live in `tcl/lineslice/template.tcl`, and `doc/template.md` is generated from it. The specification is `doc/spec.md`, the review of the plan is `doc/design_review.rst`, and `doc/budget.md` holds the run times.
+The template numbers live in `tcl/lineslice/template.tcl`, and `doc/template.md` is generated from it. The specification, with the characterisation conventions and the cross-checks, is `doc/spec.md`, the datasheets are in `doc/datasheets/`, the review of the plan is `doc/design_review.rst`, and `doc/budget.md` holds the run times.

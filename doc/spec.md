@@ -28,6 +28,42 @@ The evaluation delay is measured from CK rising to Y rising, at the standard loa
 
 The droop is predicted from Magic's extraction with the charge-sharing relation dV = -VDD Cx/(Cy+Cx), where Cx and Cy are the totals on the internal node and the dynamic node. This is the second case of charge sharing in *VLSI Design 2021-22, Lecture 13: Domino Logic*. Only a node inside a series stack can share charge (the A-B node of `dom_and2`). The relation is an upper bound, because the internal node can stop a threshold below the dynamic node, so the simulated droop must lie between 0.5 and 1.1 times the prediction. A footed OR or NOR has no sharing node, since its foot holds the only inner node at VSS while the dynamic node floats.
 
+## Characterisation
+
+`lineslice char` simulates the netlist that `signoff extract` writes, which is the one sign-off simulates too, with the kit's MOS models of the corner. Every table point of one cell and corner runs in one ngspice process with one thread, in its own folder under `build/char/CORNER/CELL`, and the job pool runs as many of these side by side as `nproc` allows. A run that ngspice does not finish, a missing or doubled measurement, or a line it cannot read fails the cell, and no Liberty file is written for that corner.
+
+| item | value |
+|---|---|
+| input slews (20% to 80%) | 10, 40, 100, 250 and 600 ps |
+| loads | 2, 5, 10, 25 and 60 fF |
+| input waveform | a straight ramp, which covers the full swing in slew / 0.6 |
+| settling | each edge is followed by 1.5 ns, at the end of which every measured output must be within 2% of VDD of its rail |
+| internal step | at most 4 ps, which moved no delay of `row_tap_inv` by more than 0.01 ps against 1 ps |
+
+Both standard-point values are on the grid, so the datasheet reads them without interpolation. The index values are those of `tcl/lineslice/char.tcl`, and every table of every cell uses them.
+
+A transient drives one input up and, after the settling time, down again, so one run gives both edges. Inputs that the function does not depend on are held low. Arcs from one input in one side state share their transients, and every output of the cell carries the load of the grid point, as sign-off's own simulation does. Where several side states switch an output, the table keeps the slowest delay and transition and the largest energy. A function that is not unate in some input is refused for now.
+
+The internal energy of an edge is the energy drawn from VDD over the edge's window, less the leakage over the window and less C VDD^2 for each output that rises in it. So rise_power plus fall_power plus C VDD^2 is the supply energy of one full input cycle. In a cell with several outputs, each output's internal_power holds the whole energy of its input's edge, which is what sign-off compares it with, so a power tool that adds the outputs counts it more than once. Leakage is the power of every source at an operating point, a high input's source included, because the gate current flows from it. It is taken for every state of the inputs that reach a device, and `cell_leakage_power` is their mean. Pin capacitance is the charge that the input's source delivers over one edge at the standard slew and load, over the swing, for each edge apart. Pins wired to no device, such as the clock tracks of `inv_1`, get a transient of their own.
+
+The Verilog model of a cell carries one specify path per arc, with the rise and fall delays at the standard point from the typ Liberty. A tiled cell is modelled by the functions of its outputs, with its own paths, rather than by instances of its slices.
+
+### Cross-checks
+
+Sign-off simulates our delays, slews, pin capacitances, leakage states and energies again. The figures it does not re-simulate are compared once with a hand calculation or a second simulation, tightly enough that a factor of 2 or a swapped rise and fall shows.
+
+| figure | compared with | where |
+|---|---|---|
+| kit-side delay at the standard point, interpolated | a bilinear hand calculation from the four grid values of `sg13g2_inv_1`, cell_rise and cell_fall apart | `tests/test_liberty.tcl` |
+| area ratio | a hand calculation on a test library | `tests/test_datasheet.tcl` |
+| energy per transition, formula | a hand calculation on a test library | `tests/test_datasheet.tcl` |
+| energy per transition of `inv_1`, typ | a second simulation, `benches/inv_energy.sp`, which integrates the supply current over one whole input cycle; within 3% | `make cross` (`scripts/energy_cross.tcl`, tested in `tests/test_energy_cross.tcl`) |
+| internal energy of an edge | a hand calculation of one grid point, with C VDD^2 taken from the rising edge | `tests/test_char.tcl` |
+
+## Datasheets
+
+`lineslice datasheet CELL` (or `make datasheets`) writes `doc/datasheets/CELL.md` from the committed Liberty files. It sets area, delay and transition of each edge, input capacitance, leakage and energy per transition beside the same figures of the cell's nearest kit gate, read from the kit's Liberty of the same corner. The energy per transition is (rise_power + fall_power + C VDD^2) / 2 at the standard point. The kit's grid does not hold the standard point, so its figures are interpolated bilinearly, and a point outside a table fails rather than being extrapolated. CI regenerates each datasheet and fails when the committed one differs.
+
 ## Sizing and models of dynamic gates
 
 Sizing minimises the extracted energy per cycle under two constraints, the evaluation delay and the droop. A DOE candidate, and each of its neighbours, must also keep Y below 10% of VDD with one input high before CK rises, at every corner, because a foot too weak to beat the delayed clock lets Y pulse high. The dynamic stage that a domino gate and a DOE gate of the same keeper share is searched for both gates together.
