@@ -83,24 +83,24 @@ test "the netlist gives port order, device nets and count" {
 # logs
 
 test "a complete log gives every value" {
-    set values [::lineslice::char::parse_log [file join $char_cases good.log] {r0_d1 r0_t1 r0_p}]
+    set values [::lineslice::char::parse_log [file join $char_cases good.txt] {r0_d1 r0_t1 r0_p}]
     expect_equal [dict get $values r0_t1] 2.1E-11
 }
 
 test "a garbled measurement fails the run" {
-    expect_error {::lineslice::char::parse_log [file join $char_cases garbled.log] {r0_d1 r0_t1 r0_p}} "*unparsable measurement 'char r0_t1 2.1.1E-11'"
+    expect_error {::lineslice::char::parse_log [file join $char_cases garbled.txt] {r0_d1 r0_t1 r0_p}} "*unparsable measurement 'char r0_t1 2.1.1E-11'"
 }
 
 test "a failed measure, a missing, a doubled or an unexpected key fails" {
-    expect_error {::lineslice::char::parse_log [file join $char_cases failed_measure.log] {r0_d1 r0_t1 r0_p}} "*unparsable measurement 'char r0_t1 '"
-    expect_error {::lineslice::char::parse_log [file join $char_cases missing.log] {r0_d1 r0_t1 r0_p}} "*no measurement r0_t1"
-    expect_error {::lineslice::char::parse_log [file join $char_cases doubled.log] {r0_d1 r0_t1 r0_p}} "*r0_t1 printed twice"
-    expect_error {::lineslice::char::parse_log [file join $char_cases unexpected.log] {r0_d1 r0_t1 r0_p}} "*unexpected measurement r9_q1"
+    expect_error {::lineslice::char::parse_log [file join $char_cases failed_measure.txt] {r0_d1 r0_t1 r0_p}} "*unparsable measurement 'char r0_t1 '"
+    expect_error {::lineslice::char::parse_log [file join $char_cases missing.txt] {r0_d1 r0_t1 r0_p}} "*no measurement r0_t1"
+    expect_error {::lineslice::char::parse_log [file join $char_cases doubled.txt] {r0_d1 r0_t1 r0_p}} "*r0_t1 printed twice"
+    expect_error {::lineslice::char::parse_log [file join $char_cases unexpected.txt] {r0_d1 r0_t1 r0_p}} "*unexpected measurement r9_q1"
 }
 
 test "a log that stops before the end or does not exist fails" {
-    expect_error {::lineslice::char::parse_log [file join $char_cases unended.log] {r0_d1 r0_t1 r0_p}} "*stopped before the end of the deck"
-    expect_error {::lineslice::char::parse_log [file join $char_cases nokit.log] {r0_d1}} "*no ngspice log*"
+    expect_error {::lineslice::char::parse_log [file join $char_cases unended.txt] {r0_d1 r0_t1 r0_p}} "*stopped before the end of the deck"
+    expect_error {::lineslice::char::parse_log [file join $char_cases nokit.txt] {r0_d1}} "*no ngspice log*"
 }
 
 # tables
