@@ -19,8 +19,8 @@ namespace eval ::lineslice::char {
     variable settle 1.5
     # share of VDD within which an output counts as settled at the end of a window
     variable settled 0.02
-    # print step, and the largest internal step; 4 ps moved no delay of row_tap_inv by
-    # more than 0.01 ps against 1 ps and runs four times faster
+    # print step, and the largest internal step; against 1 ps, 4 ps moved the delays of
+    # row_tap_inv by at most 0.19 ps and ran 3.6 times faster (doc/spec.md)
     variable step 1p
     variable max_step 4p
 }

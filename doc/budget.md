@@ -7,5 +7,7 @@ CI must finish within 60 minutes on the machine that runs it, and we hold `make 
 | 660e945 | `make test`: unit tests, gen tests in batch Magic, library build (two slices, their arrays, the row and its three-bit array), template check, `signoff run signoff/lineslice.toml` | 14.6 s | 22.4 s |
 | 50c8c9f | `.ci/run` on a clean clone with an empty HOME: the above plus the tap load cross-check | 15.4 s | 21.7 s |
 | a57a95d | `.ci/run` on a clean clone, after the tap supply stacks gained their extra cuts | 17.9 s | 23.8 s |
+| 33dce38 | `.ci/run` on a clean clone, now with char of the six cells at three corners, the views after it, the datasheet check and the energy cross-check | 60.9 s | 129.6 s |
+| 33dce38 | of which char alone (`char:` line of `build/char.log`), 18 runs of ngspice | 19.6 s | 50.4 s |
 
-Of the sign-off run, the kit's KLayout DRC takes about 10 s, and the remaining checks take 1 to 2 s each. Characterisation, the chains and the study are not built yet, so these times cover only the first slices. The plan's estimate for the whole library, with characterisation, is 47 minutes on two cores, and each later issue adds its own line here.
+Of the sign-off run, the kit's KLayout DRC takes about 10 s, logic 13 s and arcs 16 s, and the remaining checks take 1 to 2 s each. The char time is bounded by its largest job, `row_tap_inv_x3` at one corner, because every table point of a cell and corner runs in one ngspice process. The pool starts the largest jobs first. The chains and the study are not built yet. The plan's estimate for the whole library, with characterisation, is 47 minutes on two cores, and each later issue adds its own line here.

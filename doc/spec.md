@@ -38,9 +38,11 @@ The droop is predicted from Magic's extraction with the charge-sharing relation 
 | loads | 2, 5, 10, 25 and 60 fF |
 | input waveform | a straight ramp, which covers the full swing in slew / 0.6 |
 | settling | each edge is followed by 1.5 ns, at the end of which every measured output must be within 2% of VDD of its rail |
-| internal step | at most 4 ps, which moved no delay of `row_tap_inv` by more than 0.01 ps against 1 ps |
+| internal step | at most 4 ps |
 
 Both standard-point values are on the grid, so the datasheet reads them without interpolation. The index values are those of `tcl/lineslice/char.tcl`, and every table of every cell uses them.
+
+The 4 ps step was checked against a 1 ps step on the typ deck of `row_tap_inv` at commit 33dce38. The 100 delays moved by at most 0.19 ps and the 100 transitions by at most 0.25 ps, well inside the 2 ps that sign-off allows, and the run took 2.5 s instead of 9.0 s.
 
 A transient drives one input up and, after the settling time, down again, so one run gives both edges. Inputs that the function does not depend on are held low. Arcs from one input in one side state share their transients, and every output of the cell carries the load of the grid point, as sign-off's own simulation does. Where several side states switch an output, the table keeps the slowest delay and transition and the largest energy. A function that is not unate in some input is refused for now.
 
