@@ -209,6 +209,15 @@ proc ::lineslice::char::supplies {description} {
     return $result
 }
 
+# every input low but those the state sets
+proc ::lineslice::char::held {description state} {
+    set values [dict create]
+    foreach input [inputs $description] {
+        dict set values $input 0
+    }
+    return [dict merge $values $state]
+}
+
 # plan
 
 # The runs of one cell and corner: transients for every input, side state, slew and load,
@@ -297,13 +306,10 @@ proc ::lineslice::char::deck {description corner_name netlist active} {
     foreach run $plan {
         set id r$index
         incr index
-        set held [dict create]
-        foreach input [inputs $description] {
-            dict set held $input 0
-        }
+        set held [held $description {}]
         switch -- [dict get $run kind] {
             arc {
-                set held [dict merge $held [dict get $run state]]
+                set held [held $description [dict get $run state]]
                 set moving [dict get $run input]
                 set slew [dict get $run slew]
                 set load [dict get $run load]
@@ -314,7 +320,7 @@ proc ::lineslice::char::deck {description corner_name netlist active} {
                 set load $standard_load
             }
             leakage {
-                set held [dict merge $held [dict get $run state]]
+                set held [held $description [dict get $run state]]
                 set moving ""
                 set load 0
             }
@@ -505,11 +511,7 @@ proc ::lineslice::char::tables {description corner_name plan values} {
         set input [dict get $run input]
         set slew [dict get $run slew]
         set load [dict get $run load]
-        set held [dict create]
-        foreach name [inputs $description] {
-            dict set held $name 0
-        }
-        set held [dict merge $held [dict get $run state]]
+        set held [held $description [dict get $run state]]
 
         # the supplies charge the load of every output that rises in a window
         set window_ns [expr {[lindex [run_times $slew] 1] - [lindex [run_times $slew] 0]}]

@@ -76,7 +76,7 @@ proc ::lineslice::netlist::description {topology width height} {
     if {[dict exists $topology peer]} {
         lappend lines [list peer [dict get $topology peer]]
     }
-    # a tiled cell keeps its whole topology, so a later session can write its views
+    # a tiled cell keeps its whole topology, so a later Magic run can write its views
     if {[dict exists $topology instances]} {
         lappend lines [list topology $topology]
     }
