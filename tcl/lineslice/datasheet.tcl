@@ -1,16 +1,20 @@
 # Datasheets: our characterised figures beside those of the nearest kit gate
 
+# corners and the standard point are char's
+source [file join [file dirname [file normalize [info script]]] char.tcl]
+
 namespace eval ::lineslice::datasheet {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable corners {
-        typ_1p20V_25C   {title "Typical corner" voltage 1.20 temperature 25}
-        slow_1p08V_125C {title "Slow corner" voltage 1.08 temperature 125}
-        fast_1p32V_m40C {title "Fast corner" voltage 1.32 temperature -40}
+    variable corners {}
+    dict for {name corner} $::lineslice::char::corners {
+        dict set corners [dict get $corner suffix] [list \
+            title "[dict get {typ Typical slow Slow fast Fast} $name] corner" \
+            voltage [dict get $corner vdd] temperature [dict get $corner temp]]
     }
 
     # standard point, ns and pF
-    variable slew 0.040
-    variable load 0.010
+    variable slew $::lineslice::char::standard_slew
+    variable load $::lineslice::char::standard_load
 
     # library attributes that must agree before two figures are set side by side
     variable shared_attributes {
