@@ -4,8 +4,8 @@ TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech
 MAGIC := magic -dnull -noconsole -T $(TECH) -rcfile lineslice.tcl
 TCLSH := tclsh
 
-SLICES := inv_1 tap_end
-TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3
+SLICES := inv_1 tap_end dom_or4_k3
+TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 dom_or4_k3_x3 row_tap_dom
 CELLS := $(SLICES) $(TILED)
 
 .PHONY: all library char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross pending test clean
@@ -44,7 +44,7 @@ docs-current:
 	cmp build/template.md doc/template.md || { echo "doc/template.md is stale: run make docs" >&2; exit 1; }
 
 # datasheets from the committed Liberty files, beside the kit's gates
-DATASHEETS := inv_1
+DATASHEETS := inv_1 dom_or4_k3
 
 datasheets:
 	$(TCLSH) scripts/datasheet.tcl $(DATASHEETS)

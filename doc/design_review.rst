@@ -18,22 +18,22 @@ Most rows belong to parts that are not built yet. Those are covered by a row of 
      - With its keeper gate floating, a footed OR4 still held the dynamic node between 1.11 and 1.22 V for 100 ns at fast, 1.32 V and 125 C. That is above the old 1.08 V floor, so the hold bench passed a cut keeper.
      - high
      - The hold floor is 97% of the corner's VDD (an intact keeper holds 1.32 V). A restore bench forces a 0.3 V dip on the dynamic node, which a cut keeper never recovers.
-     - pending ``project:spec:keeper_hold`` and ``project:spec:keeper_restore`` (benches not built), cell pending as ``project:build:dom_or4_k3``
+     - ``benches/dom_or4_hold.sp`` (fast corner at 125 C) and ``benches/dom_or4_restore.sp`` (typ, with the dip calibrated to 0.30 V and held by a row of its own), rows ``dom_or4_keeper_hold``, ``dom_or4_keeper_restore`` and ``dom_or4_restore_dip`` of ``signoff/lineslice.toml``, and the planted fault ``keeper_feedback_cut``, which must fail the restore row
    * - R2
      - A tie Via1 on the 0.22 um VSS rail puts each Metal2 input pin within 0.015 um of the bottom edge. Pins of two flipped bits sharing VSS then end 0.03 um apart (M2.b is 0.21 um) or short. The two-bit array only checked the VDD junction.
      - high
      - Input pins end at least 0.105 um inside the edge, over a Metal1 tab of the VSS rail. Three-bit arrays (R0, MX, R0) are signed off, so both rail junctions are checked.
-     - ``tests/test_check.tcl`` (a pin end 0.100 um from the edge fails, 0.105 um passes), cells ``inv_1_x3`` and ``tap_end_x3`` in ``signoff/lineslice.toml``, input-pin slices pending as ``project:build:dom_or4_k3``
+     - ``tests/test_check.tcl`` (a pin end 0.100 um from the edge fails, 0.105 um passes), cells ``inv_1_x3``, ``tap_end_x3`` and ``dom_or4_k3_x3`` (whose B, C and D pins end over VSS tabs on both rail junctions) in ``signoff/lineslice.toml``
    * - R3
      - Gates sharing a contacted diffusion need Gat.a 0.13 + 2 x Cnt.f 0.11 + Cnt.a 0.16 = 0.51 um, more than the 0.48 um column pitch. The widths of 8 + N and 14 + N columns were too small for every wide cell.
      - high
      - A 0.54 um stack gate pitch off the column grid, with Metal1 jogs to the pin columns. Widths of 10 + 9N/8 and 18 + 9N/8 columns as first estimates.
-     - stack gate pitch in ``tcl/lineslice/template.tcl``, wide cells pending as ``project:build:dom_or8_k3``, ``project:build:dom_or16_k3`` and ``project:build:doe_nor16_k3``
+     - stack gate pitch in ``tcl/lineslice/template.tcl``, used by the domino placer of ``dom_or4_k3``, whose first layout set the width to 11 + 9N/8 columns (``doc/slices.md``); wide cells pending as ``project:build:dom_or8_k3``, ``project:build:dom_or16_k3`` and ``project:build:doe_nor16_k3``
    * - R4
      - About 18,000 characterisation transients at 0.46 s each (0.24 s of it model loading) take about 70 minutes on two cores before sign-off starts. CI must end within 60 minutes.
      - high
      - One ngspice process per cell and corner, 3 x 3 constraint tables, and sizing neighbours in CI for library cells only. The budget is held on two cores, with ``make test`` timed under ``taskset -c 0,1``.
-     - ``doc/budget.md`` (wall time of ``make test`` under ``taskset -c 0,1``), characterisation pending as ``project:char``
+     - ``doc/budget.md`` (wall time of ``make test`` under ``taskset -c 0,1``, and of char alone)
    * - R5
      - A ``clkdrv3`` of 10 columns cannot make 40 ps edges. One phase of a 16-stage OR16 row is about 38 fF without coupling and 80 to 125 fF with straps 0.22 um apart, while the kit's inv_8 reaches 40 ps only up to about 65 fF and is already 10 sites wide.
      - high
@@ -63,7 +63,7 @@ Most rows belong to parts that are not built yet. Those are covered by a row of 
      - The noise row asked for Y below 10% of VDD on every gate. With all inputs low and a 300 mV glitch on A, a correct DOE NOR4 drives Y to 1.2 V and failed it.
      - medium
      - Separate limits. A domino Y stays below 10% of VDD, and a DOE Y ends evaluation above 90% of VDD.
-     - pending ``project:spec:noise``
+     - the domino row ``dom_or4_noise`` with ``benches/dom_or4_noise.sp``; the DOE row pending as ``project:spec:noise``
    * - S1
      - In an overlapped chain a stage's input falls while its own CK is still high (the previous phase precharges at T/6, this CK stays high until T/2). The dynamic node stays discharged in silicon, so domino Y stays 1 and DOE Y stays 0. The combinational model (``CK & (A|B|C|D)`` and ``CK & !(A|B|C|D)``) flips Y instead, and the next stage reads the wrong value at T/3. Sign-off still passes, because the DOE vectors only let inputs fall while CK is low.
      - high

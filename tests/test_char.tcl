@@ -183,3 +183,507 @@ test "an unknown corner fails before anything runs" {
     expect_error {::lineslice::char::run {inv_1} {hot} $char_scratch $char_cases 1} "*unknown corner 'hot'*"
     expect_equal [file exists $char_scratch] 0
 }
+
+# dynamic cells
+
+proc char_domino {} {
+    return [::lineslice::char::read_description [file join $::char_cases dom_or4_k3.tcl]]
+}
+
+# the runs of a deck, one block each, split where the deck destroys its vectors
+proc char_blocks {text} {
+    set blocks {}
+    set block {}
+    foreach line [split $text \n] {
+        if {$line eq "destroy all"} {
+            lappend blocks $block
+            set block {}
+        } else {
+            lappend block $line
+        }
+    }
+    return $blocks
+}
+
+# corner times of a PWL alter line, ns, and its levels
+proc char_pwl {block source} {
+    foreach line $block {
+        if {[regexp "^alter @vp_$source\\\[pwl\\\] = \\\[ (.*) \\\]$" $line -> points]} {
+            return [string map {n {}} $points]
+        }
+    }
+    error "no PWL for $source"
+}
+
+test "a precharge cell times its clock both ways and its data inputs rising in evaluation" {
+    set arcs [::lineslice::char::arcs [char_domino]]
+    expect_equal [lmap arc $arcs {dict get $arc input}] {A B C CK D}
+    foreach arc $arcs {
+        expect_equal [dict get $arc sense] positive_unate
+        if {[dict get $arc input] eq "CK"} {
+            expect_equal [llength [dict get $arc states]] 15
+            expect_equal [dict exists $arc clock] 0
+            expect_equal [::lineslice::char::output_edges $arc] {rise fall}
+        } else {
+            expect_equal [llength [dict get $arc states]] 1
+            expect_equal [dict get $arc clock] {CK 1}
+            expect_equal [::lineslice::char::output_edges $arc] rise
+        }
+    }
+    expect_equal [dict get [lindex $arcs 0] states] [list {B 0 C 0 D 0}]
+}
+
+test "a precharge cell plans every clock side state, data runs in evaluation and 32 leakage states" {
+    set plan [::lineslice::char::plan [char_domino] {A B C D CK Y VDD VSS dynamic foot}]
+    set counts {}
+    foreach run $plan {
+        set kind [dict get $run kind]
+        if {$kind eq "leakage"} {
+            dict incr counts leakage
+            continue
+        }
+        set input [dict get $run input]
+        dict incr counts $kind/$input
+        if {$kind eq "arc"} {
+            expect_equal [dict exists $run clock] [expr {$input ne "CK"}]
+        }
+    }
+    expect_equal $counts {arc/A 25 arc/B 25 arc/C 25 arc/CK 375 arc/D 25 capacitance/CK1 1 capacitance/CK2 1 capacitance/CK3 1 leakage 32}
+}
+
+test "a data input rises while the clock is high and falls once it is low again" {
+    lassign [::lineslice::char::deck [char_domino] typ [file join $char_cases dom_or4_k3.spice] {A B C D CK Y VDD VSS}] text plan
+    set block [lindex [char_blocks $text] 0]
+    expect_equal [dict get [lindex $plan 0] input] A
+    # slew 10 ps: ramp 16.7 ps
+    lassign [char_pwl $block ck] - - rise_start - rise_end high fall_start - fall_end low
+    lassign [char_pwl $block a] - - t0 - t0_end - back - back_end -
+    expect_equal [list $rise_start $rise_end $high $low] {0.1000 0.1667 1.2 0}
+    if {!($t0 > $rise_end && $t0_end < $fall_start && $back >= $fall_end)} {
+        error "clock $rise_start-$rise_end up, $fall_start-$fall_end down; A $t0-$t0_end up, $back-$back_end down"
+    }
+    foreach source {b c d} {
+        expect_equal [char_pwl $block $source] {0 0.0}
+    }
+    expect_equal [llength [lsearch -all -regexp $block {^meas tran r0_a0_[dt]1 }]] 2
+    expect_equal [llength [lsearch -all -regexp $block {^meas tran r0_a0_[dt]2 }]] 0
+    expect_equal [llength [lsearch -all -regexp $block {^meas tran r0_q2 }]] 0
+}
+
+test "a clock run starts in precharge and holds its side state" {
+    lassign [::lineslice::char::deck [char_domino] typ [file join $char_cases dom_or4_k3.spice] {A B C D CK Y VDD VSS}] text plan
+    set index [lsearch -exact [lmap run $plan {expr {[dict exists $run input] ? [dict get $run input] : ""}}] CK]
+    set run [lindex $plan $index]
+    expect_equal [dict get $run state] {A 0 B 0 C 0 D 1}
+    set block [lindex [char_blocks $text] $index]
+    expect_equal [lrange [char_pwl $block ck] 0 3] {0 0 0.1000 0}
+    expect_equal [char_pwl $block d] {0 1.2}
+    expect_equal [char_pwl $block a] {0 0.0}
+    expect_equal [llength [lsearch -all -regexp $block "^meas tran r${index}_a0_\[dt\]\[12\] "]] 4
+}
+
+test "a leakage state with the clock high is reached from precharge, one with it low is an operating point" {
+    lassign [::lineslice::char::deck [char_domino] typ [file join $char_cases dom_or4_k3.spice] {A B C D CK Y VDD VSS}] text plan
+    set blocks [char_blocks $text]
+    set seen {}
+    foreach run $plan block $blocks {
+        if {[dict get $run kind] ne "leakage"} {
+            continue
+        }
+        set high [dict get $run state CK]
+        set transient [expr {[lsearch -regexp $block {^option method=gear$}] >= 0 && [lsearch -regexp $block {^tran }] >= 0}]
+        set operating [expr {[lsearch -exact $block op] >= 0}]
+        expect_equal [list $high $transient $operating] [list $high $high [expr {!$high}]]
+        if {$high} {
+            expect_equal [lrange [char_pwl $block ck] 0 5] {0 0 0.1000 0 0.1667 1.2}
+            expect_equal [llength [lsearch -all -regexp $block {^let r\d+_w = -\(.*i\(vp_ck\)\)$}]] 1
+        }
+        dict incr seen $high
+    }
+    expect_equal $seen {0 16 1 16}
+}
+
+test "a precharge line that names no input, is not !CLOCK or is garbled fails" {
+    expect_error {::lineslice::char::read_description [file join $char_cases precharge_output.tcl]} "*precharge names 'Y', which is no input"
+    expect_error {::lineslice::char::read_description [file join $char_cases precharge_garbled.tcl]} "*unreadable line 'precharge ! CK'"
+    set description [char_domino]
+    dict set description precharge !CK9
+    expect_error {::lineslice::char::arcs $description} "*precharge names 'CK9', which is no input"
+    dict set description precharge CK
+    expect_error {::lineslice::char::arcs $description} "*precharge 'CK' is not of the form !CLOCK*"
+    dict unset description precharge
+    expect_equal [::lineslice::char::precharge_of $description] {}
+}
+
+# A domino OR2 at one grid point. CK sees three side states; A and B one each, in
+# evaluation. Delays in ps by state, so each test can reorder them.
+proc char_domino_point {ck_delays {v2 0.0}} {
+    set saved [list $::lineslice::char::slews $::lineslice::char::loads]
+    set ::lineslice::char::slews {0.040}
+    set ::lineslice::char::loads {0.010}
+    set description [dict create cell dom_or2 width 3.84 height 3.78 \
+        ports {A {class input use signal} B {class input use signal} CK {class input use clock} Y {class output use signal} VDD {class inout use power} VSS {class inout use ground}} \
+        functions {Y CK&(A|B)} precharge !CK]
+    set plan [::lineslice::char::plan $description {A B CK VDD VSS Y}]
+    set values {}
+    set ck 0
+    foreach run $plan id [::lineslice::char::run_ids $plan] {
+        switch -- [dict get $run kind] {
+            leakage {
+                dict set values ${id}_p [expr {[dict get $run state CK] ? 150e-12 : 50e-12}]
+            }
+            arc {
+                dict set values ${id}_q1 -10e-15
+                dict set values ${id}_c1 -2.4e-15
+                dict set values ${id}_c2 2.4e-15
+                dict set values ${id}_a0_v1 1.2
+                if {[dict exists $run clock]} {
+                    dict set values ${id}_a0_d1 90e-12
+                    dict set values ${id}_a0_t1 30e-12
+                    dict set values ${id}_a0_v2 $v2
+                } else {
+                    lassign [lindex $ck_delays $ck] rise fall
+                    incr ck
+                    dict set values ${id}_q2 -30e-15
+                    dict set values ${id}_a0_d1 [expr {$rise * 1e-12}]
+                    dict set values ${id}_a0_t1 40e-12
+                    dict set values ${id}_a0_d2 [expr {$fall * 1e-12}]
+                    dict set values ${id}_a0_t2 50e-12
+                    dict set values ${id}_a0_v2 0.0
+                }
+            }
+        }
+    }
+    set code [catch {
+        set tables [::lineslice::char::tables $description typ $plan $values]
+        list $tables [::lineslice::char::liberty_cell $description $tables]
+    } result]
+    lassign $saved ::lineslice::char::slews ::lineslice::char::loads
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+test "a data input of a precharge cell gets rise tables only, its clock both" {
+    lassign [char_domino_point {{100 200} {100 200} {100 200}}] tables text
+    set timing [dict get $tables timing]
+    expect_equal [dict get $timing {Y A} edges] rise
+    expect_equal [dict exists $timing {Y A} cell_fall] 0
+    expect_equal [dict get $timing {Y A} cell_rise 0.040 0.010] 0.09
+    expect_equal [dict get $timing {Y CK} edges] {rise fall}
+    set arc_a [string range $text [string first {related_pin : "A"} $text] [string first {related_pin : "B"} $text]]
+    expect_equal [regexp -all {cell_rise|rise_transition|rise_power} $arc_a] 3
+    expect_equal [regexp -all {cell_fall|fall_transition|fall_power} $arc_a] 0
+    set arc_ck [string range $text [string first {related_pin : "CK"} $text] end]
+    expect_equal [regexp -all {cell_fall|fall_transition|fall_power} $arc_ck] 3
+}
+
+test "the clock keeps its slowest side state in either order" {
+    lassign [char_domino_point {{120 200} {100 260} {110 230}}] tables
+    expect_equal [format %.6g [dict get $tables timing {Y CK} cell_rise 0.040 0.010]] 0.12
+    expect_equal [format %.6g [dict get $tables timing {Y CK} cell_fall 0.040 0.010]] 0.26
+    lassign [char_domino_point {{100 260} {120 200} {110 230}}] tables
+    expect_equal [format %.6g [dict get $tables timing {Y CK} cell_rise 0.040 0.010]] 0.12
+    expect_equal [format %.6g [dict get $tables timing {Y CK} cell_fall 0.040 0.010]] 0.26
+}
+
+# A rises in evaluation: 10 fC, 12 fJ from VDD, less C VDD^2 = 14.4 fJ for the rising
+# output and the clock-high leakage, 150 pW over the 1.5667 ns window (0.235 aJ), gives
+# -2.400235 fJ. The clock-low leakage would give -2.400078 fJ.
+test "the internal energy of a data input is taken in evaluation, with the clock-high leakage" {
+    lassign [char_domino_point {{100 200} {100 200} {100 200}}] tables
+    set rise [dict get $tables timing {Y A} rise_power 0.040 0.010]
+    if {abs($rise - (-0.002400235)) > 1e-9} {
+        error "rise_power $rise pJ, expected -0.002400235"
+    }
+    expect_equal [format %.3g [lindex [dict get $tables capacitance A] 1]] 2e-15
+}
+
+test "a data run must end precharged: 1.9 % of VDD passes, 2.1 % fails" {
+    char_domino_point {{100 200} {100 200} {100 200}} 0.0228
+    expect_error {char_domino_point {{100 200} {100 200} {100 200}} 0.0252} "*Y at 0.025 V, not settled at the end of window 2 (A, slew 0.040, load 0.010)*"
+}
+
+# tiled dynamic cells
+
+proc char_case {name} {
+    return [::lineslice::char::read_description [file join $::char_cases $name.tcl]]
+}
+
+test "each bit of an array is timed against its own clock" {
+    set description [char_case dom_or2_x2]
+    expect_equal [::lineslice::char::precharge_of $description] {CK_0 CK_1}
+    expect_equal [::lineslice::char::clock_of $description Y1] CK_1
+    set arcs [::lineslice::char::arcs $description]
+    expect_equal [lmap arc $arcs {dict get $arc input}] {A0 B0 CK_0 A1 B1 CK_1}
+    foreach arc $arcs {
+        set bit [string index [dict get $arc output] end]
+        if {[string match CK_* [dict get $arc input]]} {
+            expect_equal [dict get $arc states] [list "A$bit 0 B$bit 1" "A$bit 1 B$bit 0" "A$bit 1 B$bit 1"]
+            expect_equal [dict exists $arc clock] 0
+        } else {
+            expect_equal [dict get $arc clock] [list CK_$bit 1]
+            expect_equal [llength [dict get $arc states]] 1
+        }
+    }
+}
+
+test "a one-term precharge list is the same as a bare precharge line" {
+    set description [char_domino]
+    set bare [::lineslice::char::arcs $description]
+    dict set description precharge [list !CK]
+    expect_equal [::lineslice::char::arcs $description] $bare
+}
+
+test "an output negative in the precharged function falls in evaluation and rises on precharge" {
+    set arcs [::lineslice::char::arcs [char_case dom_or2_row]]
+    set out [lmap arc $arcs {
+        if {[dict get $arc output] eq "OUT"} {set arc} else continue
+    }]
+    expect_equal [lmap arc $out {dict get $arc input}] {B CK IN}
+    foreach arc $out {
+        expect_equal [dict get $arc sense] negative_unate
+    }
+    expect_equal [::lineslice::char::output_edges [lindex $out 0]] fall
+    expect_equal [::lineslice::char::output_edges [lindex $out 1]] {rise fall}
+    expect_equal [dict get [lindex $out 2] clock] {CK 1}
+}
+
+test "a precharge line that char cannot time fails rather than reading as static" {
+    expect_error {char_case precharge_expression} "*precharge '&' is not of the form !CLOCK*"
+    expect_error {char_case precharge_two_clocks} "*Y depends on the clocks CK_0, CK_1*"
+    expect_error {char_case precharge_static_output} "*Z depends on no precharge clock*"
+    set description [char_case dom_or2_x2]
+    dict set description precharge {!CK_0 !CK_0}
+    expect_error {::lineslice::char::arcs $description} "*precharge names 'CK_0' twice"
+    dict set description precharge {}
+    expect_error {::lineslice::char::arcs $description} "*precharge '' is not a list of !CLOCK terms"
+    dict set description precharge "\{!CK_0"
+    expect_error {::lineslice::char::arcs $description} "*is not a list of !CLOCK terms"
+}
+
+test "a data run of one bit raises only that bit's clock" {
+    set description [char_case dom_or2_x2]
+    lassign [::lineslice::char::deck $description typ [file join $char_cases dom_or2_x2.spice] {A0 B0 CK_0 A1 B1 CK_1 VDD VSS}] text plan
+    set index [lsearch -exact [lmap run $plan {expr {[dict exists $run input] ? [dict get $run input] : ""}}] A1]
+    set block [lindex [char_blocks $text] $index]
+    expect_equal [lrange [char_pwl $block ck_1] 0 5] {0 0 0.1000 0 0.1667 1.2}
+    expect_equal [char_pwl $block ck_0] {0 0.0}
+    expect_equal [char_pwl $block b0] {0 0.0}
+}
+
+test "a leakage state with both clocks high raises both from precharge and counts their sources" {
+    set description [char_case dom_or2_x2]
+    set saved $::lineslice::char::leak_inputs
+    set ::lineslice::char::leak_inputs 6
+    set code [catch {::lineslice::char::deck $description typ [file join $char_cases dom_or2_x2.spice] {A0 B0 CK_0 A1 B1 CK_1 VDD VSS}} result]
+    set ::lineslice::char::leak_inputs $saved
+    if {$code} {
+        error $result
+    }
+    lassign $result text plan
+    set index [lsearch -exact $plan {kind leakage state {A0 0 B0 0 CK_0 1 A1 0 B1 0 CK_1 1}}]
+    set block [lindex [char_blocks $text] $index]
+    expect_equal [lrange [char_pwl $block ck_0] 0 5] {0 0 0.1000 0 0.1667 1.2}
+    expect_equal [lrange [char_pwl $block ck_1] 0 5] {0 0 0.1000 0 0.1667 1.2}
+    expect_equal [llength [lsearch -all -regexp $block {i\(vp_ck_0\) \+ 1.20 \* i\(vp_ck_1\)\)$}]] 1
+}
+
+# leakage states
+
+test "eight leaking inputs take every state, nine go by group" {
+    set description [char_case dom_or2_x2]
+    set active {A0 B0 CK_0 A1 B1 CK_1}
+    set saved $::lineslice::char::leak_inputs
+    set ::lineslice::char::leak_inputs 6
+    set every [::lineslice::char::leakage_runs $description $active]
+    set ::lineslice::char::leak_inputs 5
+    set grouped [::lineslice::char::leakage_runs $description $active]
+    set ::lineslice::char::leak_inputs $saved
+    expect_equal [llength $every] 64
+    expect_equal [dict exists [lindex $every 0] groups] 0
+    # all low, then seven more states of each bit
+    expect_equal [llength $grouped] 15
+    expect_equal [lindex $grouped 0] {kind leakage state {A0 0 B0 0 CK_0 0 A1 0 B1 0 CK_1 0} groups {0 1}}
+    expect_equal [lindex $grouped 1] {kind leakage state {A0 0 B0 0 CK_0 1 A1 0 B1 0 CK_1 0} groups 0}
+    expect_equal [lindex $grouped end] {kind leakage state {A0 0 B0 0 CK_0 0 A1 1 B1 1 CK_1 1} groups 1}
+}
+
+test "the array's leakage is the all-low state plus each bit's mean above it" {
+    set description [char_case dom_or4_k3_x3]
+    # the clock tracks reach no device
+    set active [lsearch -all -inline -not -regexp [::lineslice::char::inputs $description] {^CK[123]$}]
+    set runs [::lineslice::char::leakage_runs $description $active]
+    expect_equal [llength $runs] 94
+    expect_equal [::lineslice::char::input_groups $description $active] {{A0 B0 C0 D0 CK_0} {A1 B1 C1 D1 CK_1} {A2 B2 C2 D2 CK_2}}
+
+    # bit 0: 10 pW all low, 14 pW in its other state; bit 1: 10 and 20 pW. The mean of
+    # the four states of two independent bits is 10 + (12 - 10) + (15 - 10) = 17 pW.
+    set leakage [list {{A 0 B 0} 10e-12 {0 1}} {{A 1 B 0} 14e-12 0} {{A 0 B 1} 20e-12 1}]
+    expect_equal [format %.6g [::lineslice::char::leakage_mean $leakage]] 1.7e-11
+    expect_equal [format %.6g [::lineslice::char::leakage_mean [lreverse $leakage]]] 1.7e-11
+    expect_equal [format %.6g [::lineslice::char::leakage_mean {{{A 0} 10e-12} {{A 1} 14e-12}}]] 1.2e-11
+    expect_error {::lineslice::char::leakage_mean [lrange $leakage 1 end]} "*no leakage state has every group low"
+}
+
+# screen
+
+# a screen of three side states of CK at one point, with the delays of CK rising in ps
+proc char_screen {rise_delays} {
+    set runs {}
+    set values {}
+    foreach state {{A 0 B 1} {A 1 B 0} {A 1 B 1}} rise $rise_delays id {r0 r1 r2} {
+        lappend runs [dict create kind arc input CK state $state slew 0.040 load 0.010 \
+            arcs {{input CK output Y sense positive_unate}}]
+        dict set values ${id}_q1 -10e-15
+        dict set values ${id}_q2 -20e-15
+        dict set values ${id}_a0_d1 [expr {$rise * 1e-12}]
+        dict set values ${id}_a0_t1 30e-12
+        dict set values ${id}_a0_d2 200e-12
+        dict set values ${id}_a0_t2 50e-12
+    }
+    return [::lineslice::char::choose $runs $values]
+}
+
+test "the screen keeps the slowest side state in either order" {
+    # the other figures tie, so the first state stands for them
+    expect_equal [char_screen {100 120 110}] {{CK {}} {{A 0 B 1} {A 1 B 0}}}
+    expect_equal [char_screen {120 100 110}] {{CK {}} {{A 0 B 1}}}
+    expect_equal [char_screen {100 110 120}] {{CK {}} {{A 0 B 1} {A 1 B 1}}}
+}
+
+test "of side states that tie, the screen keeps the first" {
+    expect_equal [char_screen {100 100 100}] {{CK {}} {{A 0 B 1}}}
+    expect_equal [char_screen {90 120 120}] {{CK {}} {{A 0 B 1} {A 1 B 0}}}
+}
+
+test "the screen keeps a state that is slowest at one screened point only" {
+    set runs {}
+    set values {}
+    set index 0
+    foreach state {{A 0 B 1} {A 1 B 1}} delays {{100 200} {150 180}} {
+        foreach point {{0.010 0.002} {0.600 0.060}} delay $delays {
+            lassign $point slew load
+            lappend runs [dict create kind arc input CK state $state slew $slew load $load \
+                arcs {{input CK output Y sense positive_unate}}]
+            foreach {key value} [list q1 -10e-15 q2 -20e-15 a0_d1 [expr {$delay * 1e-12}] a0_t1 30e-12 a0_d2 200e-12 a0_t2 50e-12] {
+                dict set values r${index}_$key $value
+            }
+            incr index
+        }
+    }
+    expect_equal [::lineslice::char::choose $runs $values] {{CK {}} {{A 0 B 1} {A 1 B 1}}}
+}
+
+test "every side state is screened at the two corners and the standard point, and only there" {
+    set plan [::lineslice::char::plan [char_domino] {A B C D CK Y VDD VSS}]
+    set screen [::lineslice::char::screen $plan]
+    expect_equal [llength $screen] 45
+    set points {}
+    foreach run $screen {
+        expect_equal [dict get $run input] CK
+        dict incr points "[dict get $run slew] [dict get $run load]"
+    }
+    expect_equal $points {{0.010 0.002} 15 {0.040 0.010} 15 {0.600 0.060} 15}
+    expect_equal [::lineslice::char::screen [::lineslice::char::plan [char_inverter] {A VDD VSS Y}]] {}
+}
+
+test "the narrowed plan keeps every grid point of the kept side states and drops the others" {
+    set plan [::lineslice::char::plan [char_domino] {A B C D CK Y VDD VSS}]
+    set narrow [::lineslice::char::narrow $plan {{CK {}} {{A 1 B 0 C 0 D 0} {A 1 B 1 C 1 D 1}}}]
+    set counts {}
+    foreach run $narrow {
+        if {[dict get $run kind] eq "arc"} {
+            dict incr counts [dict get $run input]
+        }
+    }
+    expect_equal $counts {A 25 B 25 C 25 CK 50 D 25}
+    expect_equal [expr {[llength $plan] - [llength $narrow]}] 325
+}
+
+# settling and run lengths
+
+test "a dynamic cell's precharging edge settles 25 ps longer per fF of load, a static cell's does not" {
+    set static [::lineslice::char::schedule 0.040 0 [::lineslice::char::precharge_tail [char_inverter] 0.060]]
+    set dynamic [::lineslice::char::schedule 0.040 0 [::lineslice::char::precharge_tail [char_domino] 0.060]]
+    expect_equal [format %.4f [expr {[dict get $dynamic t2] - [dict get $static t2]}]] 1.5000
+    expect_equal [dict get $dynamic t1] [dict get $static t1]
+    set evaluation [::lineslice::char::schedule 0.040 1 [::lineslice::char::precharge_tail [char_domino] 0.002]]
+    expect_equal [format %.4f [expr {[dict get $evaluation t2] - [dict get $evaluation back]}]] 1.6167
+}
+
+test "a data run returns to precharge at the standard point only" {
+    lassign [::lineslice::char::deck [char_domino] typ [file join $char_cases dom_or4_k3.spice] {A B C D CK Y VDD VSS}] text plan
+    set blocks [char_blocks $text]
+    foreach run $plan block $blocks id [::lineslice::char::run_ids $plan] {
+        if {[dict get $run kind] ne "arc" || [dict get $run input] ne "A"} {
+            continue
+        }
+        set standard [expr {[dict get $run slew] == 0.040 && [dict get $run load] == 0.010}]
+        expect_equal [::lineslice::char::returns $run] $standard
+        expect_equal [llength [lsearch -all -regexp $block "^meas tran ${id}_(c2|a0_v2) "]] [expr {2 * $standard}]
+        # the transient ends 10 ps past t1 or t2
+        set times [::lineslice::char::schedule [dict get $run slew] 1 [::lineslice::char::precharge_tail [char_domino] [dict get $run load]]]
+        set end [dict get $times [expr {$standard ? "t2" : "t1"}]]
+        expect_equal [llength [lsearch -all -exact $block [format "tran 1p %.4fn 0 4p" [expr {$end + 0.01}]]]] 1
+    }
+}
+
+# job pool
+
+test "a job's follow-up runs once it has ended well, and a failing follow-up fails the job" {
+    file delete -force $char_scratch
+    foreach name {first second} {
+        file mkdir [file join $char_scratch $name]
+        file copy [file join $char_cases tiny.sp] [file join $char_scratch $name tiny.sp]
+    }
+    set ::char_followed {}
+    proc char_follow {} {
+        lappend ::char_followed second
+        return [list [list second [file join $::char_scratch second] 1 tiny.sp]]
+    }
+    expect_equal [::lineslice::char::run_pool [list [list first [file join $char_scratch first] 1 tiny.sp char_follow]] 2] {}
+    expect_equal $::char_followed second
+    expect_equal [file exists [file join $char_scratch second tiny.log]] 1
+    set failures [::lineslice::char::run_pool [list [list first [file join $char_scratch first] 1 tiny.sp {error "no run followed"}]] 2]
+    expect_equal $failures {{first {no run followed}}}
+    file delete -force $char_scratch
+}
+
+test "a state 0.09 % slower than the first ties with it, one 0.11 % slower does not" {
+    expect_equal [char_screen {100 100.09 90}] {{CK {}} {{A 0 B 1}}}
+    expect_equal [char_screen {100 100.11 90}] {{CK {}} {{A 0 B 1} {A 1 B 0}}}
+}
+
+test "a plan split into decks numbers its runs as the whole deck does" {
+    file delete -force $char_scratch
+    file mkdir $char_scratch
+    set description [char_domino]
+    set active {A B C D CK Y VDD VSS}
+    set netlist [file join $char_cases dom_or4_k3.spice]
+    set plan [::lineslice::char::plan $description $active]
+    set ::lineslice::char::decks [dict create {dom_or4_k3 typ} [dict create description $description \
+        netlist $netlist active $active devices 12 folder $char_scratch plan $plan]]
+    set saved $::lineslice::char::part_weight
+    set ::lineslice::char::part_weight 2000
+    set code [catch {::lineslice::char::part_jobs {dom_or4_k3 typ} run $plan} jobs]
+    set ::lineslice::char::part_weight $saved
+    if {$code} {
+        error $jobs
+    }
+    lassign [::lineslice::char::deck $description typ $netlist $active] - - whole
+    set keys {}
+    foreach {log part} [dict get $::lineslice::char::decks {dom_or4_k3 typ} run logs] {
+        lappend keys {*}$part
+    }
+    expect_equal $keys $whole
+    expect_equal [lmap job $jobs {lindex $job 3}] [lmap number [lsearch -all $jobs *] {string cat run [incr number] .sp}]
+    foreach job $jobs {
+        if {[lindex $job 2] > 2000} {
+            error "[lindex $job 3] weighs [lindex $job 2] device-ns"
+        }
+    }
+    expect_equal [llength [glob -directory $char_scratch run*.sp]] [llength $jobs]
+    file delete -force $char_scratch
+}

@@ -44,7 +44,7 @@ proc expect_failure_among {failures pattern} {
 }
 
 # built cells and the synthetic slice
-foreach cell {inv_1 tap_end test_slice inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3} {
+foreach cell {inv_1 tap_end dom_or4_k3 test_slice inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 row_tap_dom} {
     test "$cell passes" {
         expect_equal [case_failures . $cell] {}
     }
@@ -181,6 +181,23 @@ test "check_cli without a cell prints its usage" {
 }
 
 # tap slice supply stacks
+# phase select stub of a dynamic slice; dom_or4_k3's stub is exactly one landing tall
+test "a CK stub a grid step short of the landing's top fails under every track" {
+    expect_failures [case_failures phase_stub_0p005_low dom_or4_k3] 3 "phase select: CK Metal1 does not cover a Via1 landing under CK*"
+}
+
+test "a CK stub starting a grid step past the CK1 landing fails under CK1 alone" {
+    expect_failures [case_failures phase_stub_short_of_ck1 dom_or4_k3] 1 "phase select: CK Metal1 does not cover a Via1 landing under CK1 at 0.135 1.535 0.345 1.825"
+}
+
+test "a CK label on Metal2 finds no stub" {
+    expect_failure_among [case_failures phase_label_on_metal2 dom_or4_k3] "phase select: CK Metal1 does not cover a Via1 landing under CK3*"
+}
+
+test "a CK label in a row reaching into the slice before it fails" {
+    expect_failure_among [case_failures phase_label_across_slices row_tap_dom] "phase select: CK label at 3.500 1.535 5.370 1.825 lies across a slice edge"
+}
+
 test "a clock stub on an empty track of the tap slice fails" {
     expect_failure_among [case_failures tap_clock_on_empty_track tap_end] "empty tracks: Metal3 at 0.500 0.735 1.200 0.945 *"
 }

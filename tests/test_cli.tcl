@@ -35,11 +35,11 @@ test "char refuses an unknown corner, option or cell" {
 }
 
 test "unknown family names the built ones" {
-    expect_error {lineslice gen nand} "lineslice: gen: unknown family 'nand'; allowed: inv, tap_end"
+    expect_error {lineslice gen nand} "lineslice: gen: unknown family 'nand'; allowed: inv, tap_end, dom_or"
 }
 
 test "planned family says it is not built" {
-    expect_error {lineslice gen dom_or -fanin 4 -keeper K3} "lineslice: gen: family 'dom_or' is not built yet*"
+    expect_error {lineslice gen doe_nor -fanin 4 -keeper K3} "lineslice: gen: family 'doe_nor' is not built yet*"
 }
 
 test "unknown option names the allowed ones" {
@@ -59,6 +59,24 @@ test "fan-in just outside its range on both sides" {
 test "static slices take no fan-in or keeper" {
     expect_error {lineslice gen inv -fanin 4} "lineslice: gen inv: takes no -fanin"
     expect_error {lineslice gen tap_end -keeper K3} "lineslice: gen tap_end: takes no -keeper"
+}
+
+test "dom_or fan-in and keeper just outside their ranges, in one line each" {
+    expect_error {lineslice gen dom_or -fanin 0 -keeper K3} "lineslice: gen dom_or: fan-in '0' out of range; allowed: 1 to 16"
+    expect_error {lineslice gen dom_or -fanin 17 -keeper K3} "lineslice: gen dom_or: fan-in '17' out of range; allowed: 1 to 16"
+    expect_error {lineslice gen dom_or -fanin 4 -keeper K6} "lineslice: gen dom_or: unknown keeper 'K6'; allowed: K1, K2, K3, K4, K5"
+    foreach command {
+        {lineslice gen dom_or -fanin 0 -keeper K3}
+        {lineslice gen dom_or -fanin 17 -keeper K3}
+        {lineslice gen dom_or -fanin 4 -keeper K6}
+    } {
+        catch $command message
+        expect_equal [llength [split $message \n]] 1
+    }
+}
+
+test "dom_or without a sizing record names the missing record" {
+    expect_error {lineslice gen dom_or -fanin 8 -keeper K3} "lineslice: gen dom_or: dom_or8_k3: no sizing record */sizing/dom_or8_k3.tcl; the sizing search (gen -size) is not built yet"
 }
 
 test "keeper outside the ladder" {
@@ -135,8 +153,8 @@ test "pair placer refuses a third device" {
 test "slice widths in columns" {
     expect_equal [::lineslice::template::columns_of inv] 6
     expect_equal [::lineslice::template::columns_of tap_end] 8
-    expect_equal [::lineslice::template::columns_of dom_or 4] 15
-    expect_equal [::lineslice::template::columns_of dom_or 8] 19
+    expect_equal [::lineslice::template::columns_of dom_or 4] 16
+    expect_equal [::lineslice::template::columns_of dom_or 8] 20
     expect_equal [::lineslice::template::columns_of doe_nor 16] 36
     expect_error {::lineslice::template::columns_of nokit_family} "no slice width for family 'nokit_family'*"
 }

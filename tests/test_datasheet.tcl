@@ -12,6 +12,7 @@ set datasheet_views [file join $datasheet_cases views]
 set datasheet_cells [file join $datasheet_root cells]
 set datasheet_pdk_root [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}]
 set datasheet_scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lineslice_datasheet_[pid]]
+set datasheet_dynamic [file join $datasheet_tests cases datasheet]
 
 proc datasheet_ours {corner} {
     return [::lineslice::datasheet::library [::lineslice::datasheet::our_library_path $::datasheet_views $corner]]
@@ -115,13 +116,207 @@ test "our standard point must lie on our grid" {
 test "a pin, cell or library missing from either side fails" {
     set other [::lineslice::liberty::read [file join $datasheet_cases other_pin.lib]]
     expect_error {::lineslice::datasheet::corner_figures $other [datasheet_kit typ_1p20V_25C] inv_1 sg13g2_inv_1} \
-        "liberty: cell (sg13g2_inv_1) at *has no pin B"
+        "datasheet: cell (sg13g2_inv_1) at *has no pin B to set beside our B, *"
     expect_error {::lineslice::datasheet::corner_figures [datasheet_ours typ_1p20V_25C] [datasheet_kit typ_1p20V_25C] inv_2 sg13g2_inv_1} \
         "liberty: *lineslice_typ_1p20V_25C.lib: library lineslice_typ_1p20V_25C has no cell inv_2"
     expect_error {::lineslice::datasheet::corner_figures [datasheet_ours typ_1p20V_25C] [datasheet_kit typ_1p20V_25C] inv_1 sg13g2_inv_0} \
         "liberty: *sg13g2_stdcell_typ_1p20V_25C.lib: library sg13g2_stdcell_typ_1p20V_25C has no cell sg13g2_inv_0"
     expect_error {::lineslice::datasheet::check_corner [datasheet_ours typ_1p20V_25C] slow_1p08V_125C} \
         "datasheet: nom_voltage is 1.2 in *, corner slow_1p08V_125C needs 1.08"
+}
+
+# dynamic cell beside a static peer
+
+proc datasheet_dynamic_rows {{pins {Y X}} {clock {pin CK level low}}} {
+    set ours [::lineslice::liberty::read [file join $::datasheet_dynamic dom_or4_k3.lib]]
+    set kit [::lineslice::liberty::read [file join $::datasheet_dynamic sg13g2_or4_1.lib]]
+    return [::lineslice::datasheet::corner_figures $ours $kit dom_or4_k3 sg13g2_or4_1 $pins $clock]
+}
+
+test "a dynamic cell's topology: its options, peer pins and precharge clock" {
+    set topology [::lineslice::datasheet::topology dom_or4_k3 $datasheet_cells]
+    expect_equal [dict get $topology family] dom_or
+    expect_equal [dict get $topology keeper] K3
+    expect_equal [::lineslice::datasheet::peer $topology] sg13g2_or4_1
+    expect_equal [::lineslice::datasheet::peer_pins $topology] {Y X}
+    expect_equal [::lineslice::datasheet::precharge_clock $topology] {pin CK level low}
+
+    set static [::lineslice::datasheet::topology inv_1 $datasheet_cells]
+    expect_equal [::lineslice::datasheet::peer_pins $static] {}
+    expect_equal [::lineslice::datasheet::precharge_clock $static] {}
+    expect_equal [::lineslice::datasheet::precharge_clock {cell probe precharge CK}] {pin CK level high}
+    expect_error {::lineslice::datasheet::precharge_clock {cell probe precharge {CK & A}}} \
+        "datasheet: precharge 'CK & A' of cell probe is not a clock pin or its negation"
+}
+
+test "a garbled peer_pins list fails" {
+    foreach {entries message} {
+        "Y \{X"     "datasheet: peer_pins of cell probe is not a list of pairs, our pin and then the peer's: 'Y \{X'"
+        "Y X B"     "datasheet: peer_pins of cell probe is not a list of pairs, our pin and then the peer's: 'Y X B'"
+        "Y {X Z}"   "datasheet: peer_pins of cell probe: 'X Z' is not a pin name"
+        "Y X Y Z"   "datasheet: peer_pins of cell probe maps our pin Y twice"
+        "Y X B X"   "datasheet: peer_pins of cell probe maps two of our pins to the peer's X"
+    } {
+        expect_error {::lineslice::datasheet::peer_pins [dict create cell probe peer_pins $entries]} $message
+    }
+}
+
+test "the pin map must match both cells" {
+    # without the map, our Y has no counterpart
+    expect_error {datasheet_dynamic_rows {}} \
+        "datasheet: cell (sg13g2_or4_1) at *sg13g2_or4_1.lib:* has no pin Y to set beside our Y, *"
+    expect_error {datasheet_dynamic_rows {Y Z}} \
+        "datasheet: peer_pins maps our Y to the peer's Z, but cell (sg13g2_or4_1) at * has no pin Z"
+    expect_error {datasheet_dynamic_rows {Q X}} \
+        "datasheet: peer_pins maps our Q to the peer's X, but cell (dom_or4_k3) at * has no pin Q"
+    expect_error {datasheet_dynamic_rows {Y X CK A}} \
+        "datasheet: peer_pins maps the precharge clock CK, which has no counterpart at a static peer"
+    expect_error {datasheet_dynamic_rows {Y X B A}} \
+        "datasheet: our pin A is not in peer_pins, but the peer's A is mapped to our B"
+}
+
+test "rise-only arcs: rising rows and energy against a hand calculation" {
+    set rows [datasheet_dynamic_rows]
+    expect_equal [lrange [lmap row $rows {lindex $row 0}] 0 5] [list \
+        "A to Y delay, Y rising" "A to Y transition, Y rising" "A to Y energy per rising transition" \
+        "B to Y delay, Y rising" "B to Y transition, Y rising" "B to Y energy per rising transition"]
+    foreach row $rows {
+        if {[string match "* falling" [lindex $row 0]]} {
+            expect_equal [string match "CK to Y *" [lindex $row 0]] 1
+        }
+    }
+
+    # ours on the grid, the peer's the mean of its four values (0.105 ns, 0.0525 ns)
+    lassign [datasheet_row $rows "A to Y delay, Y rising"] label unit ours kit
+    datasheet_near $ours 90.0 1e-9
+    datasheet_near $kit 105.0 1e-9
+    lassign [datasheet_row $rows "A to Y transition, Y rising"] label unit ours kit
+    datasheet_near $ours 35.0 1e-9
+    datasheet_near $kit 52.5 1e-9
+
+    # ours 0.0114 + 0.010 * 1.2^2 = 0.0258 pJ. The peer's rise_power is 0.011 pJ at the
+    # point, so 0.0254 pJ; its fall_power (0.023 pJ) would give 0.0374 pJ, and the
+    # average of both edges 0.0242 pJ.
+    lassign [datasheet_row $rows "A to Y energy per rising transition"] label unit ours kit
+    expect_equal $unit fJ
+    datasheet_near $ours 25.8 1e-9
+    datasheet_near $kit 25.4 1e-9
+    lassign [datasheet_row $rows "B to Y energy per rising transition"] label unit ours kit
+    datasheet_near $ours 25.9 1e-9
+    datasheet_near $kit 26.4 1e-9
+
+    lassign [datasheet_row $rows "D input capacitance"] label unit ours kit
+    datasheet_near $ours 2.1 1e-9
+    datasheet_near $kit 2.4 1e-9
+}
+
+test "clock arc: evaluation and precharge rows with no peer figure" {
+    set rows [datasheet_dynamic_rows]
+    expect_equal [lrange [lmap row $rows {lindex $row 0}] 12 end] [list \
+        "CK to Y delay, Y rising (evaluation)" "CK to Y delay, Y falling (precharge)" \
+        "CK to Y transition, Y rising (evaluation)" "CK to Y transition, Y falling (precharge)" \
+        "CK to Y energy per transition (evaluation and precharge)" \
+        "A input capacitance" "B input capacitance" "C input capacitance" "D input capacitance" \
+        "CK input capacitance" leakage]
+    foreach {label expected} {
+        "CK to Y delay, Y rising (evaluation)" 93.0
+        "CK to Y delay, Y falling (precharge)" 284.0
+        "CK to Y transition, Y rising (evaluation)" 35.0
+        "CK to Y transition, Y falling (precharge)" 85.0
+        "CK input capacitance" 4.7
+    } {
+        lassign [datasheet_row $rows $label] label unit ours kit
+        datasheet_near $ours $expected 1e-9
+        expect_equal $kit ""
+    }
+
+    # (0.0110 + 0.0190 + 0.010 * 1.2^2) / 2 = 0.0222 pJ
+    lassign [datasheet_row $rows "CK to Y energy per transition (evaluation and precharge)"] label unit ours kit
+    datasheet_near $ours 22.2 1e-9
+    expect_equal $kit ""
+
+    set lines [::lineslice::datasheet::figure_table dom_or4_k3 sg13g2_or4_1 $rows]
+    foreach expected [list \
+        "| CK to Y delay, Y rising (evaluation) | ps | 93.00 | \u2014 | \u2014 |" \
+        "| CK input capacitance | fF | 4.700 | \u2014 | \u2014 |" \
+        "| A to Y energy per rising transition | fJ | 25.80 | 25.40 | 1.02 |"] {
+        if {$expected ni $lines} {
+            error "no line '$expected' in: [join $lines \n]"
+        }
+    }
+
+    # a precharged cell needs an arc from its clock
+    expect_error {::lineslice::datasheet::corner_figures [datasheet_ours typ_1p20V_25C] [datasheet_kit typ_1p20V_25C] \
+            inv_1 sg13g2_inv_1 {} {pin CK1 level low}} \
+        "datasheet: cell (inv_1) at * is precharged by CK1 but has no arc from it"
+}
+
+test "a clock edge's phase follows the arc's sense and the precharge level" {
+    foreach {sense level edge expected} {
+        positive_unate low rise evaluation
+        positive_unate low fall precharge
+        negative_unate low rise precharge
+        negative_unate low fall evaluation
+        positive_unate high rise precharge
+        positive_unate high fall evaluation
+    } {
+        set timing [dict create type timing args {} file probe.lib line 1 attributes [dict create timing_sense $sense]]
+        expect_equal [::lineslice::datasheet::phase [dict create pin CK level $level] $timing $edge] $expected
+    }
+    set timing [dict create type timing args {} file probe.lib line 7 attributes {timing_sense non_unate}]
+    expect_error {::lineslice::datasheet::phase {pin CK level low} $timing rise} \
+        "datasheet: the arc from clock CK at probe.lib:7 is non_unate, so its edges have no phase"
+}
+
+test "arcs with falling tables only or an incomplete edge fail" {
+    set library [::lineslice::liberty::read [file join $datasheet_dynamic broken_arcs.lib]]
+    expect_error {::lineslice::datasheet::arc_edges [::lineslice::liberty::cell $library fall_only] Y A} \
+        "datasheet: arc A to Y of cell (fall_only) at * has falling tables only, *"
+    expect_error {::lineslice::datasheet::arc_edges [::lineslice::liberty::cell $library uneven] Y A} \
+        "datasheet: arc A to Y of cell (uneven) at * has 1 cell_rise, 0 rise_transition and 1 rise_power tables, and needs one of each"
+    expect_error {::lineslice::datasheet::energy $library [::lineslice::liberty::cell $library uneven] Y A 1 fall} \
+        "datasheet: energy of edges 'fall'; allowed: *"
+}
+
+test "the datasheet of a dynamic cell: operation, pin map and rising energy" {
+    set topology [::lineslice::datasheet::topology dom_or4_k3 $datasheet_cells]
+    set ours [::lineslice::liberty::read [file join $datasheet_dynamic dom_or4_k3.lib]]
+    set rows [datasheet_dynamic_rows]
+    set text [::lineslice::datasheet::markdown $topology sg13g2_or4_1 [::lineslice::datasheet::thresholds $ours] \
+        {{area um2 29.0304 14.5152}} [list typ_1p20V_25C $rows] {typ_1p20V_25C {ours.lib probe kit.lib}}]
+    set lines [split $text \n]
+    foreach expected [list \
+        "## Operation" \
+        "    E = (rise_power + fall_power + C_load * VDD^2) / 2" \
+        "    E_rise = rise_power + C_load * VDD^2" \
+        "| A to Y energy per rising transition | fJ | 25.80 | 25.40 | 1.02 |" \
+        "| CK to Y delay, Y falling (precharge) | ps | 284.0 | \u2014 | \u2014 |"] {
+        if {$expected ni $lines} {
+            error "no line '$expected' in the datasheet"
+        }
+    }
+    foreach phrase {
+        "Rows use our pin names, and the peer's pin X is set beside our Y."
+        "It precharges while CK is low and evaluates while CK is high."
+        "Its data inputs (A, B, C and D) must be stable or low before CK rises, and while CK is high they may only rise."
+        "Our figures for the data inputs are taken in evaluation, with CK already high, while the peer's are those of a static gate."
+    } {
+        if {[string first $phrase $text] < 0} {
+            error "no '$phrase' in the datasheet"
+        }
+    }
+    expect_equal [expr {[lsearch $lines "## Operation"] < [lsearch $lines "## Definitions"]}] 1
+
+    # rising arcs alone define their own terms
+    set rising [lmap row $rows {
+        if {[string match "CK to Y *" [lindex $row 0]]} continue
+        set row
+    }]
+    set text [::lineslice::datasheet::markdown [dict remove $topology precharge] sg13g2_or4_1 [::lineslice::datasheet::thresholds $ours] \
+        {{area um2 29.0304 14.5152}} [list typ_1p20V_25C $rising] {typ_1p20V_25C {ours.lib probe kit.lib}}]
+    expect_equal [string match "*E = (rise_power*" $text] 0
+    expect_equal [string match "*## Operation*" $text] 0
+    expect_equal [string match "*Here rise_power is the arc's internal energy at the standard point, C_load is 0.010 pF and VDD *" $text] 1
 }
 
 test "significant digits" {
@@ -162,6 +357,9 @@ test "the script writes the datasheet and a second run gives the same bytes" {
         }
     }
     expect_equal [string match "*`make datasheets`*" $first] 1
+    expect_equal [string match "*## Operation*" $first] 0
+    expect_equal [string match "*E_rise*" $first] 0
+    expect_equal [string match "*peer's pin*" $first] 0
     expect_equal [regexp {20[0-9][0-9]-[0-9][0-9]|[0-9a-f]{40}} $first] 0
 }
 

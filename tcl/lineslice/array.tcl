@@ -69,9 +69,10 @@ proc ::lineslice::array {args} {
     return $name
 }
 
-# A0 for bit 0 of A, but N1_0 for bit 0 of N1
+# A0 for bit 0 of A, but N1_0 for bit 0 of N1, and CK_0 for CK, whose bit 1 would be
+# the clock track CK1
 proc ::lineslice::bit_net {port bit} {
-    if {[string is digit [string index $port end]]} {
+    if {[string is digit [string index $port end]] || $port eq "CK"} {
         return ${port}_$bit
     }
     return $port$bit
@@ -104,23 +105,29 @@ proc ::lineslice::row {args} {
     set ports [dict create IN {class input use signal}]
     set instances {}
     set labels {}
+    set extra {}
     foreach entry $slices {
         lassign $entry slice x0 width
         set connections {}
+        # a slice with an output takes the track at A, a tap slice carries it as D
+        set data_in [expr {[dict exists $slice ports Y] ? "A" : "D"}]
         dict for {port info} [dict get $slice ports] {
-            switch -- $port {
-                A - D {
-                    lappend connections $data_net
+            if {$port eq $data_in} {
+                lappend connections $data_net
+            } elseif {$port eq "Y"} {
+                incr count
+                set data_net N$count
+                dict set ports $data_net {class output use signal}
+                lappend connections $data_net
+            } elseif {$port in {CK1 CK2 CK3 VDD VSS}} {
+                lappend connections $port
+            } else {
+                if {[dict exists $ports $port]} {
+                    fail "row $name: two slices have an input $port"
                 }
-                Y {
-                    incr count
-                    set data_net N$count
-                    dict set ports $data_net {class output use signal}
-                    lappend connections $data_net
-                }
-                default {
-                    lappend connections $port
-                }
+                dict set ports $port $info
+                lappend extra [list $port $x0]
+                lappend connections $port
             }
         }
         lappend instances [list X[llength $instances] [dict get $slice cell] $connections]
@@ -152,6 +159,19 @@ proc ::lineslice::row {args} {
             }
         }
     }
+    foreach entry $slices {
+        lassign $entry slice x0 width
+        foreach item $extra {
+            lassign $item port at
+            if {$at != $x0} {
+                continue
+            }
+            foreach shape [slice_pin_shapes $slice $port $width] {
+                lassign $shape layer x1 y1 x2 y2
+                lappend labels [list $port $layer [expr {$x0 + $x1}] $y1 [expr {$x0 + $x2}] $y2]
+            }
+        }
+    }
     set first [lindex $slices 0 0]
     set first_width [lindex $slices 0 2]
     foreach port {CK1 CK2 CK3 VDD VSS} {
@@ -167,7 +187,7 @@ proc ::lineslice::cell_width {topology} {
     if {[dict exists $topology width]} {
         return [dict get $topology width]
     }
-    return [template::width_of [dict get $topology family]]
+    return [slice_width $topology]
 }
 
 proc ::lineslice::slice_pin_shapes {slice port width} {
@@ -246,6 +266,37 @@ proc ::lineslice::build_tiled {name placements ports instances labels width heig
     }
     dict set arrays $name [dict create cell $name family array ports $ports devices {} function {} \
         instances $instances width $width height $height pins $pins]
+    set precharge [tiled_precharge $instances]
+    if {[llength $precharge]} {
+        dict set arrays $name precharge $precharge
+    }
     netlist::write_file [build_path cells $name.tcl] [netlist::description [dict get $arrays $name] $width $height]
     return $name
+}
+
+# The precharging clocks of a tiled cell, one !CLOCK term for each slice's clock net as
+# the cell names it, in instance order
+proc ::lineslice::tiled_precharge {instances} {
+    set terms {}
+    foreach instance $instances {
+        lassign $instance inst cell connections
+        set slice [topology_of $cell]
+        if {![dict exists $slice precharge]} {
+            continue
+        }
+        set map [dict create]
+        foreach port [dict keys [dict get $slice ports]] net $connections {
+            dict set map $port $net
+        }
+        foreach term [dict get $slice precharge] {
+            if {![regexp {^!([A-Za-z_][A-Za-z0-9_]*)$} $term -> clock] || ![dict exists $map $clock]} {
+                error "$cell: precharge term '$term' is not !CLOCK of one of its ports"
+            }
+            set term "![dict get $map $clock]"
+            if {$term ni $terms} {
+                lappend terms $term
+            }
+        }
+    }
+    return $terms
 }

@@ -17,6 +17,20 @@ namespace eval ::lineslice::char {
     # ns before the first input edge, and after each ramp until the next
     variable lead 0.1
     variable settle 1.5
+    # ns per pF of load added to the settling of a dynamic cell's precharging edge
+    variable precharge_settle 25.0
+    # ns from the end of a dynamic cell's evaluating clock edge to the data input's edge
+    variable clock_hold 0.5
+    # ns over which a leakage state reached by a transient is averaged, after settling
+    variable leak_average 2.0
+    # inputs up to which every leakage state is simulated; an array goes by bit beyond
+    variable leak_inputs 8
+    # slew and load at which every side state is screened before the full grid, and the
+    # share of the slowest within which two states count as tied
+    variable screen_points {{0.010 0.002} {0.600 0.060} {0.040 0.010}}
+    variable screen_tie 0.001
+    # simulated time of one ngspice process times the devices, device-ns, about 15 s
+    variable part_weight 3000
     # share of VDD within which an output counts as settled at the end of a window
     variable settled 0.02
     # print step, and the largest internal step; against 1 ps, 4 ps moved the delays of
@@ -66,7 +80,55 @@ proc ::lineslice::char::read_description {path} {
             fail "$path: port $port has no class input, output or inout"
         }
     }
+    dict for {output expression} [dict get $description functions] {
+        clock_of $description $output
+    }
     return $description
+}
+
+# The clocks of a dynamic cell, or nothing for a static cell. Each clock precharges its
+# outputs while low, and a tiled cell has one clock a bit.
+proc ::lineslice::char::precharge_of {description} {
+    if {![dict exists $description precharge]} {
+        return {}
+    }
+    set cell [dict get $description cell]
+    set text [dict get $description precharge]
+    if {[catch {llength $text} count] || $count == 0} {
+        fail "$cell: precharge '$text' is not a list of !CLOCK terms"
+    }
+    set clocks {}
+    foreach term $text {
+        if {![regexp {^!([A-Za-z_][A-Za-z0-9_]*)$} $term -> clock]} {
+            fail "$cell: precharge '$term' is not of the form !CLOCK; char handles only cells that precharge while their clock is low"
+        }
+        if {$clock ni [inputs $description]} {
+            fail "$cell: precharge names '$clock', which is no input"
+        }
+        if {$clock in $clocks} {
+            fail "$cell: precharge names '$clock' twice"
+        }
+        lappend clocks $clock
+    }
+    return $clocks
+}
+
+# The precharge clock of an output, the one clock in its function's support, or nothing
+# for a static cell
+proc ::lineslice::char::clock_of {description output} {
+    set clocks [precharge_of $description]
+    if {![llength $clocks]} {
+        return {}
+    }
+    set support [names [dict get $description functions $output]]
+    set found [lmap clock $clocks {
+        if {$clock in $support} {set clock} else continue
+    }]
+    if {[llength $found] != 1} {
+        set what [expr {[llength $found] ? "the clocks [join $found {, }]" : "no precharge clock"}]
+        fail "[dict get $description cell]: $output depends on $what; char times an output of a dynamic cell only with one clock"
+    }
+    return [lindex $found 0]
 }
 
 # Port order of the subcircuit and the nets that reach a device terminal
@@ -150,7 +212,8 @@ proc ::lineslice::char::states {names} {
 }
 
 # One arc per input and output that the function links, with the side states in which
-# the input switches the output
+# the input switches the output. In a dynamic cell a data input is timed in evaluation
+# only, with the clock at its evaluating level, and rises once, so its arc has one edge.
 proc ::lineslice::char::arcs {description} {
     set inputs [inputs $description]
     set result {}
@@ -161,13 +224,19 @@ proc ::lineslice::char::arcs {description} {
                 fail "[dict get $description cell]: function of $output names '$name', which is no input"
             }
         }
+        set clock [clock_of $description $output]
         foreach input $support {
             set side [lsearch -all -inline -not -exact $support $input]
+            set fixed {}
+            if {$clock ne "" && $input ne $clock} {
+                set side [lsearch -all -inline -not -exact $side $clock]
+                set fixed [list $clock 1]
+            }
             set senses {}
             set sensitising {}
             foreach state [states $side] {
-                set low [evaluate $expression [dict merge $state [list $input 0]]]
-                set high [evaluate $expression [dict merge $state [list $input 1]]]
+                set low [evaluate $expression [dict merge $state $fixed [list $input 0]]]
+                set high [evaluate $expression [dict merge $state $fixed [list $input 1]]]
                 if {$low != $high} {
                     lappend sensitising $state
                     dict set senses [expr {$high ? "positive_unate" : "negative_unate"}] 1
@@ -179,11 +248,23 @@ proc ::lineslice::char::arcs {description} {
             if {[dict size $senses] > 1} {
                 fail "[dict get $description cell]: $input to $output is not unate, which char does not handle yet"
             }
-            lappend result [dict create input $input output $output \
+            set arc [dict create input $input output $output \
                 sense [lindex [dict keys $senses] 0] states $sensitising]
+            if {[llength $fixed]} {
+                dict set arc clock $fixed
+            }
+            lappend result $arc
         }
     }
     return $result
+}
+
+# Output edges an arc times: both, or in evaluation the one that the rising input gives
+proc ::lineslice::char::output_edges {arc} {
+    if {![dict exists $arc clock]} {
+        return {rise fall}
+    }
+    return [expr {[dict get $arc sense] eq "positive_unate" ? "rise" : "fall"}]
 }
 
 proc ::lineslice::char::ports_of {description class} {
@@ -221,25 +302,30 @@ proc ::lineslice::char::held {description state} {
 # plan
 
 # The runs of one cell and corner: transients for every input, side state, slew and load,
-# one transient for the capacitance of each input with no arc, and an operating point
-# for every state of the inputs that reach a device. Arcs from one input in one side state
-# share their transients, with every output carrying the same load.
+# one transient for the capacitance of each input with no arc, and the leakage states.
+# Arcs from one input in one side state share their transients, with every output
+# carrying the same load. A run in evaluation carries the clock and its evaluating level.
 proc ::lineslice::char::plan {description active} {
     variable slews
     variable loads
     set runs {}
     set groups [dict create]
     foreach arc [arcs $description] {
+        set clock [expr {[dict exists $arc clock] ? [dict get $arc clock] : {}}]
         foreach state [dict get $arc states] {
-            dict lappend groups [list [dict get $arc input] $state] $arc
+            dict lappend groups [list [dict get $arc input] $state $clock] $arc
         }
     }
     set timed {}
     dict for {key group} $groups {
-        lassign $key input state
+        lassign $key input state clock
         foreach slew $slews {
             foreach load $loads {
-                lappend runs [dict create kind arc input $input arcs $group state $state slew $slew load $load]
+                set run [dict create kind arc input $input arcs $group state $state slew $slew load $load]
+                if {[llength $clock]} {
+                    dict set run clock $clock
+                }
+                lappend runs $run
             }
         }
         dict set timed $input 1
@@ -249,24 +335,202 @@ proc ::lineslice::char::plan {description active} {
             lappend runs [dict create kind capacitance input $input]
         }
     }
-    set leaking [lmap input [inputs $description] {
-        if {$input in $active} {set input} else continue
-    }]
-    foreach state [states $leaking] {
-        lappend runs [dict create kind leakage state $state]
+    foreach run [leakage_runs $description $active] {
+        lappend runs $run
     }
     return $runs
 }
 
+# Every state of the inputs that reach a device, or, past leak_inputs of them, every
+# state of one group at a time with the other groups low. A group is the inputs that
+# outputs link, such as one bit of an array, and each grouped run names the groups it
+# belongs to.
+proc ::lineslice::char::leakage_runs {description active} {
+    variable leak_inputs
+    set leaking [lmap input [inputs $description] {
+        if {$input in $active} {set input} else continue
+    }]
+    if {[llength $leaking] <= $leak_inputs} {
+        return [lmap state [states $leaking] {dict create kind leakage state $state}]
+    }
+
+    set groups [input_groups $description $leaking]
+    set low [dict create]
+    foreach input $leaking {
+        dict set low $input 0
+    }
+    set every {}
+    for {set number 0} {$number < [llength $groups]} {incr number} {
+        lappend every $number
+    }
+    set runs [list [dict create kind leakage state $low groups $every]]
+    set number 0
+    foreach group $groups {
+        foreach state [lrange [states $group] 1 end] {
+            lappend runs [dict create kind leakage state [dict merge $low $state] groups $number]
+        }
+        incr number
+    }
+    return $runs
+}
+
+# The inputs of a list that share an output, directly or through other inputs, as groups
+# in input order; an input on no output's function is a group of its own
+proc ::lineslice::char::input_groups {description inputs} {
+    set group_of [dict create]
+    foreach input $inputs {
+        dict set group_of $input $input
+    }
+    dict for {output expression} [dict get $description functions] {
+        set linked [lmap name [names $expression] {
+            if {$name in $inputs} {set name} else continue
+        }]
+        if {![llength $linked]} {
+            continue
+        }
+        set target [dict get $group_of [lindex $linked 0]]
+        foreach name $linked {
+            set old [dict get $group_of $name]
+            dict for {input group} $group_of {
+                if {$group eq $old} {
+                    dict set group_of $input $target
+                }
+            }
+        }
+    }
+    set groups [dict create]
+    foreach input $inputs {
+        dict lappend groups [dict get $group_of $input] $input
+    }
+    return [dict values $groups]
+}
+
+# screen
+
+# The clock level an arc run holds, or nothing
+proc ::lineslice::char::run_clock {run} {
+    return [expr {[dict exists $run clock] ? [dict get $run clock] : {}}]
+}
+
+# Side states of each input of a plan, by input and clock level
+proc ::lineslice::char::side_states {plan} {
+    set result [dict create]
+    foreach run $plan {
+        if {[dict get $run kind] ne "arc"} {
+            continue
+        }
+        set key [list [dict get $run input] [run_clock $run]]
+        if {![dict exists $result $key] || [dict get $run state] ni [dict get $result $key]} {
+            dict lappend result $key [dict get $run state]
+        }
+    }
+    return $result
+}
+
+# The runs of a plan that screen side states: those of an input with several side
+# states, at the screened points
+proc ::lineslice::char::screen {plan} {
+    variable screen_points
+    set several [dict filter [side_states $plan] script {key states} {
+        expr {[llength $states] > 1}
+    }]
+    set result {}
+    foreach run $plan {
+        if {[dict get $run kind] ne "arc" || ![dict exists $several [list [dict get $run input] [run_clock $run]]]} {
+            continue
+        }
+        foreach point $screen_points {
+            lassign $point slew load
+            if {[dict get $run slew] == $slew && [dict get $run load] == $load} {
+                lappend result $run
+            }
+        }
+    }
+    return $result
+}
+
+# The side states that the screen keeps for the full grid, by input and clock level: at
+# every screened point, for every output, the state with the largest delay, transition
+# and supply charge of each edge. States within screen_tie of the largest tie, and the
+# first of them in the plan is kept. Ties come from inputs that the layout makes alike,
+# such as the legs of an OR, and keeping one of them changes no table by more than the
+# tie.
+#
+# The side states differ only in which legs of the pull-down conduct, and slew and load
+# scale the delays of all of them much alike, so the slowest state at two opposite
+# corners and at the standard point is the slowest between them too. The screen misses a
+# state whose figure crosses the kept one's twice inside the grid, or one that is
+# slowest only at a point inside it. The table then holds the next slowest state there,
+# which near a crossing differs from the slowest by very little. On dom_or4_k3 the
+# transition of CK falling crosses once, from all inputs high at light loads to one
+# input high at heavy loads, and both states are kept. At every grid point and corner
+# the two states kept gave the slowest figures of all 15 to within 0.002 %.
+proc ::lineslice::char::choose {runs values} {
+    variable screen_tie
+    set figures [dict create]
+    foreach run $runs id [run_ids $runs] {
+        set key [list [dict get $run input] [run_clock $run]]
+        set point [list [dict get $run slew] [dict get $run load]]
+        set state [dict get $run state]
+        set windows [expr {[dict exists $run clock] ? {1} : {1 2}}]
+        foreach window $windows {
+            dict lappend figures [list $key $point q$window] \
+                [list $state [expr {-[dict get $values ${id}_q$window]}]]
+        }
+        set number 0
+        foreach arc [dict get $run arcs] {
+            set tag ${id}_a$number
+            incr number
+            foreach window $windows {
+                foreach figure [list d$window t$window] {
+                    dict lappend figures [list $key $point [dict get $arc output] $figure] \
+                        [list $state [dict get $values ${tag}_$figure]]
+                }
+            }
+        }
+    }
+    set kept [dict create]
+    dict for {figure entries} $figures {
+        set key [lindex $figure 0]
+        set top [tcl::mathfunc::max {*}[lmap entry $entries {lindex $entry 1}]]
+        foreach entry $entries {
+            lassign $entry slowest value
+            if {$value >= $top - $screen_tie * abs($top)} {
+                break
+            }
+        }
+        if {![dict exists $kept $key] || $slowest ni [dict get $kept $key]} {
+            dict lappend kept $key $slowest
+        }
+    }
+    return $kept
+}
+
+# The plan without the side states that the screen dropped
+proc ::lineslice::char::narrow {plan kept} {
+    return [lmap run $plan {
+        if {[dict get $run kind] eq "arc"} {
+            set key [list [dict get $run input] [run_clock $run]]
+            if {[dict exists $kept $key] && [dict get $run state] ni [dict get $kept $key]} {
+                continue
+            }
+        }
+        set run
+    }]
+}
+
 # deck
 
-proc ::lineslice::char::deck {description corner_name netlist active} {
+# The deck of some runs, by default the whole plan of the cell; the runs are numbered
+# from offset
+proc ::lineslice::char::deck {description corner_name netlist active {runs {}} {offset 0}} {
     variable lead
     variable settle
     variable step
     variable max_step
     variable standard_slew
     variable standard_load
+    variable leak_average
     set corner [corner $corner_name]
     set cell [dict get $description cell]
     set vdd [dict get $corner vdd]
@@ -300,13 +564,15 @@ proc ::lineslice::char::deck {description corner_name netlist active} {
     }
     lappend lines ".control" "set num_threads=1"
 
-    set plan [plan $description $active]
+    set plan [expr {[llength $runs] ? $runs : [plan $description $active]}]
+    set clocks [precharge_of $description]
     set keys {}
-    set index 0
+    set index $offset
     foreach run $plan {
         set id r$index
         incr index
         set held [held $description {}]
+        set raised [expr {[dict exists $run clock] ? [dict keys [dict get $run clock]] : {}}]
         switch -- [dict get $run kind] {
             arc {
                 set held [held $description [dict get $run state]]
@@ -323,10 +589,29 @@ proc ::lineslice::char::deck {description corner_name netlist active} {
                 set held [held $description [dict get $run state]]
                 set moving ""
                 set load 0
+                set raised [lmap clock $clocks {
+                    if {[dict get $held $clock]} {set clock} else continue
+                }]
             }
         }
+        set evaluation [expr {[llength $raised] > 0}]
+
+        # a run in evaluation starts in precharge and raises its clocks at the lead
+        foreach clock $raised {
+            set times [schedule $standard_slew 1]
+            dict set held $clock 0
+            set rise [dict get $times clock_rise]
+            set ramp [dict get $times clock_ramp]
+            set pwl [format "0 0 %.4fn 0 %.4fn %g" $rise [expr {$rise + $ramp}] $vdd]
+            if {$moving ne ""} {
+                set times [schedule $slew 1 [precharge_tail $description $load]]
+                set fall [dict get $times clock_fall]
+                append pwl [format " %.4fn %g %.4fn 0" $fall $vdd [expr {$fall + $ramp}]]
+            }
+            lappend lines "alter @vp_[string tolower $clock]\[pwl\] = \[ $pwl \]"
+        }
         foreach input [inputs $description] {
-            if {$input ne $moving} {
+            if {$input ne $moving && $input ni $raised} {
                 lappend lines "alter @vp_[string tolower $input]\[pwl\] = \[ 0 [expr {[dict get $held $input] * $vdd}] \]"
             }
         }
@@ -339,37 +624,58 @@ proc ::lineslice::char::deck {description corner_name netlist active} {
         if {$moving eq ""} {
             set terms [list "$vdd * i(vs_[string tolower [power_supply $description]])"]
             dict for {input value} $held {
-                if {$value} {
+                if {$value || $input in $raised} {
                     lappend terms "$vdd * i(vp_[string tolower $input])"
                 }
             }
-            lappend lines "op" "let ${id}_p = -([join $terms { + }])"
+            if {$evaluation} {
+                # An operating point may find the dynamic node low with the clock high
+                # and every input low, so the state is reached by a transient from
+                # precharge. The trapezoidal rule leaves its source currents ringing by
+                # tens of nanoamperes, so this transient alone runs with Gear's method,
+                # which gave the operating point's leakage to four digits.
+                set from [expr {$rise + $ramp + $settle}]
+                set to [expr {$from + $leak_average}]
+                lappend lines "option method=gear" \
+                    [format "tran %s %.4fn 0 %s" $step $to $max_step] \
+                    "option method=trap" \
+                    "let ${id}_w = -([join $terms { + }])" \
+                    [format "meas tran ${id}_e integ ${id}_w from=%.4fn to=%.4fn" $from $to] \
+                    "let ${id}_p = ${id}_e / [format %g [expr {$leak_average * 1e-9}]]"
+            } else {
+                lappend lines "op" "let ${id}_p = -([join $terms { + }])"
+            }
             lappend lines "echo \"char ${id}_p \$&${id}_p\""
             lappend keys ${id}_p
             lappend lines "destroy all"
             continue
         }
 
-        # the input rises at t0 and falls at t1; each window ends one settle time after
-        # its ramp
-        set ramp [expr {$slew / 0.6}]
-        set t0 $lead
-        set t1 [expr {$t0 + $ramp + $settle}]
-        set t2 [expr {$t1 + $ramp + $settle}]
-        set pwl [format "0 0 %.4fn 0 %.4fn %g %.4fn %g %.4fn 0" $t0 [expr {$t0 + $ramp}] $vdd $t1 $vdd [expr {$t1 + $ramp}]]
+        # the input rises at t0 and falls at back; each window ends one settle time
+        # after its ramp, a precharging one later
+        if {!$evaluation} {
+            set times [schedule $slew 0 [precharge_tail $description $load]]
+        }
+        dict with times {}
+        set pwl [format "0 0 %.4fn 0 %.4fn %g %.4fn %g %.4fn 0" $t0 [expr {$t0 + $ramp}] $vdd $back $vdd [expr {$back + $ramp}]]
         lappend lines "alter @vp_[string tolower $moving]\[pwl\] = \[ $pwl \]"
-        # a little past t2, so the level at t2 lies inside the run
-        lappend lines [format "tran %s %.4fn 0 %s" $step [expr {$t2 + 0.01}] $max_step]
+        # a little past the end, so the level there lies inside the run
+        set returns [returns $run]
+        set end [expr {$returns ? $t2 : $t1}]
+        lappend lines [format "tran %s %.4fn 0 %s" $step [expr {$end + 0.01}] $max_step]
         set half [expr {$vdd / 2.0}]
         set low [expr {$vdd * 0.2}]
         set high [expr {$vdd * 0.8}]
         set source i(vp_[string tolower $moving])
         set supply i(vs_[string tolower [power_supply $description]])
-        set measures [list \
-            ${id}_q1 "integ $supply from=[format %.4fn $t0] to=[format %.4fn $t1]" \
-            ${id}_q2 "integ $supply from=[format %.4fn $t1] to=[format %.4fn $t2]" \
-            ${id}_c1 "integ $source from=[format %.4fn $t0] to=[format %.4fn $t1]" \
-            ${id}_c2 "integ $source from=[format %.4fn $t1] to=[format %.4fn $t2]"]
+        set measures [list ${id}_q1 "integ $supply from=[format %.4fn $t0] to=[format %.4fn $t1]"]
+        if {!$evaluation} {
+            lappend measures ${id}_q2 "integ $supply from=[format %.4fn $t1] to=[format %.4fn $t2]"
+        }
+        lappend measures ${id}_c1 "integ $source from=[format %.4fn $t0] to=[format %.4fn $t1]"
+        if {$returns} {
+            lappend measures ${id}_c2 "integ $source from=[format %.4fn $back] to=[format %.4fn $t2]"
+        }
         if {[dict get $run kind] eq "arc"} {
             set in v($moving)
             set number 0
@@ -382,7 +688,12 @@ proc ::lineslice::char::deck {description corner_name netlist active} {
                 } else {
                     lassign {fall rise} first second
                 }
+                # in evaluation the output returns with the clock, which is not this arc
+                set windows [expr {$evaluation ? {1} : {1 2}}]
                 foreach edge [list $first $second] window {1 2} direction {rise fall} {
+                    if {$window ni $windows} {
+                        continue
+                    }
                     lappend measures ${tag}_d$window "trig $in val=$half $direction=1 targ $output val=$half $edge=1"
                     if {$edge eq "rise"} {
                         lappend measures ${tag}_t$window "trig $output val=$low rise=1 targ $output val=$high rise=1"
@@ -391,7 +702,9 @@ proc ::lineslice::char::deck {description corner_name netlist active} {
                     }
                 }
                 lappend measures ${tag}_v1 "find $output at=[format %.4fn $t1]"
-                lappend measures ${tag}_v2 "find $output at=[format %.4fn $t2]"
+                if {$returns} {
+                    lappend measures ${tag}_v2 "find $output at=[format %.4fn $t2]"
+                }
             }
         }
         foreach {name measure} $measures {
@@ -487,7 +800,11 @@ proc ::lineslice::char::tables {description corner_name plan values} {
     set leakage {}
     foreach run $plan id [run_ids $plan] {
         if {[dict get $run kind] eq "leakage"} {
-            lappend leakage [list [dict get $run state] [dict get $values ${id}_p]]
+            set entry [list [dict get $run state] [dict get $values ${id}_p]]
+            if {[dict exists $run groups]} {
+                lappend entry [dict get $run groups]
+            }
+            lappend leakage $entry
         }
     }
     if {![llength $leakage]} {
@@ -501,8 +818,12 @@ proc ::lineslice::char::tables {description corner_name plan values} {
         if {$kind eq "leakage"} {
             continue
         }
-        foreach key {q1 q2 c1 c2} {
-            set $key [dict get $values ${id}_$key]
+        set evaluation [dict exists $run clock]
+        set returns [returns $run]
+        foreach key [expr {$evaluation ? {q1 c1 c2} : {q1 q2 c1 c2}}] {
+            if {$key ne "c2" || $returns} {
+                set $key [dict get $values ${id}_$key]
+            }
         }
         if {$kind eq "capacitance"} {
             dict set capacitance [dict get $run input] [list [expr {-$c1 / $vdd}] [expr {$c2 / $vdd}]]
@@ -512,12 +833,19 @@ proc ::lineslice::char::tables {description corner_name plan values} {
         set slew [dict get $run slew]
         set load [dict get $run load]
         set held [held $description [dict get $run state]]
+        set precharged $held
+        if {$evaluation} {
+            set held [dict merge $held [dict get $run clock]]
+        }
 
         # the supplies charge the load of every output that rises in a window
-        set window_ns [expr {[lindex [run_times $slew] 1] - [lindex [run_times $slew] 0]}]
+        set times [schedule $slew $evaluation [precharge_tail $description $load]]
         set before [leakage_of $leakage [dict merge $held [list $input 0]]]
         set after [leakage_of $leakage [dict merge $held [list $input 1]]]
-        set leak_energy [expr {($before + $after) / 2.0 * $window_ns * 1e-9}]
+        set window_ns [expr {[dict get $times t1] - [dict get $times t0]}]
+        set leak_energy1 [expr {($before + $after) / 2.0 * $window_ns * 1e-9}]
+        set window_ns [expr {[dict get $times t2] - [dict get $times t1]}]
+        set leak_energy2 [expr {($before + $after) / 2.0 * $window_ns * 1e-9}]
         set rising {1 0 2 0}
         dict for {output expression} [dict get $description functions] {
             set low [evaluate $expression [dict merge $held [list $input 0]]]
@@ -537,26 +865,33 @@ proc ::lineslice::char::tables {description corner_name plan values} {
             set output [dict get $arc output]
             set positive [expr {[dict get $arc sense] eq "positive_unate"}]
 
-            # the output must sit on its rail at the end of each window
-            foreach window {1 2} {
+            # the output must sit on its rail at the end of each window, in evaluation
+            # back at its precharged level after the second
+            set windows [expr {$evaluation ? {1} : {1 2}}]
+            foreach window [expr {$returns ? {1 2} : {1}}] {
                 set rail [expr {($positive ^ ($window == 2)) ? $vdd : 0.0}]
+                if {$evaluation && $window == 2} {
+                    set rail [expr {[evaluate [dict get $description functions $output] \
+                        [dict merge $precharged [list $input 0]]] * $vdd}]
+                }
                 set level [dict get $values ${tag}_v$window]
                 if {abs($level - $rail) > $settled * $vdd} {
                     fail "$cell $corner_name: $output at [format %.3f $level] V, not settled at the end of window $window ($input, slew $slew, load $load); raise the settle time"
                 }
             }
 
-            foreach window {1 2} {
+            foreach window $windows {
                 set edge [expr {($positive ^ ($window == 2)) ? "rise" : "fall"}]
                 set delay [expr {[dict get $values ${tag}_d$window] * 1e9}]
                 set transition [expr {[dict get $values ${tag}_t$window] * 1e9}]
                 set energy [expr {-[set q$window] * $vdd}]
-                set internal [expr {$energy - $leak_energy - [dict get $rising $window] * $cv2}]
+                set internal [expr {$energy - [set leak_energy$window] - [dict get $rising $window] * $cv2}]
                 set key [list $output $input]
                 merge_point timing $key cell_$edge $slew $load $delay
                 merge_point timing $key ${edge}_transition $slew $load $transition
                 merge_point timing $key ${edge}_power $slew $load [expr {$internal * 1e12}]
                 dict set timing $key sense [dict get $arc sense]
+                dict set timing $key edges [output_edges $arc]
             }
         }
         if {$slew == $standard_slew && $load == $standard_load && ![dict exists $capacitance $input]} {
@@ -566,11 +901,13 @@ proc ::lineslice::char::tables {description corner_name plan values} {
 
     # every table full
     dict for {key groups} $timing {
-        foreach table {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            foreach slew $slews {
-                foreach load $loads {
-                    if {![dict exists $groups $table $slew $load]} {
-                        fail "$cell $corner_name: $table of [join $key { from }] has no value at slew $slew, load $load"
+        foreach edge [dict get $groups edges] {
+            foreach table [list cell_$edge ${edge}_transition ${edge}_power] {
+                foreach slew $slews {
+                    foreach load $loads {
+                        if {![dict exists $groups $table $slew $load]} {
+                            fail "$cell $corner_name: $table of [join $key { from }] has no value at slew $slew, load $load"
+                        }
                     }
                 }
             }
@@ -592,13 +929,48 @@ proc ::lineslice::char::run_ids {plan} {
     return $ids
 }
 
-# window ends of a transient, ns
-proc ::lineslice::char::run_times {slew} {
+# Times of a transient, ns: the input rises at t0 and falls at back, and the windows end
+# at t1 and t2, the second one tail later. In evaluation the clock rises first and falls
+# at t1, and the input falls once the clock is low again.
+proc ::lineslice::char::schedule {slew {evaluation 0} {tail 0}} {
     variable lead
     variable settle
+    variable clock_hold
+    variable standard_slew
     set ramp [expr {$slew / 0.6}]
-    set t1 [expr {$lead + $ramp + $settle}]
-    return [list $lead $t1 [expr {$t1 + $ramp + $settle}]]
+    if {!$evaluation} {
+        set t1 [expr {$lead + $ramp + $settle}]
+        return [dict create t0 $lead t1 $t1 back $t1 t2 [expr {$t1 + $ramp + $settle + $tail}] ramp $ramp]
+    }
+    set clock_ramp [expr {$standard_slew / 0.6}]
+    set t0 [expr {$lead + $clock_ramp + $clock_hold}]
+    set t1 [expr {$t0 + $ramp + $settle}]
+    set back [expr {$t1 + $clock_ramp}]
+    return [dict create t0 $t0 t1 $t1 back $back t2 [expr {$back + $ramp + $settle + $tail}] ramp $ramp \
+        clock_rise $lead clock_fall $t1 clock_ramp $clock_ramp]
+}
+
+# A data run in evaluation ends with its first window but at the standard point, where
+# the input's fall capacitance is taken on its return. The clock's runs see the outputs
+# precharge again in every side state.
+proc ::lineslice::char::returns {run} {
+    variable standard_slew
+    variable standard_load
+    if {![dict exists $run clock]} {
+        return 1
+    }
+    return [expr {[dict get $run slew] == $standard_slew && [dict get $run load] == $standard_load}]
+}
+
+# Time added to the settling of the edge on which a dynamic cell precharges, ns. Its
+# high-skew output stage pulls down slowly, so at the slow corner and 60 fF the outputs
+# of row_tap_dom need 2.4 ns to come within 2 % of their rails.
+proc ::lineslice::char::precharge_tail {description load} {
+    variable precharge_settle
+    if {![llength [precharge_of $description]]} {
+        return 0
+    }
+    return [expr {$precharge_settle * $load}]
 }
 
 # Several side states give the slowest delay and transition and the largest energy
@@ -639,13 +1011,9 @@ proc ::lineslice::char::liberty_cell {description results} {
     set cell [dict get $description cell]
     set area [expr {[dict get $description width] * [dict get $description height]}]
     set leakage [dict get $results leakage]
-    set total 0.0
-    foreach entry $leakage {
-        set total [expr {$total + [lindex $entry 1]}]
-    }
     set lines [list "  cell ($cell) \{" \
         "    area : [number $area];" \
-        "    cell_leakage_power : [number [expr {$total / [llength $leakage] * 1e12}]];"]
+        "    cell_leakage_power : [number [expr {[leakage_mean $leakage] * 1e12}]];"]
     if {[llength $leakage] > 1} {
         foreach entry $leakage {
             lassign $entry state power
@@ -683,12 +1051,15 @@ proc ::lineslice::char::liberty_cell {description results} {
                         "        related_pin : \"$input\";" \
                         "        timing_sense : [dict get $groups sense];" \
                         "        timing_type : combinational;"
-                    foreach table {cell_rise rise_transition cell_fall fall_transition} {
-                        lappend lines {*}[table_lines $table delay_template_5x5 [dict get $groups $table]]
+                    set edges [dict get $groups edges]
+                    foreach edge $edges {
+                        foreach table [list cell_$edge ${edge}_transition] {
+                            lappend lines {*}[table_lines $table delay_template_5x5 [dict get $groups $table]]
+                        }
                     }
                     lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$input\";"
-                    foreach table {rise_power fall_power} {
-                        lappend lines {*}[table_lines $table energy_template_5x5 [dict get $groups $table]]
+                    foreach edge $edges {
+                        lappend lines {*}[table_lines ${edge}_power energy_template_5x5 [dict get $groups ${edge}_power]]
                     }
                     lappend lines "      \}"
                 }
@@ -698,6 +1069,36 @@ proc ::lineslice::char::liberty_cell {description results} {
     }
     lappend lines "  \}"
     return [join $lines \n]
+}
+
+# Mean leakage over every state of the inputs. States taken by group add up as the bits
+# of an array do: the all-low state, plus for each group its mean less the all-low state.
+proc ::lineslice::char::leakage_mean {leakage} {
+    set total 0.0
+    foreach entry $leakage {
+        set total [expr {$total + [lindex $entry 1]}]
+    }
+    if {[llength [lindex $leakage 0]] < 3} {
+        return [expr {$total / [llength $leakage]}]
+    }
+    set sums [dict create]
+    foreach entry $leakage {
+        lassign $entry state power groups
+        if {[tcl::mathop::+ {*}[dict values $state]] == 0} {
+            set low $power
+        }
+        foreach group $groups {
+            dict lappend sums $group $power
+        }
+    }
+    if {![info exists low]} {
+        fail "no leakage state has every group low"
+    }
+    set mean $low
+    dict for {group powers} $sums {
+        set mean [expr {$mean + [tcl::mathop::+ {*}$powers] / [llength $powers] - $low}]
+    }
+    return $mean
 }
 
 proc ::lineslice::char::when {state} {
@@ -779,11 +1180,13 @@ proc ::lineslice::char::liberty_library {corner_name run cells} {
 
 # job pool
 
-# Runs ngspice in each job's folder, at most limit at a time; returns the jobs that failed
-# with the reason, and an empty list when all ended well
+# Runs ngspice on each job's deck in its folder, at most limit at a time, and returns the
+# jobs that failed with the reason, or an empty list. A job is its name, folder, weight
+# and deck, and may add a command that, once its run has ended well, returns further
+# jobs; the queue stays heaviest first.
 proc ::lineslice::char::run_pool {jobs limit} {
     variable pool
-    set pool [dict create queue $jobs running 0 failed {}]
+    set pool [dict create queue [lsort -real -decreasing -index 2 $jobs] running 0 failed {}]
     while {[dict get $pool running] < $limit && [llength [dict get $pool queue]]} {
         start_next
     }
@@ -801,26 +1204,35 @@ proc ::lineslice::char::start_next {} {
     }
     set queue [lassign $queue job]
     dict set pool queue $queue
-    lassign $job name folder
-    set command {cd "$1" && exec ngspice -b run.sp > run.log 2>&1}
-    if {[catch {open [list | sh -c $command sh $folder] r} channel]} {
+    lassign $job name folder - deck
+    set log [file rootname $deck].log
+    set command {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1}
+    if {[catch {open [list | sh -c $command sh $folder $deck $log] r} channel]} {
         dict lappend pool failed [list $name "could not start ngspice: $channel"]
         return
     }
     fconfigure $channel -blocking 0
-    fileevent $channel readable [list ::lineslice::char::job_done $channel $name $folder]
+    fileevent $channel readable [list ::lineslice::char::job_done $channel $job]
     dict incr pool running
 }
 
-proc ::lineslice::char::job_done {channel name folder} {
+proc ::lineslice::char::job_done {channel job} {
     variable pool
     read $channel
     if {![eof $channel]} {
         return
     }
     fconfigure $channel -blocking 1
+    lassign $job name folder - deck then
     if {[catch {close $channel} message]} {
-        dict lappend pool failed [list $name "ngspice failed ([file join $folder run.log]): [lindex [split $message \n] 0]"]
+        set log [file join $folder [file rootname $deck].log]
+        dict lappend pool failed [list $name "ngspice failed ($log): [lindex [split $message \n] 0]"]
+    } elseif {[llength $then]} {
+        if {[catch {uplevel #0 $then} more]} {
+            dict lappend pool failed [list $name $more]
+        } elseif {[llength $more]} {
+            dict set pool queue [lsort -real -decreasing -index 2 [concat [dict get $pool queue] $more]]
+        }
     }
     dict incr pool running -1
     start_next
@@ -849,9 +1261,11 @@ proc ::lineslice::char::simulator {} {
 
 # top level
 
-# Characterises cells at corners: writes build/char/CORNER/CELL/{run.sp,run.log,cell.lib}
-# and then each corner's library from every cell.lib under build/char/CORNER
+# Characterises cells at corners: writes the decks and logs of each cell and corner in
+# build/char/CORNER/CELL (screen1.sp and on where side states are screened, then run1.sp
+# and on) and its cell.lib, and then each corner's library from every cell.lib there
 proc ::lineslice::char::run {cells corner_names build extracted {limit 0}} {
+    variable decks
     foreach corner_name $corner_names {
         corner $corner_name
     }
@@ -861,27 +1275,31 @@ proc ::lineslice::char::run {cells corner_names build extracted {limit 0}} {
     set version [simulator]
 
     set jobs {}
-    set decks {}
+    set decks [dict create]
     foreach cell $cells {
         set description [read_description [file join $build cells $cell.tcl]]
         set netlist [file join $extracted $cell.spice]
         lassign [read_netlist $netlist $cell] order active devices
         foreach corner_name $corner_names {
+            set name "$cell $corner_name"
             set folder [file join $build char $corner_name $cell]
             file delete -force $folder
             file mkdir $folder
-            lassign [deck $description $corner_name $netlist $active] text plan keys
-            write [file join $folder run.sp] $text
             write [file join $folder .spiceinit] [spiceinit]
-            lappend jobs [list "$cell $corner_name" $folder [expr {[llength $plan] * ($devices + 1)}]]
-            dict set decks "$cell $corner_name" [list $description $plan $keys $folder]
+            set plan [plan $description $active]
+            dict set decks $name [dict create description $description netlist $netlist \
+                active $active devices $devices folder $folder plan $plan]
+            set runs [screen $plan]
+            if {[llength $runs]} {
+                lappend jobs {*}[part_jobs $name screen $runs]
+            } else {
+                lappend jobs {*}[part_jobs $name run $plan]
+            }
         }
     }
 
-    # longest first, so the largest cell does not start last
-    set jobs [lsort -integer -decreasing -index 2 $jobs]
     set errors {}
-    foreach failure [run_pool $jobs [expr {min($limit, [llength $jobs])}]] {
+    foreach failure [run_pool $jobs $limit] {
         lassign $failure name reason
         dict set errors $name $reason
     }
@@ -889,11 +1307,15 @@ proc ::lineslice::char::run {cells corner_names build extracted {limit 0}} {
         if {[dict exists $errors $name]} {
             continue
         }
-        lassign $entry description plan keys folder
         lassign $name cell corner_name
         if {[catch {
-            set values [parse_log [file join $folder run.log] $keys]
-            set results [tables $description $corner_name $plan $values]
+            if {![dict exists $entry run]} {
+                fail "$name: no run followed the screen"
+            }
+            set folder [dict get $entry folder]
+            set description [dict get $entry description]
+            set values [read_logs $folder [dict get $entry run logs]]
+            set results [tables $description $corner_name [dict get $entry plan] $values]
             write [file join $folder cell.lib] [liberty_cell $description $results]\n
         } message]} {
             dict set errors $name $message
@@ -901,7 +1323,7 @@ proc ::lineslice::char::run {cells corner_names build extracted {limit 0}} {
     }
     if {[dict size $errors]} {
         set lines [lmap {name reason} $errors {string cat "$name: " $reason}]
-        fail "[dict size $errors] of [llength $jobs] runs failed\n[join $lines \n]"
+        fail "[dict size $errors] of [dict size $decks] runs failed\n[join $lines \n]"
     }
 
     set written {}
@@ -909,6 +1331,97 @@ proc ::lineslice::char::run {cells corner_names build extracted {limit 0}} {
         lappend written [write_library $build $corner_name $version]
     }
     return $written
+}
+
+# Writes the decks of a stage, screen or run, of one cell and corner, and returns their
+# jobs. Runs are split into decks of at most part_weight device-nanoseconds, so a large
+# cell spreads over the processors. A screen's last deck to end starts the run.
+proc ::lineslice::char::part_jobs {name stage runs} {
+    variable decks
+    variable part_weight
+    set entry [dict get $decks $name]
+    set description [dict get $entry description]
+    set folder [dict get $entry folder]
+    set devices [dict get $entry devices]
+    set then [expr {$stage eq "screen" ? [list ::lineslice::char::after_screen $name] : {}}]
+
+    set parts {}
+    set start 0
+    set weight 0.0
+    for {set index 0} {$index < [llength $runs]} {incr index} {
+        set more [expr {[run_length $description [lindex $runs $index]] * ($devices + 1)}]
+        if {$index > $start && $weight + $more > $part_weight} {
+            lappend parts [list $start [expr {$index - 1}] $weight]
+            set start $index
+            set weight 0.0
+        }
+        set weight [expr {$weight + $more}]
+    }
+    lappend parts [list $start [expr {[llength $runs] - 1}] $weight]
+
+    set jobs {}
+    set logs {}
+    set number 0
+    foreach part $parts {
+        lassign $part first last weight
+        incr number
+        lassign [deck $description [lindex $name 1] [dict get $entry netlist] [dict get $entry active] \
+            [lrange $runs $first $last] $first] text - keys
+        write [file join $folder $stage$number.sp] $text
+        lappend logs $stage$number.log $keys
+        lappend jobs [list $name $folder $weight $stage$number.sp $then]
+    }
+    dict set decks $name $stage [dict create runs $runs logs $logs waiting [llength $parts]]
+    return $jobs
+}
+
+# Once every screen deck of a cell and corner has ended, narrows its plan to the side
+# states that the screen kept and returns the jobs of the run
+proc ::lineslice::char::after_screen {name} {
+    variable decks
+    set waiting [expr {[dict get $decks $name screen waiting] - 1}]
+    dict set decks $name screen waiting $waiting
+    if {$waiting > 0} {
+        return {}
+    }
+    set entry [dict get $decks $name]
+    set values [read_logs [dict get $entry folder] [dict get $entry screen logs]]
+    set plan [narrow [dict get $entry plan] [choose [dict get $entry screen runs] $values]]
+    dict set decks $name plan $plan
+    return [part_jobs $name run $plan]
+}
+
+# Values of the logs of one stage, each with its keys
+proc ::lineslice::char::read_logs {folder logs} {
+    set values [dict create]
+    foreach {log keys} $logs {
+        set values [dict merge $values [parse_log [file join $folder $log] $keys]]
+    }
+    return $values
+}
+
+# Simulated time of a run, ns, which with the device count sets its share of a deck
+proc ::lineslice::char::run_length {description run} {
+    variable standard_slew
+    variable standard_load
+    variable lead
+    variable settle
+    variable leak_average
+    switch -- [dict get $run kind] {
+        leakage {
+            if {[llength [lmap clock [precharge_of $description] {
+                if {[dict get $run state $clock]} {set clock} else continue
+            }]]} {
+                return [expr {$lead + $standard_slew / 0.6 + $settle + $leak_average}]
+            }
+            return 0.1
+        }
+        capacitance {
+            return [dict get [schedule $standard_slew 0 [precharge_tail $description $standard_load]] t2]
+        }
+    }
+    set times [schedule [dict get $run slew] [dict exists $run clock] [precharge_tail $description [dict get $run load]]]
+    return [dict get $times [expr {[returns $run] ? "t2" : "t1"}]]
 }
 
 proc ::lineslice::char::write_library {build corner_name version} {

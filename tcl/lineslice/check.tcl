@@ -530,8 +530,13 @@ proc ::lineslice::checker::check_stacks {frame} {
 }
 
 # One bit pitch, checked against every single-slice rule
-proc ::lineslice::checker::check_frame {frame} {
+# SLICES lists the left and right edges of each slice in a row, whose own tracks take
+# the phase select; by default the frame is one slice
+proc ::lineslice::checker::check_frame {frame {slices {}}} {
     set width [dict get $frame width]
+    if {![llength $slices]} {
+        set slices [list [list 0 $width]]
+    }
     set height [units height]
     set rail [units rail_width]
     set rail_layer [value rail_layer]
@@ -648,6 +653,34 @@ proc ::lineslice::checker::check_frame {frame} {
         confirm "input pins" [covers $metal $end] "pin $text [string totitle $pin_layer] does not cover its end [rect_text $end]"
         confirm "input pins" [covers $vss $end] \
             "no [string totitle [value tab_layer]] tab from VSS under the end of pin $text at [rect_text $end]"
+    }
+
+    # phase select: the CK stub takes one Via1 under each clock track of its slice
+    lassign [value via1_landing] landing_width landing_height
+    set half_width [expr {[to_grid $landing_width] / 2}]
+    set half_height [expr {[to_grid $landing_height] / 2}]
+    set stub_y [units phase_stub_y]
+    foreach label [labels_named $frame CK] {
+        lassign $label text layer rect
+        set left {}
+        foreach slice $slices {
+            lassign $slice slice_left slice_right
+            if {[lindex $rect 0] >= $slice_left && [lindex $rect 2] <= $slice_right} {
+                set left $slice_left
+            }
+        }
+        if {$left eq {}} {
+            confirm "phase select" 0 "CK label at [rect_text $rect] lies across a slice edge"
+            continue
+        }
+        set metal [expr {$layer eq "metal1" ? [component [group $frame metal1] $rect] : {}}]
+        foreach clock [value clocks] track [value track_x] {
+            set x [expr {$left + [to_grid $track]}]
+            set landing [list [expr {$x - $half_width}] [expr {$stub_y - $half_height}] \
+                [expr {$x + $half_width}] [expr {$stub_y + $half_height}]]
+            confirm "phase select" [covers $metal $landing] \
+                "CK Metal1 does not cover a Via1 landing under $clock at [rect_text $landing]"
+        }
     }
 
     # keep-outs from the left and right edges; Metal1 inside the rail bands is the rails
@@ -900,7 +933,10 @@ proc ::lineslice::checker::check_row {layout} {
     confirm row [expr {$x == $width}] "slices end at x = [um $x], the box at [um $width]"
 
     set frame [frame_of $layout 0 0 {} $pads]
-    check_frame $frame
+    check_frame $frame [lmap use $uses {
+        lassign $use instance cell offset transform box
+        list $offset [expr {$offset + [lindex $box 2]}]
+    }]
 
     # tracks in every slice, data and straps across every junction
     set half_track [expr {[units track_width] / 2}]

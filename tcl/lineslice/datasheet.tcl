@@ -27,6 +27,7 @@ namespace eval ::lineslice::datasheet {
 
     variable digits 4
     variable ratio_digits 3
+    variable dash \u2014
 
     # parsed libraries by path, for one run
     variable libraries [dict create]
@@ -74,7 +75,15 @@ proc ::lineslice::datasheet::topology {cell cells_dir} {
         if {![llength [info procs ::lineslice::cells::$family]]} {
             error "datasheet: $file defines no proc ::lineslice::cells::$family"
         }
-        if {[catch {::lineslice::cells::$family {}} topology]} {
+
+        # a family with variants names the options that make CELL
+        set options {}
+        if {[llength [info procs ::lineslice::cells::${family}_options]]} {
+            if {[catch {::lineslice::cells::${family}_options $cell} options]} {
+                error "datasheet: ${family}_options from $file fails for $cell: $options"
+            }
+        }
+        if {[catch {::lineslice::cells::$family $options} topology]} {
             error "datasheet: topology $family from $file fails: $topology"
         }
         if {[dict exists $topology cell] && [dict get $topology cell] eq $cell} {
@@ -95,6 +104,63 @@ proc ::lineslice::datasheet::peer {topology} {
         error "datasheet: topology of cell [dict get $topology cell] names no peer kit gate"
     }
     return [dict get $topology peer]
+}
+
+# Our pins that the peer names otherwise, as a dict of our name and the peer's
+proc ::lineslice::datasheet::peer_pins {topology} {
+    set cell [dict get $topology cell]
+    if {![dict exists $topology peer_pins]} {
+        return {}
+    }
+    set entries [dict get $topology peer_pins]
+    if {[catch {llength $entries} count] || $count % 2} {
+        error "datasheet: peer_pins of cell $cell is not a list of pairs, our pin and then the peer's: '$entries'"
+    }
+    set map {}
+    foreach {ours theirs} $entries {
+        foreach name [list $ours $theirs] {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+                error "datasheet: peer_pins of cell $cell: '$name' is not a pin name"
+            }
+        }
+        if {[dict exists $map $ours]} {
+            error "datasheet: peer_pins of cell $cell maps our pin $ours twice"
+        }
+        if {$theirs in [dict values $map]} {
+            error "datasheet: peer_pins of cell $cell maps two of our pins to the peer's $theirs"
+        }
+        dict set map $ours $theirs
+    }
+    return $map
+}
+
+# The clock of a precharged cell and the level at which it precharges, from the
+# topology's precharge key (!CK precharges while CK is low), or nothing for a static cell
+proc ::lineslice::datasheet::precharge_clock {topology} {
+    if {![dict exists $topology precharge]} {
+        return {}
+    }
+    set text [dict get $topology precharge]
+    if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $text -> negation pin]} {
+        error "datasheet: precharge '$text' of cell [dict get $topology cell] is not a clock pin or its negation"
+    }
+    return [dict create pin $pin level [expr {$negation eq "!" ? "low" : "high"}]]
+}
+
+# Phase of an output edge of a clock arc. The arc's sense gives the clock edge that
+# causes it, and the clock's precharge level names the phase.
+proc ::lineslice::datasheet::phase {clock timing edge} {
+    set sense [::lineslice::liberty::attribute $timing timing_sense]
+    switch -- $sense {
+        positive_unate {set clock_edge $edge}
+        negative_unate {set clock_edge [expr {$edge eq "rise" ? "fall" : "rise"}]}
+        default {
+            error "datasheet: the arc from clock [dict get $clock pin] at [dict get $timing file]:[dict get $timing line] is $sense, so its edges have no phase"
+        }
+    }
+    set to_high [expr {$clock_edge eq "rise"}]
+    set precharges_high [expr {[dict get $clock level] eq "high"}]
+    return [expr {$to_high == $precharges_high ? "precharge" : "evaluation"}]
 }
 
 # number formats
@@ -152,16 +218,57 @@ proc ::lineslice::datasheet::at_standard_point {library table on_grid} {
     return [::lineslice::liberty::lookup $table $slew $load]
 }
 
-# Energy in fJ per output transition of one arc at the standard point
-proc ::lineslice::datasheet::energy {library cell output related on_grid} {
+# Energy in fJ of one arc at the standard point, per transition averaged over both edges
+# or, for an arc with rising tables only, per rising transition
+proc ::lineslice::datasheet::energy {library cell output related on_grid {edges {rise fall}}} {
     variable load
     set units [::lineslice::liberty::units $library]
     set power [::lineslice::liberty::internal_power [::lineslice::liberty::pin $cell $output] $related]
-    set rise [at_standard_point $library [::lineslice::liberty::table $power rise_power] $on_grid]
-    set fall [at_standard_point $library [::lineslice::liberty::table $power fall_power] $on_grid]
     set vdd [expr {[::lineslice::liberty::number $library nom_voltage] * [dict get $units voltage]}]
-    set picojoules [expr {(($rise + $fall) * [dict get $units energy] + $load * $vdd ** 2) / 2.0}]
+    set rise [at_standard_point $library [::lineslice::liberty::table $power rise_power] $on_grid]
+    switch -- $edges {
+        {rise fall} {
+            set fall [at_standard_point $library [::lineslice::liberty::table $power fall_power] $on_grid]
+            set picojoules [expr {(($rise + $fall) * [dict get $units energy] + $load * $vdd ** 2) / 2.0}]
+        }
+        rise {
+            set picojoules [expr {$rise * [dict get $units energy] + $load * $vdd ** 2}]
+        }
+        default {
+            error "datasheet: energy of edges '$edges'; allowed: {rise fall}, rise"
+        }
+    }
     return [expr {$picojoules * 1e3}]
+}
+
+# Edges of one arc of ours that have tables: both, or rise alone for an output that
+# only rises on this input. Each edge needs its delay, transition and energy.
+proc ::lineslice::datasheet::arc_edges {cell output related} {
+    set pin [::lineslice::liberty::pin $cell $output]
+    set timing [::lineslice::liberty::timing $pin $related]
+    set power [::lineslice::liberty::internal_power $pin $related]
+    set edges {}
+    foreach edge {rise fall} {
+        set counts [list \
+            [llength [::lineslice::liberty::subgroups $timing cell_$edge]] \
+            [llength [::lineslice::liberty::subgroups $timing ${edge}_transition]] \
+            [llength [::lineslice::liberty::subgroups $power ${edge}_power]]]
+        if {$counts eq {0 0 0}} {
+            continue
+        }
+        if {$counts ne {1 1 1}} {
+            lassign $counts delays transitions energies
+            error "datasheet: arc $related to $output of [::lineslice::liberty::describe $cell] has $delays cell_$edge, $transitions ${edge}_transition and $energies ${edge}_power tables, and needs one of each"
+        }
+        lappend edges $edge
+    }
+    if {![llength $edges]} {
+        error "datasheet: arc $related to $output of [::lineslice::liberty::describe $cell] has no tables"
+    }
+    if {$edges eq "fall"} {
+        error "datasheet: arc $related to $output of [::lineslice::liberty::describe $cell] has falling tables only, and the datasheet takes both edges or the rising one"
+    }
+    return $edges
 }
 
 # Input pin and output pin of every arc of CELL, in file order
@@ -182,8 +289,29 @@ proc ::lineslice::datasheet::arcs {cell} {
     return $arcs
 }
 
-# Rows of label, unit, our figure and the kit's for one library of each
-proc ::lineslice::datasheet::corner_figures {ours kit cell peer} {
+# The peer's name for our pin PIN. A pin outside the map keeps its name, which the map
+# must not have given to another of ours.
+proc ::lineslice::datasheet::peer_pin {pins pin kit_cell} {
+    if {[dict exists $pins $pin]} {
+        set theirs [dict get $pins $pin]
+    } else {
+        set theirs $pin
+        dict for {ours mapped} $pins {
+            if {$mapped eq $pin} {
+                error "datasheet: our pin $pin is not in peer_pins, but the peer's $pin is mapped to our $ours"
+            }
+        }
+    }
+    if {[catch {::lineslice::liberty::pin $kit_cell $theirs}]} {
+        error "datasheet: [::lineslice::liberty::describe $kit_cell] has no pin $theirs to set beside our $pin, and peer_pins of the topology maps no other to it"
+    }
+    return $theirs
+}
+
+# Rows of label, unit, our figure, the kit's and a dict of what the row holds, for one
+# library of each. PINS maps our pin names to the peer's. CLOCK is the precharge clock,
+# which has no counterpart at the peer, so the kit's figure of its rows is empty.
+proc ::lineslice::datasheet::corner_figures {ours kit cell peer {pins {}} {clock {}}} {
     variable shared_attributes
     foreach attribute $shared_attributes {
         set mine [::lineslice::liberty::number $ours $attribute]
@@ -198,42 +326,103 @@ proc ::lineslice::datasheet::corner_figures {ours kit cell peer} {
     set kit_units [::lineslice::liberty::units $kit]
     set rows {}
 
+    # pin map against both cells
+    dict for {mine theirs} $pins {
+        if {[catch {::lineslice::liberty::pin $our_cell $mine}]} {
+            error "datasheet: peer_pins maps our $mine to the peer's $theirs, but [::lineslice::liberty::describe $our_cell] has no pin $mine"
+        }
+        if {[catch {::lineslice::liberty::pin $kit_cell $theirs}]} {
+            error "datasheet: peer_pins maps our $mine to the peer's $theirs, but [::lineslice::liberty::describe $kit_cell] has no pin $theirs"
+        }
+    }
+    set clock_pin [expr {[llength $clock] ? [dict get $clock pin] : ""}]
+    if {$clock_pin ne ""} {
+        if {[dict exists $pins $clock_pin]} {
+            error "datasheet: peer_pins maps the precharge clock $clock_pin, which has no counterpart at a static peer"
+        }
+        ::lineslice::liberty::pin $our_cell $clock_pin
+    }
+
+    # data arcs in file order, then the clock's
+    set data_arcs {}
+    set clock_arcs {}
+    foreach arc [arcs $our_cell] {
+        if {[lindex $arc 0] eq $clock_pin} {
+            lappend clock_arcs $arc
+        } else {
+            lappend data_arcs $arc
+        }
+    }
+    if {$clock_pin ne "" && ![llength $clock_arcs]} {
+        error "datasheet: [::lineslice::liberty::describe $our_cell] is precharged by $clock_pin but has no arc from it"
+    }
+
     # timing and energy of each arc
     set inputs {}
-    foreach arc [arcs $our_cell] {
+    foreach arc [concat $data_arcs $clock_arcs] {
         lassign $arc related output
         if {$related ni $inputs} {
             lappend inputs $related
         }
-        ::lineslice::liberty::pin $kit_cell $related
+        set edges [arc_edges $our_cell $output $related]
         set our_timing [::lineslice::liberty::timing [::lineslice::liberty::pin $our_cell $output] $related]
-        set kit_timing [::lineslice::liberty::timing [::lineslice::liberty::pin $kit_cell $output] $related]
-        foreach {kind label} [list \
-            cell_rise "delay, $output rising" \
-            cell_fall "delay, $output falling" \
-            rise_transition "transition, $output rising" \
-            fall_transition "transition, $output falling"] {
-            set mine [at_standard_point $ours [::lineslice::liberty::table $our_timing $kind] 1]
-            set theirs [at_standard_point $kit [::lineslice::liberty::table $kit_timing $kind] 0]
-            lappend rows [list "$related to $output $label" ps \
-                [expr {$mine * [dict get $our_units time] * 1e3}] \
-                [expr {$theirs * [dict get $kit_units time] * 1e3}]]
+        set compared [expr {$related ne $clock_pin}]
+        if {$compared} {
+            set kit_related [peer_pin $pins $related $kit_cell]
+            set kit_output [peer_pin $pins $output $kit_cell]
+            set kit_timing [::lineslice::liberty::timing [::lineslice::liberty::pin $kit_cell $kit_output] $kit_related]
         }
-        lappend rows [list "$related to $output energy per transition" fJ \
-            [energy $ours $our_cell $output $related 1] \
-            [energy $kit $kit_cell $output $related 0]]
+        set labelled {}
+        foreach edge $edges {
+            set phase [expr {$compared ? "" : " ([phase $clock $our_timing $edge])"}]
+            dict set labelled $edge "$output [dict get {rise rising fall falling} $edge]$phase"
+        }
+        foreach {quantity kind edge} {
+            delay cell_rise rise  delay cell_fall fall
+            transition rise_transition rise  transition fall_transition fall
+        } {
+            if {$edge ni $edges} {
+                continue
+            }
+            set mine [at_standard_point $ours [::lineslice::liberty::table $our_timing $kind] 1]
+            set theirs ""
+            if {$compared} {
+                set theirs [expr {[at_standard_point $kit [::lineslice::liberty::table $kit_timing $kind] 0] * [dict get $kit_units time] * 1e3}]
+            }
+            lappend rows [list "$related to $output $quantity, [dict get $labelled $edge]" ps \
+                [expr {$mine * [dict get $our_units time] * 1e3}] $theirs \
+                [dict create kind $quantity edge $edge input $related output $output]]
+        }
+        set theirs ""
+        if {$compared} {
+            set theirs [energy $kit $kit_cell $kit_output $kit_related 0 $edges]
+        }
+        if {$edges eq "rise"} {
+            set label "$related to $output energy per rising transition"
+        } elseif {$compared} {
+            set label "$related to $output energy per transition"
+        } else {
+            set label "$related to $output energy per transition (evaluation and precharge)"
+        }
+        lappend rows [list $label fJ [energy $ours $our_cell $output $related 1 $edges] $theirs \
+            [dict create kind energy edge $edges input $related output $output]]
     }
 
     # input capacitance
     foreach input $inputs {
+        set theirs ""
+        if {$input ne $clock_pin} {
+            set theirs [expr {[::lineslice::liberty::capacitance [::lineslice::liberty::pin $kit_cell [peer_pin $pins $input $kit_cell]]] * [dict get $kit_units capacitance] * 1e3}]
+        }
         lappend rows [list "$input input capacitance" fF \
             [expr {[::lineslice::liberty::capacitance [::lineslice::liberty::pin $our_cell $input]] * [dict get $our_units capacitance] * 1e3}] \
-            [expr {[::lineslice::liberty::capacitance [::lineslice::liberty::pin $kit_cell $input]] * [dict get $kit_units capacitance] * 1e3}]]
+            $theirs [dict create kind capacitance input $input]]
     }
 
     lappend rows [list leakage pW \
         [expr {[::lineslice::liberty::cell_leakage_power $our_cell] * [dict get $our_units leakage_power]}] \
-        [expr {[::lineslice::liberty::cell_leakage_power $kit_cell] * [dict get $kit_units leakage_power]}]]
+        [expr {[::lineslice::liberty::cell_leakage_power $kit_cell] * [dict get $kit_units leakage_power]}] \
+        [dict create kind leakage]]
     return $rows
 }
 
@@ -291,12 +480,62 @@ proc ::lineslice::datasheet::row {args} {
     return "| [join [lmap cell $args {string map {| \\|} $cell}] { | }] |"
 }
 
+# A list of names in prose: A, B and C
+proc ::lineslice::datasheet::names {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# A figure without a counterpart at the peer shows a dash for the peer and the ratio
 proc ::lineslice::datasheet::figure_table {cell peer rows} {
+    variable dash
     set lines [list [row figure unit "`$cell`" "`$peer`" ratio] [row --- --- --- --- ---]]
     foreach entry $rows {
         lassign $entry label unit mine theirs
-        lappend lines [row $label $unit [figure $mine] [figure $theirs] [ratio $mine $theirs $label]]
+        if {$theirs eq ""} {
+            lappend lines [row $label $unit [figure $mine] $dash $dash]
+        } else {
+            lappend lines [row $label $unit [figure $mine] [figure $theirs] [ratio $mine $theirs $label]]
+        }
     }
+    return $lines
+}
+
+# How a precharged cell is clocked, and what its figures assume
+proc ::lineslice::datasheet::operation {cell clock rows} {
+    set pin [dict get $clock pin]
+    if {[dict get $clock level] eq "low"} {
+        lassign {low high rises} precharge evaluation enters
+    } else {
+        lassign {high low falls} precharge evaluation enters
+    }
+    set inputs {}
+    set outputs {}
+    foreach entry $rows {
+        set about [lindex $entry 4]
+        if {[dict exists $about input] && [dict get $about input] ne $pin && [dict get $about input] ni $inputs} {
+            lappend inputs [dict get $about input]
+        }
+        if {[dict exists $about output] && [dict get $about output] ni $outputs} {
+            lappend outputs [dict get $about output]
+        }
+    }
+    if {![llength $inputs]} {
+        error "datasheet: precharged cell $cell has no data inputs besides its clock $pin"
+    }
+    set lines {}
+    lappend lines "## Operation"
+    lappend lines ""
+    lappend lines "`$cell` is a dynamic gate clocked by $pin.\
+        It precharges while $pin is $precharge and evaluates while $pin is $evaluation.\
+        Its data inputs ([names $inputs]) must be stable or low before $pin $enters, and while $pin is $evaluation they may only rise.\
+        They are monotonic in evaluation, as in a domino pipeline, and an input that falls while $pin is $evaluation leaves [names $outputs] unchanged until the next precharge."
+    lappend lines ""
+    lappend lines "Our figures for the data inputs are taken in evaluation, with $pin already $evaluation, while the peer's are those of a static gate.\
+        $pin has no counterpart at the peer, so its rows show a dash for the peer and for the ratio."
+    lappend lines ""
     return $lines
 }
 
@@ -314,10 +553,33 @@ proc ::lineslice::datasheet::markdown {topology peer thresholds area_rows corner
     lappend lines "# $cell"
     lappend lines ""
     set function [expr {[dict exists $topology function] && [dict get $topology function] ne "" ? " ([dict get $topology function])" : ""}]
-    lappend lines "`$cell` is the lineslice slice of family `[dict get $topology family]`$function.\
-        Its peer is `$peer`, the nearest gate of the IHP SG13G2 standard cell library.\
-        The tables below give our figures beside the peer's, with the ratio of ours to the kit's, for the area once and for every other figure at each corner."
+    set intro "`$cell` is the lineslice slice of family `[dict get $topology family]`$function.\
+        Its peer is `$peer`, the nearest gate of the IHP SG13G2 standard cell library."
+    set pins [peer_pins $topology]
+    if {[dict size $pins]} {
+        set pin_words [expr {[dict size $pins] > 1 ? "pins" : "pin"}]
+        append intro " Rows use our pin names, and the peer's $pin_words [names [dict values $pins]]\
+            [expr {[dict size $pins] > 1 ? "are" : "is"}] set beside our [names [dict keys $pins]]."
+    }
+    append intro " The tables below give our figures beside the peer's, with the ratio of ours to the kit's, for the area once and for every other figure at each corner."
+    lappend lines $intro
     lappend lines ""
+
+    set clock [precharge_clock $topology]
+    if {[llength $clock]} {
+        lappend lines {*}[operation $cell $clock [lindex $corner_rows 1]]
+    }
+
+    # energy rows of both edges and of the rising one alone
+    set energy_edges {}
+    foreach {corner rows} $corner_rows {
+        foreach entry $rows {
+            set about [lindex $entry 4]
+            if {[dict exists $about kind] && [dict get $about kind] eq "energy" && [dict get $about edge] ni $energy_edges} {
+                lappend energy_edges [dict get $about edge]
+            }
+        }
+    }
 
     lappend lines "## Definitions"
     lappend lines ""
@@ -326,13 +588,32 @@ proc ::lineslice::datasheet::markdown {topology peer thresholds area_rows corner
         Delays run from [percent [dict get $thresholds delay]] of the input swing to [percent [dict get $thresholds delay]] of the output swing and transitions from [percent [dict get $thresholds lower]] to [percent [dict get $thresholds upper]], as in the kit.\
         Input capacitance is the pin's `capacitance` attribute and leakage is the cell's `cell_leakage_power`."
     lappend lines ""
-    lappend lines "The energy per transition is the supply energy drawn for one output transition at the standard point, averaged over the rising and the falling edge:"
-    lappend lines ""
-    lappend lines "    E = (rise_power + fall_power + C_load * VDD^2) / 2"
-    lappend lines ""
-    lappend lines "Here rise_power and fall_power are the arc's internal energies at the standard point, C_load is [format %.3f $load] pF and VDD is the nominal voltage of the corner's library.\
-        The load draws C_load * VDD^2 from the supply on the rising edge and nothing on the falling one.\
-        Figures are given to $digits significant digits and ratios to $ratio_digits."
+    set terms "C_load is [format %.3f $load] pF and VDD is the nominal voltage of the corner's library."
+    if {{rise fall} in $energy_edges} {
+        lappend lines "The energy per transition is the supply energy drawn for one output transition at the standard point, averaged over the rising and the falling edge:"
+        lappend lines ""
+        lappend lines "    E = (rise_power + fall_power + C_load * VDD^2) / 2"
+        lappend lines ""
+        lappend lines "Here rise_power and fall_power are the arc's internal energies at the standard point, $terms\
+            The load draws C_load * VDD^2 from the supply on the rising edge and nothing on the falling one."
+    }
+    if {"rise" in $energy_edges} {
+        if {{rise fall} in $energy_edges} {
+            lappend lines ""
+            lappend lines "An arc with rising tables only, such as a data input of a domino gate, has no falling edge to average with, so its row gives the energy of one rising output transition instead:"
+        } else {
+            lappend lines "Every arc has rising tables only, so its row gives the supply energy of one rising output transition at the standard point:"
+        }
+        lappend lines ""
+        lappend lines "    E_rise = rise_power + C_load * VDD^2"
+        lappend lines ""
+        set sentence "The peer's figure for such an arc is taken the same way from its own rise_power, although its arc has a falling edge too."
+        if {{rise fall} ni $energy_edges} {
+            set sentence "Here rise_power is the arc's internal energy at the standard point, $terms $sentence"
+        }
+        lappend lines $sentence
+    }
+    lset lines end "[lindex $lines end] Figures are given to $digits significant digits and ratios to $ratio_digits."
     lappend lines ""
 
     lappend lines "## Area"
@@ -367,6 +648,8 @@ proc ::lineslice::datasheet::write {cell out views pdk_root cells_dir} {
     variable corners
     set topology [topology $cell $cells_dir]
     set peer [peer $topology]
+    set pins [peer_pins $topology]
+    set clock [precharge_clock $topology]
 
     set ours_all {}
     set kits_all {}
@@ -379,7 +662,7 @@ proc ::lineslice::datasheet::write {cell out views pdk_root cells_dir} {
         check_corner $kit $corner
         lappend ours_all $ours
         lappend kits_all $kit
-        lappend corner_rows $corner [corner_figures $ours $kit $cell $peer]
+        lappend corner_rows $corner [corner_figures $ours $kit $cell $peer $pins $clock]
         lappend sources $corner [list [shown_path [dict get $ours file]] \
             [::lineslice::liberty::attribute $ours comment] [file tail [dict get $kit file]]]
     }

@@ -49,7 +49,7 @@ proc ::lineslice::docgen::template_md {path} {
         rail_width rail_width rail_layer rail_layer rails rails \
         clocks clocks track_layer track_layer track_width track_width track_x track_x \
         strap_layer strap_layer strap_width strap_width strap_y strap_y \
-        empty_track_y empty_track_y phase_stub_y phase_stub_y \
+        empty_track_y empty_track_y phase_stub_y phase_stub_y via1_landing via1_landing \
         supply_pad_y supply_pad_y supply_pad_family supply_pad_family \
         supply_stack_x supply_stack_x supply_pad_length supply_pad_length \
         supply_stripe_width supply_stripe_width supply_rail_cuts_x supply_rail_cuts_x \
@@ -150,8 +150,10 @@ proc ::lineslice::docgen::template_md {path} {
     # phase select
     lappend lines "## Phase select"
     lappend lines ""
+    lassign $via1_landing landing_width landing_height
     lappend lines "The CK net of a dynamic slice ends in a Metal1 stub at y = [um $phase_stub_y], under all three clock tracks.\
-        `chain` picks the phase of a stage by dropping one Via1 between the stub and the chosen track."
+        `chain` picks the phase of a stage by dropping one Via1 between the stub and the chosen track,\
+        so the stub covers a landing of [um $landing_width] by [um $landing_height] um centred under each track."
     lappend lines ""
 
     # data and free tracks

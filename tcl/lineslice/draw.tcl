@@ -40,6 +40,12 @@ proc ::lineslice::draw::port_label {layer x1 y1 x2 y2 name index class use} {
     select clear
 }
 
+# A label that names a net without making it a port, for benches that probe it
+proc ::lineslice::draw::net_label {layer x1 y1 x2 y2 name} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
 # Implant shapes that Magic does not derive from the device layers go in as mask hints.
 # Magic reads property values in the session's units, which are microns here.
 proc ::lineslice::draw::hint {layer x1 y1 x2 y2} {

@@ -2,8 +2,8 @@
 
 namespace eval ::lineslice {
     # families whose topology exists, and those the plan names that are still to come
-    variable families {inv tap_end}
-    variable planned_families {dom_or doe_nor dom_and2 dom_or_footless clkdrv3}
+    variable families {inv tap_end dom_or}
+    variable planned_families {doe_nor dom_and2 dom_or_footless clkdrv3}
     variable keepers {K1 K2 K3 K4 K5}
 }
 
@@ -44,18 +44,28 @@ proc ::lineslice::gen {args} {
         fail "gen $family: the sizing search is not built yet"
     }
 
-    set topology [cells::$family $options]
-    draw_slice $topology
+    if {[catch {cells::$family $options} topology]} {
+        fail "gen $family: $topology"
+    }
+    set pins [placed_pins $topology [draw_slice $topology]]
+    if {[dict size $pins]} {
+        dict set topology pins $pins
+    }
     set cell [dict get $topology cell]
     netlist::write_file [build_path spice $cell.spice] [netlist::spice $topology]
     netlist::write_file [build_path cells $cell.tcl] [netlist::description $topology \
-        [template::width_of [dict get $topology family]] $template::height]
+        [slice_width $topology] $template::height]
     return $cell
+}
+
+proc ::lineslice::slice_width {topology} {
+    set fanin [expr {[dict exists $topology fanin] ? [dict get $topology fanin] : 0}]
+    return [template::width_of [dict get $topology family] $fanin]
 }
 
 proc ::lineslice::draw_slice {topology} {
     set cell [dict get $topology cell]
-    set width [template::width_of [dict get $topology family]]
+    set width [slice_width $topology]
     set validate place::[dict get $topology placer]_devices
     if {[info commands $validate] ne ""} {
         $validate $topology
@@ -79,6 +89,20 @@ proc ::lineslice::draw_slice {topology} {
 
     check_drc $cell
     save_cell $cell $magfile
+    return $pins
+}
+
+# Pins that the template does not place (inputs on their columns, the CK stub), kept in
+# the cell's description so that arrays and rows label them where the placer put them
+proc ::lineslice::placed_pins {topology pins} {
+    set data [expr {[dict exists $topology ports Y] ? {A Y} : {D}}]
+    set result [dict create]
+    dict for {port shape} $pins {
+        if {$port ni $data} {
+            dict set result $port [list $shape]
+        }
+    }
+    return $result
 }
 
 proc ::lineslice::new_cell {cell} {

@@ -73,8 +73,10 @@ proc ::lineslice::netlist::description {topology width height} {
     set lines [list "# $cell description, written by lineslice from its topology" \
         [list cell $cell] [list width $width] [list height $height] [list ports $ports] \
         [list functions [functions $topology]]]
-    if {[dict exists $topology peer]} {
-        lappend lines [list peer [dict get $topology peer]]
+    foreach key {peer precharge pins} {
+        if {[dict exists $topology $key]} {
+            lappend lines [list $key [dict get $topology $key]]
+        }
     }
     # a tiled cell keeps its whole topology, so a later Magic run can write its views
     if {[dict exists $topology instances]} {

@@ -37,8 +37,10 @@ namespace eval ::lineslice::template {
     variable supply_rail_cut_y 0.215
     variable supply_pad_cuts_dx {-0.21 0.21}
 
-    # phase select stub of a dynamic slice's CK, Metal1 under the tracks
+    # phase select stub of a dynamic slice's CK, Metal1 under the tracks, with room for
+    # one Via1 under each (Magic's 0.20 um via, 0.005 um around it and 0.045 um more in y)
     variable phase_stub_y 1.68
+    variable via1_landing {0.21 0.29}
 
     # data in and out, Metal3
     variable data_layer metal3
@@ -69,7 +71,7 @@ namespace eval ::lineslice::template {
         inv       {6}
         tap_end   {8}
         clkdrv3   {32}
-        dom_or    {10 + 9*N/8.0}
+        dom_or    {11 + 9*N/8.0}
         dom_and2  {12}
         doe_nor   {18 + 9*N/8.0}
     }

@@ -65,10 +65,28 @@ proc ::lineslice::specify_delays {topology} {
             set input [liberty::attribute $timing related_pin]
             set values {}
             foreach kind {cell_rise cell_fall} {
-                lappend values [format %.4f [liberty::lookup [liberty::table $timing $kind] \
-                    $char::standard_slew $char::standard_load]]
+                if {[llength [liberty::subgroups $timing $kind]]} {
+                    dict set values $kind [format %.4f [liberty::lookup [liberty::table $timing $kind] \
+                        $char::standard_slew $char::standard_load]]
+                }
             }
-            lappend arcs [list $input $output {*}$values]
+            if {![dict size $values]} {
+                fail "views: $input to $output of [dict get $topology cell] has no cell_rise or cell_fall table"
+            }
+
+            # An arc timed one way only, such as a domino data input, gives its delay both
+            # ways, because the model never takes the other edge from that input.
+            if {[dict exists $values cell_rise]} {
+                set rise [dict get $values cell_rise]
+            } else {
+                set rise [dict get $values cell_fall]
+            }
+            if {[dict exists $values cell_fall]} {
+                set fall [dict get $values cell_fall]
+            } else {
+                set fall $rise
+            }
+            lappend arcs [list $input $output $rise $fall]
         }
     }
     return $arcs
@@ -91,8 +109,19 @@ proc ::lineslice::topology_of {cell} {
         return [dict get $arrays $cell]
     }
     foreach family $families {
-        set topology [cells::$family {}]
+        set options {}
+        if {[info procs cells::${family}_options] ne ""} {
+            set options [cells::${family}_options $cell]
+        }
+        set topology [cells::$family $options]
         if {[dict get $topology cell] eq $cell} {
+            set path [file join $::lineslice::build cells $cell.tcl]
+            if {[file exists $path]} {
+                set description [char::read_description $path]
+                if {[dict exists $description pins]} {
+                    dict set topology pins [dict get $description pins]
+                }
+            }
             return $topology
         }
     }

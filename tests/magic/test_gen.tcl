@@ -75,5 +75,67 @@ test "the saved layout reads back with every pSD hint" {
     expect_equal [expr {[llength $written] >= 8}] 1
 }
 
+# domino OR slices, drawn from the committed dom_or4_k3 sizing
+proc domino {fanin keeper {changes {}}} {
+    set sizing [file join $::lineslice::root sizing dom_or4_k3.tcl]
+    set topology [::lineslice::cells::dom_or [list fanin $fanin keeper $keeper sizing $sizing]]
+    foreach {device key value} $changes {
+        dict set topology devices $device $key $value
+    }
+    return $topology
+}
+
+test "dom_or4_k3 is drawn, passes Magic's DRC and keeps its pins and precharge" {
+    expect_equal [lineslice gen dom_or -fanin 4 -keeper K3] dom_or4_k3
+    expect_equal [saved dom_or4_k3] 1
+    set description [::lineslice::char::read_description [file join $::lineslice::build cells dom_or4_k3.tcl]]
+    expect_equal [lsort [dict keys [dict get $description pins]]] {B C CK D}
+    expect_equal [dict get $description precharge] !CK
+    expect_equal [dict get $description functions] {Y {CK & (A|B|C|D)}}
+}
+
+foreach fanin {2 5} {
+    test "the domino placer's fan-in $fanin passes Magic's DRC" {
+        ::lineslice::draw_slice [domino $fanin K3]
+        expect_equal [saved dom_or${fanin}_k3] 1
+    }
+}
+
+foreach fanin {1 6} {
+    test "the domino placer refuses fan-in $fanin" {
+        expect_error {::lineslice::draw_slice [domino $fanin K3]} "dom_or${fanin}_k3: the domino placer routes 2 to 5 inputs so far"
+        expect_equal [saved dom_or${fanin}_k3] 0
+    }
+}
+
+test "keeper K5 passes Magic's DRC and K2 is refused" {
+    ::lineslice::draw_slice [domino 4 K5]
+    expect_equal [saved dom_or4_k5] 1
+    expect_error {::lineslice::draw_slice [domino 4 K2]} "dom_or4_k2: the domino placer draws keepers from 0.30 to 0.60 um wide, so far"
+}
+
+test "a pull-down a grid step wider than the strip is refused" {
+    expect_error {::lineslice::draw_slice [domino 4 K3 {MB w 0.745}]} "dom_or4_k3: the domino placer needs one width for the foot and the pull-down"
+}
+
+test "a foot on the first input and a keeper on a net of its own are drawn" {
+    set topology [domino 4 K3 {MFOOT1 gate A MFOOT2 gate A MFOOT3 gate A MKEEP gate keeper_gate}]
+    dict set topology cell dom_or4_k3_faulted
+    ::lineslice::draw_slice $topology
+    expect_equal [saved dom_or4_k3_faulted] 1
+}
+
+test "a foot on an input that is not the first is refused" {
+    expect_error {::lineslice::draw_slice [domino 4 K3 {MFOOT1 gate C MFOOT2 gate C MFOOT3 gate C}]} "dom_or4_k3: the domino placer ties the foot's gate to CK or to the first input"
+}
+
+test "foot fingers on different gates are refused" {
+    expect_error {::lineslice::draw_slice [domino 4 K3 {MFOOT2 gate A}]} "dom_or4_k3: the foot fingers have different gates"
+}
+
+test "an output PMOS finger a grid step wider than the placer fits is refused" {
+    expect_error {::lineslice::draw_slice [domino 4 K3 {MPOUT1 w 1.205 MPOUT2 w 1.205}]} "dom_or4_k3: the domino placer fits output PMOS fingers of one width from 0.30 to 1.20 um"
+}
+
 file delete -force $::lineslice::build
 summary

@@ -1,0 +1,105 @@
+# Footed domino OR: precharge PMOS, parallel pull-down, foot on CK, keeper, output inverter
+
+namespace eval ::lineslice::cells {
+    variable keeper_widths {K1 0.15 K2 0.22 K3 0.30 K4 0.42 K5 0.60}
+    variable input_names {A B C D E F G H I J K L M N O P}
+    variable sizing_dir [file join [file dirname [file dirname [file normalize [info script]]]] sizing]
+}
+
+proc ::lineslice::cells::dom_or {options} {
+    variable keeper_widths
+    variable input_names
+    set fanin [expr {[dict exists $options fanin] ? [dict get $options fanin] : 4}]
+    set keeper [expr {[dict exists $options keeper] ? [dict get $options keeper] : "K3"}]
+    if {![string is integer -strict $fanin] || $fanin < 1 || $fanin > 16} {
+        error "dom_or: fan-in '$fanin' out of range; allowed: 1 to 16"
+    }
+    if {![dict exists $keeper_widths $keeper]} {
+        error "dom_or: unknown keeper '$keeper'; allowed: [join [dict keys $keeper_widths] {, }]"
+    }
+    set cell dom_or${fanin}_[string tolower $keeper]
+    set sizing [sizing_of $cell [expr {[dict exists $options sizing] ? [dict get $options sizing] : ""}]]
+    set inputs [lrange $input_names 0 [expr {$fanin - 1}]]
+
+    set ports [dict create]
+    foreach input $inputs {
+        dict set ports $input {class input use signal}
+    }
+    dict set ports CK  {class input  use clock}
+    dict set ports Y   {class output use signal}
+    dict set ports CK1 {class input  use clock}
+    dict set ports CK2 {class input  use clock}
+    dict set ports CK3 {class input  use clock}
+    dict set ports VDD {class inout  use power}
+    dict set ports VSS {class inout  use ground}
+
+    # fingers are devices of their own, so each is an edge of its diffusion graph
+    set devices [dict create]
+    set length 0.13
+    set precharge [dict get $sizing precharge]
+    for {set i 1} {$i <= [dict get $precharge fingers]} {incr i} {
+        dict set devices MPRE$i [list type pmos drain dynamic gate CK source VDD bulk VDD w [dict get $precharge w] l $length]
+    }
+    dict set devices MKEEP [list type pmos drain dynamic gate Y source VDD bulk VDD \
+        w [dict get $keeper_widths $keeper] l $length]
+    foreach input $inputs {
+        dict set devices M$input [list type nmos drain dynamic gate $input source foot bulk VSS \
+            w [dict get $sizing pulldown w] l $length]
+    }
+    set foot [dict get $sizing foot]
+    for {set i 1} {$i <= [dict get $foot fingers]} {incr i} {
+        dict set devices MFOOT$i [list type nmos drain foot gate CK source VSS bulk VSS w [dict get $foot w] l $length]
+    }
+    set output_n [dict get $sizing output_n]
+    for {set i 1} {$i <= [dict get $output_n fingers]} {incr i} {
+        dict set devices MNOUT$i [list type nmos drain Y gate dynamic source VSS bulk VSS w [dict get $output_n w] l $length]
+    }
+    set output_p [dict get $sizing output_p]
+    for {set i 1} {$i <= [dict get $output_p fingers]} {incr i} {
+        dict set devices MPOUT$i [list type pmos drain Y gate dynamic source VDD bulk VDD w [dict get $output_p w] l $length]
+    }
+
+    return [dict create \
+        cell $cell \
+        family dom_or \
+        fanin $fanin \
+        keeper $keeper \
+        peer sg13g2_or${fanin}_1 \
+        peer_pins {Y X} \
+        placer domino \
+        precharge !CK \
+        labels {dynamic} \
+        ports $ports \
+        devices $devices \
+        function "Y = CK & ([join $inputs |])"]
+}
+
+# The options that name a cell, so views and arrays can find its topology again
+proc ::lineslice::cells::dom_or_options {cell} {
+    if {[regexp {^dom_or([0-9]+)_k([1-5])$} $cell -> fanin rung]} {
+        return [list fanin $fanin keeper K$rung]
+    }
+    return {}
+}
+
+# The committed sizing record of a cell, or of its family's first member where the cell
+# has none yet. A file given in the options (a fault's or a test's) comes first.
+proc ::lineslice::cells::sizing_of {cell {path ""}} {
+    variable sizing_dir
+    if {$path eq ""} {
+        set path [file join $sizing_dir $cell.tcl]
+    }
+    if {![file exists $path]} {
+        error "$cell: no sizing record $path; the sizing search (gen -size) is not built yet"
+    }
+    set sizing ""
+    namespace eval ::lineslice::cells::record [list source $path]
+    set sizing [set ::lineslice::cells::record::sizing]
+    namespace delete ::lineslice::cells::record
+    foreach part {keeper precharge pulldown foot output_n output_p} {
+        if {![dict exists $sizing $part]} {
+            error "$cell: sizing record $path has no $part"
+        }
+    }
+    return $sizing
+}

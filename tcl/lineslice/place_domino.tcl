@@ -1,0 +1,403 @@
+# Placer of the footed domino gates: one NMOS strip (foot fingers, then the pull-down,
+# each part ordered by Euler path), the precharge and keeper PMOS above the strip, and
+# the output inverter at its right end
+
+namespace eval ::lineslice::place {
+    # the leftmost first gate, clear of the ties, and the farthest a gate may sit from
+    # its pin column before its poly pad breaks Gat.b against the next gate
+    variable domino_first_gate 1.84
+    variable domino_pin_offset 0.145
+    variable domino_max_fanin 5
+
+    # heights: dynamic bus under the strip's drains, foot bus over its sources, input pads
+    # above that, and the gap bus under the PMOS
+    variable domino_strip_bottom 0.47
+    variable domino_strip_top 1.21
+    variable domino_pad_y 1.52
+    variable domino_bus_y {1.86 2.02}
+    variable domino_pmos_bottom 2.20
+    variable domino_output_bottom 0.81
+    variable domino_tab_top 0.31
+}
+
+proc ::lineslice::place::domino_devices {topology} {
+    variable domino_max_fanin
+    variable domino_strip_bottom
+    variable domino_strip_top
+    set cell [dict get $topology cell]
+    set fanin [dict get $topology fanin]
+    if {$fanin < 2 || $fanin > $domino_max_fanin} {
+        error "$cell: the domino placer routes 2 to $domino_max_fanin inputs so far"
+    }
+
+    # roles by the diffusion nets, so a fault that moves a gate keeps its device
+    set foot_edges {}
+    set pulldown_edges {}
+    set strip_width ""
+    set roles [dict create]
+    dict for {name device} [dict get $topology devices] {
+        set type [dict get $device type]
+        set drain [dict get $device drain]
+        set source [dict get $device source]
+        if {$type eq "nmos" && $drain ne "Y"} {
+            if {$strip_width eq ""} {
+                set strip_width [dict get $device w]
+            } elseif {[dict get $device w] != $strip_width} {
+                error "$cell: the domino placer needs one width for the foot and the pull-down"
+            }
+        }
+        if {$type eq "nmos" && $source eq "VSS" && $drain eq "foot"} {
+            dict lappend roles foot $name
+            lappend foot_edges [list $name $drain $source]
+        } elseif {$type eq "nmos" && $drain eq "dynamic" && $source eq "foot"} {
+            lappend pulldown_edges [list $name $drain $source]
+        } elseif {$type eq "pmos" && $drain eq "dynamic" && [dict get $device gate] eq "CK"} {
+            dict lappend roles precharge $name
+        } elseif {$type eq "pmos" && $drain eq "dynamic"} {
+            dict lappend roles keeper $name
+        } elseif {$drain eq "Y"} {
+            dict lappend roles output_$type $name
+        } else {
+            error "$cell: the domino placer has no place for device $name"
+        }
+    }
+    foreach role {foot precharge keeper output_nmos output_pmos} {
+        if {![dict exists $roles $role]} {
+            error "$cell: the domino placer finds no $role device"
+        }
+    }
+    foreach role {precharge keeper output_nmos} {
+        if {[llength [dict get $roles $role]] != 1} {
+            error "$cell: the domino placer draws one $role finger"
+        }
+    }
+    if {[llength [dict get $roles output_pmos]] > 2} {
+        error "$cell: the domino placer draws one or two output_pmos fingers"
+    }
+    set room [expr {$domino_strip_top - $domino_strip_bottom}]
+    if {$strip_width != $room} {
+        error "$cell: the domino placer draws the NMOS strip [format %.2f $room] um wide, not $strip_width"
+    }
+    set width_of [lambda_width $topology]
+    if {[{*}$width_of [dict get $roles precharge]] != 0.30} {
+        error "$cell: the domino placer draws the precharge device 0.30 um wide"
+    }
+    set keeper [{*}$width_of [dict get $roles keeper]]
+    if {$keeper < 0.30 || $keeper > 0.60} {
+        error "$cell: the domino placer draws keepers from 0.30 to 0.60 um wide, so far"
+    }
+    set output_n [{*}$width_of [dict get $roles output_nmos]]
+    if {$output_n < 0.30 || $output_n > 0.69} {
+        error "$cell: the domino placer fits an output NMOS from 0.30 to 0.69 um"
+    }
+    foreach device [dict get $roles output_pmos] {
+        set output_p [{*}$width_of $device]
+        if {$output_p < 0.30 || $output_p > 1.20 || $output_p != [{*}$width_of [lindex [dict get $roles output_pmos] 0]]} {
+            error "$cell: the domino placer fits output PMOS fingers of one width from 0.30 to 1.20 um"
+        }
+    }
+
+    # the foot fingers from the end that leaves the foot net next to the pull-down
+    set fingers [llength [dict get $roles foot]]
+    set foot_path [lindex [::lineslice::euler::paths $foot_edges -start [expr {$fingers % 2 ? "VSS" : "foot"}]] 0]
+    set pulldown_path [::lineslice::euler::paths $pulldown_edges -start foot]
+    if {[llength $pulldown_path] != 1 || [lindex $foot_path end] ne "foot"} {
+        error "$cell: the NMOS strip has no single path from VSS through the foot"
+    }
+    set path [concat [lrange $foot_path 0 end-1] [lindex $pulldown_path 0]]
+    return [dict create path $path roles $roles fingers $fingers]
+}
+
+proc ::lineslice::place::lambda_width {topology} {
+    return [list apply {{devices name} {dict get $devices $name w}} [dict get $topology devices]]
+}
+
+proc ::lineslice::place::domino {topology width} {
+    variable ::lineslice::template::height
+    variable ::lineslice::template::column_pitch
+    variable ::lineslice::template::data_y
+    variable ::lineslice::template::phase_stub_y
+    variable domino_first_gate
+    variable domino_pin_offset
+    variable domino_strip_bottom
+    variable domino_strip_top
+    variable domino_pad_y
+    variable domino_bus_y
+    variable domino_pmos_bottom
+    variable domino_output_bottom
+    variable domino_tab_top
+
+    set layout [domino_devices $topology]
+    set path [dict get $layout path]
+    set roles [dict get $layout roles]
+    set fingers [dict get $layout fingers]
+    set devices [dict get $topology devices]
+    set cell [dict get $topology cell]
+    set pitch $::lineslice::template::stack_gate_pitch
+    set half_gate 0.065
+    set nb $domino_strip_bottom
+    set nt $domino_strip_top
+    set pb $domino_pmos_bottom
+    lassign $domino_bus_y bus_low bus_high
+    set bus_mid [expr {($bus_low + $bus_high) / 2.0}]
+    set pins [dict create]
+
+    # The first input gate sits 0.12 um left of a column, so the offsets of the inputs
+    # after it fall by 0.06 um a gate and stay within the limit for five inputs.
+    set need [expr {$domino_first_gate + 0.12 + $fingers * $pitch}]
+    set column [expr {int(ceil($need / $column_pitch - 0.5 - 1e-9))}]
+    set x0 [expr {($column + 0.5) * $column_pitch - 0.12 - $fingers * $pitch}]
+
+    # NMOS strip: contact k sits half a pitch left of gate k
+    set gates [expr {([llength $path] - 1) / 2}]
+    set contact_x {}
+    for {set k 0} {$k <= $gates} {incr k} {
+        lappend contact_x [expr {$x0 - $pitch / 2.0 + $k * $pitch}]
+    }
+    set strip_left [expr {[lindex $contact_x 0] - 0.15}]
+    set strip_right [expr {[lindex $contact_x end] + 0.15}]
+    rect ndiff $strip_left $nb $strip_right $nt
+    for {set k 0} {$k < $gates} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        rect nmos [expr {$x - $half_gate}] $nb [expr {$x + $half_gate}] $nt
+    }
+
+    # diffusion contacts: drains low onto the dynamic bus, sources of the pull-down high
+    # onto the foot bus, VSS down to the rail, in full only at the strip's left end
+    set dynamic_x {}
+    set foot_x {}
+    for {set k 0} {$k <= $gates} {incr k} {
+        set net [lindex $path [expr {2 * $k}]]
+        set x [lindex $contact_x $k]
+        switch -- $net {
+            VSS {
+                set cuts [expr {$k == 0 ? {0.54 0.88} : {0.54}}]
+                foreach y $cuts {
+                    rect ndc [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$y + 0.16}]
+                }
+                rect metal1 [expr {$x - 0.08}] 0 [expr {$x + 0.08}] [expr {[lindex $cuts end] + 0.21}]
+            }
+            dynamic {
+                rect ndc [expr {$x - 0.08}] 0.54 [expr {$x + 0.08}] 0.70
+                rect metal1 [expr {$x - 0.08}] 0.49 [expr {$x + 0.08}] 0.75
+                lappend dynamic_x $x
+            }
+            foot {
+                set y [expr {$nt - 0.07 - 0.16}]
+                rect ndc [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$y + 0.16}]
+                rect metal1 [expr {$x - 0.08}] [expr {$y - 0.05}] [expr {$x + 0.08}] [expr {$y + 0.21}]
+                lappend foot_x $x
+            }
+            default {
+                error "$cell: the NMOS strip has a contact on net $net"
+            }
+        }
+    }
+    set foot_top [expr {$nt - 0.02}]
+    rect metal1 [expr {[lindex $foot_x 0] - 0.08}] [expr {$foot_top - 0.16}] [expr {[lindex $foot_x end] + 0.08}] $foot_top
+
+    # gates of the pull-down: a pad on the pin column, one Via1 on the pad
+    set poly_bottom [expr {$nb - 0.18}]
+    set input_index 0
+    for {set k $fingers} {$k < $gates} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        set gate [dict get $devices [lindex $path [expr {2 * $k + 1}]] gate]
+        set column [expr {round(($x - $column_pitch / 2.0) / $column_pitch)}]
+        set pin_x [expr {($column + 0.5) * $column_pitch}]
+        if {abs($pin_x - $x) > $domino_pin_offset} {
+            error "$cell: gate $gate at $x is [format %.3f [expr {$pin_x - $x}]] um from its pin column"
+        }
+        rect poly [expr {$x - $half_gate}] $poly_bottom [expr {$x + $half_gate}] [expr {$domino_pad_y + 0.15}]
+        pad_contact $pin_x $domino_pad_y
+        via via1 $pin_x $domino_pad_y
+        if {$input_index == 0} {
+            if {$gate ne "A"} {
+                error "$cell: the first input of the strip is $gate, not A"
+            }
+            # A comes down from the data track
+            rect metal2 [expr {$pin_x - 0.10}] [expr {$domino_pad_y - 0.145}] [expr {$pin_x + 0.10}] [expr {$data_y + 0.15}]
+            via via2 $pin_x $data_y
+            rect metal3 0 [expr {$data_y - 0.10}] [expr {$pin_x + 0.15}] [expr {$data_y + 0.10}]
+            dict set pins A [list metal3 0 [expr {$data_y - 0.10}] 0.20 [expr {$data_y + 0.10}]]
+        } else {
+            # the pin ends 0.105 um inside the bottom edge, over a tab of the VSS rail
+            set pin_top [expr {$domino_pad_y + 0.145}]
+            rect metal2 [expr {$pin_x - 0.10}] 0.105 [expr {$pin_x + 0.10}] $pin_top
+            rect metal1 [expr {$pin_x - 0.15}] 0 [expr {$pin_x + 0.15}] $domino_tab_top
+            dict set pins $gate [list metal2 [expr {$pin_x - 0.10}] 0.105 [expr {$pin_x + 0.10}] $pin_top]
+        }
+        incr input_index
+        set last_pin_x $pin_x
+    }
+
+    # foot gates: on CK their poly runs up into the jog that carries CK to the stub; tied
+    # to the first input, a poly bridge under the strip joins them to its gate
+    set jog_low [expr {$nt + 0.36}]
+    set foot_gate [dict get $devices [lindex $path 1] gate]
+    set input_gate [dict get $devices [lindex $path [expr {2 * $fingers + 1}]] gate]
+    set last_foot [expr {$x0 + ($fingers - 1) * $pitch}]
+    if {$foot_gate eq "CK"} {
+        for {set k 0} {$k < $fingers} {incr k} {
+            set x [expr {$x0 + $k * $pitch}]
+            rect poly [expr {$x - $half_gate}] $poly_bottom [expr {$x + $half_gate}] $jog_low
+        }
+        set jog_right [expr {$last_foot + $half_gate}]
+    } elseif {$foot_gate eq $input_gate} {
+        set bridge_low [expr {$poly_bottom - 0.02}]
+        for {set k 0} {$k < $fingers} {incr k} {
+            set x [expr {$x0 + $k * $pitch}]
+            rect poly [expr {$x - $half_gate}] $bridge_low [expr {$x + $half_gate}] [expr {$nt + 0.18}]
+        }
+        rect poly [expr {$x0 - $half_gate}] $bridge_low [expr {$x0 + $fingers * $pitch + $half_gate}] [expr {$bridge_low + 0.13}]
+        set jog_right [expr {$x0 + $half_gate}]
+    } else {
+        error "$cell: the domino placer ties the foot's gate to CK or to the first input"
+    }
+    foreach device [dict get $roles foot] {
+        if {[dict get $devices $device gate] ne $foot_gate} {
+            error "$cell: the foot fingers have different gates"
+        }
+    }
+
+    # CK: stub under the three tracks, to a pad on the jog left of the strip
+    set ck_x [expr {$strip_left - 0.06}]
+    set stub_right [expr {$strip_left + 0.09}]
+    rect poly [expr {$ck_x - 0.15}] $jog_low [expr {$ck_x + 0.15}] [expr {$jog_low + 0.30}]
+    rect poly $ck_x $jog_low $jog_right [expr {$jog_low + 0.13}]
+    rect pc [expr {$ck_x - 0.08}] [expr {$jog_low + 0.07}] [expr {$ck_x + 0.08}] [expr {$jog_low + 0.23}]
+    set stub [list 0.10 [expr {$phase_stub_y - 0.145}] $stub_right [expr {$phase_stub_y + 0.145}]]
+    rect metal1 {*}$stub
+    dict set pins CK [list metal1 {*}$stub]
+
+    # precharge VDD | CK | dynamic over the first foot gate, its poly straight down to the jog
+    set p_top [expr {$pb + 0.30}]
+    set vdd_x [lindex $contact_x 0]
+    set pre_dynamic_x [lindex $contact_x 1]
+    rect pdiff [expr {$vdd_x - 0.15}] $pb [expr {$pre_dynamic_x + 0.15}] $p_top
+    rect pmos [expr {$x0 - $half_gate}] $pb [expr {$x0 + $half_gate}] $p_top
+    rect poly [expr {$x0 - $half_gate}] $jog_low [expr {$x0 + $half_gate}] [expr {$p_top + 0.18}]
+
+    # keeper VDD | gate | dynamic, its gate pad above it, right of its VDD bar
+    set keeper_vdd [expr {$pre_dynamic_x + 0.15 + 0.21 + 0.15}]
+    set keeper_x [expr {$keeper_vdd + $pitch / 2.0}]
+    set keeper_dynamic [expr {$keeper_vdd + $pitch}]
+    set keeper_device [dict get $roles keeper]
+    set keeper_top [expr {$pb + [dict get $devices $keeper_device w]}]
+    rect pdiff [expr {$keeper_vdd - 0.15}] $pb [expr {$keeper_dynamic + 0.15}] $keeper_top
+    rect pmos [expr {$keeper_x - $half_gate}] $pb [expr {$keeper_x + $half_gate}] $keeper_top
+    foreach x [list $vdd_x $pre_dynamic_x $keeper_vdd $keeper_dynamic] {
+        rect pdc [expr {$x - 0.08}] [expr {$pb + 0.07}] [expr {$x + 0.08}] [expr {$pb + 0.23}]
+    }
+    foreach x [list $vdd_x $keeper_vdd] {
+        rect metal1 [expr {$x - 0.08}] [expr {$pb + 0.02}] [expr {$x + 0.08}] $height
+    }
+    foreach x [list $pre_dynamic_x $keeper_dynamic] {
+        rect metal1 [expr {$x - 0.08}] $bus_low [expr {$x + 0.08}] [expr {$pb + 0.28}]
+    }
+    set keeper_pad_x [expr {$keeper_vdd + 0.08 + 0.18 + 0.08}]
+    set keeper_pad_y [expr {$keeper_top + 0.29}]
+    rect poly [expr {$keeper_x - $half_gate}] [expr {$pb - 0.18}] [expr {$keeper_x + $half_gate}] [expr {$keeper_pad_y + 0.15}]
+    rect poly [expr {$keeper_pad_x - 0.15}] [expr {$keeper_pad_y - 0.15}] [expr {$keeper_pad_x + 0.15}] [expr {$keeper_pad_y + 0.15}]
+    rect pc [expr {$keeper_pad_x - 0.08}] [expr {$keeper_pad_y - 0.08}] [expr {$keeper_pad_x + 0.08}] [expr {$keeper_pad_y + 0.08}]
+    set keeper_on_y [expr {[dict get $devices $keeper_device gate] eq "Y"}]
+    if {!$keeper_on_y} {
+        # a gate on a net of its own keeps a pad tall enough for M1.d
+        rect metal1 [expr {$keeper_pad_x - 0.08}] [expr {$keeper_pad_y - 0.13}] [expr {$keeper_pad_x + 0.08}] [expr {$keeper_pad_y + 0.44}]
+    }
+
+    # output inverter Y | gate | rail, past the strip and the last input's pad: a contact
+    # under its NMOS takes the dynamic bus, a pad on a jog left of its Y bar the gap bus
+    set out_y [expr {max($strip_right + 0.21 + 0.05 + 0.15, $last_pin_x + 0.87)}]
+    set out_gate [expr {$out_y + $pitch / 2.0}]
+    set out_rail [expr {$out_y + $pitch}]
+    set wn [dict get $devices [dict get $roles output_nmos] w]
+    set p_fingers [llength [dict get $roles output_pmos]]
+    set wp [dict get $devices [lindex [dict get $roles output_pmos] 0] w]
+    set ob $domino_output_bottom
+    rect ndiff [expr {$out_y - 0.15}] $ob [expr {$out_rail + 0.15}] [expr {$ob + $wn}]
+    rect nmos [expr {$out_gate - $half_gate}] $ob [expr {$out_gate + $half_gate}] [expr {$ob + $wn}]
+    contact_column ndc $out_y [expr {$ob + 0.07}] [expr {$ob + $wn - 0.07}]
+    contact_column ndc $out_rail [expr {$ob + 0.07}] [expr {$ob + $wn - 0.07}]
+    rect metal1 [expr {$out_y - 0.08}] [expr {$ob + 0.02}] [expr {$out_y + 0.08}] [expr {$pb + $wp - 0.02}]
+    rect metal1 [expr {$out_rail - 0.08}] 0 [expr {$out_rail + 0.08}] [expr {$ob + $wn - 0.02}]
+    rect poly [expr {$out_gate - $half_gate}] [expr {$ob - 0.23}] [expr {$out_gate + $half_gate}] [expr {$pb + $wp + 0.18}]
+
+    # PMOS Y | gate | VDD, and with a second finger | gate | Y, whose Y joins the first
+    # by a strap in the gap
+    set p_right [expr {$out_y + $p_fingers * $pitch}]
+    rect pdiff [expr {$out_y - 0.15}] $pb [expr {$p_right + 0.15}] [expr {$pb + $wp}]
+    for {set i 0} {$i < $p_fingers} {incr i} {
+        set x [expr {$out_gate + $i * $pitch}]
+        rect pmos [expr {$x - $half_gate}] $pb [expr {$x + $half_gate}] [expr {$pb + $wp}]
+        rect poly [expr {$x - $half_gate}] [expr {$bus_mid - 0.15}] [expr {$x + $half_gate}] [expr {$pb + $wp + 0.18}]
+    }
+    for {set i 0} {$i <= $p_fingers} {incr i} {
+        contact_column pdc [expr {$out_y + $i * $pitch}] [expr {$pb + 0.07}] [expr {$pb + $wp - 0.07}]
+    }
+    rect metal1 [expr {$out_rail - 0.08}] [expr {$pb + 0.02}] [expr {$out_rail + 0.08}] $height
+    if {$p_fingers == 2} {
+        rect metal1 [expr {$p_right - 0.08}] $bus_low [expr {$p_right + 0.08}] [expr {$pb + $wp - 0.02}]
+        rect metal1 [expr {$out_y - 0.08}] $bus_low [expr {$p_right + 0.08}] $bus_high
+    }
+    set out_right [expr {$p_right + 0.15}]
+    set low_pc [expr {$out_gate - 0.12}]
+    rect poly [expr {$low_pc - 0.15}] 0.42 [expr {$out_gate + $half_gate}] 0.72
+    rect pc [expr {$low_pc - 0.08}] 0.49 [expr {$low_pc + 0.08}] 0.65
+    set out_pad_x [expr {$out_y - 0.08 - 0.18 - 0.13}]
+    rect poly [expr {$out_pad_x - 0.15}] [expr {$bus_mid - 0.15}] [expr {$out_gate + ($p_fingers - 1) * $pitch + $half_gate}] [expr {$bus_mid + 0.15}]
+    rect pc [expr {$out_pad_x - 0.08}] [expr {$bus_mid - 0.08}] [expr {$out_pad_x + 0.08}] [expr {$bus_mid + 0.08}]
+    rect metal1 [expr {$out_pad_x - 0.13}] [expr {$bus_mid - 0.08}] [expr {$out_pad_x + 0.13}] [expr {$bus_mid + 0.08}]
+
+    # dynamic buses: under the strip to the inverter's low contact, and in the gap from
+    # the precharge drain to its pad; the label lets benches probe the node
+    rect metal1 [expr {[lindex $dynamic_x 0] - 0.08}] 0.49 [expr {$low_pc + 0.13}] 0.65
+    if {[lindex $path end] eq "dynamic"} {
+        # an odd fan-in ends the strip on a drain, whose bar the bus takes in
+        rect metal1 [expr {[lindex $dynamic_x end] - 0.08}] 0.49 [expr {[lindex $dynamic_x end] + 0.08}] 0.75
+    }
+    rect metal1 [expr {$low_pc - 0.13}] 0.49 [expr {$low_pc + 0.13}] 0.65
+    rect metal1 [expr {$pre_dynamic_x - 0.08}] $bus_low [expr {$out_pad_x + 0.13}] $bus_high
+    net_label metal1 [expr {$pre_dynamic_x - 0.08}] $bus_low [expr {$pre_dynamic_x + 0.08}] $bus_high dynamic
+
+    # Y: route from the Y bar to the keeper pad, and a stack up to the data track
+    set y_low [expr {$keeper_pad_y - 0.13}]
+    set y_high [expr {$keeper_pad_y + 0.13}]
+    set stack_x [expr {$out_y - 0.50}]
+    set route_left [expr {$keeper_on_y ? $keeper_pad_x - 0.08 : $stack_x - 0.15}]
+    rect metal1 $route_left $y_low [expr {$out_y + 0.08}] $y_high
+    set y_mid [expr {($y_low + $y_high) / 2.0}]
+    via via1 $stack_x $y_mid
+    set stack_low [expr {min($y_mid, $data_y) - 0.15}]
+    set stack_high [expr {max(max($y_mid, $data_y) + 0.15, $stack_low + 0.50)}]
+    rect metal2 [expr {$stack_x - 0.15}] $stack_low [expr {$stack_x + 0.15}] $stack_high
+    via via2 $stack_x $data_y
+    rect metal3 [expr {$stack_x - 0.15}] [expr {$data_y - 0.10}] $width [expr {$data_y + 0.10}]
+    dict set pins Y [list metal3 [expr {$width - 0.20}] [expr {$data_y - 0.10}] $width [expr {$data_y + 0.10}]]
+    if {$out_right > $width - [dict get $::lineslice::template::keepout diffusion]} {
+        error "$cell: the output inverter ends at [format %.3f $out_right], past the keep-out of a slice [format %.2f $width] um wide"
+    }
+
+    # ties and the pSD band
+    set hole [ties 0.48 1.12]
+    psd_band $width [list $hole]
+    return $pins
+}
+
+# Poly pad with its contact and a Metal1 pad big enough for M1.d on its own
+proc ::lineslice::place::pad_contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# As many contacts as fit between y1 and y2 at Cnt.b, and the Metal1 over them
+proc ::lineslice::place::contact_column {type x y1 y2} {
+    set count [expr {int(floor(($y2 - $y1 + 0.18) / 0.34 + 1e-9))}]
+    if {$count < 1} {
+        error "no room for a $type contact between $y1 and $y2"
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        set y [expr {$y1 + $i * 0.34}]
+        rect $type [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$y + 0.16}]
+    }
+}

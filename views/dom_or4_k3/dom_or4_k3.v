@@ -1,0 +1,26 @@
+// dom_or4_k3 functional model, written by lineslice from its topology and the typ Liberty
+`timescale 1ns/1ps
+
+`ifndef LINESLICE_DOM_OR4_K3_V
+`define LINESLICE_DOM_OR4_K3_V
+module dom_or4_k3 (A, B, C, D, CK, Y, CK1, CK2, CK3);
+    input A;
+    input B;
+    input C;
+    input D;
+    input CK;
+    output Y;
+    input CK1;
+    input CK2;
+    input CK3;
+    assign Y = CK & (A|B|C|D);
+
+    specify
+        (A => Y) = (0.0899, 0.0899);
+        (B => Y) = (0.0899, 0.0899);
+        (C => Y) = (0.0899, 0.0899);
+        (CK => Y) = (0.0929, 0.2839);
+        (D => Y) = (0.0899, 0.0899);
+    endspecify
+endmodule
+`endif

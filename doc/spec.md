@@ -30,14 +30,14 @@ The droop is predicted from Magic's extraction with the charge-sharing relation 
 
 ## Characterisation
 
-`lineslice char` simulates the netlist that `signoff extract` writes, which is the one sign-off simulates too, with the kit's MOS models of the corner. Every table point of one cell and corner runs in one ngspice process with one thread, in its own folder under `build/char/CORNER/CELL`, and the job pool runs as many of these side by side as `nproc` allows. A run that ngspice does not finish, a missing or doubled measurement, or a line it cannot read fails the cell, and no Liberty file is written for that corner.
+`lineslice char` simulates the netlist that `signoff extract` writes, which is the one sign-off simulates too, with the kit's MOS models of the corner. The runs of one cell and corner are split into decks of about 3000 device-ns each (roughly 15 s of ngspice), each in one ngspice process with one thread, in the cell's folder under `build/char/CORNER/CELL`, and the job pool runs as many of these side by side as `nproc` allows. A run that ngspice does not finish, a missing or doubled measurement, or a line it cannot read fails the cell, and no Liberty file is written for that corner.
 
 | item | value |
 |---|---|
 | input slews (20% to 80%) | 10, 40, 100, 250 and 600 ps |
 | loads | 2, 5, 10, 25 and 60 fF |
 | input waveform | a straight ramp, which covers the full swing in slew / 0.6 |
-| settling | each edge is followed by 1.5 ns, at the end of which every measured output must be within 2% of VDD of its rail |
+| settling | each edge is followed by 1.5 ns, at the end of which every measured output must be within 2% of VDD of its rail; the edge on which a dynamic cell precharges gets 25 ps more per fF of load (3.0 ns at 60 fF) |
 | internal step | at most 4 ps |
 
 Both standard-point values are on the grid, so the datasheet reads them without interpolation. The index values are those of `tcl/lineslice/char.tcl`, and every table of every cell uses them.
@@ -46,7 +46,19 @@ The 4 ps step was checked against a 1 ps step on the typ deck of `row_tap_inv` a
 
 A transient drives one input up and, after the settling time, down again, so one run gives both edges. Inputs that the function does not depend on are held low. Arcs from one input in one side state share their transients, and every output of the cell carries the load of the grid point, as sign-off's own simulation does. Where several side states switch an output, the table keeps the slowest delay and transition and the largest energy. A function that is not unate in some input is refused for now.
 
-The internal energy of an edge is the energy drawn from VDD over the edge's window, less the leakage over the window and less C VDD^2 for each output that rises in it. So rise_power plus fall_power plus C VDD^2 is the supply energy of one full input cycle. In a cell with several outputs, each output's internal_power holds the whole energy of its input's edge, which is what sign-off compares it with, so a power tool that adds the outputs counts it more than once. Leakage is the power of every source at an operating point, a high input's source included, because the gate current flows from it. It is taken for every state of the inputs that reach a device, and `cell_leakage_power` is their mean. Pin capacitance is the charge that the input's source delivers over one edge at the standard slew and load, over the swing, for each edge apart. Pins wired to no device, such as the clock tracks of `inv_1`, get a transient of their own.
+The internal energy of an edge is the energy drawn from VDD over the edge's window, less the leakage over the window and less C VDD^2 for each output that rises in it. So rise_power plus fall_power plus C VDD^2 is the supply energy of one full input cycle. In a cell with several outputs, each output's internal_power holds the whole energy of its input's edge, which is what sign-off compares it with, so a power tool that adds the outputs counts it more than once. Leakage is the power of every source at an operating point, a high input's source included, because the gate current flows from it. It is taken for every state of the inputs that reach a device, and `cell_leakage_power` is their mean. Beyond eight such inputs the states grow too many (32768 for `dom_or4_k3_x3`), so they are taken one bit of a tiled cell at a time, with the other bits' inputs low, and `cell_leakage_power` is the all-low value plus each bit's mean above it. Pin capacitance is the charge that the input's source delivers over one edge at the standard slew and load, over the swing, for each edge apart. Pins wired to no device, such as the clock tracks of `inv_1`, get a transient of their own.
+
+### Dynamic cells
+
+A dynamic cell carries `precharge = "!CK"` in the sign-off configuration and the line `precharge !CK` in its description, which gen writes from the topology. A tiled cell lists one `!CLOCK` term for each of its slices' clock nets (`precharge {!CK_0 !CK_1 !CK_2}` for `dom_or4_k3_x3`), and each output is timed against the one clock in its function; an output that depends on no clock or on two fails the cell. Sign-off's logic check then lets the data inputs rise only while CK is high, so the Liberty function stays combinational (`Y = CK & (A|B|C|D)`). Every arc of `dom_or4_k3` is `positive_unate` and `combinational`, and CK needs no `clock` attribute. An output that is negative in the precharged function, such as OUT of `row_tap_dom` behind its inverter, gets the same arcs with the edges of the output swapped.
+
+| arc | tables |
+|---|---|
+| CK rising to Y rising (evaluation) | cell_rise, rise_transition, rise_power |
+| CK falling to Y falling (precharge) | cell_fall, fall_transition, fall_power |
+| each data input rising to Y rising, CK high | cell_rise, rise_transition, rise_power |
+
+There is no input-fall arc, because an input that falls while CK is high leaves the dynamic node discharged. We time a data input in evaluation: CK rises at the standard slew, the input rises 0.5 ns later, CK falls 1.5 ns after the input's ramp, and the input falls once CK is low. The input's fall capacitance is taken on that return, during precharge. A data run returns to precharge at the standard point only, where the fall capacitance is taken. The CK arc starts in precharge with the side state held, and both of its edges are measured in one transient. Its tables keep the slowest side state of the data inputs, which is one input high for CK rising and all inputs high for CK falling, since a precharge then restores the most charge. To keep the run count down, every side state is first simulated at the two opposite corners of the grid (10 ps and 2 fF, 600 ps and 60 fF) and at the standard point, and only the states slowest in delay, transition or supply charge at one of these points run the whole grid. States within 0.1% count as tied, and the first is kept. For `dom_or4_k3` this keeps 2 of the 15 states. On an earlier trial sizing of the cell (a 0.30 um output NMOS), where both were run, every table value came within 0.002% of the slowest of all 15. Leakage states with CK high are reached by a short transient from precharge, because an operating point may settle with the dynamic node discharged.
 
 The Verilog model of a cell carries one specify path per arc, with the rise and fall delays at the standard point from the typ Liberty. A tiled cell is modelled by the functions of its outputs, with its own paths, rather than by instances of its slices.
 
@@ -59,12 +71,17 @@ Sign-off simulates our delays, slews, pin capacitances, leakage states and energ
 | kit-side delay at the standard point, interpolated | a bilinear hand calculation from the four grid values of `sg13g2_inv_1`, cell_rise and cell_fall apart | `tests/test_liberty.tcl` |
 | area ratio | a hand calculation on a test library | `tests/test_datasheet.tcl` |
 | energy per transition, formula | a hand calculation on a test library | `tests/test_datasheet.tcl` |
+| energy of one rising transition of a rise-only arc, formula | a hand calculation on a trimmed dynamic library and a made-up peer, which would show a halved energy, the falling edge or an average of both edges | `tests/test_datasheet.tcl` |
 | energy per transition of `inv_1`, typ | a second simulation, `benches/inv_energy.sp`, which integrates the supply current over one whole input cycle; within 3% | `make cross` (`scripts/energy_cross.tcl`, tested in `tests/test_energy_cross.tcl`) |
 | internal energy of an edge | a hand calculation of one grid point, with C VDD^2 taken from the rising edge | `tests/test_char.tcl` |
+| `cell_leakage_power` of `dom_or4_k3_x3`, from the states taken one bit at a time | a hand calculation, three times the `cell_leakage_power` of `dom_or4_k3` (the mean over all its 32 states): 605.035 against 605.037 pW at typ, 2627.66 against 2627.65 pW at slow, 1441.94 against 1441.94 pW at fast; and a second simulation of 12 whole-array states with every bit away from all-low (seed 1), within 0.0007% | `tests/cases/char/dom_or4_k3_x3_leakage.tcl`, run by `tclsh` from the project's root after `make char`, on the libraries committed with this sizing; not run in CI |
+| CK rising to Y delay and slew of a domino OR4, typ, standard point | a separate ngspice deck with Gear integration and a 0.5 ps step: 140.30 ps and 62.43 ps against 140.29 ps and 62.52 ps from char on the same netlist, within 0.15% | `tests/cases/char/dom_or4_k3_ck_delay.sp`, run once with `ngspice -b` on `tests/cases/char/dom_or4_k3.spice`, the schematic of an earlier trial sizing (one foot finger, a 0.50 and 1.00 um output stage); not run in CI |
 
 ## Datasheets
 
 `lineslice datasheet CELL` (or `make datasheets`) writes `doc/datasheets/CELL.md` from the committed Liberty files. It sets area, delay and transition of each edge, input capacitance, leakage and energy per transition beside the same figures of the cell's nearest kit gate, read from the kit's Liberty of the same corner. The energy per transition is (rise_power + fall_power + C VDD^2) / 2 at the standard point. The kit's grid does not hold the standard point, so its figures are interpolated bilinearly, and a point outside a table fails rather than being extrapolated. CI regenerates each datasheet and fails when the committed one differs.
+
+A dynamic cell's datasheet opens with a short section on how the cell is clocked. Its data-input arcs have rising tables only, so their rows give the energy of one rising output transition, rise_power + C VDD^2, beside the same figure of the peer's arc. The clock has no counterpart at the peer, so its rows show a dash for the peer and the ratio. Where the peer names a pin differently, the topology maps it (`peer_pins {Y X}` sets the peer's X beside our Y of `dom_or4_k3`).
 
 ## Sizing and models of dynamic gates
 

@@ -59,7 +59,7 @@ Each stack runs from its rail through a Metal2 bar to a Metal3 pad 0.72 long, wi
 
 ## Phase select
 
-The CK net of a dynamic slice ends in a Metal1 stub at y = 1.68, under all three clock tracks. `chain` picks the phase of a stage by dropping one Via1 between the stub and the chosen track.
+The CK net of a dynamic slice ends in a Metal1 stub at y = 1.68, under all three clock tracks. `chain` picks the phase of a stage by dropping one Via1 between the stub and the chosen track, so the stub covers a landing of 0.21 by 0.29 um centred under each track.
 
 ## Data and free tracks
 
@@ -121,7 +121,7 @@ The gate families grow with the fan-in N and are rounded up to whole columns.
 
 | family | columns | N = 4 | N = 8 | N = 16 |
 | --- | --- | --- | --- | --- |
-| `dom_or` | ceil(10 + 9*N/8.0) | 15 (7.20) | 19 (9.12) | 28 (13.44) |
+| `dom_or` | ceil(11 + 9*N/8.0) | 16 (7.68) | 20 (9.60) | 29 (13.92) |
 | `doe_nor` | ceil(18 + 9*N/8.0) | 23 (11.04) | 27 (12.96) | 36 (17.28) |
 
 ## Regenerating

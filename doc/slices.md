@@ -1,0 +1,64 @@
+# Slices
+
+Every slice is generated from its topology in `cells/`, which returns the device list for a fan-in, a keeper rung and a sizing record. The schematic is written from that list, and the placer of the family draws the layout from the same list, so a change to the topology moves both. This page describes the layout of each placer. The template numbers that every slice shares are in `doc/template.md`.
+
+## Footed domino OR (`dom_or`)
+
+`lineslice gen dom_or -fanin N -keeper Kn` builds `dom_orN_kn`. The gate is a precharge PMOS on CK, N parallel pull-down NMOS, a foot NMOS on CK in series with them, a keeper PMOS from VDD to the dynamic node, and an output inverter that also drives the keeper's gate. Its Liberty function is `Y = CK & (A|B|...)`, and in sign-off it carries `precharge = "!CK"`, so the logic check moves the inputs only upward while CK is high.
+
+| port | layer | place |
+|---|---|---|
+| A | Metal3 | left edge, data track at y = 2.94 um |
+| B, C, D, ... | Metal2 | own column, from 0.105 um above the bottom edge, over a Metal1 tab of VSS |
+| CK | Metal1 | phase-select stub at y = 1.68 um, under the three clock tracks |
+| Y | Metal3 | right edge, data track |
+| CK1 to CK3, VDD, VSS | | as in every slice |
+
+### Floorplan
+
+The NMOS devices form one diffusion strip from y = 0.47 to 1.21 um, so they all share its 0.74 um width. The foot fingers come first, from the left, and the pull-down follows. Each part is ordered by an Euler path through its diffusion graph (`tcl/lineslice/euler.tcl`), starting at VSS for an odd number of foot fingers and at the foot net for an even number, so the pull-down starts on the foot net where the foot ends. For a four-input gate with three foot fingers the strip reads
+
+```
+VSS | CK | foot | CK | VSS | CK | foot | A | dynamic | B | foot | C | dynamic | D | foot
+```
+
+with gates at the 0.54 um stack gate pitch. The drains of the pull-down are contacted low and joined by a Metal1 bus under the strip (y = 0.49 to 0.65 um), the sources high and joined by a bus over it (y = 1.03 to 1.19 um), so the two buses never cross. A VSS contact goes straight down to the rail.
+
+Each input gate has a poly pad with one contact and one Via1 at y = 1.52 um, on the pin column nearest the gate. Columns are 0.48 um apart and gates 0.54 um, so the offset between a gate and its column changes by 0.06 um from one input to the next. The placer puts the first input 0.12 um left of its column, so five inputs stay within the 0.145 um at which a pad would come too close to the next gate (Gat.b). A comes down on Metal2 from the data track to its pad, the other inputs come up from the bottom edge.
+
+The foot gates and the precharge gate meet in a poly jog at y = 1.57 um, which ends in a contact under the CK stub, left of the strip. The precharge PMOS sits straight above the first foot finger in the NWell band (from y = 2.20 um), with the keeper on its own island beside it. A Metal1 bus in the gap (y = 1.86 to 2.02 um) joins the drains of both to the output inverter's gate and carries the label `dynamic`, so benches can probe the node on the extracted netlist. The keeper's gate has its pad above the keeper, and the Y route runs at that height from the output inverter.
+
+The output inverter stands right of the strip. Its NMOS starts at y = 0.81 um, so a gate contact under it can take the dynamic bus, and a second contact on a jog in the gap takes the gap bus. Its PMOS may have two fingers, Y | gate | VDD | gate | Y, whose second Y joins the first by a strap in the gap. Y rises on Metal2 to the data track and leaves at the right edge on Metal3.
+
+The first layout fixed the width at 11 + 9N/8 columns, one column more than the plan's first estimate, because the output stage needs a second PMOS finger for the evaluation delay. `dom_or4_k3` is 16 columns (7.68 um) wide.
+
+### Limits of the placer
+
+The placer draws what the first library cell needs and refuses the rest with a one-line error, before anything is written.
+
+| item | range |
+|---|---|
+| fan-in | 2 to 5 |
+| foot | any number of fingers, each as wide as the strip, all on CK (or all on the first input, for the planted fault) |
+| pull-down | one finger per input, as wide as the strip (0.74 um) |
+| precharge | one finger, 0.30 um |
+| keeper | one finger, 0.30 to 0.60 um (K3 to K5) |
+| output NMOS | one finger, 0.30 to 0.69 um |
+| output PMOS | one or two fingers of one width, 0.30 to 1.20 um |
+
+Wider gates (OR8, OR16) need more than one row of input pads, and the keepers K1 and K2 are narrower than a contacted diffusion, so both come with those cells.
+
+### Sizing
+
+Until the sizing search exists, `sizing/dom_or4_k3.tcl` holds a first sizing, which was not searched. The strip width is the one the placer draws, so the foot takes three fingers (2.22 um in all). A high-skew output stage (a 0.60 um NMOS and two 1.20 um PMOS fingers) switches early on the falling dynamic node. Its NMOS is no narrower, because Y must still settle after a precharge into 60 fF at the slow corner within the characterisation window. The keeper is the K3 rung, 0.30 um at 0.13 um.
+
+| device | fingers | width per finger (um) |
+|---|---|---|
+| precharge | 1 | 0.30 |
+| keeper (K3) | 1 | 0.30 |
+| pull-down, each input | 1 | 0.74 |
+| foot | 3 | 0.74 |
+| output NMOS | 1 | 0.60 |
+| output PMOS | 2 | 1.20 |
+
+The specification's rows for the cell (evaluation delay, keeper hold, keeper restore and noise) are `[[spec]]` rows of `signoff/lineslice.toml`, run on the extracted netlist by `benches/dom_or4_*.sp`.
