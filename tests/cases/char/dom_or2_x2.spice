@@ -1,4 +1,4 @@
-* dom_or2_x2, a two-bit domino OR2 written by hand as a test input
+* dom_or2_x2, a two-bit domino OR2, a test input that lineslice did not generate
 .subckt dom_or2_x2 A0 B0 CK_0 Y0 A1 B1 CK_1 Y1 VDD VSS
 XMPRE0 dynamic0 CK_0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XMKEEP0 dynamic0 Y0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1

@@ -9,5 +9,7 @@ CI must finish within 60 minutes on the machine that runs it, and we hold `make 
 | a57a95d | `.ci/run` on a clean clone, after the tap supply stacks gained their extra cuts | 17.9 s | 23.8 s |
 | 33dce38 | `.ci/run` on a clean clone, now with char of the six cells at three corners, the views after it, the datasheet check and the energy cross-check | 60.9 s | 129.6 s |
 | 33dce38 | of which char alone (`char:` line of `build/char.log`), 18 runs of ngspice | 19.6 s | 50.4 s |
+| 2e5152e | `.ci/run` on a clean clone, with `dom_or4_k3`, its three-bit array and the row `row_tap_dom` (nine cells), their specification benches and the two planted faults in sign-off | 340.9 s | 940.7 s |
+| 2e5152e | of which char alone, nine cells at three corners in decks of about 15 s each | 246.4 s | 715.6 s |
 
-Of the sign-off run, the kit's KLayout DRC takes about 10 s, logic 13 s and arcs 16 s, and the remaining checks take 1 to 2 s each. The char time is bounded by its largest job, `row_tap_inv_x3` at one corner, because every table point of a cell and corner runs in one ngspice process. The pool starts the largest jobs first. The chains and the study are not built yet. The plan's estimate for the whole library, with characterisation, is 47 minutes on two cores, and each later issue adds its own line here.
+Of the sign-off run at 2e5152e on 8 cores, logic takes about 54 s and arcs 60 s, the kit's KLayout DRC about 10 s, the planted faults 10 s and the specification benches 5 s, and the remaining checks 1 to 4 s each. The dynamic cells dominate char: the CK arc of each domino bit is screened over its 15 side states before the whole grid runs for the slowest, and their runs are split into decks of about 15 s so that no one cell sets the wall time. The pool starts the largest decks first. The chains and the study are not built yet. The plan's estimate for the whole library, with characterisation, is 47 minutes on two cores, and each later issue adds its own line here.
