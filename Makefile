@@ -4,11 +4,11 @@ TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech
 MAGIC := magic -dnull -noconsole -T $(TECH) -rcfile lineslice.tcl
 TCLSH := tclsh
 
-SLICES := inv_1 tap_end dom_or4_k3
-TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 dom_or4_k3_x3 row_tap_dom
+SLICES := inv_1 tap_end dom_or4_k3 doe_nor4_k3
+TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3 row_tap_doe
 CELLS := $(SLICES) $(TILED)
 
-.PHONY: all library char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross pending test clean
+.PHONY: all library char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross state-check state-check-negative setup-check pending test clean
 
 # Only make (all) writes the committed views. Every other build writes its own under
 # build/views, which sign-off compares with the committed ones.
@@ -44,7 +44,7 @@ docs-current:
 	cmp build/template.md doc/template.md || { echo "doc/template.md is stale: run make docs" >&2; exit 1; }
 
 # datasheets from the committed Liberty files, beside the kit's gates
-DATASHEETS := inv_1 dom_or4_k3
+DATASHEETS := inv_1 dom_or4_k3 doe_nor4_k3
 
 datasheets:
 	$(TCLSH) scripts/datasheet.tcl $(DATASHEETS)
@@ -72,13 +72,33 @@ cross: signoff
 	signoff sim signoff/lineslice.toml inv_energy --corner typ > build/inv_energy.txt 2>&1 || { cat build/inv_energy.txt; exit 1; }
 	$(TCLSH) scripts/energy_cross.tcl -sim build/inv_energy.txt
 
+# the held-node Verilog of each dynamic slice against its extracted netlist, through
+# inputs that fall while CK is high; the combinational models must be caught there
+DYNAMIC := dom_or4_k3 doe_nor4_k3
+
+state-check: views
+	$(TCLSH) scripts/state_check.tcl -corner all $(DYNAMIC) dom_or4_k3_x3 doe_nor4_k3_x3
+
+state-check-negative: char
+	for cell in $(DYNAMIC); do \
+		status=0; $(TCLSH) scripts/state_check.tcl -work build/state_check_negative \
+			-model tests/cases/state/$${cell}_combinational.v $$cell > build/state_check_$$cell.log 2>&1 || status=$$?; \
+		cat build/state_check_$$cell.log; \
+		if [ $$status -ne 1 ] || ! grep -q 'differs at .* falls while CK is high' build/state_check_$$cell.log; then \
+			echo "state check: the combinational model of $$cell was not caught (status $$status)" >&2; exit 1; fi; \
+	done
+
+# setup of A to CK of doe_nor4_k3, simulated at each corner against the Liberty of char
+setup-check: char
+	$(TCLSH) scripts/setup_check.tcl -corner all doe_nor4_k3
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # pending is printed whether or not sign-off passed
 test:
-	status=0; $(MAKE) unit docs-current datasheets-current magic-tests views check signoff cross || status=$$?; \
+	status=0; $(MAKE) unit docs-current datasheets-current magic-tests views check signoff cross state-check state-check-negative setup-check || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

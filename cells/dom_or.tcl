@@ -8,48 +8,19 @@ namespace eval ::lineslice::cells {
 
 proc ::lineslice::cells::dom_or {options} {
     variable keeper_widths
-    variable input_names
-    set fanin [expr {[dict exists $options fanin] ? [dict get $options fanin] : 4}]
-    set keeper [expr {[dict exists $options keeper] ? [dict get $options keeper] : "K3"}]
-    if {![string is integer -strict $fanin] || $fanin < 1 || $fanin > 16} {
-        error "dom_or: fan-in '$fanin' out of range; allowed: 1 to 16"
-    }
-    if {![dict exists $keeper_widths $keeper]} {
-        error "dom_or: unknown keeper '$keeper'; allowed: [join [dict keys $keeper_widths] {, }]"
-    }
+    lassign [stage_options dom_or $options] fanin keeper
     set cell dom_or${fanin}_[string tolower $keeper]
     set sizing [sizing_of $cell [expr {[dict exists $options sizing] ? [dict get $options sizing] : ""}]]
-    set inputs [lrange $input_names 0 [expr {$fanin - 1}]]
-
-    set ports [dict create]
-    foreach input $inputs {
-        dict set ports $input {class input use signal}
+    lassign [dynamic_stage $fanin $keeper $sizing Y] ports devices inputs
+    dict set ports Y {class output use signal}
+    foreach port {CK1 CK2 CK3} {
+        dict set ports $port {class input use clock}
     }
-    dict set ports CK  {class input  use clock}
-    dict set ports Y   {class output use signal}
-    dict set ports CK1 {class input  use clock}
-    dict set ports CK2 {class input  use clock}
-    dict set ports CK3 {class input  use clock}
-    dict set ports VDD {class inout  use power}
-    dict set ports VSS {class inout  use ground}
+    dict set ports VDD {class inout use power}
+    dict set ports VSS {class inout use ground}
 
-    # fingers are devices of their own, so each is an edge of its diffusion graph
-    set devices [dict create]
+    # output inverter, which also drives the keeper
     set length 0.13
-    set precharge [dict get $sizing precharge]
-    for {set i 1} {$i <= [dict get $precharge fingers]} {incr i} {
-        dict set devices MPRE$i [list type pmos drain dynamic gate CK source VDD bulk VDD w [dict get $precharge w] l $length]
-    }
-    dict set devices MKEEP [list type pmos drain dynamic gate Y source VDD bulk VDD \
-        w [dict get $keeper_widths $keeper] l $length]
-    foreach input $inputs {
-        dict set devices M$input [list type nmos drain dynamic gate $input source foot bulk VSS \
-            w [dict get $sizing pulldown w] l $length]
-    }
-    set foot [dict get $sizing foot]
-    for {set i 1} {$i <= [dict get $foot fingers]} {incr i} {
-        dict set devices MFOOT$i [list type nmos drain foot gate CK source VSS bulk VSS w [dict get $foot w] l $length]
-    }
     set output_n [dict get $sizing output_n]
     for {set i 1} {$i <= [dict get $output_n fingers]} {incr i} {
         dict set devices MNOUT$i [list type nmos drain Y gate dynamic source VSS bulk VSS w [dict get $output_n w] l $length]
@@ -71,7 +42,54 @@ proc ::lineslice::cells::dom_or {options} {
         labels {dynamic} \
         ports $ports \
         devices $devices \
-        function "Y = CK & ([join $inputs |])"]
+        function "Y = CK & ([join $inputs |])" \
+        state [list dynamic [list clock CK discharge [join $inputs |]]] \
+        model {Y !dynamic}]
+}
+
+proc ::lineslice::cells::stage_options {family options} {
+    variable keeper_widths
+    set fanin [expr {[dict exists $options fanin] ? [dict get $options fanin] : 4}]
+    set keeper [expr {[dict exists $options keeper] ? [dict get $options keeper] : "K3"}]
+    if {![string is integer -strict $fanin] || $fanin < 1 || $fanin > 16} {
+        error "$family: fan-in '$fanin' out of range; allowed: 1 to 16"
+    }
+    if {![dict exists $keeper_widths $keeper]} {
+        error "$family: unknown keeper '$keeper'; allowed: [join [dict keys $keeper_widths] {, }]"
+    }
+    return [list $fanin $keeper]
+}
+
+# The dynamic stage that the domino and DOE gates of one fan-in and keeper share:
+# precharge, parallel pull-down, foot on CK and keeper. Fingers are devices of their
+# own, so each is an edge of its diffusion graph. Returns {ports devices inputs}.
+proc ::lineslice::cells::dynamic_stage {fanin keeper sizing keeper_gate} {
+    variable keeper_widths
+    variable input_names
+    set inputs [lrange $input_names 0 [expr {$fanin - 1}]]
+    set ports [dict create]
+    foreach input $inputs {
+        dict set ports $input {class input use signal}
+    }
+    dict set ports CK {class input use clock}
+
+    set devices [dict create]
+    set length 0.13
+    set precharge [dict get $sizing precharge]
+    for {set i 1} {$i <= [dict get $precharge fingers]} {incr i} {
+        dict set devices MPRE$i [list type pmos drain dynamic gate CK source VDD bulk VDD w [dict get $precharge w] l $length]
+    }
+    dict set devices MKEEP [list type pmos drain dynamic gate $keeper_gate source VDD bulk VDD \
+        w [dict get $keeper_widths $keeper] l $length]
+    foreach input $inputs {
+        dict set devices M$input [list type nmos drain dynamic gate $input source foot bulk VSS \
+            w [dict get $sizing pulldown w] l $length]
+    }
+    set foot [dict get $sizing foot]
+    for {set i 1} {$i <= [dict get $foot fingers]} {incr i} {
+        dict set devices MFOOT$i [list type nmos drain foot gate CK source VSS bulk VSS w [dict get $foot w] l $length]
+    }
+    return [list $ports $devices $inputs]
 }
 
 # The options that name a cell, so views and arrays can find its topology again

@@ -63,19 +63,19 @@ Most rows belong to parts that are not built yet. Those are covered by a row of 
      - The noise row asked for Y below 10% of VDD on every gate. With all inputs low and a 300 mV glitch on A, a correct DOE NOR4 drives Y to 1.2 V and failed it.
      - medium
      - Separate limits. A domino Y stays below 10% of VDD, and a DOE Y ends evaluation above 90% of VDD.
-     - the domino row ``dom_or4_noise`` with ``benches/dom_or4_noise.sp``; the DOE row pending as ``project:spec:noise``
+     - the rows ``dom_or4_noise`` and ``doe_nor4_noise`` with ``benches/dom_or4_noise.sp`` and ``benches/doe_nor4_noise.sp``
    * - S1
      - In an overlapped chain a stage's input falls while its own CK is still high (the previous phase precharges at T/6, this CK stays high until T/2). The dynamic node stays discharged in silicon, so domino Y stays 1 and DOE Y stays 0. The combinational model (``CK & (A|B|C|D)`` and ``CK & !(A|B|C|D)``) flips Y instead, and the next stage reads the wrong value at T/3. Sign-off still passes, because the DOE vectors only let inputs fall while CK is low.
      - high
-     - Not built yet. When it is built, the Verilog model holds the dynamic node as state, set while CK is low and cleared by the pull-down while CK is high. It is checked against the extracted netlist with inputs falling while CK is high.
-     - pending ``project:verilog:dynamic_state``
+     - The Verilog model of a dynamic slice holds the dynamic node as state, set while CK is low and cleared by the pull-down while CK is high, and tiled cells hold one node for each slice. Each model is simulated in Icarus beside the extracted netlist in ngspice through one sequence that lets inputs fall while CK is high, at every corner.
+     - ``make state-check`` (``scripts/state_check.tcl``) on ``dom_or4_k3`` and ``doe_nor4_k3``, and ``make state-check-negative``, which must catch the combinational models of ``tests/cases/state/`` at those inputs
    * - S2
      - The DOE delay is measured with all inputs low, so the foot never discharges the node, and NOR gates have no droop constraint. A ``doe_nor16`` neighbour with one foot finger fewer loads CK less, uses less energy and meets both constraints, so the neighbour check rejects a safe record, down to the smallest foot. With one input high such a foot lets the node fall after the delayed clock opens the NAND, and Y pulses high where it should stay low. A settled logic check still reads 0.
      - high
-     - Not built yet. When it is built, DOE candidates and their neighbours must also keep Y below 10% of VDD with one input high before CK rises, at every corner, and the shared dynamic-stage sizes are searched jointly with the domino gate.
-     - pending ``project:size:doe_discharge``
+     - Every DOE cell has a no-pulse row: with one input high before CK rises, Y stays below 10% of VDD at every corner. The sizing search, when it is built, must hold the same row for every DOE candidate and neighbour, and searches the shared dynamic-stage sizes jointly with the domino gate.
+     - the row ``doe_nor4_nopulse`` with ``benches/doe_nor4_nopulse.sp`` at typ, slow and fast; for the search, pending ``project:size:doe_discharge``
 
-Two smaller observations from the first review are kept outside the table. Swapping the DOE NAND inputs moved the CK to Y delay by only 5 to 8% on stand-in gates, too close to the 5% of the arcs check, so that planted fault is caught by a bench of the output stage's own delay. The falling edge of the delayed clock left no glitch on Y (3 mV).
+Two smaller observations from the first review are kept outside the table. Swapping the DOE NAND inputs moved the CK to Y delay by only 5 to 8% on stand-in gates, too close to the 5% of the arcs check, so that planted fault is caught by a bench of the output stage's own delay (``doe_nor4_output_stage``, the fault ``doe_nand_swap``). The falling edge of the delayed clock left no glitch on Y (3 mV).
 
 Review of the first layouts
 ---------------------------

@@ -10,6 +10,9 @@ set steps {
     {lineslice views dom_or4_k3}
     {lineslice views dom_or4_k3_x3}
     {lineslice views row_tap_dom}
+    {lineslice views doe_nor4_k3}
+    {lineslice views doe_nor4_k3_x3}
+    {lineslice views row_tap_doe}
 }
 foreach step $steps {
     puts "views: $step"

@@ -487,7 +487,7 @@ test "a leakage state with both clocks high raises both from precharge and count
     set block [lindex [char_blocks $text] $index]
     expect_equal [lrange [char_pwl $block ck_0] 0 5] {0 0 0.1000 0 0.1667 1.2}
     expect_equal [lrange [char_pwl $block ck_1] 0 5] {0 0 0.1000 0 0.1667 1.2}
-    expect_equal [llength [lsearch -all -regexp $block {i\(vp_ck_0\) \+ 1.20 \* i\(vp_ck_1\)\)$}]] 1
+    expect_equal [llength [lsearch -all -regexp $block {^let r\d+_w = .*i\(vp_ck_0\) \+ 1.20 \* i\(vp_ck_1\)\)$}]] 1
 }
 
 # leakage states
@@ -686,4 +686,472 @@ test "a plan split into decks numbers its runs as the whole deck does" {
     }
     expect_equal [llength [glob -directory $char_scratch run*.sp]] [llength $jobs]
     file delete -force $char_scratch
+}
+
+# DOE cells and setup
+
+test "a DOE gate times its clock both ways and each data input falling Y in evaluation" {
+    set arcs [::lineslice::char::arcs [char_case doe_nor4_k3]]
+    expect_equal [lmap arc $arcs {dict get $arc input}] {A B C CK D}
+    foreach arc $arcs {
+        if {[dict get $arc input] eq "CK"} {
+            expect_equal [dict get $arc sense] positive_unate
+            expect_equal [dict get $arc states] [list {A 0 B 0 C 0 D 0}]
+            expect_equal [dict exists $arc clock] 0
+            expect_equal [::lineslice::char::output_edges $arc] {rise fall}
+        } else {
+            expect_equal [dict get $arc sense] negative_unate
+            expect_equal [llength [dict get $arc states]] 1
+            expect_equal [dict get $arc clock] {CK 1}
+            expect_equal [::lineslice::char::output_edges $arc] fall
+        }
+    }
+    expect_equal [dict get [lindex $arcs 0] states] [list {B 0 C 0 D 0}]
+}
+
+test "a DOE gate plans its arcs, 32 leakage states and nine setup points an input" {
+    set plan [::lineslice::char::plan [char_case doe_nor4_k3] {A B C D CK Y VDD VSS}]
+    set counts {}
+    set points {}
+    foreach run $plan {
+        set kind [dict get $run kind]
+        if {$kind eq "leakage"} {
+            dict incr counts leakage
+            continue
+        }
+        dict incr counts $kind/[dict get $run input]
+        if {$kind eq "setup"} {
+            expect_equal [dict get $run related] CK
+            dict incr points "[dict get $run slew] [dict get $run related_slew]"
+        }
+    }
+    expect_equal $counts {arc/A 25 arc/B 25 arc/C 25 arc/CK 25 arc/D 25 capacitance/CK1 1 capacitance/CK2 1 capacitance/CK3 1 leakage 32 setup/A 9 setup/B 9 setup/C 9 setup/D 9}
+    expect_equal [lsort [dict keys $points]] {{0.010 0.010} {0.010 0.040} {0.010 0.250} {0.100 0.010} {0.100 0.040} {0.100 0.250} {0.600 0.010} {0.600 0.040} {0.600 0.250}}
+    foreach count [dict values $points] {
+        expect_equal $count 4
+    }
+    expect_equal [::lineslice::char::screen $plan] {}
+    expect_equal [lsearch -exact [lmap run [::lineslice::char::plan [char_domino] {A B C D CK Y VDD VSS}] {dict get $run kind}] setup] -1
+}
+
+test "a setup line that names no precharge clock, no data input or one twice fails" {
+    set description [char_case doe_nor4_k3]
+    foreach {setup message} {
+        {CK1 {A B}} "*setup names 'CK1', which is no precharge clock"
+        {CK {A Y}} "*setup of CK names 'Y', which is no data input"
+        {CK {A CK}} "*setup of CK names 'CK', which is no data input"
+        {CK {A A}} "*setup names 'A' twice"
+        {CK {}} "*setup of CK names no input"
+        {CK} "*setup 'CK' is not a list of clocks, each with its inputs"
+        {CK A CK B} "*setup 'CK A CK B' is not a list of clocks, each with its inputs"
+        "CK \{A" "*is not a list of clocks, each with its inputs"
+    } {
+        dict set description setup $setup
+        expect_error {::lineslice::char::setup_of $description} $message
+    }
+    dict set description setup {CK {A B C D}}
+    expect_equal [::lineslice::char::setup_outputs $description CK] {Y 0}
+    dict set description functions {Y {!(CK & !A)}}
+    expect_equal [::lineslice::char::setup_outputs $description CK] {Y 1}
+    dict set description precharge {!CK !CK1}
+    dict set description setup {CK1 {A}}
+    expect_error {::lineslice::char::setup_outputs $description CK1} "*no output is timed against CK1, whose setup is asked for"
+}
+
+# a fake measurement that holds from a limit on, ns, and the trials it was asked for
+proc char_bisect {limit early late} {
+    set ::char_trials {}
+    proc char_holds {limit trial setup} {
+        lappend ::char_trials $trial
+        return [expr {$setup >= $limit}]
+    }
+    return [::lineslice::char::bisect [list char_holds $limit] $early $late]
+}
+
+test "the bisection ends within 0.5 ps after the limit, with a limit just inside either end" {
+    foreach limit {-0.0293 0.5579 -0.4979 0.0} {
+        set setup [char_bisect $limit 0.558 -0.498]
+        if {$setup < $limit || $setup - $limit >= 0.0005} {
+            error "limit $limit ns gave a setup of $setup ns"
+        }
+    }
+    expect_equal $::char_trials {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14}
+}
+
+test "a limit just outside the bracket fails at the end it passes" {
+    expect_error {char_bisect 0.5581 0.558 -0.498} "*the outputs pulse even with the input settled before the clock rises*"
+    expect_error {char_bisect -0.4981 0.558 -0.498} "*the outputs hold even with the input rising after the clock*"
+    expect_equal [char_bisect 0.558 0.558 -0.498] 0.558
+}
+
+test "every bracket of the grid comes within 0.5 ps in its steps" {
+    foreach slew $::lineslice::char::setup_slews {
+        foreach clock_slew $::lineslice::char::setup_clock_slews {
+            set bracket [::lineslice::char::setup_bracket $slew $clock_slew]
+            set width [expr {[dict get $bracket early] - [dict get $bracket late]}]
+            if {$width / 2 ** $::lineslice::char::setup_steps >= 0.0005} {
+                error "slews $slew and $clock_slew leave [expr {$width / 2 ** $::lineslice::char::setup_steps}] ns"
+            }
+        }
+    }
+    set saved $::lineslice::char::setup_steps
+    set ::lineslice::char::setup_steps 11
+    set code [catch {::lineslice::char::setup_bracket 0.600 0.250} message]
+    set ::lineslice::char::setup_steps $saved
+    expect_equal $code 1
+    expect_equal [string match "*needs more than 11 steps to come within 0.0005 ns" $message] 1
+}
+
+# The values a setup deck prints, from a peak that crosses 10 % of 1.2 V at LIMIT ns,
+# with the bisection's own choice of each trial
+proc char_setup_values {id limit {peak_at_limit 0.13} {end 1e-6}} {
+    set values {}
+    set ::char_logged {}
+    proc char_log {id limit peak_at_limit end trial setup} {
+        upvar #0 char_logged values
+        dict set values ${id}_k${trial}_s [expr {$setup * 1e-9}]
+        dict set values ${id}_k${trial}_peak0 [expr {$setup >= $limit ? 0.007 : $peak_at_limit}]
+        dict set values ${id}_k${trial}_end0 $end
+        return [expr {$setup >= $limit}]
+    }
+    set bracket [::lineslice::char::setup_bracket 0.100 0.040]
+    ::lineslice::char::bisect [list char_log $id $limit $peak_at_limit $end] [dict get $bracket early] [dict get $bracket late]
+    return $::char_logged
+}
+
+test "a setup is read back from its log by the same bisection" {
+    set description [char_case doe_nor4_k3]
+    set run {kind setup input A related CK slew 0.100 related_slew 0.040}
+    set values [char_setup_values r7 -0.00275]
+    set setup [::lineslice::char::setup_value $description $run r7 $values 1.2]
+    if {$setup < -0.00275 || $setup + 0.00275 >= 0.0005} {
+        error "setup $setup ns"
+    }
+    expect_equal [llength [dict keys $values]] [llength [::lineslice::char::setup_keys $description $run r7]]
+}
+
+test "a peak of 9.9 % of VDD holds and one of 10.1 % does not, on either of two outputs" {
+    expect_equal [::lineslice::char::setup_trial r0 {r0_k2_s 1e-11 r0_k2_peak0 0.1188 r0_k2_end0 0.0} 1.2 {Y 0} 2 0.01] 1
+    expect_equal [::lineslice::char::setup_trial r0 {r0_k2_s 1e-11 r0_k2_peak0 0.1212 r0_k2_end0 0.0} 1.2 {Y 0} 2 0.01] 0
+    foreach {first second holds} {0.1188 0.1212 0 0.1212 0.1188 0 0.1188 0.1188 1} {
+        set values [list r0_k2_s 1e-11 r0_k2_peak0 $first r0_k2_end0 0.0 r0_k2_peak1 $second r0_k2_end1 0.0]
+        expect_equal [::lineslice::char::setup_trial r0 $values 1.2 {Y 0 Z 0} 2 0.01] $holds
+    }
+}
+
+test "an output high in precharge holds with a dip of 9.9 % of VDD and not with 10.1 %" {
+    expect_equal [::lineslice::char::setup_trial r0 {r0_k2_s 1e-11 r0_k2_peak0 1.0812 r0_k2_end0 1.2} 1.2 {OUT 1} 2 0.01] 1
+    expect_equal [::lineslice::char::setup_trial r0 {r0_k2_s 1e-11 r0_k2_peak0 1.0788 r0_k2_end0 1.2} 1.2 {OUT 1} 2 0.01] 0
+    expect_equal [::lineslice::char::setup_trial r0 {r0_k2_s 1e-11 r0_k2_peak0 1.2 r0_k2_end0 1.1772} 1.2 {OUT 1} 2 0.01] 1
+    expect_error {::lineslice::char::setup_trial r0 {r0_k2_s 1e-11 r0_k2_peak0 1.2 r0_k2_end0 1.1748} 1.2 {OUT 1} 2 0.01} \
+        "*OUT at 1.175 V at the end of trial 2, not settled; raise setup_settle"
+    set description [char_case doe_nor4_k3]
+    dict set description functions {Y {!(CK & !(A|B|C|D))}}
+    lassign [::lineslice::char::deck $description typ [file join $char_cases doe_nor4_k3.spice] {} \
+        [list {kind setup input A related CK slew 0.010 related_slew 0.010}]] text
+    set lines [split $text \n]
+    expect_equal [llength [lsearch -all -regexp $lines {^meas tran r0_k\d+_peak0 min v\(Y\) }]] 15
+    expect_equal [llength [lsearch -all -exact $lines "if r0_k3_peak0 <= 1.08"]] 1
+}
+
+test "a trial whose output has not come back low by its end fails" {
+    set description [char_case doe_nor4_k3]
+    set run {kind setup input A related CK slew 0.100 related_slew 0.040}
+    ::lineslice::char::setup_value $description $run r7 [char_setup_values r7 -0.00275 1.2 0.0228] 1.2
+    expect_error {::lineslice::char::setup_value $description $run r7 [char_setup_values r7 -0.00275 1.2 0.0252] 1.2} \
+        "*Y at 0.025 V at the end of trial 0, not settled; raise setup_settle"
+}
+
+test "a trial logged away from the point the bisection asks for fails" {
+    set description [char_case doe_nor4_k3]
+    set run {kind setup input A related CK slew 0.100 related_slew 0.040}
+    set values [char_setup_values r7 -0.00275]
+    dict set values r7_k5_s [expr {[dict get $values r7_k5_s] + 1e-13}]
+    expect_error {::lineslice::char::setup_value $description $run r7 $values 1.2} "*trial 5 ran at a setup of *, where the bisection asks for *"
+}
+
+test "a garbled or missing setup measurement fails the run" {
+    expect_error {::lineslice::char::parse_log [file join $char_cases setup_garbled.txt] {r0_k0_s r0_k0_peak0 r0_k0_end0}} \
+        "*unparsable measurement 'char r0_k0_peak0 0.1.2'"
+    set keys [::lineslice::char::setup_keys [char_case doe_nor4_k3] {kind setup input A related CK slew 0.010 related_slew 0.010} r0]
+    expect_equal [llength $keys] 45
+    expect_error {::lineslice::char::parse_log [file join $char_cases setup_garbled.txt] $keys} "*unparsable measurement*"
+}
+
+test "a setup deck raises the clock once, moves the input in 15 transients and halves from the third" {
+    lassign [::lineslice::char::deck [char_case doe_nor4_k3] typ [file join $char_cases doe_nor4_k3.spice] {A B C D CK Y VDD VSS} \
+        [list {kind setup input B related CK slew 0.100 related_slew 0.040}] 3] text plan keys
+    set lines [split $text \n]
+    expect_equal [llength [lsearch -all -regexp $lines {^alter @vp_ck\[pwl\]}]] 1
+    expect_equal [lsearch -all -inline -regexp $lines {^alter @vp_ck\[pwl\]}] {{alter @vp_ck[pwl] = [ 0 0 0.316667n 0 0.383333n 1.2 ]}}
+    foreach source {a c d} {
+        expect_equal [llength [lsearch -all -exact $lines "alter @vp_$source\[pwl\] = \[ 0 0.0 \]"]] 1
+    }
+    expect_equal [llength [lsearch -all -regexp $lines {^alter @vp_b\[pwl\] = \[ 0 0 \$&input_start 0 \$&input_end 1.2 \]$}]] 15
+    expect_equal [llength [lsearch -all -regexp $lines {^tran 1p \$&trial_last 0 4p$}]] 15
+    expect_equal [llength [lsearch -all -exact $lines "let setup_s = (setup_pass + setup_fail) / 2"]] 13
+    expect_equal [llength [lsearch -all -exact $lines "  let setup_pass = setup_s"]] 13
+    expect_equal [llength [lsearch -all -exact $lines "if r3_k14_peak0 >= 0.12"]] 1
+    expect_equal [lrange $keys 0 2] {r3_k0_s r3_k0_peak0 r3_k0_end0}
+    expect_equal [llength $keys] 45
+}
+
+test "ngspice bisects a made-up gate to its setup within 0.5 ps" {
+    file delete -force $char_scratch
+    file mkdir $char_scratch
+    set description [char_case setup_ramp]
+    set run {kind setup input A related CK slew 0.100 related_slew 0.100}
+    lassign [::lineslice::char::deck $description typ [file join $char_cases setup_ramp.spice] {} [list $run]] text - keys
+    ::lineslice::char::write [file join $char_scratch .spiceinit] [::lineslice::char::spiceinit]
+    ::lineslice::char::write [file join $char_scratch setup.sp] $text
+    set failures [::lineslice::char::run_pool [list [list setup $char_scratch 1 setup.sp]] 1]
+    expect_equal $failures {}
+    set values [::lineslice::char::parse_log [file join $char_scratch setup.log] $keys]
+    set setup [::lineslice::char::setup_value $description $run r0 $values 1.2]
+    file delete -force $char_scratch
+    # (1 - sqrt(0.4)) of the 166.67 ps ramp
+    set exact [expr {(1 - sqrt(0.4)) * 0.1 / 0.6}]
+    if {$setup < $exact - 0.0001 || $setup - $exact >= 0.0005} {
+        error "setup $setup ns, expected $exact"
+    }
+}
+
+# Setup tables of A at one corner, and what the library makes of them
+proc char_doe_results {} {
+    set values {}
+    set number 0
+    foreach slew $::lineslice::char::setup_slews {
+        foreach clock_slew $::lineslice::char::setup_clock_slews {
+            dict set values $slew $clock_slew [expr {-0.03 + 0.001 * [incr number]}]
+        }
+    }
+    return [dict create leakage {{{A 0} 4e-10}} timing {} \
+        capacitance {A {1.6e-15 1.7e-15} B {1.6e-15 1.7e-15} C {1.6e-15 1.7e-15} D {1.6e-15 1.7e-15} CK {7e-15 6.7e-15} CK1 {1e-16 1e-16} CK2 {1e-16 1e-16} CK3 {1e-16 1e-16}} \
+        setup [dict create A [dict create related CK values $values]]]
+}
+
+test "a setup is a setup_rising group of its input, and the clock's max_transition ends with its table" {
+    set description [char_case doe_nor4_k3]
+    set text [::lineslice::char::liberty_cell $description [char_doe_results]]
+    set lines [split $text \n]
+    set start [lsearch -exact $lines "    pin (A) \{"]
+    expect_equal [lrange $lines $start+6 $start+18] [list \
+        "      timing () \{" \
+        "        related_pin : \"CK\";" \
+        "        timing_type : setup_rising;" \
+        "        rise_constraint (setup_template_3x3) \{" \
+        "          index_1 (\"0.010, 0.100, 0.600\");" \
+        "          index_2 (\"0.010, 0.040, 0.250\");" \
+        "          values ( \\" \
+        "            \"-0.029, -0.028, -0.027\", \\" \
+        "            \"-0.026, -0.025, -0.024\", \\" \
+        "            \"-0.023, -0.022, -0.021\" \\" \
+        "          );" \
+        "        \}" \
+        "      \}"]
+    expect_equal [lindex $lines $start+19] "    \}"
+    expect_equal [regexp -all {timing_type : setup_rising} $text] 1
+    set clock [lsearch -exact $lines "    pin (CK) \{"]
+    expect_equal [lindex $lines $clock+2] "      max_transition : 0.25;"
+    expect_equal [lindex $lines $start+2] "      max_transition : 0.6;"
+    expect_equal [regexp {clock : } $text] 0
+}
+
+test "the library names the constraint template only when a cell holds a setup" {
+    set doe [::lineslice::char::liberty_cell [char_case doe_nor4_k3] [char_doe_results]]
+    set plain [::lineslice::char::liberty_library typ run {{  cell (inv_1) {}}}]
+    expect_equal [string match "*setup_template*" $plain] 0
+    set library [::lineslice::char::liberty_library typ run [list "  cell (inv_1) \{\}" $doe]]
+    expect_equal [regexp -all {lu_table_template \(setup_template_3x3\)} $library] 1
+    expect_equal [string match "*variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n    index_1 (\"0.010, 0.100, 0.600\");\n    index_2 (\"0.010, 0.040, 0.250\");*" $library] 1
+    expect_equal [string length $library] [string length [::lineslice::char::liberty_library typ run [list "  cell (inv_1) \{\}" $doe]]]
+}
+
+# leakage that settles late
+
+test "a leakage state whose power moves over its window is followed on" {
+    lassign [::lineslice::char::deck [char_case doe_nor4_k3] typ [file join $char_cases doe_nor4_k3.spice] {A B C D CK Y VDD VSS} \
+        [list {kind leakage state {A 0 B 0 C 0 D 1 CK 1}}]] text - keys
+    set lines [split $text \n]
+    expect_equal $keys {r0_moved r0_p}
+    set at [lsearch -exact $lines "if r0_moved > 0.01"]
+    expect_equal [lindex $lines $at+1] "  tran 1n 100000n 0 1000n"
+    expect_equal [lindex $lines $at+6] "  let r0_moved = abs(r0_last - r0_first) / abs(r0_last)"
+    expect_equal [lsearch -exact $lines "option method=trap"] [expr {$at + 8}]
+    expect_equal [lindex $lines [lsearch -regexp $lines {^meas tran r0_first }]] "meas tran r0_first avg r0_w from=1.6667n to=2.1667n"
+}
+
+test "leakage that moves by 0.9 % at the end of its run passes, by 1.1 % fails" {
+    set description [dict create cell held width 1 height 1 functions {} \
+        ports {A {class input use signal} VDD {class inout use power} VSS {class inout use ground}}]
+    set plan {{kind leakage state {A 1}} {kind capacitance input A}}
+    set values {r0_p 4e-10 r1_q1 -1e-15 r1_q2 -1e-15 r1_c1 -2e-15 r1_c2 2e-15}
+    set tables [::lineslice::char::tables $description typ $plan [dict merge $values {r0_moved 0.009}]]
+    expect_equal [dict get $tables leakage] {{{A 1} 4e-10}}
+    expect_error {::lineslice::char::tables $description typ $plan [dict merge $values {r0_moved 0.011}]} \
+        "*held typ: leakage of A still moves by 1.1 % at the end of its run"
+}
+
+# setup tables of tiled cells, taken from their slices
+
+proc tiled_doe {} {
+    return [dict create cell doe_x2 width 1 height 1 functions {Y0 {CK_0 & !(A0|B0)} Y1 {CK_1 & !(A1|B1)}} \
+        ports {A0 {class input use signal} B0 {class input use signal} CK_0 {class input use clock} Y0 {class output use signal}
+               A1 {class input use signal} B1 {class input use signal} CK_1 {class input use clock} Y1 {class output use signal}} \
+        precharge {!CK_0 !CK_1} setup {CK_0 {A0 B0} CK_1 {A1 B1}} \
+        topology {instances {{X0 doe {A0 B0 CK_0 Y0}} {X1 doe {A1 B1 CK_1 Y1}}}}]
+}
+
+proc slice_doe_results {} {
+    set slice [dict create cell doe ports {A {class input use signal} B {class input use signal} CK {class input use clock} Y {class output use signal}}]
+    set setup [dict create A {related CK values {0.01 {0.01 -0.002}}} B {related CK values {0.01 {0.01 0.003}}}]
+    return [dict create {doe typ} [list $slice [dict create setup $setup]]]
+}
+
+test "a tiled cell plans no setup of its own and takes each bit's from its slice" {
+    set description [tiled_doe]
+    expect_equal [lsearch -exact [lmap run [::lineslice::char::plan $description {}] {dict get $run kind}] setup] -1
+    set setup [::lineslice::char::slice_setup $description typ [slice_doe_results]]
+    expect_equal [dict get $setup A1] {related CK_1 values {0.01 {0.01 -0.002}}}
+    expect_equal [dict get $setup B0] {related CK_0 values {0.01 {0.01 0.003}}}
+    expect_equal [lsort [dict keys $setup]] {A0 A1 B0 B1}
+}
+
+test "a tiled cell whose slice is not characterised in the run fails" {
+    expect_error {::lineslice::char::slice_setup [tiled_doe] slow [slice_doe_results]} \
+        "*doe_x2 slow: the setup of A0 comes from doe, which is not characterised in this run"
+}
+
+test "a tiled cell asking a setup that its slice does not give fails" {
+    set results [slice_doe_results]
+    dict set results {doe typ} [list [lindex [dict get $results {doe typ}] 0] {setup {A {related CK values {0.01 {0.01 -0.002}}}}}]
+    expect_error {::lineslice::char::slice_setup [tiled_doe] typ $results} \
+        "*doe_x2 typ: no slice gives a setup of B0 to CK_0"
+}
+
+test "a DOE gate's data runs settle longer in evaluation, a domino gate's do not" {
+    set doe [::lineslice::char::read_description [file join $::char_cases doe_nor4_k3.tcl]]
+    set domino [::lineslice::char::read_description [file join $::char_cases dom_or4_k3.tcl]]
+    expect_equal [::lineslice::char::evaluation_tail $doe 0.060] 1.5
+    expect_equal [::lineslice::char::evaluation_tail $domino 0.060] 0
+    set times [::lineslice::char::schedule 0.040 1 0 1.5]
+    set plain [::lineslice::char::schedule 0.040 1 0 0]
+    expect_equal [format %.4f [expr {[dict get $times t1] - [dict get $times t0]}]] [format %.4f [expr {0.040 / 0.6 + 1.5 + 1.5}]]
+    expect_equal [format %.4f [expr {[dict get $times t0] - [dict get $plain t0]}]] 1.5000
+}
+
+test "a bisected setup enters the table 1 ps larger, never smaller" {
+    expect_equal [format %.4f [::lineslice::char::guarded_setup -0.0309]] -0.0299
+    expect_equal [format %.4f [::lineslice::char::guarded_setup 0.0150]] 0.0160
+}
+
+# cells of bits: tables from their slices, checked at the standard point
+
+proc bits_doe {} {
+    set description [tiled_doe]
+    dict set description ports T {class input use clock}
+    dict set description ports VDD {class inout use power}
+    dict set description topology instances {{X0 doe {A0 B0 CK_0 Y0 T VDD}} {X1 doe {A1 B1 CK_1 Y1 T VDD}}}
+    return $description
+}
+
+proc bits_slice {{extra {}}} {
+    set slice [dict create cell doe ports {A {class input use signal} B {class input use signal}
+        CK {class input use clock} Y {class output use signal} T {class input use clock} VDD {class inout use power}} {*}$extra]
+    set timing [dict create {Y A} [dict create cell_fall {0.040 {0.010 0.100}} fall_transition {0.040 {0.010 0.050}} \
+        fall_power {0.040 {0.010 0.0100}} sense negative_unate edges fall]]
+    return [dict create {doe typ} [list $slice [dict create timing $timing]]]
+}
+
+# the own timing of bits_doe at the standard point, with one figure of bit 1 set
+proc bits_own {{table {}} {value {}}} {
+    set own [dict create]
+    foreach bit {0 1} {
+        dict set own [list Y$bit A$bit] [dict create cell_fall {0.040 {0.010 0.100}} fall_transition {0.040 {0.010 0.050}} \
+            fall_power {0.040 {0.010 0.0100}} sense negative_unate edges fall]
+    }
+    if {$table ne ""} {
+        dict set own {Y1 A1} $table 0.040 0.010 $value
+    }
+    return $own
+}
+
+test "an array whose bits share only supplies and tracks is bits; a row, a net some share and a shared output are not" {
+    expect_equal [::lineslice::char::bitwise [bits_doe]] 1
+    set description [bits_doe]
+    dict set description topology instances {{X0 doe {IN B0 CK_0 N T VDD}} {X1 doe {N B1 CK_1 Y1 T VDD}}}
+    expect_equal [::lineslice::char::bitwise $description] 0
+    dict set description topology instances {{X0 doe {A0 B0 CK_0 Y0 T VDD}} {X1 doe {A1 B1 CK_0 Y1 T VDD}}}
+    expect_equal [::lineslice::char::bitwise $description] 0
+    dict set description topology instances {{X0 doe {A0 B0 CK_0 Y0 T VDD}} {X1 doe {A1 B1 CK_1 Y1 T VDD}} {X2 doe {A2 B2 CK_1 Y2 T VDD}}}
+    expect_equal [::lineslice::char::bitwise $description] 0
+    dict set description topology instances {{X0 doe {A0 B0 CK_0 Y0 T VDD}} {X1 doe {A1 B1 CK_1 Y0 T VDD}}}
+    expect_equal [::lineslice::char::bitwise $description] 0
+    expect_equal [::lineslice::char::bitwise [char_inverter]] 0
+}
+
+test "a cell of bits times its arcs at the standard point only" {
+    set plan {{kind arc slew 0.040 load 0.010} {kind arc slew 0.040 load 0.025} {kind arc slew 0.100 load 0.010}
+        {kind capacitance input A} {kind leakage state {A 1}}}
+    expect_equal [::lineslice::char::standard_point $plan] \
+        {{kind arc slew 0.040 load 0.010} {kind capacitance input A} {kind leakage state {A 1}}}
+}
+
+test "a cell of bits takes each bit's tables from its slice under its own pin names" {
+    set timing [::lineslice::char::slice_timing [bits_doe] typ [bits_slice] [bits_own]]
+    expect_equal [dict keys $timing] {{Y0 A0} {Y1 A1}}
+    expect_equal [dict get $timing {Y1 A1} cell_fall] {0.040 {0.010 0.100}}
+}
+
+test "a bit 1 % off its slice's delay or transition passes, just past fails, above and below" {
+    ::lineslice::char::slice_timing [bits_doe] typ [bits_slice] [bits_own cell_fall 0.1009]
+    ::lineslice::char::slice_timing [bits_doe] typ [bits_slice] [bits_own fall_transition 0.0496]
+    expect_error {::lineslice::char::slice_timing [bits_doe] typ [bits_slice] [bits_own cell_fall 0.1011]} \
+        "*doe_x2 typ: cell_fall of Y1 from A1 is 0.1011 on its own netlist and 0.1 in doe at the standard point, more than 0.001 apart"
+    expect_error {::lineslice::char::slice_timing [bits_doe] typ [bits_slice] [bits_own cell_fall 0.0989]} \
+        "*cell_fall of Y1 from A1 is 0.0989*"
+    expect_error {::lineslice::char::slice_timing [bits_doe] typ [bits_slice] [bits_own fall_transition 0.0506]} \
+        "*fall_transition of Y1 from A1 is 0.0506*"
+}
+
+test "a bit's energy passes within 3 % or 0.2 fJ of its slice's, and fails just past" {
+    ::lineslice::char::slice_timing [bits_doe] typ [bits_slice] [bits_own fall_power 0.01029]
+    expect_error {::lineslice::char::slice_timing [bits_doe] typ [bits_slice] [bits_own fall_power 0.01031]} "*fall_power of Y1 from A1*"
+    expect_error {::lineslice::char::slice_timing [bits_doe] typ [bits_slice] [bits_own fall_power 0.00969]} "*fall_power of Y1 from A1*"
+    set slice [bits_slice]
+    dict set slice {doe typ} [list [lindex [dict get $slice {doe typ}] 0] \
+        [dict create timing [dict create {Y A} [dict create cell_fall {0.040 {0.010 0.100}} fall_transition {0.040 {0.010 0.050}} \
+            fall_power {0.040 {0.010 -0.0005}} sense negative_unate edges fall]]]]
+    set own [bits_own]
+    dict set own {Y0 A0} fall_power 0.040 0.010 -0.0005
+    dict set own {Y1 A1} fall_power 0.040 0.010 -0.00031
+    ::lineslice::char::slice_timing [bits_doe] typ $slice $own
+    dict set own {Y1 A1} fall_power 0.040 0.010 -0.00029
+    expect_error {::lineslice::char::slice_timing [bits_doe] typ $slice $own} "*more than 0.0002 apart"
+}
+
+test "a cell of bits fails on an arc, a sense or a value its own netlist lacks, and on a missing or nested slice" {
+    set own [bits_own]
+    dict unset own {Y1 A1}
+    expect_error {::lineslice::char::slice_timing [bits_doe] typ [bits_slice] $own} \
+        "*its own arcs {Y0 from A0} are not its slices' {Y0 from A0, Y1 from A1}"
+    set own [bits_own]
+    dict set own {Y1 B1} [dict get $own {Y1 A1}]
+    expect_error {::lineslice::char::slice_timing [bits_doe] typ [bits_slice] $own} "*are not its slices'*"
+    set own [bits_own]
+    dict set own {Y1 A1} sense positive_unate
+    expect_error {::lineslice::char::slice_timing [bits_doe] typ [bits_slice] $own} \
+        "*Y1 from A1 is positive_unate on its own netlist and negative_unate in doe"
+    set own [bits_own]
+    dict unset own {Y1 A1} fall_power
+    expect_error {::lineslice::char::slice_timing [bits_doe] typ [bits_slice] $own} \
+        "*fall_power of Y1 from A1 has no value of its own at the standard point"
+    expect_error {::lineslice::char::slice_timing [bits_doe] slow [bits_slice] [bits_own]} \
+        "*doe_x2 slow: its tables come from doe, which is not characterised in this run"
+    expect_error {::lineslice::char::slice_timing [bits_doe] typ [bits_slice {functions {Y {CK & !(A|B)}} topology {instances {{X0 inner {A B CK Y T VDD}}}}}] [bits_own]} \
+        "*its slice doe is itself a cell of bits*"
+    set description [bits_doe]
+    dict set description topology instances {{X0 doe {A0 B0 CK_0 Y0 T}} {X1 doe {A1 B1 CK_1 Y1 T VDD}}}
+    expect_error {::lineslice::char::slice_timing $description typ [bits_slice] [bits_own]} \
+        "*X0 connects 5 nets to the 6 ports of doe"
 }

@@ -35,11 +35,11 @@ test "char refuses an unknown corner, option or cell" {
 }
 
 test "unknown family names the built ones" {
-    expect_error {lineslice gen nand} "lineslice: gen: unknown family 'nand'; allowed: inv, tap_end, dom_or"
+    expect_error {lineslice gen nand} "lineslice: gen: unknown family 'nand'; allowed: inv, tap_end, dom_or, doe_nor"
 }
 
 test "planned family says it is not built" {
-    expect_error {lineslice gen doe_nor -fanin 4 -keeper K3} "lineslice: gen: family 'doe_nor' is not built yet*"
+    expect_error {lineslice gen dom_and2 -keeper K3} "lineslice: gen: family 'dom_and2' is not built yet*"
 }
 
 test "unknown option names the allowed ones" {
@@ -155,7 +155,8 @@ test "slice widths in columns" {
     expect_equal [::lineslice::template::columns_of tap_end] 8
     expect_equal [::lineslice::template::columns_of dom_or 4] 16
     expect_equal [::lineslice::template::columns_of dom_or 8] 20
-    expect_equal [::lineslice::template::columns_of doe_nor 16] 36
+    expect_equal [::lineslice::template::columns_of doe_nor 4] 26
+    expect_equal [::lineslice::template::columns_of doe_nor 16] 39
     expect_error {::lineslice::template::columns_of nokit_family} "no slice width for family 'nokit_family'*"
 }
 

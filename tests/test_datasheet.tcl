@@ -268,14 +268,18 @@ test "a clock edge's phase follows the arc's sense and the precharge level" {
         "datasheet: the arc from clock CK at probe.lib:7 is non_unate, so its edges have no phase"
 }
 
-test "arcs with falling tables only or an incomplete edge fail" {
+test "an arc with falling tables only reads as one edge, an incomplete edge fails" {
     set library [::lineslice::liberty::read [file join $datasheet_dynamic broken_arcs.lib]]
-    expect_error {::lineslice::datasheet::arc_edges [::lineslice::liberty::cell $library fall_only] Y A} \
-        "datasheet: arc A to Y of cell (fall_only) at * has falling tables only, *"
+    expect_equal [::lineslice::datasheet::arc_edges [::lineslice::liberty::cell $library fall_only] Y A] fall
     expect_error {::lineslice::datasheet::arc_edges [::lineslice::liberty::cell $library uneven] Y A} \
         "datasheet: arc A to Y of cell (uneven) at * has 1 cell_rise, 0 rise_transition and 1 rise_power tables, and needs one of each"
+    expect_error {::lineslice::datasheet::energy $library [::lineslice::liberty::cell $library uneven] Y A 1 {fall rise}} \
+        "datasheet: energy of edges 'fall rise'; allowed: *"
     expect_error {::lineslice::datasheet::energy $library [::lineslice::liberty::cell $library uneven] Y A 1 fall} \
-        "datasheet: energy of edges 'fall'; allowed: *"
+        "liberty: internal_power () at * has 0 fall_power tables, expected one"
+
+    # (0.002 at the standard point) with nothing for the load, 2 fJ
+    datasheet_near [::lineslice::datasheet::energy $library [::lineslice::liberty::cell $library fall_only] Y A 1 fall] 2.0 1e-9
 }
 
 test "the datasheet of a dynamic cell: operation, pin map and rising energy" {
@@ -317,6 +321,268 @@ test "the datasheet of a dynamic cell: operation, pin map and rising energy" {
     expect_equal [string match "*E = (rise_power*" $text] 0
     expect_equal [string match "*## Operation*" $text] 0
     expect_equal [string match "*Here rise_power is the arc's internal energy at the standard point, C_load is 0.010 pF and VDD *" $text] 1
+}
+
+# DOE gate beside a static peer
+
+proc datasheet_doe_rows {{kit_file sg13g2_nor4_1.lib} {peer sg13g2_nor4_1} {pins {Y Y}}} {
+    set ours [::lineslice::liberty::read [file join $::datasheet_dynamic doe_nor4_k3.lib]]
+    set kit [::lineslice::liberty::read [file join $::datasheet_dynamic $kit_file]]
+    return [::lineslice::datasheet::corner_figures $ours $kit doe_nor4_k3 $peer $pins {pin CK level low}]
+}
+
+proc datasheet_doe_checks {} {
+    set library [::lineslice::liberty::read [file join $::datasheet_dynamic doe_nor4_k3.lib]]
+    set cell [::lineslice::liberty::cell $library doe_nor4_k3]
+    set setup [::lineslice::datasheet::setups $library $cell {A B C D} {pin CK level low}]
+    set shifted [dict map {input value} $setup {expr {$value + 10.0}}]
+    return [dict create clock_transition 0.25 setup [dict create \
+        typ_1p20V_25C $setup slow_1p08V_125C $shifted fast_1p32V_m40C [dict map {input value} $setup {expr {$value - 5.0}}]]]
+}
+
+test "fall-only arcs: falling rows and energy against a hand calculation" {
+    set rows [datasheet_doe_rows]
+    expect_equal [lrange [lmap row $rows {lindex $row 0}] 0 5] [list \
+        "A to Y delay, Y falling" "A to Y transition, Y falling" "A to Y energy per falling transition" \
+        "B to Y delay, Y falling" "B to Y transition, Y falling" "B to Y energy per falling transition"]
+    foreach row $rows {
+        if {[string match "* rising*" [lindex $row 0]]} {
+            expect_equal [string match "CK to Y *" [lindex $row 0]] 1
+        }
+    }
+
+    # ours on the grid; the peer's falling tables, the mean of their four values
+    lassign [datasheet_row $rows "A to Y delay, Y falling"] label unit ours kit
+    datasheet_near $ours 270.0 1e-9
+    datasheet_near $kit 65.0 1e-9
+    lassign [datasheet_row $rows "A to Y transition, Y falling"] label unit ours kit
+    datasheet_near $ours 72.0 1e-9
+    datasheet_near $kit 52.5 1e-9
+
+    # Ours is fall_power alone, 0.0153 pJ; half of it, 7.65 fJ, or with C VDD^2 added
+    # (0.010 * 1.2^2 = 0.0144 pJ), 29.7 fJ, would be wrong. The peer's fall_power is
+    # 0.0045 pJ at the point; its rise_power (0.011 pJ) would give 11.0 fJ, the same with
+    # C VDD^2 25.4 fJ and the average of both edges 14.95 fJ.
+    lassign [datasheet_row $rows "A to Y energy per falling transition"] label unit ours kit
+    expect_equal $unit fJ
+    datasheet_near $ours 15.3 1e-9
+    datasheet_near $kit 4.5 1e-9
+    lassign [datasheet_row $rows "D to Y energy per falling transition"] label unit ours kit
+    datasheet_near $ours 15.6 1e-9
+    datasheet_near $kit 7.5 1e-9
+
+    # CK keeps both edges and no peer figure: (0.0125 + 0.0175 + 0.0144) / 2 = 0.0222 pJ
+    lassign [datasheet_row $rows "CK to Y energy per transition (evaluation and precharge)"] label unit ours kit
+    datasheet_near $ours 22.2 1e-9
+    expect_equal $kit ""
+    lassign [datasheet_row $rows "CK to Y delay, Y rising (evaluation)"] label unit ours kit
+    datasheet_near $ours 102.0 1e-9
+    expect_equal $kit ""
+
+    set lines [::lineslice::datasheet::figure_table doe_nor4_k3 sg13g2_nor4_1 $rows]
+    foreach expected [list \
+        "| A to Y energy per falling transition | fJ | 15.30 | 4.500 | 3.40 |" \
+        "| CK to Y energy per transition (evaluation and precharge) | fJ | 22.20 | \u2014 | \u2014 |"] {
+        if {$expected ni $lines} {
+            error "no line '$expected' in: [join $lines \n]"
+        }
+    }
+}
+
+test "a one-edge data arc must be timed on the input's rise, and its sense must match the peer's" {
+    set library [::lineslice::liberty::read [file join $datasheet_dynamic broken_arcs.lib]]
+    set kit [::lineslice::liberty::read [file join $datasheet_dynamic sg13g2_or4_1.lib]]
+    expect_error {::lineslice::datasheet::corner_figures $library $kit fall_on_fall sg13g2_or4_1 {Y X}} \
+        "datasheet: arc A to Y of cell (fall_on_fall) at * has falling tables only and is positive_unate, but a data arc of one edge must be negative_unate, *"
+
+    # the DOE gate's falling arcs beside a peer whose output rises as the input rises
+    expect_error {datasheet_doe_rows sg13g2_or4_1.lib sg13g2_or4_1 {Y X}} \
+        "datasheet: arc A to Y of cell (doe_nor4_k3) at * is negative_unate, but the peer's A to X is positive_unate, so their edges do not match"
+}
+
+test "setup at the standard point: interpolated between the grid points" {
+    set library [::lineslice::liberty::read [file join $datasheet_dynamic doe_nor4_k3.lib]]
+    set cell [::lineslice::liberty::cell $library doe_nor4_k3]
+    set clock {pin CK level low}
+
+    # A: 40 ps lies a third of the way from 10 to 100 ps on the input's axis and on the
+    # grid of CK's, (2/3) (-0.042) + (1/3) (-0.003) = -0.029 ns
+    datasheet_near [::lineslice::datasheet::setup_time $library $cell A $clock] -29.0 1e-9
+
+    # B has its own CK axis (10, 70, 250 ps), which puts 40 ps midway:
+    # (2/3)(1/2)(-0.020 - 0.040) + (1/3)(1/2)(0.010 - 0.004) = -0.019 ns
+    datasheet_near [::lineslice::datasheet::setup_time $library $cell B $clock] -19.0 1e-9
+
+    # each input reads its own table
+    set setups [::lineslice::datasheet::setups $library $cell {A B C D} $clock]
+    expect_equal [dict keys $setups] {A B C D}
+    datasheet_near [dict get $setups C] -23.0 1e-9
+    datasheet_near [dict get $setups D] -30.0 1e-9
+
+    # char's table of the schematic at typ: (2/3) (-0.042513) + (1/3) (-0.00274862) ns
+    set char [::lineslice::liberty::read [file join $datasheet_cases doe_nor4_k3.lib]]
+    datasheet_near [::lineslice::datasheet::setup_time $char [::lineslice::liberty::cell $char doe_nor4_k3] A $clock] -29.2582067 1e-6
+}
+
+test "a missing, doubled or garbled setup fails" {
+    set library [::lineslice::liberty::read [file join $datasheet_dynamic broken_setup.lib]]
+    set clock {pin CK level low}
+    foreach {cell inputs message} {
+        no_setup {A B} "datasheet: pin B of cell (no_setup) at * has 0 setup_rising groups to CK, expected one"
+        by_load A "datasheet: the setup table at * runs over 'constrained_pin_transition, total_output_net_capacitance', not over the slews of the input and the clock"
+        outside A "liberty: constrained_pin_transition 0.04 is outside the table at *, which runs from 0.05 to 0.6"
+        fall_constraint A "liberty: timing () at * has 0 rise_constraint tables, expected one"
+        unlisted A "datasheet: pin B of cell (unlisted) at * has a timing group, but the topology lists no setup of B *"
+        hold_too A "datasheet: pin A of cell (hold_too) at * has a timing group besides its setup, *"
+        two_setups A "datasheet: pin A of cell (two_setups) at * has a timing group besides its setup, *"
+    } {
+        expect_error {::lineslice::datasheet::setups $library [::lineslice::liberty::cell $library $cell] $inputs $clock} $message
+    }
+    expect_error {::lineslice::datasheet::setup_group [::lineslice::liberty::cell $library two_setups] A $clock} \
+        "datasheet: pin A of cell (two_setups) at * has 2 setup_rising groups to CK, expected one"
+
+    # a setup to a clock that precharges high is taken on its falling edge
+    expect_error {::lineslice::datasheet::setup_group [::lineslice::liberty::cell $library no_setup] A {pin CK level high}} \
+        "datasheet: pin A of cell (no_setup) at * has 0 setup_falling groups to CK, expected one"
+}
+
+test "setup inputs come from the topology, and the clock's max_transition from every corner" {
+    set topology [::lineslice::datasheet::topology doe_nor4_k3 $datasheet_cells]
+    set clock [::lineslice::datasheet::precharge_clock $topology]
+    expect_equal [::lineslice::datasheet::setup_inputs $topology $clock] {A B C D}
+    expect_equal [::lineslice::datasheet::setup_inputs [::lineslice::datasheet::topology dom_or4_k3 $datasheet_cells] $clock] {}
+    foreach {setup message} {
+        "CK \{A"    "datasheet: setup of cell probe is not a list of pairs, a clock and its inputs: 'CK \{A'"
+        "CK A B"    "datasheet: setup of cell probe is not a list of pairs, a clock and its inputs: 'CK A B'"
+        "CK1 {A B}" "datasheet: setup of cell probe is to CK1, which is not its precharge clock"
+        "CK {A A}"  "datasheet: setup of cell probe lists input A twice"
+        "CK {A {B C}}" "datasheet: setup of cell probe: 'B C' is not a pin name"
+        "CK {}"     "datasheet: setup of cell probe lists no inputs"
+    } {
+        expect_error {::lineslice::datasheet::setup_inputs [dict create cell probe setup $setup] $clock} $message
+    }
+    expect_error {::lineslice::datasheet::setup_inputs [dict create cell probe setup {CK A}] {}} \
+        "datasheet: setup of cell probe is to CK, which is not its precharge clock"
+
+    set path [file join $datasheet_dynamic doe_nor4_k3.lib]
+    set library [::lineslice::liberty::read $path]
+    expect_equal [::lineslice::datasheet::clock_transition [list $library $library] doe_nor4_k3 $clock] 0.25
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set slower [::lineslice::liberty::parse [string map {"max_transition : 0.25;" "max_transition : 0.3;"} $text] slower.lib]
+    expect_error {::lineslice::datasheet::clock_transition [list $library $slower] doe_nor4_k3 $clock} \
+        "datasheet: CK of cell doe_nor4_k3 has max_transition 0.25 ns in * but 0.3 ns in slower.lib"
+    expect_error {::lineslice::datasheet::clock_transition [list $slower $library] doe_nor4_k3 $clock} \
+        "datasheet: CK of cell doe_nor4_k3 has max_transition 0.3 ns in slower.lib but 0.25 ns in *"
+    set broken [::lineslice::liberty::read [file join $datasheet_dynamic broken_setup.lib]]
+    expect_error {::lineslice::datasheet::clock_transition [list $broken] no_setup $clock} \
+        "liberty: pin (CK) at * has no attribute max_transition"
+}
+
+test "the datasheet of a DOE gate: operation, setup at each corner and falling energy" {
+    set topology [::lineslice::datasheet::topology doe_nor4_k3 $datasheet_cells]
+    set ours [::lineslice::liberty::read [file join $datasheet_dynamic doe_nor4_k3.lib]]
+    set rows [datasheet_doe_rows]
+    set thresholds [::lineslice::datasheet::thresholds $ours]
+    set text [::lineslice::datasheet::markdown $topology sg13g2_nor4_1 $thresholds \
+        {{area um2 41.7312 10.8864}} [list typ_1p20V_25C $rows] {typ_1p20V_25C {ours.lib probe kit.lib}} [datasheet_doe_checks]]
+    set lines [split $text \n]
+    foreach expected [list \
+        "## Operation" \
+        "| input | unit | Typical corner | Slow corner | Fast corner |" \
+        "| A | ps | -29.00 | -19.00 | -34.00 |" \
+        "| B | ps | -19.00 | -9.000 | -24.00 |" \
+        "| D | ps | -30.00 | -20.00 | -35.00 |" \
+        "    E = (rise_power + fall_power + C_load * VDD^2) / 2" \
+        "    E_fall = fall_power" \
+        "| A to Y energy per falling transition | fJ | 15.30 | 4.500 | 3.40 |" \
+        "| CK to Y delay, Y rising (evaluation) | ps | 102.0 | \u2014 | \u2014 |"] {
+        if {$expected ni $lines} {
+            error "no line '$expected' in the datasheet"
+        }
+    }
+    foreach phrase {
+        "`doe_nor4_k3` is a Delayed Output Evaluation (DOE) gate clocked by CK."
+        "It precharges while CK is low and evaluates when CK rises."
+        "with every data input (A, B, C and D) low Y rises once the delayed clock arrives, and an input that rises while CK is high makes Y fall."
+        "An input that falls while CK is high leaves Y unchanged until the next precharge."
+        "The edges of CK must take no more than 0.25 ns (20% to 80%, the pin's `max_transition`)"
+        "An input that is high when CK rises must discharge the dynamic node before the delayed clock opens the output stage, or Y pulses high."
+        "the latest arrival of the input's rising edge before the rising edge of CK, both taken at 50%, at which Y stays below 10% of VDD."
+        "The table gives it at 40 ps on both the input and CK"
+        "An arc with falling tables only, such as a data input of a DOE gate, has no rising edge to average with"
+        "so no C_load * VDD^2 is added. The peer's figure is its own fall_power for the same input rising"
+    } {
+        if {[string first $phrase $text] < 0} {
+            error "no '$phrase' in the datasheet"
+        }
+    }
+    set operation [lrange $lines [lsearch $lines "## Operation"] [lsearch $lines "## Definitions"]]
+    expect_equal [expr {[llength $operation] > 2}] 1
+    foreach phrase {"as in a domino pipeline" "must be stable or low before CK rises" "peer's pin"} {
+        expect_equal [string first $phrase $text] -1
+    }
+
+    # every input at every corner, and both figures the text states
+    set checks [datasheet_doe_checks]
+    set markdown_args [list $topology sg13g2_nor4_1 $thresholds {{area um2 41.7312 10.8864}} [list typ_1p20V_25C $rows] {typ_1p20V_25C {ours.lib probe kit.lib}}]
+    expect_error {::lineslice::datasheet::markdown {*}$markdown_args [dict unset checks setup slow_1p08V_125C D]} \
+        "datasheet: input D of DOE gate doe_nor4_k3 has no setup to CK at corner slow_1p08V_125C"
+    expect_error {::lineslice::datasheet::markdown {*}$markdown_args [dict remove [datasheet_doe_checks] clock_transition]} \
+        "datasheet: DOE gate doe_nor4_k3 has no max_transition on its clock to state"
+    expect_error {::lineslice::datasheet::markdown {*}$markdown_args} \
+        "datasheet: DOE gate doe_nor4_k3 has no setup to its clock to state"
+
+    # a domino gate states no setup, and data arcs must not mix the two kinds
+    set domino [::lineslice::datasheet::topology dom_or4_k3 $datasheet_cells]
+    expect_error {::lineslice::datasheet::markdown $domino sg13g2_or4_1 $thresholds {{area um2 29.0304 14.5152}} \
+            [list typ_1p20V_25C [datasheet_dynamic_rows]] {typ_1p20V_25C {ours.lib probe kit.lib}} [datasheet_doe_checks]} \
+        "datasheet: dom_or4_k3 has a setup to CK, but its data arcs rise as a domino gate's, *"
+    set mixed [concat [lrange [datasheet_dynamic_rows] 0 2] [lrange $rows 3 end]]
+    expect_error {::lineslice::datasheet::operation doe_nor4_k3 {pin CK level low} $mixed $thresholds [datasheet_doe_checks]} \
+        "datasheet: the data arcs of doe_nor4_k3 fall only in part, *"
+}
+
+# Three corners of the trimmed DOE library are made in the scratch folder, each with its
+# own setup of A, and the datasheet is written from them beside the kit's NOR4.
+test "a DOE datasheet from three corners takes each corner's setup" {
+    file delete -force $datasheet_scratch
+    set channel [open [file join $datasheet_dynamic doe_nor4_k3.lib] r]
+    set text [read $channel]
+    close $channel
+    file mkdir [file join $datasheet_scratch views lib]
+    foreach {corner voltage temperature first} {
+        typ_1p20V_25C 1.2 25 -0.042
+        slow_1p08V_125C 1.08 125 -0.036
+        fast_1p32V_m40C 1.32 -40 -0.048
+    } {
+        set channel [open [::lineslice::datasheet::our_library_path [file join $datasheet_scratch views] $corner] w]
+        puts -nonewline $channel [string map [list \
+            lineslice_typ_1p20V_25C lineslice_$corner \
+            "nom_voltage : 1.2;" "nom_voltage : $voltage;" \
+            "nom_temperature : 25;" "nom_temperature : $temperature;" \
+            "\"-0.03, -0.042, -0.072\"" "\"-0.03, $first, -0.072\""] $text]
+        close $channel
+    }
+    set code [catch {::lineslice::datasheet::write doe_nor4_k3 [file join $datasheet_scratch out] \
+        [file join $datasheet_scratch views] $datasheet_pdk_root $datasheet_cells} path]
+    set written [expr {$code ? "" : [datasheet_read $path]}]
+    file delete -force $datasheet_scratch
+    expect_equal $code 0
+
+    # A at 40 ps: (2/3) first + (1/3) (-0.003) ns
+    set lines [split $written \n]
+    foreach expected {
+        "| A | ps | -29.00 | -25.00 | -33.00 |"
+        "| B | ps | -19.00 | -19.00 | -19.00 |"
+        "## Fast corner (1.32 V, -40 C)"
+    } {
+        if {$expected ni $lines} {
+            error "no line '$expected' in the datasheet"
+        }
+    }
+    expect_equal [string match "*no more than 0.25 ns*" $written] 1
 }
 
 test "significant digits" {

@@ -187,3 +187,42 @@ test "a missing file, cell, pin, arc or table fails" {
 if {!$::harness::in_runner} {
     summary
 }
+
+# a DOE gate: setup tables in its inputs, fall-only data arcs
+
+test "a setup reads as a timing group of its input, by the input's slew and the clock's" {
+    set cell [::lineslice::liberty::cell [liberty_case doe_nor4_k3.lib] doe_nor4_k3]
+    set timing [::lineslice::liberty::timing [::lineslice::liberty::pin $cell A] CK]
+    expect_equal [::lineslice::liberty::attribute $timing timing_type] setup_rising
+    set table [::lineslice::liberty::table $timing rise_constraint]
+    expect_equal [dict get $table variables] {constrained_pin_transition related_pin_transition}
+    expect_equal [dict get $table index_1] {0.010 0.100 0.600}
+    expect_equal [dict get $table index_2] {0.010 0.040 0.250}
+    expect_equal [llength [join [dict get $table values]]] 9
+    expect_equal [::lineslice::liberty::subgroups [::lineslice::liberty::pin $cell CK] timing] {}
+    expect_error {::lineslice::liberty::lookup $table 0.04 0.04} "*variable constrained_pin_transition is neither an input slew nor an output load"
+}
+
+test "a DOE gate's specify paths: each data input's fall delay both ways, CK both edges, no setup" {
+    if {![info exists ::lineslice::root]} {
+        set ::lineslice::root [file dirname $liberty_tests]
+    }
+    source [file join $liberty_tests .. tcl lineslice char.tcl]
+    source [file join $liberty_tests .. tcl lineslice views.tcl]
+    set library [liberty_case doe_nor4_k3.lib]
+    set arcs [::lineslice::specify_delays {cell doe_nor4_k3} [file join $liberty_cases doe_nor4_k3.lib]]
+    expect_equal [lmap arc $arcs {lrange $arc 0 1}] {{A Y} {B Y} {C Y} {CK Y} {D Y}}
+    foreach arc $arcs {
+        lassign $arc input output rise fall
+        set timing [liberty_arc $library doe_nor4_k3 Y $input]
+        set falling [format %.4f [::lineslice::liberty::lookup [::lineslice::liberty::table $timing cell_fall] 0.040 0.010]]
+        expect_equal $fall $falling
+        if {$input eq "CK"} {
+            expect_equal $rise [format %.4f [::lineslice::liberty::lookup [::lineslice::liberty::table $timing cell_rise] 0.040 0.010]]
+            expect_equal [expr {$rise < $fall}] 1
+        } else {
+            expect_equal [::lineslice::liberty::subgroups $timing cell_rise] {}
+            expect_equal $rise $falling
+        }
+    }
+}

@@ -99,6 +99,19 @@ proc ::lineslice::row {args} {
     }
     set total $x
 
+    # a port that more than one slice brings out takes the instance's number, but for
+    # a clock, whose stubs the level above joins as it joins the rails
+    set seen [dict create]
+    foreach entry $slices {
+        set slice [lindex $entry 0]
+        set data_in [expr {[dict exists $slice ports Y] ? "A" : "D"}]
+        foreach port [dict keys [dict get $slice ports]] {
+            if {$port ni [list $data_in Y CK1 CK2 CK3 VDD VSS]} {
+                dict incr seen $port
+            }
+        }
+    }
+
     # data nets: the track runs through every slice, cut at each A and Y
     set data_net IN
     set count 0
@@ -122,12 +135,13 @@ proc ::lineslice::row {args} {
             } elseif {$port in {CK1 CK2 CK3 VDD VSS}} {
                 lappend connections $port
             } else {
-                if {[dict exists $ports $port]} {
-                    fail "row $name: two slices have an input $port"
+                set net $port
+                if {[dict get $seen $port] > 1 && [dict get $info use] ne "clock"} {
+                    set net ${port}_[llength $instances]
                 }
-                dict set ports $port $info
-                lappend extra [list $port $x0]
-                lappend connections $port
+                dict set ports $net $info
+                lappend extra [list $port $x0 $net]
+                lappend connections $net
             }
         }
         lappend instances [list X[llength $instances] [dict get $slice cell] $connections]
@@ -162,13 +176,13 @@ proc ::lineslice::row {args} {
     foreach entry $slices {
         lassign $entry slice x0 width
         foreach item $extra {
-            lassign $item port at
+            lassign $item port at net
             if {$at != $x0} {
                 continue
             }
             foreach shape [slice_pin_shapes $slice $port $width] {
                 lassign $shape layer x1 y1 x2 y2
-                lappend labels [list $port $layer [expr {$x0 + $x1}] $y1 [expr {$x0 + $x2}] $y2]
+                lappend labels [list $net $layer [expr {$x0 + $x1}] $y1 [expr {$x0 + $x2}] $y2]
             }
         }
     }
@@ -270,6 +284,10 @@ proc ::lineslice::build_tiled {name placements ports instances labels width heig
     if {[llength $precharge]} {
         dict set arrays $name precharge $precharge
     }
+    set setup [tiled_setup $instances $ports]
+    if {[dict size $setup]} {
+        dict set arrays $name setup $setup
+    }
     netlist::write_file [build_path cells $name.tcl] [netlist::description [dict get $arrays $name] $width $height]
     return $name
 }
@@ -299,4 +317,30 @@ proc ::lineslice::tiled_precharge {instances} {
         }
     }
     return $terms
+}
+
+# The inputs of a tiled cell that carry a setup time to a clock's rising edge, clock to
+# inputs, as the tiled cell names them; a slice input driven inside the cell has none
+proc ::lineslice::tiled_setup {instances ports} {
+    set result [dict create]
+    foreach instance $instances {
+        lassign $instance inst cell connections
+        set slice [topology_of $cell]
+        if {![dict exists $slice setup]} {
+            continue
+        }
+        set map [dict create]
+        foreach port [dict keys [dict get $slice ports]] net $connections {
+            dict set map $port $net
+        }
+        dict for {clock inputs} [dict get $slice setup] {
+            foreach input $inputs {
+                set net [dict get $map $input]
+                if {[dict exists $ports $net] && [dict get $ports $net class] eq "input"} {
+                    dict lappend result [dict get $map $clock] $net
+                }
+            }
+        }
+    }
+    return $result
 }

@@ -23,6 +23,13 @@ namespace eval ::lineslice::char {
     variable clock_hold 0.5
     # ns over which a leakage state reached by a transient is averaged, after settling
     variable leak_average 2.0
+    # A state whose power moves by more than leak_drift between the first and last
+    # quarter of that window still has a node charging through a device in subthreshold
+    # (the NAND stack of doe_nor4_k3, for microseconds). Its transient runs on to
+    # leak_follow ns, and the mean of the last tenth is taken, which must move no more
+    # than leak_drift from the tenth before it.
+    variable leak_drift 0.01
+    variable leak_follow 1e5
     # inputs up to which every leakage state is simulated; an array goes by bit beyond
     variable leak_inputs 8
     # slew and load at which every side state is screened before the full grid, and the
@@ -37,6 +44,43 @@ namespace eval ::lineslice::char {
     # row_tap_inv by at most 0.19 ps and ran 3.6 times faster (doc/spec.md)
     variable step 1p
     variable max_step 4p
+
+    # setup of a data input to the rising edge of its clock, by the input's slew and the
+    # clock's. The setup of doe_nor4_k3 is nearly straight in the input's slew, so three
+    # points span the grid, and convex in the clock's, so interpolation errs on the safe
+    # side. The clock's axis stops at 250 ps, because from 400 ps (fast) or 600 ps (typ)
+    # Y pulses above the limit however early the input rises, and the clock's
+    # max_transition stops there too.
+    variable setup_slews {0.010 0.100 0.600}
+    variable setup_clock_slews {0.010 0.040 0.250}
+    # share of VDD by which the outputs may move away from their precharged level
+    variable setup_limit 0.1
+    # bisection steps after the two ends, and the bracket they must leave, ns
+    variable setup_steps 13
+    variable setup_resolution 0.0005
+    # ns by which the early end settles the input before the clock starts to rise, and
+    # the late end starts it after the clock has risen
+    variable setup_early 0.05
+    variable setup_late 0.4
+    # ns after the later ramp by which the outputs must be back at their precharged
+    # level; Y of doe_nor4_k3 needs 0.6 ns at slow after the late end
+    variable setup_settle 0.7
+    # ns within which a logged trial must lie on the point the bisection asks for
+    variable setup_agreement 0.00001
+    # ns added to every setup found. The peak of Y rises steeply at the limit, and with
+    # a 1 ps step instead of 4 ps the limit of doe_nor4_k3's A came up to 0.49 ps earlier.
+    variable setup_guard 0.001
+
+    # A cell of bits that share only supplies and tracks, such as a three-bit array,
+    # takes its delay, transition and energy tables from its slices, once its own
+    # netlist at the standard slew and load agrees with them: delays and transitions
+    # within bit_timing of the slice's, energies within bit_energy of it or bit_energy_floor
+    # pJ, whichever is larger. A full run of every array at 2026-12-20 found the bits
+    # within 0.3 % of their slices' delays and transitions at the standard point, and
+    # their energies within 2.4 % or 0.14 fJ (the middle bit of row_tap_inv_x3).
+    variable bit_timing 0.01
+    variable bit_energy 0.03
+    variable bit_energy_floor 0.0002
 }
 
 proc ::lineslice::char::fail {message} {
@@ -82,6 +126,9 @@ proc ::lineslice::char::read_description {path} {
     }
     dict for {output expression} [dict get $description functions] {
         clock_of $description $output
+    }
+    dict for {clock constrained} [setup_of $description] {
+        setup_outputs $description $clock
     }
     return $description
 }
@@ -129,6 +176,55 @@ proc ::lineslice::char::clock_of {description output} {
         fail "[dict get $description cell]: $output depends on $what; char times an output of a dynamic cell only with one clock"
     }
     return [lindex $found 0]
+}
+
+# The data inputs that carry a setup to the rising edge of each precharge clock, as a
+# dict of clock and inputs, or nothing
+proc ::lineslice::char::setup_of {description} {
+    if {![dict exists $description setup]} {
+        return {}
+    }
+    set cell [dict get $description cell]
+    set text [dict get $description setup]
+    if {[catch {llength $text} count] || $count == 0 || $count % 2
+            || [catch {dict size $text} size] || 2 * $size != $count} {
+        fail "$cell: setup '$text' is not a list of clocks, each with its inputs"
+    }
+    set clocks [precharge_of $description]
+    set seen {}
+    dict for {clock constrained} $text {
+        if {$clock ni $clocks} {
+            fail "$cell: setup names '$clock', which is no precharge clock"
+        }
+        if {[catch {llength $constrained} count] || $count == 0} {
+            fail "$cell: setup of $clock names no input"
+        }
+        foreach input $constrained {
+            if {$input ni [inputs $description] || $input in $clocks} {
+                fail "$cell: setup of $clock names '$input', which is no data input"
+            }
+            if {$input in $seen} {
+                fail "$cell: setup names '$input' twice"
+            }
+            lappend seen $input
+        }
+    }
+    return $text
+}
+
+# The outputs that a setup to a clock watches, those timed against it, each with the
+# level at which the clock precharges it
+proc ::lineslice::char::setup_outputs {description clock} {
+    set result {}
+    dict for {output expression} [dict get $description functions] {
+        if {[clock_of $description $output] eq $clock} {
+            dict set result $output [evaluate $expression [held $description {}]]
+        }
+    }
+    if {![dict size $result]} {
+        fail "[dict get $description cell]: no output is timed against $clock, whose setup is asked for"
+    }
+    return $result
 }
 
 # Port order of the subcircuit and the nets that reach a device terminal
@@ -302,12 +398,15 @@ proc ::lineslice::char::held {description state} {
 # plan
 
 # The runs of one cell and corner: transients for every input, side state, slew and load,
-# one transient for the capacitance of each input with no arc, and the leakage states.
+# one transient for the capacitance of each input with no arc, the leakage states, and a
+# bisection for each setup point.
 # Arcs from one input in one side state share their transients, with every output
 # carrying the same load. A run in evaluation carries the clock and its evaluating level.
 proc ::lineslice::char::plan {description active} {
     variable slews
     variable loads
+    variable setup_slews
+    variable setup_clock_slews
     set runs {}
     set groups [dict create]
     foreach arc [arcs $description] {
@@ -338,7 +437,187 @@ proc ::lineslice::char::plan {description active} {
     foreach run [leakage_runs $description $active] {
         lappend runs $run
     }
+    if {[tiled $description]} {
+        return $runs
+    }
+    dict for {clock constrained} [setup_of $description] {
+        foreach input $constrained {
+            foreach slew $setup_slews {
+                foreach clock_slew $setup_clock_slews {
+                    lappend runs [dict create kind setup input $input related $clock \
+                        slew $slew related_slew $clock_slew]
+                }
+            }
+        }
+    }
     return $runs
+}
+
+# The setup that the table gives for a bisected one, ns
+proc ::lineslice::char::guarded_setup {value} {
+    variable setup_guard
+    return [expr {$value + $setup_guard}]
+}
+
+# A tiled cell keeps its slices' topology, and takes their setup tables
+proc ::lineslice::char::tiled {description} {
+    return [dict exists $description topology instances]
+}
+
+# Whether a tiled cell is bits: every net that two of its instances share is a port that
+# all of them share and that no function names, so each instance is its slice with pins
+# of its own (the three-bit arrays, whose bits share only supplies and the tap tracks).
+# A row whose slices drive one another, or that shares a clock among them, is not.
+proc ::lineslice::char::bitwise {description} {
+    if {![tiled $description]} {
+        return 0
+    }
+    set instances [dict get $description topology instances]
+    set count [dict create]
+    foreach instance $instances {
+        foreach net [lsort -unique [lindex $instance 2]] {
+            dict incr count $net
+        }
+    }
+    set named [dict keys [dict get $description functions]]
+    foreach expression [dict values [dict get $description functions]] {
+        lappend named {*}[names $expression]
+    }
+    dict for {net times} $count {
+        if {$times > 1 && ($times < [llength $instances] || $net in $named
+            || ![dict exists $description ports $net])} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The runs of a plan that a cell of bits simulates on its own netlist: every timing run
+# at the standard slew and load only, and every capacitance and leakage run
+proc ::lineslice::char::standard_point {plan} {
+    variable standard_slew
+    variable standard_load
+    return [lmap run $plan {
+        if {[dict get $run kind] eq "arc"
+            && ([dict get $run slew] != $standard_slew || [dict get $run load] != $standard_load)} {
+            continue
+        }
+        set run
+    }]
+}
+
+# The delay, transition and energy tables of a cell of bits, each its slice's at the same
+# corner under the names that the cell gives its pins, after every figure of its own
+# netlist at the standard point (own, as tables gives it) agrees with the slice's there
+proc ::lineslice::char::slice_timing {description corner_name results own} {
+    variable standard_slew
+    variable standard_load
+    variable bit_timing
+    variable bit_energy
+    variable bit_energy_floor
+    set cell [dict get $description cell]
+    set timing [dict create]
+    set from [dict create]
+    foreach instance [dict get $description topology instances] {
+        lassign $instance inst slice connections
+        set key [list $slice $corner_name]
+        if {![dict exists $results $key]} {
+            fail "$cell $corner_name: its tables come from $slice, which is not characterised in this run"
+        }
+        lassign [dict get $results $key] slice_description slice_results
+        if {[bitwise $slice_description]} {
+            fail "$cell $corner_name: its slice $slice is itself a cell of bits, whose tables are not yet whole"
+        }
+        set ports [dict keys [dict get $slice_description ports]]
+        if {[llength $ports] != [llength $connections]} {
+            fail "$cell $corner_name: $inst connects [llength $connections] nets to the [llength $ports] ports of $slice"
+        }
+        set map [dict create]
+        foreach port $ports net $connections {
+            dict set map $port $net
+        }
+        dict for {arc groups} [dict get $slice_results timing] {
+            lassign $arc output input
+            set renamed [list [dict get $map $output] [dict get $map $input]]
+            dict set timing $renamed $groups
+            dict set from $renamed $slice
+        }
+    }
+
+    set mine [lsort [lmap arc [dict keys $own] {join $arc " from "}]]
+    set theirs [lsort [lmap arc [dict keys $timing] {join $arc " from "}]]
+    if {$mine ne $theirs} {
+        fail "$cell $corner_name: its own arcs {[join $mine {, }]} are not its slices' {[join $theirs {, }]}"
+    }
+    dict for {arc groups} $timing {
+        set slice [dict get $from $arc]
+        foreach field {sense edges} {
+            if {[dict get $own $arc $field] ne [dict get $groups $field]} {
+                fail "$cell $corner_name: [join $arc { from }] is [dict get $own $arc $field] on its own netlist and [dict get $groups $field] in $slice"
+            }
+        }
+        foreach edge [dict get $groups edges] {
+            foreach table [list cell_$edge ${edge}_transition ${edge}_power] {
+                if {![dict exists $own $arc $table $standard_slew $standard_load]} {
+                    fail "$cell $corner_name: $table of [join $arc { from }] has no value of its own at the standard point"
+                }
+                set value [dict get $own $arc $table $standard_slew $standard_load]
+                set expected [dict get $groups $table $standard_slew $standard_load]
+                if {[string match *_power $table]} {
+                    set allowed [expr {max($bit_energy * abs($expected), $bit_energy_floor)}]
+                } else {
+                    set allowed [expr {$bit_timing * abs($expected)}]
+                }
+                if {abs($value - $expected) > $allowed} {
+                    fail "$cell $corner_name: $table of [join $arc { from }] is [number $value] on its own netlist and [number $expected] in $slice at the standard point, more than [number $allowed] apart"
+                }
+            }
+        }
+    }
+    return $timing
+}
+
+# The setup tables of a tiled cell, each its slice's at the same corner under the names
+# the tiled cell gives its pins. The bisections of a three-bit array are most of its
+# characterisation time, and bit 0 of doe_nor4_k3_x3 came within 0.2 ps of the slice.
+proc ::lineslice::char::slice_setup {description corner_name results} {
+    set cell [dict get $description cell]
+    set wanted [setup_of $description]
+    set setup [dict create]
+    foreach instance [dict get $description topology instances] {
+        lassign $instance inst slice connections
+        set key [list $slice $corner_name]
+        if {![dict exists $results $key]} {
+            foreach net $connections {
+                dict for {clock inputs} $wanted {
+                    if {$net in $inputs} {
+                        fail "$cell $corner_name: the setup of $net comes from $slice, which is not characterised in this run"
+                    }
+                }
+            }
+            continue
+        }
+        lassign [dict get $results $key] slice_description slice_results
+        set map [dict create]
+        foreach port [dict keys [dict get $slice_description ports]] net $connections {
+            dict set map $port $net
+        }
+        dict for {input table} [dict get $slice_results setup] {
+            set net [dict get $map $input]
+            set clock [dict get $map [dict get $table related]]
+            if {[dict exists $wanted $clock] && $net in [dict get $wanted $clock]} {
+                dict set setup $net [dict replace $table related $clock]
+            }
+        }
+    }
+    dict for {clock inputs} $wanted {
+        foreach input $inputs {
+            if {![dict exists $setup $input] || [dict get $setup $input related] ne $clock} {
+                fail "$cell $corner_name: no slice gives a setup of $input to $clock"
+            }
+        }
+    }
+    return $setup
 }
 
 # Every state of the inputs that reach a device, or, past leak_inputs of them, every
@@ -519,6 +798,191 @@ proc ::lineslice::char::narrow {plan kept} {
     }]
 }
 
+# setup
+
+# Times of the bisection of one setup point, ns. The clock rises from clock_start, and a
+# setup s puts the 50 % point of the input's rise s before the clock's. At the early end
+# the input has settled before the clock starts to rise, and at the late end it starts
+# once the clock has risen.
+proc ::lineslice::char::setup_bracket {slew clock_slew} {
+    variable lead
+    variable setup_early
+    variable setup_late
+    variable setup_steps
+    variable setup_resolution
+    set ramp [expr {$slew / 0.6}]
+    set clock_ramp [expr {$clock_slew / 0.6}]
+    set early [expr {($ramp + $clock_ramp) / 2.0 + $setup_early}]
+    set late [expr {-($ramp + $clock_ramp) / 2.0 - $setup_late}]
+    if {($early - $late) / 2.0 ** $setup_steps >= $setup_resolution} {
+        fail "a setup bracket of [format %.4f [expr {$early - $late}]] ns needs more than $setup_steps steps to come within $setup_resolution ns"
+    }
+    set clock_start [expr {$lead + $ramp + $setup_early}]
+    return [dict create ramp $ramp clock_ramp $clock_ramp clock_start $clock_start \
+        clock_middle [expr {$clock_start + $clock_ramp / 2.0}] early $early late $late]
+}
+
+# End of one trial, ns: the settling time after the later of the two ramps
+proc ::lineslice::char::setup_stop {bracket setup} {
+    variable setup_settle
+    set input_end [expr {[dict get $bracket clock_middle] - $setup + [dict get $bracket ramp] / 2.0}]
+    set clock_end [expr {[dict get $bracket clock_start] + [dict get $bracket clock_ramp]}]
+    return [expr {max($input_end, $clock_end) + $setup_settle}]
+}
+
+proc ::lineslice::char::setup_keys {description run id} {
+    variable setup_steps
+    set count [dict size [setup_outputs $description [dict get $run related]]]
+    set keys {}
+    for {set trial 0} {$trial < $setup_steps + 2} {incr trial} {
+        lappend keys ${id}_k${trial}_s
+        for {set number 0} {$number < $count} {incr number} {
+            lappend keys ${id}_k${trial}_peak$number ${id}_k${trial}_end$number
+        }
+    }
+    return $keys
+}
+
+# The control lines of one setup point: the two ends of the bracket, then setup_steps
+# halvings, each a transient from precharge with every other input low and the standard
+# load on every output. Trial 0 is the early end and trial 1 the late one. The bracket's
+# ends stay in vectors of the constant plot, which destroy all keeps.
+proc ::lineslice::char::setup_lines {description corner_name run id} {
+    variable setup_steps
+    variable setup_limit
+    variable setup_settle
+    variable standard_load
+    variable step
+    variable max_step
+    set vdd [dict get [corner $corner_name] vdd]
+    set input [dict get $run input]
+    set clock [dict get $run related]
+    set bracket [setup_bracket [dict get $run slew] [dict get $run related_slew]]
+    set outputs [setup_outputs $description $clock]
+    set seconds {value {format %.9e [expr {$value * 1e-9}]}}
+
+    set clock_start [dict get $bracket clock_start]
+    set clock_end [expr {$clock_start + [dict get $bracket clock_ramp]}]
+    set lines [list [format "alter @vp_%s\[pwl\] = \[ 0 0 %.6fn 0 %.6fn %g \]" \
+        [string tolower $clock] $clock_start $clock_end $vdd]]
+    foreach other [inputs $description] {
+        if {$other ne $input && $other ne $clock} {
+            lappend lines "alter @vp_[string tolower $other]\[pwl\] = \[ 0 0.0 \]"
+        }
+    }
+    foreach output [outputs $description] {
+        lappend lines "alter cl_[string tolower $output] = [format %g [expr {$standard_load * 1e-12}]]"
+    }
+    lappend lines "let setup_pass = [apply $seconds [dict get $bracket early]]" \
+        "let setup_fail = [apply $seconds [dict get $bracket late]]"
+
+    set start [expr {[dict get $bracket clock_middle] - [dict get $bracket ramp] / 2.0}]
+    for {set trial 0} {$trial < $setup_steps + 2} {incr trial} {
+        set tag ${id}_k$trial
+        lappend lines "let setup_s = [lindex {setup_pass setup_fail} $trial]"
+        if {$trial >= 2} {
+            lset lines end "let setup_s = (setup_pass + setup_fail) / 2"
+        }
+        lappend lines "let input_start = [apply $seconds $start] - setup_s" \
+            "let input_end = input_start + [apply $seconds [dict get $bracket ramp]]" \
+            "let trial_stop = input_end + [apply $seconds $setup_settle]" \
+            "if trial_stop < [apply $seconds [expr {$clock_end + $setup_settle}]]" \
+            "  let trial_stop = [apply $seconds [expr {$clock_end + $setup_settle}]]" \
+            "end" \
+            "let trial_last = trial_stop + 1e-11" \
+            "alter @vp_[string tolower $input]\[pwl\] = \[ 0 0 \$&input_start 0 \$&input_end [format %g $vdd] \]" \
+            "tran $step \$&trial_last 0 $max_step"
+        set number 0
+        dict for {output level} $outputs {
+            lappend lines "meas tran ${tag}_peak$number [expr {$level ? "min" : "max"}] v($output) from=0 to=\$&trial_stop" \
+                "meas tran ${tag}_end$number find v($output) at=\$&trial_stop"
+            incr number
+        }
+        lappend lines "echo \"char ${tag}_s \$&setup_s\""
+        for {set number 0} {$number < [dict size $outputs]} {incr number} {
+            lappend lines "echo \"char ${tag}_peak$number \$&${tag}_peak$number\"" \
+                "echo \"char ${tag}_end$number \$&${tag}_end$number\""
+        }
+        lappend lines "set holds = 1"
+        set number 0
+        dict for {output level} $outputs {
+            if {$level} {
+                lappend lines "if ${tag}_peak$number <= [format %g [expr {(1.0 - $setup_limit) * $vdd}]]"
+            } else {
+                lappend lines "if ${tag}_peak$number >= [format %g [expr {$setup_limit * $vdd}]]"
+            }
+            lappend lines "  set holds = 0" "end"
+            incr number
+        }
+        lappend lines "destroy all"
+        if {$trial >= 2} {
+            lappend lines "if \$holds = 1" "  let setup_pass = setup_s" "else" "  let setup_fail = setup_s" "end"
+        }
+    }
+    return $lines
+}
+
+# The latest arrival of the input at which the outputs hold, from an early end at which
+# they hold and a late end at which they do not: the bracket is halved setup_steps times
+# and its early end returned, ns. MEASURE takes the trial's number and the setup, and
+# returns whether the outputs held.
+proc ::lineslice::char::bisect {measure early late} {
+    variable setup_steps
+    if {![{*}$measure 0 $early]} {
+        error "the outputs pulse even with the input settled before the clock rises (setup [format %.4f $early] ns)"
+    }
+    if {[{*}$measure 1 $late]} {
+        error "the outputs hold even with the input rising after the clock (setup [format %.4f $late] ns), so the bracket holds no limit"
+    }
+    set pass $early
+    set fail $late
+    for {set trial 2} {$trial < $setup_steps + 2} {incr trial} {
+        set middle [expr {($pass + $fail) / 2.0}]
+        if {[{*}$measure $trial $middle]} {
+            set pass $middle
+        } else {
+            set fail $middle
+        }
+    }
+    return $pass
+}
+
+# One logged trial of a setup point, which must lie where the bisection asks for it. Its
+# outputs must be back at their precharged levels by its end, and they hold when none
+# moved away from that level by setup_limit of VDD.
+proc ::lineslice::char::setup_trial {id values vdd outputs trial setup} {
+    variable setup_agreement
+    variable setup_limit
+    variable settled
+    set tag ${id}_k$trial
+    set logged [expr {[dict get $values ${tag}_s] * 1e9}]
+    if {abs($logged - $setup) > $setup_agreement} {
+        error "trial $trial ran at a setup of [format %.6f $logged] ns, where the bisection asks for [format %.6f $setup] ns"
+    }
+    set holds 1
+    set number 0
+    dict for {output level} $outputs {
+        set rail [expr {$level * $vdd}]
+        set end [dict get $values ${tag}_end$number]
+        if {abs($end - $rail) > $settled * $vdd} {
+            error "$output at [format %.3f $end] V at the end of trial $trial, not settled; raise setup_settle"
+        }
+        if {abs([dict get $values ${tag}_peak$number] - $rail) >= $setup_limit * $vdd} {
+            set holds 0
+        }
+        incr number
+    }
+    return $holds
+}
+
+# Setup of one point from the logs, ns
+proc ::lineslice::char::setup_value {description run id values vdd} {
+    set bracket [setup_bracket [dict get $run slew] [dict get $run related_slew]]
+    set outputs [setup_outputs $description [dict get $run related]]
+    return [bisect [list ::lineslice::char::setup_trial $id $values $vdd $outputs] \
+        [dict get $bracket early] [dict get $bracket late]]
+}
+
 # deck
 
 # The deck of some runs, by default the whole plan of the cell; the runs are numbered
@@ -526,6 +990,8 @@ proc ::lineslice::char::narrow {plan kept} {
 proc ::lineslice::char::deck {description corner_name netlist active {runs {}} {offset 0}} {
     variable lead
     variable settle
+    variable leak_drift
+    variable leak_follow
     variable step
     variable max_step
     variable standard_slew
@@ -571,6 +1037,11 @@ proc ::lineslice::char::deck {description corner_name netlist active {runs {}} {
     foreach run $plan {
         set id r$index
         incr index
+        if {[dict get $run kind] eq "setup"} {
+            lappend lines {*}[setup_lines $description $corner_name $run $id]
+            lappend keys {*}[setup_keys $description $run $id]
+            continue
+        }
         set held [held $description {}]
         set raised [expr {[dict exists $run clock] ? [dict keys [dict get $run clock]] : {}}]
         switch -- [dict get $run kind] {
@@ -604,7 +1075,7 @@ proc ::lineslice::char::deck {description corner_name netlist active {runs {}} {
             set ramp [dict get $times clock_ramp]
             set pwl [format "0 0 %.4fn 0 %.4fn %g" $rise [expr {$rise + $ramp}] $vdd]
             if {$moving ne ""} {
-                set times [schedule $slew 1 [precharge_tail $description $load]]
+                set times [schedule $slew 1 [precharge_tail $description $load] [evaluation_tail $description $load]]
                 set fall [dict get $times clock_fall]
                 append pwl [format " %.4fn %g %.4fn 0" $fall $vdd [expr {$fall + $ramp}]]
             }
@@ -636,12 +1107,28 @@ proc ::lineslice::char::deck {description corner_name netlist active {runs {}} {
                 # which gave the operating point's leakage to four digits.
                 set from [expr {$rise + $ramp + $settle}]
                 set to [expr {$from + $leak_average}]
+                set quarter [expr {$leak_average / 4.0}]
+                set tenth [expr {$leak_follow / 10.0}]
+                set power "-([join $terms { + }])"
                 lappend lines "option method=gear" \
                     [format "tran %s %.4fn 0 %s" $step $to $max_step] \
-                    "option method=trap" \
-                    "let ${id}_w = -([join $terms { + }])" \
+                    "let ${id}_w = $power" \
                     [format "meas tran ${id}_e integ ${id}_w from=%.4fn to=%.4fn" $from $to] \
-                    "let ${id}_p = ${id}_e / [format %g [expr {$leak_average * 1e-9}]]"
+                    "let ${id}_p = ${id}_e / [format %g [expr {$leak_average * 1e-9}]]" \
+                    [format "meas tran ${id}_first avg ${id}_w from=%.4fn to=%.4fn" $from [expr {$from + $quarter}]] \
+                    [format "meas tran ${id}_last avg ${id}_w from=%.4fn to=%.4fn" [expr {$to - $quarter}] $to] \
+                    "let ${id}_moved = abs(${id}_last - ${id}_first) / abs(${id}_last)" \
+                    "if ${id}_moved > $leak_drift" \
+                    [format "  tran 1n %gn 0 %gn" $leak_follow [expr {$tenth / 10.0}]] \
+                    "  let ${id}_w = $power" \
+                    [format "  meas tran ${id}_first avg ${id}_w from=%gn to=%gn" [expr {$leak_follow - 2 * $tenth}] [expr {$leak_follow - $tenth}]] \
+                    [format "  meas tran ${id}_last avg ${id}_w from=%gn to=%gn" [expr {$leak_follow - $tenth}] $leak_follow] \
+                    "  let ${id}_p = ${id}_last" \
+                    "  let ${id}_moved = abs(${id}_last - ${id}_first) / abs(${id}_last)" \
+                    "end" \
+                    "option method=trap" \
+                    "echo \"char ${id}_moved \$&${id}_moved\""
+                lappend keys ${id}_moved
             } else {
                 lappend lines "op" "let ${id}_p = -([join $terms { + }])"
             }
@@ -786,10 +1273,13 @@ proc ::lineslice::char::parse_log {path keys} {
     return $values
 }
 
-# Tables, capacitances and leakage of one cell and corner from the values of its run
+# Tables, capacitances, leakage and setup of one cell and corner from the values of its run
 proc ::lineslice::char::tables {description corner_name plan values} {
+    variable leak_drift
     variable slews
     variable loads
+    variable setup_slews
+    variable setup_clock_slews
     variable standard_slew
     variable standard_load
     variable settled
@@ -800,6 +1290,9 @@ proc ::lineslice::char::tables {description corner_name plan values} {
     set leakage {}
     foreach run $plan id [run_ids $plan] {
         if {[dict get $run kind] eq "leakage"} {
+            if {[dict exists $values ${id}_moved] && [dict get $values ${id}_moved] > $leak_drift} {
+                fail "$cell $corner_name: leakage of [when [dict get $run state]] still moves by [format %.3g [expr {[dict get $values ${id}_moved] * 100}]] % at the end of its run"
+            }
             set entry [list [dict get $run state] [dict get $values ${id}_p]]
             if {[dict exists $run groups]} {
                 lappend entry [dict get $run groups]
@@ -815,7 +1308,7 @@ proc ::lineslice::char::tables {description corner_name plan values} {
     set capacitance {}
     foreach run $plan id [run_ids $plan] {
         set kind [dict get $run kind]
-        if {$kind eq "leakage"} {
+        if {$kind in {leakage setup}} {
             continue
         }
         set evaluation [dict exists $run clock]
@@ -839,7 +1332,7 @@ proc ::lineslice::char::tables {description corner_name plan values} {
         }
 
         # the supplies charge the load of every output that rises in a window
-        set times [schedule $slew $evaluation [precharge_tail $description $load]]
+        set times [schedule $slew $evaluation [precharge_tail $description $load] [evaluation_tail $description $load]]
         set before [leakage_of $leakage [dict merge $held [list $input 0]]]
         set after [leakage_of $leakage [dict merge $held [list $input 1]]]
         set window_ns [expr {[dict get $times t1] - [dict get $times t0]}]
@@ -899,8 +1392,9 @@ proc ::lineslice::char::tables {description corner_name plan values} {
         }
     }
 
-    # every table full
-    dict for {key groups} $timing {
+    # every table full, or for a cell of bits, which takes its slices' tables, every
+    # value at the standard point (slice_timing)
+    dict for {key groups} [expr {[bitwise $description] ? {} : $timing}] {
         foreach edge [dict get $groups edges] {
             foreach table [list cell_$edge ${edge}_transition ${edge}_power] {
                 foreach slew $slews {
@@ -918,7 +1412,34 @@ proc ::lineslice::char::tables {description corner_name plan values} {
             fail "$cell $corner_name: no capacitance for $input"
         }
     }
-    return [dict create timing $timing capacitance $capacitance leakage $leakage]
+
+    # setup, ns, by input, its slew and the clock's
+    set setup {}
+    foreach run $plan id [run_ids $plan] {
+        if {[dict get $run kind] ne "setup"} {
+            continue
+        }
+        set input [dict get $run input]
+        set slew [dict get $run slew]
+        set clock_slew [dict get $run related_slew]
+        if {[catch {setup_value $description $run $id $values $vdd} value]} {
+            fail "$cell $corner_name: setup of $input to [dict get $run related], slews $slew and $clock_slew: $value"
+        }
+        dict set setup $input related [dict get $run related]
+        dict set setup $input values $slew $clock_slew [guarded_setup $value]
+    }
+    dict for {clock constrained} [expr {[tiled $description] ? {} : [setup_of $description]}] {
+        foreach input $constrained {
+            foreach slew $setup_slews {
+                foreach clock_slew $setup_clock_slews {
+                    if {![dict exists $setup $input values $slew $clock_slew]} {
+                        fail "$cell $corner_name: setup of $input to $clock has no value at slews $slew and $clock_slew"
+                    }
+                }
+            }
+        }
+    }
+    return [dict create timing $timing capacitance $capacitance leakage $leakage setup $setup]
 }
 
 proc ::lineslice::char::run_ids {plan} {
@@ -932,7 +1453,7 @@ proc ::lineslice::char::run_ids {plan} {
 # Times of a transient, ns: the input rises at t0 and falls at back, and the windows end
 # at t1 and t2, the second one tail later. In evaluation the clock rises first and falls
 # at t1, and the input falls once the clock is low again.
-proc ::lineslice::char::schedule {slew {evaluation 0} {tail 0}} {
+proc ::lineslice::char::schedule {slew {evaluation 0} {tail 0} {first_tail 0}} {
     variable lead
     variable settle
     variable clock_hold
@@ -943,8 +1464,8 @@ proc ::lineslice::char::schedule {slew {evaluation 0} {tail 0}} {
         return [dict create t0 $lead t1 $t1 back $t1 t2 [expr {$t1 + $ramp + $settle + $tail}] ramp $ramp]
     }
     set clock_ramp [expr {$standard_slew / 0.6}]
-    set t0 [expr {$lead + $clock_ramp + $clock_hold}]
-    set t1 [expr {$t0 + $ramp + $settle}]
+    set t0 [expr {$lead + $clock_ramp + $clock_hold + $first_tail}]
+    set t1 [expr {$t0 + $ramp + $settle + $first_tail}]
     set back [expr {$t1 + $clock_ramp}]
     return [dict create t0 $t0 t1 $t1 back $back t2 [expr {$back + $ramp + $settle + $tail}] ramp $ramp \
         clock_rise $lead clock_fall $t1 clock_ramp $clock_ramp]
@@ -971,6 +1492,26 @@ proc ::lineslice::char::precharge_tail {description load} {
         return 0
     }
     return [expr {$precharge_settle * $load}]
+}
+
+# Time added to the hold after the clock's evaluating edge and to the first window of a
+# data run in evaluation, ns, where a precharged output falls on a rising input. Such
+# an output has just risen on the clock, and the NAND of a DOE gate pulls its output up
+# through one narrow PMOS, so at the slow corner and 60 fF the outputs of row_tap_doe
+# need 1.84 ns after a 600 ps input edge.
+proc ::lineslice::char::evaluation_tail {description load} {
+    variable falls_in_evaluation
+    set cell [dict get $description cell]
+    if {![info exists falls_in_evaluation] || ![dict exists $falls_in_evaluation $cell]} {
+        set falls 0
+        foreach arc [arcs $description] {
+            if {[dict exists $arc clock] && [dict get $arc sense] eq "negative_unate"} {
+                set falls 1
+            }
+        }
+        dict set falls_in_evaluation $cell $falls
+    }
+    return [expr {[dict get $falls_in_evaluation $cell] ? [precharge_tail $description $load] : 0}]
 }
 
 # Several side states give the slowest delay and transition and the largest energy
@@ -1008,6 +1549,7 @@ proc ::lineslice::char::number {value} {
 proc ::lineslice::char::liberty_cell {description results} {
     variable slews
     variable loads
+    variable setup_clock_slews
     set cell [dict get $description cell]
     set area [expr {[dict get $description width] * [dict get $description height]}]
     set leakage [dict get $results leakage]
@@ -1029,13 +1571,20 @@ proc ::lineslice::char::liberty_cell {description results} {
         switch -- [dict get $info class] {
             input {
                 lassign [dict get $results capacitance $port] rise fall
+                set slowest $max_slew
+                if {[dict exists [setup_of $description] $port]} {
+                    set slowest [lindex $setup_clock_slews end]
+                }
                 lappend lines "    pin ($port) \{" \
                     "      direction : input;" \
-                    "      max_transition : [number $max_slew];" \
+                    "      max_transition : [number $slowest];" \
                     "      capacitance : [number [expr {($rise + $fall) / 2.0 * 1e12}]];" \
                     "      rise_capacitance : [number [expr {$rise * 1e12}]];" \
-                    "      fall_capacitance : [number [expr {$fall * 1e12}]];" \
-                    "    \}"
+                    "      fall_capacitance : [number [expr {$fall * 1e12}]];"
+                if {[dict exists $results setup $port]} {
+                    lappend lines {*}[setup_group_lines [dict get $results setup $port]]
+                }
+                lappend lines "    \}"
             }
             output {
                 lappend lines "    pin ($port) \{" \
@@ -1109,25 +1658,50 @@ proc ::lineslice::char::when {state} {
     return [join $terms &]
 }
 
-proc ::lineslice::char::table_lines {name template values} {
+# A table by slew and load, or by the two indices given
+proc ::lineslice::char::table_lines {name template values {first {}} {second {}}} {
     variable slews
     variable loads
+    if {![llength $first]} {
+        set first $slews
+        set second $loads
+    }
     set rows {}
-    foreach slew $slews {
-        lappend rows "\"[join [lmap load $loads {number [dict get $values $slew $load]}] {, }]\""
+    foreach row $first {
+        lappend rows "\"[join [lmap column $second {number [dict get $values $row $column]}] {, }]\""
     }
     return [list "        $name ($template) \{" \
-        "          index_1 (\"[join $slews {, }]\");" \
-        "          index_2 (\"[join $loads {, }]\");" \
+        "          index_1 (\"[join $first {, }]\");" \
+        "          index_2 (\"[join $second {, }]\");" \
         "          values ( \\" \
         "            [join $rows ", \\\n            "] \\" \
         "          );" \
         "        \}"]
 }
 
+# The setup of an input to the rising edge of its clock, by the input's slew and the
+# clock's
+proc ::lineslice::char::setup_group_lines {setup} {
+    variable setup_slews
+    variable setup_clock_slews
+    return [list "      timing () \{" \
+        "        related_pin : \"[dict get $setup related]\";" \
+        "        timing_type : setup_rising;" \
+        {*}[table_lines rise_constraint [setup_template] [dict get $setup values] $setup_slews $setup_clock_slews] \
+        "      \}"]
+}
+
+proc ::lineslice::char::setup_template {} {
+    variable setup_slews
+    variable setup_clock_slews
+    return setup_template_[llength $setup_slews]x[llength $setup_clock_slews]
+}
+
 proc ::lineslice::char::liberty_library {corner_name run cells} {
     variable slews
     variable loads
+    variable setup_slews
+    variable setup_clock_slews
     set corner [corner $corner_name]
     set name lineslice_[dict get $corner suffix]
     set lines [list "/* $name, written by lineslice char */" "library ($name) \{" \
@@ -1169,6 +1743,16 @@ proc ::lineslice::char::liberty_library {corner_name run cells} {
             "    variable_2 : total_output_net_capacitance;" \
             "    index_1 (\"[join $slews {, }]\");" \
             "    index_2 (\"[join $loads {, }]\");" \
+            "  \}"
+    }
+    # only a library that holds a setup names its template
+    set constraint [setup_template]
+    if {[lsearch -glob $cells "*($constraint)*"] >= 0} {
+        lappend lines "  lu_table_template ($constraint) \{" \
+            "    variable_1 : constrained_pin_transition;" \
+            "    variable_2 : related_pin_transition;" \
+            "    index_1 (\"[join $setup_slews {, }]\");" \
+            "    index_2 (\"[join $setup_clock_slews {, }]\");" \
             "  \}"
     }
     foreach cell $cells {
@@ -1287,9 +1871,13 @@ proc ::lineslice::char::run {cells corner_names build extracted {limit 0}} {
             file mkdir $folder
             write [file join $folder .spiceinit] [spiceinit]
             set plan [plan $description $active]
+            set runs [screen $plan]
+            if {[bitwise $description]} {
+                set plan [standard_point $plan]
+                set runs {}
+            }
             dict set decks $name [dict create description $description netlist $netlist \
                 active $active devices $devices folder $folder plan $plan]
-            set runs [screen $plan]
             if {[llength $runs]} {
                 lappend jobs {*}[part_jobs $name screen $runs]
             } else {
@@ -1303,6 +1891,7 @@ proc ::lineslice::char::run {cells corner_names build extracted {limit 0}} {
         lassign $failure name reason
         dict set errors $name $reason
     }
+    set all [dict create]
     dict for {name entry} $decks {
         if {[dict exists $errors $name]} {
             continue
@@ -1312,11 +1901,24 @@ proc ::lineslice::char::run {cells corner_names build extracted {limit 0}} {
             if {![dict exists $entry run]} {
                 fail "$name: no run followed the screen"
             }
-            set folder [dict get $entry folder]
             set description [dict get $entry description]
-            set values [read_logs $folder [dict get $entry run logs]]
-            set results [tables $description $corner_name [dict get $entry plan] $values]
-            write [file join $folder cell.lib] [liberty_cell $description $results]\n
+            set values [read_logs [dict get $entry folder] [dict get $entry run logs]]
+            dict set all $name [list $description [tables $description $corner_name [dict get $entry plan] $values]]
+        } message]} {
+            dict set errors $name $message
+        }
+    }
+    dict for {name entry} $all {
+        lassign $name cell corner_name
+        lassign $entry description results
+        if {[catch {
+            if {[tiled $description]} {
+                dict set results setup [slice_setup $description $corner_name $all]
+            }
+            if {[bitwise $description]} {
+                dict set results timing [slice_timing $description $corner_name $all [dict get $results timing]]
+            }
+            write [file join [dict get $decks $name folder] cell.lib] [liberty_cell $description $results]\n
         } message]} {
             dict set errors $name $message
         }
@@ -1407,6 +2009,7 @@ proc ::lineslice::char::run_length {description run} {
     variable lead
     variable settle
     variable leak_average
+    variable setup_steps
     switch -- [dict get $run kind] {
         leakage {
             if {[llength [lmap clock [precharge_of $description] {
@@ -1419,8 +2022,15 @@ proc ::lineslice::char::run_length {description run} {
         capacitance {
             return [dict get [schedule $standard_slew 0 [precharge_tail $description $standard_load]] t2]
         }
+        setup {
+            set bracket [setup_bracket [dict get $run slew] [dict get $run related_slew]]
+            set middle [expr {([dict get $bracket early] + [dict get $bracket late]) / 2.0}]
+            return [expr {($setup_steps + 2) * [setup_stop $bracket $middle]}]
+        }
     }
-    set times [schedule [dict get $run slew] [dict exists $run clock] [precharge_tail $description [dict get $run load]]]
+    set load [dict get $run load]
+    set times [schedule [dict get $run slew] [dict exists $run clock] [precharge_tail $description $load] \
+        [evaluation_tail $description $load]]
     return [dict get $times [expr {[returns $run] ? "t2" : "t1"}]]
 }
 

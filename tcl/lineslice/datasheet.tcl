@@ -61,20 +61,24 @@ proc ::lineslice::datasheet::library {path} {
 }
 
 # The topology whose cell is CELL, from the family files in CELLS_DIR. Each file
-# defines the family named by its file name.
+# defines the family named by its file name, and may call procs of another file, so
+# every file is read before any family runs.
 proc ::lineslice::datasheet::topology {cell cells_dir} {
     set files [lsort [glob -nocomplain -directory $cells_dir *.tcl]]
     if {![llength $files]} {
         error "datasheet: no topologies in $cells_dir"
     }
     namespace eval ::lineslice::cells {}
-    set found {}
     foreach file $files {
         set family [file rootname [file tail $file]]
         namespace eval ::lineslice::cells [list source $file]
         if {![llength [info procs ::lineslice::cells::$family]]} {
             error "datasheet: $file defines no proc ::lineslice::cells::$family"
         }
+    }
+    set found {}
+    foreach file $files {
+        set family [file rootname [file tail $file]]
 
         # a family with variants names the options that make CELL
         set options {}
@@ -219,30 +223,26 @@ proc ::lineslice::datasheet::at_standard_point {library table on_grid} {
 }
 
 # Energy in fJ of one arc at the standard point, per transition averaged over both edges
-# or, for an arc with rising tables only, per rising transition
+# or, for an arc with tables of one edge only, per transition of that edge. The load
+# draws C VDD^2 from the supply as the output rises and nothing as it falls.
 proc ::lineslice::datasheet::energy {library cell output related on_grid {edges {rise fall}}} {
     variable load
+    if {$edges ni {{rise fall} rise fall}} {
+        error "datasheet: energy of edges '$edges'; allowed: {rise fall}, rise, fall"
+    }
     set units [::lineslice::liberty::units $library]
     set power [::lineslice::liberty::internal_power [::lineslice::liberty::pin $cell $output] $related]
     set vdd [expr {[::lineslice::liberty::number $library nom_voltage] * [dict get $units voltage]}]
-    set rise [at_standard_point $library [::lineslice::liberty::table $power rise_power] $on_grid]
-    switch -- $edges {
-        {rise fall} {
-            set fall [at_standard_point $library [::lineslice::liberty::table $power fall_power] $on_grid]
-            set picojoules [expr {(($rise + $fall) * [dict get $units energy] + $load * $vdd ** 2) / 2.0}]
-        }
-        rise {
-            set picojoules [expr {$rise * [dict get $units energy] + $load * $vdd ** 2}]
-        }
-        default {
-            error "datasheet: energy of edges '$edges'; allowed: {rise fall}, rise"
-        }
+    set internal 0.0
+    foreach edge $edges {
+        set internal [expr {$internal + [at_standard_point $library [::lineslice::liberty::table $power ${edge}_power] $on_grid]}]
     }
-    return [expr {$picojoules * 1e3}]
+    set picojoules [expr {$internal * [dict get $units energy] + ("rise" in $edges ? $load * $vdd ** 2 : 0.0)}]
+    return [expr {$picojoules * 1e3 / [llength $edges]}]
 }
 
-# Edges of one arc of ours that have tables: both, or rise alone for an output that
-# only rises on this input. Each edge needs its delay, transition and energy.
+# Edges of one arc of ours that have tables: both, or one alone for an output that moves
+# one way only on this input. Each edge needs its delay, transition and energy.
 proc ::lineslice::datasheet::arc_edges {cell output related} {
     set pin [::lineslice::liberty::pin $cell $output]
     set timing [::lineslice::liberty::timing $pin $related]
@@ -265,10 +265,131 @@ proc ::lineslice::datasheet::arc_edges {cell output related} {
     if {![llength $edges]} {
         error "datasheet: arc $related to $output of [::lineslice::liberty::describe $cell] has no tables"
     }
-    if {$edges eq "fall"} {
-        error "datasheet: arc $related to $output of [::lineslice::liberty::describe $cell] has falling tables only, and the datasheet takes both edges or the rising one"
-    }
     return $edges
+}
+
+# setup of data inputs to the clock
+
+# Inputs that the topology sets up to its precharge clock ({CK {A B C D}}), or nothing
+proc ::lineslice::datasheet::setup_inputs {topology clock} {
+    set cell [dict get $topology cell]
+    if {![dict exists $topology setup]} {
+        return {}
+    }
+    set entries [dict get $topology setup]
+    if {[catch {llength $entries} count] || $count % 2} {
+        error "datasheet: setup of cell $cell is not a list of pairs, a clock and its inputs: '$entries'"
+    }
+    set inputs {}
+    foreach {pin names} $entries {
+        if {![llength $clock] || $pin ne [dict get $clock pin]} {
+            error "datasheet: setup of cell $cell is to $pin, which is not its precharge clock"
+        }
+        if {[catch {llength $names}]} {
+            error "datasheet: setup of cell $cell: '$names' is not a list of inputs"
+        }
+        foreach name $names {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+                error "datasheet: setup of cell $cell: '$name' is not a pin name"
+            }
+            if {$name in $inputs} {
+                error "datasheet: setup of cell $cell lists input $name twice"
+            }
+            lappend inputs $name
+        }
+    }
+    if {![llength $inputs]} {
+        error "datasheet: setup of cell $cell lists no inputs"
+    }
+    return $inputs
+}
+
+# The setup group of INPUT to the clock edge on which CLOCK starts evaluation
+proc ::lineslice::datasheet::setup_group {cell input clock} {
+    set pin [dict get $clock pin]
+    set type [expr {[dict get $clock level] eq "low" ? "setup_rising" : "setup_falling"}]
+    set found {}
+    foreach timing [::lineslice::liberty::subgroups [::lineslice::liberty::pin $cell $input] timing] {
+        if {[::lineslice::liberty::has_attribute $timing timing_type]
+                && [::lineslice::liberty::attribute $timing timing_type] eq $type
+                && [::lineslice::liberty::has_attribute $timing related_pin]
+                && $pin in [split [::lineslice::liberty::attribute $timing related_pin]]} {
+            lappend found $timing
+        }
+    }
+    if {[llength $found] != 1} {
+        error "datasheet: pin $input of [::lineslice::liberty::describe $cell] has [llength $found] $type groups to $pin, expected one"
+    }
+    return [lindex $found 0]
+}
+
+# Setup in ps of a rising INPUT at the standard slew on both pins. The setup grid does
+# not hold the standard slew of the input, so the value is interpolated bilinearly, and
+# a point outside the table fails.
+proc ::lineslice::datasheet::setup_time {library cell input clock} {
+    variable slew
+    set table [::lineslice::liberty::table [setup_group $cell $input $clock] rise_constraint]
+    set where [dict get $table where]
+    set variables [dict get $table variables]
+    if {[lsort $variables] ne {constrained_pin_transition related_pin_transition}} {
+        error "datasheet: the setup table at $where runs over '[join $variables {, }]', not over the slews of the input and the clock"
+    }
+    set units [::lineslice::liberty::units $library]
+    set point [expr {$slew / [dict get $units time]}]
+    lassign [::lineslice::liberty::locate [dict get $table index_1] $point [lindex $variables 0] $where] row t
+    lassign [::lineslice::liberty::locate [dict get $table index_2] $point [lindex $variables 1] $where] column u
+    set values [dict get $table values]
+    set value 0.0
+    foreach {r row_weight} [list $row [expr {1.0 - $t}] [expr {$row + 1}] $t] {
+        foreach {c column_weight} [list $column [expr {1.0 - $u}] [expr {$column + 1}] $u] {
+            if {$row_weight * $column_weight != 0.0} {
+                set value [expr {$value + $row_weight * $column_weight * [lindex $values $r $c]}]
+            }
+        }
+    }
+    return [expr {$value * [dict get $units time] * 1e3}]
+}
+
+# Setup in ps of each of INPUTS, by input. Any other timing group in an input pin fails,
+# because the datasheet would leave it out.
+proc ::lineslice::datasheet::setups {library cell inputs clock} {
+    foreach pin [::lineslice::liberty::subgroups $cell pin] {
+        if {![::lineslice::liberty::has_attribute $pin direction] || [::lineslice::liberty::attribute $pin direction] ne "input"} {
+            continue
+        }
+        set timings [::lineslice::liberty::subgroups $pin timing]
+        foreach name [dict get $pin args] {
+            set expected [expr {$name in $inputs}]
+            if {[llength $timings] > $expected} {
+                if {$expected} {
+                    error "datasheet: pin $name of [::lineslice::liberty::describe $cell] has a timing group besides its setup, which the datasheet would leave out"
+                }
+                error "datasheet: pin $name of [::lineslice::liberty::describe $cell] has a timing group, but the topology lists no setup of $name and the datasheet would leave it out"
+            }
+        }
+    }
+    set found {}
+    foreach input $inputs {
+        dict set found $input [setup_time $library $cell $input $clock]
+    }
+    return $found
+}
+
+# The max_transition of the clock in ns, one for every corner
+proc ::lineslice::datasheet::clock_transition {libraries cell clock} {
+    set pin [dict get $clock pin]
+    set values {}
+    foreach library $libraries {
+        set units [::lineslice::liberty::units $library]
+        set group [::lineslice::liberty::pin [::lineslice::liberty::cell $library $cell] $pin]
+        lappend values [expr {[::lineslice::liberty::number $group max_transition] * [dict get $units time]}] [dict get $library file]
+    }
+    foreach {value path} [lrange $values 2 end] {
+        if {abs($value - [lindex $values 0]) > 1e-9 * abs([lindex $values 0])} {
+            error "datasheet: $pin of cell $cell has max_transition [lindex $values 0] ns in [lindex $values 1] but $value ns in $path"
+        }
+    }
+    return [lindex $values 0]
 }
 
 # Input pin and output pin of every arc of CELL, in file order
@@ -367,10 +488,27 @@ proc ::lineslice::datasheet::corner_figures {ours kit cell peer {pins {}} {clock
         set edges [arc_edges $our_cell $output $related]
         set our_timing [::lineslice::liberty::timing [::lineslice::liberty::pin $our_cell $output] $related]
         set compared [expr {$related ne $clock_pin}]
+
+        # A data input may only rise in evaluation, so a one-edge arc must be timed on its rise
+        if {$compared && [llength $edges] == 1} {
+            set sense [::lineslice::liberty::attribute $our_timing timing_sense]
+            set expected [dict get {rise positive_unate fall negative_unate} $edges]
+            if {$sense ne $expected} {
+                error "datasheet: arc $related to $output of [::lineslice::liberty::describe $our_cell] has [dict get {rise rising fall falling} $edges] tables only and is $sense, but a data arc of one edge must be $expected, timed on the input's rise"
+            }
+        }
+
         if {$compared} {
             set kit_related [peer_pin $pins $related $kit_cell]
             set kit_output [peer_pin $pins $output $kit_cell]
             set kit_timing [::lineslice::liberty::timing [::lineslice::liberty::pin $kit_cell $kit_output] $kit_related]
+
+            # An output edge stands for the same input edge on both sides only if the senses agree
+            set our_sense [::lineslice::liberty::attribute $our_timing timing_sense]
+            set kit_sense [::lineslice::liberty::attribute $kit_timing timing_sense]
+            if {$our_sense ne $kit_sense} {
+                error "datasheet: arc $related to $output of [::lineslice::liberty::describe $our_cell] is $our_sense, but the peer's $kit_related to $kit_output is $kit_sense, so their edges do not match"
+            }
         }
         set labelled {}
         foreach edge $edges {
@@ -399,6 +537,8 @@ proc ::lineslice::datasheet::corner_figures {ours kit cell peer {pins {}} {clock
         }
         if {$edges eq "rise"} {
             set label "$related to $output energy per rising transition"
+        } elseif {$edges eq "fall"} {
+            set label "$related to $output energy per falling transition"
         } elseif {$compared} {
             set label "$related to $output energy per transition"
         } else {
@@ -503,16 +643,21 @@ proc ::lineslice::datasheet::figure_table {cell peer rows} {
     return $lines
 }
 
-# How a precharged cell is clocked, and what its figures assume
-proc ::lineslice::datasheet::operation {cell clock rows} {
+# How a precharged cell is clocked, and what its figures assume. A cell whose data arcs
+# fall only is a DOE gate, whose inputs need a setup to the clock (CHECKS holds it by
+# corner and input, in ps, and the clock's max_transition in ns).
+proc ::lineslice::datasheet::operation {cell clock rows thresholds {checks {}}} {
+    variable corners
+    variable slew
     set pin [dict get $clock pin]
     if {[dict get $clock level] eq "low"} {
-        lassign {low high rises} precharge evaluation enters
+        lassign {low high rises rising} precharge evaluation enters clock_edge
     } else {
-        lassign {high low falls} precharge evaluation enters
+        lassign {high low falls falling} precharge evaluation enters clock_edge
     }
     set inputs {}
     set outputs {}
+    set data_edges {}
     foreach entry $rows {
         set about [lindex $entry 4]
         if {[dict exists $about input] && [dict get $about input] ne $pin && [dict get $about input] ni $inputs} {
@@ -521,17 +666,79 @@ proc ::lineslice::datasheet::operation {cell clock rows} {
         if {[dict exists $about output] && [dict get $about output] ni $outputs} {
             lappend outputs [dict get $about output]
         }
+        if {[dict get $about kind] eq "energy" && [dict get $about input] ne $pin && [dict get $about edge] ni $data_edges} {
+            lappend data_edges [dict get $about edge]
+        }
     }
     if {![llength $inputs]} {
         error "datasheet: precharged cell $cell has no data inputs besides its clock $pin"
     }
+    set delayed [expr {"fall" in $data_edges}]
+    if {$delayed && $data_edges ne "fall"} {
+        error "datasheet: the data arcs of $cell fall only in part, so it is neither a domino nor a DOE gate"
+    }
+    if {!$delayed && [dict exists $checks setup]} {
+        error "datasheet: $cell has a setup to $pin, but its data arcs rise as a domino gate's, whose operation states none"
+    }
     set lines {}
     lappend lines "## Operation"
     lappend lines ""
-    lappend lines "`$cell` is a dynamic gate clocked by $pin.\
-        It precharges while $pin is $precharge and evaluates while $pin is $evaluation.\
-        Its data inputs ([names $inputs]) must be stable or low before $pin $enters, and while $pin is $evaluation they may only rise.\
-        They are monotonic in evaluation, as in a domino pipeline, and an input that falls while $pin is $evaluation leaves [names $outputs] unchanged until the next precharge."
+    if {!$delayed} {
+        lappend lines "`$cell` is a dynamic gate clocked by $pin.\
+            It precharges while $pin is $precharge and evaluates while $pin is $evaluation.\
+            Its data inputs ([names $inputs]) must be stable or low before $pin $enters, and while $pin is $evaluation they may only rise.\
+            They are monotonic in evaluation, as in a domino pipeline, and an input that falls while $pin is $evaluation leaves [names $outputs] unchanged until the next precharge."
+    } else {
+        if {[llength $outputs] != 1} {
+            error "datasheet: DOE gate $cell has outputs [names $outputs], and its operation is written for one"
+        }
+        set output [lindex $outputs 0]
+        foreach key {setup clock_transition} {
+            if {![dict exists $checks $key]} {
+                error "datasheet: DOE gate $cell has no [dict get {setup "setup to its clock" clock_transition "max_transition on its clock"} $key] to state"
+            }
+        }
+        set setup [dict get $checks setup]
+        foreach corner [dict keys $corners] {
+            foreach input $inputs {
+                if {![dict exists $setup $corner $input]} {
+                    error "datasheet: input $input of DOE gate $cell has no setup to $pin at corner $corner"
+                }
+            }
+        }
+        set delay [percent [dict get $thresholds delay]]
+        set limit [percent [expr {100.0 * $::lineslice::char::setup_limit}]]
+        lappend lines "`$cell` is a Delayed Output Evaluation (DOE) gate clocked by $pin.\
+            It precharges while $pin is $precharge and evaluates when $pin $enters.\
+            Its output stage opens on a delayed copy of $pin, so with every data input ([names $inputs]) low $output rises once the delayed clock arrives, and an input that rises while $pin is $evaluation makes $output fall.\
+            An input that falls while $pin is $evaluation leaves $output unchanged until the next precharge.\
+            The edges of $pin must take no more than [format %g [dict get $checks clock_transition]] ns\
+            ([percent [dict get $thresholds lower]] to [percent [dict get $thresholds upper]], the pin's `max_transition`),\
+            because with a slower edge $output pulses even when an input has been high since precharge."
+        lappend lines ""
+        lappend lines "An input that is high when $pin $enters must discharge the dynamic node before the delayed clock opens the output stage, or $output pulses high.\
+            Each data input therefore has a setup to $pin.\
+            It is the latest arrival of the input's rising edge before the $clock_edge edge of $pin, both taken at $delay, at which $output stays below $limit of VDD.\
+            The table gives it at [format %g [expr {$slew * 1e3}]] ps on both the input and $pin, interpolated from the setup table in the library of each corner.\
+            A negative setup means that the input may rise that long after $pin."
+        lappend lines ""
+        set header [list input unit]
+        foreach corner [dict keys $corners] {
+            lappend header [dict get $corners $corner title]
+        }
+        lappend lines [row {*}$header]
+        lappend lines [row {*}[lrepeat [llength $header] ---]]
+        foreach input [dict keys [dict get $setup [lindex [dict keys $corners] 0]]] {
+            set cells [list $input ps]
+            foreach corner [dict keys $corners] {
+                if {![dict exists $setup $corner $input]} {
+                    error "datasheet: input $input of DOE gate $cell has a setup at one corner but none at $corner"
+                }
+                lappend cells [figure [dict get $setup $corner $input]]
+            }
+            lappend lines [row {*}$cells]
+        }
+    }
     lappend lines ""
     lappend lines "Our figures for the data inputs are taken in evaluation, with $pin already $evaluation, while the peer's are those of a static gate.\
         $pin has no counterpart at the peer, so its rows show a dash for the peer and for the ratio."
@@ -539,7 +746,7 @@ proc ::lineslice::datasheet::operation {cell clock rows} {
     return $lines
 }
 
-proc ::lineslice::datasheet::markdown {topology peer thresholds area_rows corner_rows sources} {
+proc ::lineslice::datasheet::markdown {topology peer thresholds area_rows corner_rows sources {checks {}}} {
     variable corners
     variable digits
     variable ratio_digits
@@ -555,7 +762,7 @@ proc ::lineslice::datasheet::markdown {topology peer thresholds area_rows corner
     set function [expr {[dict exists $topology function] && [dict get $topology function] ne "" ? " ([dict get $topology function])" : ""}]
     set intro "`$cell` is the lineslice slice of family `[dict get $topology family]`$function.\
         Its peer is `$peer`, the nearest gate of the IHP SG13G2 standard cell library."
-    set pins [peer_pins $topology]
+    set pins [dict filter [peer_pins $topology] script {ours theirs} {expr {$ours ne $theirs}}]
     if {[dict size $pins]} {
         set pin_words [expr {[dict size $pins] > 1 ? "pins" : "pin"}]
         append intro " Rows use our pin names, and the peer's $pin_words [names [dict values $pins]]\
@@ -567,10 +774,10 @@ proc ::lineslice::datasheet::markdown {topology peer thresholds area_rows corner
 
     set clock [precharge_clock $topology]
     if {[llength $clock]} {
-        lappend lines {*}[operation $cell $clock [lindex $corner_rows 1]]
+        lappend lines {*}[operation $cell $clock [lindex $corner_rows 1] $thresholds $checks]
     }
 
-    # energy rows of both edges and of the rising one alone
+    # energy rows of both edges and of one alone
     set energy_edges {}
     foreach {corner rows} $corner_rows {
         foreach entry $rows {
@@ -613,6 +820,24 @@ proc ::lineslice::datasheet::markdown {topology peer thresholds area_rows corner
         }
         lappend lines $sentence
     }
+    if {"fall" in $energy_edges} {
+        if {[llength $energy_edges] > 1} {
+            lappend lines ""
+            lappend lines "An arc with falling tables only, such as a data input of a DOE gate, has no rising edge to average with, so its row gives the energy of one falling output transition instead:"
+        } else {
+            lappend lines "Every arc has falling tables only, so its row gives the supply energy of one falling output transition at the standard point:"
+        }
+        lappend lines ""
+        lappend lines "    E_fall = fall_power"
+        lappend lines ""
+        set sentence "On such an arc the input rises and the output falls, and the load draws nothing from the supply as it falls, so no C_load * VDD^2 is added.\
+            The peer's figure is its own fall_power for the same input rising, so the row sets the supply energy of one input rise that pulls the output low in our gate beside the same in the peer.\
+            The peer's arc has a rising edge too, which is left out."
+        if {{rise fall} ni $energy_edges} {
+            set sentence "Here fall_power is the arc's internal energy at the standard point. $sentence"
+        }
+        lappend lines $sentence
+    }
     lset lines end "[lindex $lines end] Figures are given to $digits significant digits and ratios to $ratio_digits."
     lappend lines ""
 
@@ -650,8 +875,10 @@ proc ::lineslice::datasheet::write {cell out views pdk_root cells_dir} {
     set peer [peer $topology]
     set pins [peer_pins $topology]
     set clock [precharge_clock $topology]
+    set setup_inputs [setup_inputs $topology $clock]
 
     set ours_all {}
+    set checks {}
     set kits_all {}
     set corner_rows {}
     set sources {}
@@ -663,15 +890,21 @@ proc ::lineslice::datasheet::write {cell out views pdk_root cells_dir} {
         lappend ours_all $ours
         lappend kits_all $kit
         lappend corner_rows $corner [corner_figures $ours $kit $cell $peer $pins $clock]
+        if {[llength $setup_inputs]} {
+            dict set checks setup $corner [setups $ours [::lineslice::liberty::cell $ours $cell] $setup_inputs $clock]
+        }
         lappend sources $corner [list [shown_path [dict get $ours file]] \
             [::lineslice::liberty::attribute $ours comment] [file tail [dict get $kit file]]]
     }
     set area_rows [list [list area um2 [area $ours_all $cell] [area $kits_all $peer]]]
+    if {[llength $setup_inputs]} {
+        dict set checks clock_transition [clock_transition $ours_all $cell $clock]
+    }
     set shared [lsort -unique [lmap library $ours_all {thresholds $library}]]
     if {[llength $shared] != 1} {
         error "datasheet: our libraries differ in their thresholds, and the datasheet states one set"
     }
-    set text [markdown $topology $peer [lindex $shared 0] $area_rows $corner_rows $sources]
+    set text [markdown $topology $peer [lindex $shared 0] $area_rows $corner_rows $sources $checks]
 
     if {![file isdirectory $out]} {
         file mkdir $out

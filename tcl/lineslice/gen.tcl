@@ -2,8 +2,8 @@
 
 namespace eval ::lineslice {
     # families whose topology exists, and those the plan names that are still to come
-    variable families {inv tap_end dom_or}
-    variable planned_families {doe_nor dom_and2 dom_or_footless clkdrv3}
+    variable families {inv tap_end dom_or doe_nor}
+    variable planned_families {dom_and2 dom_or_footless clkdrv3}
     variable keepers {K1 K2 K3 K4 K5}
 }
 

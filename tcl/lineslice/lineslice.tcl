@@ -8,7 +8,7 @@ namespace eval ::lineslice {
     namespace eval cells {}
 }
 
-foreach part {template draw frame euler place place_domino netlist gen liberty char views array check} {
+foreach part {template draw frame euler place place_domino place_doe netlist gen liberty char views array check} {
     source [file join $::lineslice::root tcl lineslice $part.tcl]
 }
 foreach topology [lsort [glob -directory [file join $::lineslice::root cells] *.tcl]] {

@@ -22,9 +22,10 @@ proc ::lineslice::netlist::spice {topology} {
     return [join $lines \n]
 }
 
-# One module a cell. A tiled cell is modelled by the functions of its outputs, not by
-# instances of its slices, so its specify paths are its own and no module is defined
-# twice when a design reads several cells. Delays are {input output rise fall} in ns.
+# One module a cell. A tiled cell is modelled by the functions of its outputs and the
+# nodes its dynamic slices hold, not by instances of its slices, so its specify paths are
+# its own and no module is defined twice when a design reads several cells. Delays are
+# {input output rise fall} in ns.
 proc ::lineslice::netlist::verilog {topology {delays {}}} {
     set cell [dict get $topology cell]
     set guard LINESLICE_[string toupper $cell]_V
@@ -40,8 +41,13 @@ proc ::lineslice::netlist::verilog {topology {delays {}}} {
     set lines [list "// $cell functional model, written by lineslice from its topology and the typ Liberty" \
         "`timescale 1ns/1ps" "" "`ifndef $guard" "`define $guard" \
         "module $cell ([join $signals {, }]);" {*}$declarations]
-    dict for {output expression} [functions $topology] {
-        lappend lines "    assign $output = [string map {! ~} $expression];"
+    set model [state_model $topology]
+    if {[dict size [dict get $model states]]} {
+        lappend lines {*}[state_lines $topology $model]
+    } else {
+        dict for {output expression} [functions $topology] {
+            lappend lines "    assign $output = [string map {! ~} $expression];"
+        }
     }
     if {[llength $delays]} {
         lappend lines "" "    specify"
@@ -53,6 +59,135 @@ proc ::lineslice::netlist::verilog {topology {delays {}}} {
     }
     lappend lines "endmodule" "`endif" ""
     return [join $lines \n]
+}
+
+# The held nodes of a dynamic cell and the expressions of its outputs over its inputs
+# and those nodes: {states {NODE {clock EXPR discharge EXPR} ...} outputs {PORT EXPR ...}}.
+# A tiled cell holds each node of each of its slices, named INSTANCE_NODE. A static
+# cell has no states, and its outputs are its functions.
+proc ::lineslice::netlist::state_model {topology} {
+    set cell [dict get $topology cell]
+    if {![dict exists $topology instances]} {
+        set has_state [dict exists $topology state]
+        if {$has_state != [dict exists $topology model]} {
+            error "$cell: a dynamic cell needs both state and model"
+        }
+        if {!$has_state} {
+            return [dict create states {} outputs [functions $topology]]
+        }
+        dict for {node info} [dict get $topology state] {
+            foreach key {clock discharge} {
+                if {![dict exists $info $key]} {
+                    error "$cell: state node $node has no $key"
+                }
+            }
+            if {[dict exists $topology ports $node]} {
+                error "$cell: state node $node has the name of a port"
+            }
+        }
+        return [dict create states [dict get $topology state] outputs [dict get $topology model]]
+    }
+
+    # net to expression, inputs standing for themselves, as in functions
+    set known [dict create]
+    dict for {port info} [dict get $topology ports] {
+        if {[dict get $info class] eq "input"} {
+            dict set known $port $port
+        }
+    }
+    set states [dict create]
+    set pending [dict get $topology instances]
+    while {[llength $pending] > 0} {
+        set waiting {}
+        foreach instance $pending {
+            lassign $instance inst slice connections
+            set inner [::lineslice::topology_of $slice]
+            set model [state_model $inner]
+            set map [dict create]
+            foreach port [dict keys [dict get $inner ports]] net $connections {
+                dict set map $port $net
+            }
+            set nodes [dict keys [dict get $model states]]
+            set expressions [dict values [dict get $model outputs]]
+            dict for {node info} [dict get $model states] {
+                lappend expressions [dict get $info clock] [dict get $info discharge]
+            }
+            set resolved 1
+            foreach term [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [join $expressions]] {
+                if {$term ni $nodes && ![dict exists $known [dict get $map $term]]} {
+                    set resolved 0
+                }
+            }
+            if {!$resolved} {
+                lappend waiting $instance
+                continue
+            }
+            set rename [dict map {port net} $map {
+                if {[dict exists $known $net]} {dict get $known $net} else {set net}
+            }]
+            foreach node $nodes {
+                dict set rename $node ${inst}_$node
+            }
+            dict for {node info} [dict get $model states] {
+                if {[dict exists $topology ports ${inst}_$node] || [dict exists $states ${inst}_$node]} {
+                    error "$cell: state node ${inst}_$node of $slice is not a name of its own"
+                }
+                dict set states ${inst}_$node [dict create \
+                    clock [substitute [dict get $info clock] $rename] \
+                    discharge [substitute [dict get $info discharge] $rename]]
+            }
+            dict for {output expression} [dict get $model outputs] {
+                dict set known [dict get $map $output] [substitute $expression $rename]
+            }
+        }
+        if {[llength $waiting] == [llength $pending]} {
+            error "$cell: outputs of [join [lmap i $waiting {lindex $i 0}] {, }] depend on nets no input drives"
+        }
+        set pending $waiting
+    }
+
+    set outputs {}
+    dict for {port info} [dict get $topology ports] {
+        if {[dict get $info class] eq "output"} {
+            if {![dict exists $known $port]} {
+                error "$cell: no instance drives output $port"
+            }
+            lappend outputs $port [dict get $known $port]
+        }
+    }
+    return [dict create states $states outputs $outputs]
+}
+
+# Each held node is a reg, set while its clock is low and cleared while the clock is
+# high and its pull-down conducts; otherwise it keeps its value.
+proc ::lineslice::netlist::state_lines {topology model} {
+    set lines [list "" "    // a data input that falls while the clock is high leaves the node discharged"]
+    dict for {node info} [dict get $model states] {
+        lappend lines "    reg $node;"
+    }
+    dict for {node info} [dict get $model states] {
+        set clock [dict get $info clock]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $clock]} {
+            set clock ($clock)
+        }
+        set discharge [dict get $info discharge]
+        set sensitivity {}
+        foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} "$clock $discharge"] {
+            if {$name ni $sensitivity} {
+                lappend sensitivity $name
+            }
+        }
+        lappend lines "" "    always @([join $sensitivity { or }])" \
+            "        if (!$clock)" \
+            "            $node <= 1'b1;" \
+            "        else if ([string map {! ~} $discharge])" \
+            "            $node <= 1'b0;"
+    }
+    lappend lines ""
+    dict for {output expression} [dict get $model outputs] {
+        lappend lines "    assign $output = [string map {! ~} $expression];"
+    }
+    return $lines
 }
 
 proc ::lineslice::netlist::write_file {path text} {
@@ -73,7 +208,7 @@ proc ::lineslice::netlist::description {topology width height} {
     set lines [list "# $cell description, written by lineslice from its topology" \
         [list cell $cell] [list width $width] [list height $height] [list ports $ports] \
         [list functions [functions $topology]]]
-    foreach key {peer precharge pins} {
+    foreach key {peer precharge setup pins} {
         if {[dict exists $topology $key]} {
             lappend lines [list $key [dict get $topology $key]]
         }

@@ -35,30 +35,42 @@ proc ::lineslice::place::domino_devices {topology} {
     set pulldown_edges {}
     set strip_width ""
     set roles [dict create]
+    set doe [expr {[dict get $topology family] eq "doe_nor"}]
     dict for {name device} [dict get $topology devices] {
         set type [dict get $device type]
         set drain [dict get $device drain]
         set source [dict get $device source]
-        if {$type eq "nmos" && $drain ne "Y"} {
+        set role ""
+        if {$type eq "nmos" && $source eq "VSS" && $drain eq "foot"} {
+            set role foot
+            lappend foot_edges [list $name $drain $source]
+        } elseif {$type eq "nmos" && $drain eq "dynamic" && $source eq "foot"} {
+            set role pulldown
+            lappend pulldown_edges [list $name $drain $source]
+        } elseif {$type eq "pmos" && $drain eq "dynamic" && [dict get $device gate] eq "CK"} {
+            set role precharge
+        } elseif {$type eq "pmos" && $drain eq "dynamic"} {
+            set role keeper
+        } elseif {$drain eq "Y"} {
+            set role output_$type
+        } elseif {$doe && $drain in {feedback ck_inverted ck_delayed}} {
+            set role ${drain}_$type
+        } elseif {$doe && $type eq "nmos" && "nand_stack" in [list $drain $source]} {
+            set role nand_nmos
+        } elseif {$doe && $type eq "pmos" && $drain eq "nand"} {
+            set role nand_pmos
+        } else {
+            error "$cell: the domino placer has no place for device $name"
+        }
+        if {$role in {foot pulldown}} {
             if {$strip_width eq ""} {
                 set strip_width [dict get $device w]
             } elseif {[dict get $device w] != $strip_width} {
                 error "$cell: the domino placer needs one width for the foot and the pull-down"
             }
         }
-        if {$type eq "nmos" && $source eq "VSS" && $drain eq "foot"} {
-            dict lappend roles foot $name
-            lappend foot_edges [list $name $drain $source]
-        } elseif {$type eq "nmos" && $drain eq "dynamic" && $source eq "foot"} {
-            lappend pulldown_edges [list $name $drain $source]
-        } elseif {$type eq "pmos" && $drain eq "dynamic" && [dict get $device gate] eq "CK"} {
-            dict lappend roles precharge $name
-        } elseif {$type eq "pmos" && $drain eq "dynamic"} {
-            dict lappend roles keeper $name
-        } elseif {$drain eq "Y"} {
-            dict lappend roles output_$type $name
-        } else {
-            error "$cell: the domino placer has no place for device $name"
+        if {$role ne "pulldown"} {
+            dict lappend roles $role $name
         }
     }
     foreach role {foot precharge keeper output_nmos output_pmos} {
@@ -73,6 +85,9 @@ proc ::lineslice::place::domino_devices {topology} {
     }
     if {[llength [dict get $roles output_pmos]] > 2} {
         error "$cell: the domino placer draws one or two output_pmos fingers"
+    }
+    if {$doe} {
+        doe_devices $topology $roles
     }
     set room [expr {$domino_strip_top - $domino_strip_bottom}]
     if {$strip_width != $room} {
@@ -305,76 +320,84 @@ proc ::lineslice::place::domino {topology width} {
         rect metal1 [expr {$keeper_pad_x - 0.08}] [expr {$keeper_pad_y - 0.13}] [expr {$keeper_pad_x + 0.08}] [expr {$keeper_pad_y + 0.44}]
     }
 
-    # output inverter Y | gate | rail, past the strip and the last input's pad: a contact
-    # under its NMOS takes the dynamic bus, a pad on a jog left of its Y bar the gap bus
-    set out_y [expr {max($strip_right + 0.21 + 0.05 + 0.15, $last_pin_x + 0.87)}]
-    set out_gate [expr {$out_y + $pitch / 2.0}]
-    set out_rail [expr {$out_y + $pitch}]
-    set wn [dict get $devices [dict get $roles output_nmos] w]
-    set p_fingers [llength [dict get $roles output_pmos]]
-    set wp [dict get $devices [lindex [dict get $roles output_pmos] 0] w]
-    set ob $domino_output_bottom
-    rect ndiff [expr {$out_y - 0.15}] $ob [expr {$out_rail + 0.15}] [expr {$ob + $wn}]
-    rect nmos [expr {$out_gate - $half_gate}] $ob [expr {$out_gate + $half_gate}] [expr {$ob + $wn}]
-    contact_column ndc $out_y [expr {$ob + 0.07}] [expr {$ob + $wn - 0.07}]
-    contact_column ndc $out_rail [expr {$ob + 0.07}] [expr {$ob + $wn - 0.07}]
-    rect metal1 [expr {$out_y - 0.08}] [expr {$ob + 0.02}] [expr {$out_y + 0.08}] [expr {$pb + $wp - 0.02}]
-    rect metal1 [expr {$out_rail - 0.08}] 0 [expr {$out_rail + 0.08}] [expr {$ob + $wn - 0.02}]
-    rect poly [expr {$out_gate - $half_gate}] [expr {$ob - 0.23}] [expr {$out_gate + $half_gate}] [expr {$pb + $wp + 0.18}]
+    if {[dict get $topology family] eq "doe_nor"} {
+        set pins [dict merge $pins [doe_stage $topology $layout $width [dict create \
+            strip_right $strip_right last_pin_x $last_pin_x dynamic_x $dynamic_x \
+            pre_dynamic_x $pre_dynamic_x keeper_pad_x $keeper_pad_x keeper_pad_y $keeper_pad_y \
+            stub $stub]]]
+    } else {
+        # output inverter Y | gate | rail, past the strip and the last input's pad: a contact
+        # under its NMOS takes the dynamic bus, a pad on a jog left of its Y bar the gap bus
+        set out_y [expr {max($strip_right + 0.21 + 0.05 + 0.15, $last_pin_x + 0.87)}]
+        set out_gate [expr {$out_y + $pitch / 2.0}]
+        set out_rail [expr {$out_y + $pitch}]
+        set wn [dict get $devices [dict get $roles output_nmos] w]
+        set p_fingers [llength [dict get $roles output_pmos]]
+        set wp [dict get $devices [lindex [dict get $roles output_pmos] 0] w]
+        set ob $domino_output_bottom
+        rect ndiff [expr {$out_y - 0.15}] $ob [expr {$out_rail + 0.15}] [expr {$ob + $wn}]
+        rect nmos [expr {$out_gate - $half_gate}] $ob [expr {$out_gate + $half_gate}] [expr {$ob + $wn}]
+        contact_column ndc $out_y [expr {$ob + 0.07}] [expr {$ob + $wn - 0.07}]
+        contact_column ndc $out_rail [expr {$ob + 0.07}] [expr {$ob + $wn - 0.07}]
+        rect metal1 [expr {$out_y - 0.08}] [expr {$ob + 0.02}] [expr {$out_y + 0.08}] [expr {$pb + $wp - 0.02}]
+        rect metal1 [expr {$out_rail - 0.08}] 0 [expr {$out_rail + 0.08}] [expr {$ob + $wn - 0.02}]
+        rect poly [expr {$out_gate - $half_gate}] [expr {$ob - 0.23}] [expr {$out_gate + $half_gate}] [expr {$pb + $wp + 0.18}]
 
-    # PMOS Y | gate | VDD, and with a second finger | gate | Y, whose Y joins the first
-    # by a strap in the gap
-    set p_right [expr {$out_y + $p_fingers * $pitch}]
-    rect pdiff [expr {$out_y - 0.15}] $pb [expr {$p_right + 0.15}] [expr {$pb + $wp}]
-    for {set i 0} {$i < $p_fingers} {incr i} {
-        set x [expr {$out_gate + $i * $pitch}]
-        rect pmos [expr {$x - $half_gate}] $pb [expr {$x + $half_gate}] [expr {$pb + $wp}]
-        rect poly [expr {$x - $half_gate}] [expr {$bus_mid - 0.15}] [expr {$x + $half_gate}] [expr {$pb + $wp + 0.18}]
-    }
-    for {set i 0} {$i <= $p_fingers} {incr i} {
-        contact_column pdc [expr {$out_y + $i * $pitch}] [expr {$pb + 0.07}] [expr {$pb + $wp - 0.07}]
-    }
-    rect metal1 [expr {$out_rail - 0.08}] [expr {$pb + 0.02}] [expr {$out_rail + 0.08}] $height
-    if {$p_fingers == 2} {
-        rect metal1 [expr {$p_right - 0.08}] $bus_low [expr {$p_right + 0.08}] [expr {$pb + $wp - 0.02}]
-        rect metal1 [expr {$out_y - 0.08}] $bus_low [expr {$p_right + 0.08}] $bus_high
-    }
-    set out_right [expr {$p_right + 0.15}]
-    set low_pc [expr {$out_gate - 0.12}]
-    rect poly [expr {$low_pc - 0.15}] 0.42 [expr {$out_gate + $half_gate}] 0.72
-    rect pc [expr {$low_pc - 0.08}] 0.49 [expr {$low_pc + 0.08}] 0.65
-    set out_pad_x [expr {$out_y - 0.08 - 0.18 - 0.13}]
-    rect poly [expr {$out_pad_x - 0.15}] [expr {$bus_mid - 0.15}] [expr {$out_gate + ($p_fingers - 1) * $pitch + $half_gate}] [expr {$bus_mid + 0.15}]
-    rect pc [expr {$out_pad_x - 0.08}] [expr {$bus_mid - 0.08}] [expr {$out_pad_x + 0.08}] [expr {$bus_mid + 0.08}]
-    rect metal1 [expr {$out_pad_x - 0.13}] [expr {$bus_mid - 0.08}] [expr {$out_pad_x + 0.13}] [expr {$bus_mid + 0.08}]
+        # PMOS Y | gate | VDD, and with a second finger | gate | Y, whose Y joins the first
+        # by a strap in the gap
+        set p_right [expr {$out_y + $p_fingers * $pitch}]
+        rect pdiff [expr {$out_y - 0.15}] $pb [expr {$p_right + 0.15}] [expr {$pb + $wp}]
+        for {set i 0} {$i < $p_fingers} {incr i} {
+            set x [expr {$out_gate + $i * $pitch}]
+            rect pmos [expr {$x - $half_gate}] $pb [expr {$x + $half_gate}] [expr {$pb + $wp}]
+            rect poly [expr {$x - $half_gate}] [expr {$bus_mid - 0.15}] [expr {$x + $half_gate}] [expr {$pb + $wp + 0.18}]
+        }
+        for {set i 0} {$i <= $p_fingers} {incr i} {
+            contact_column pdc [expr {$out_y + $i * $pitch}] [expr {$pb + 0.07}] [expr {$pb + $wp - 0.07}]
+        }
+        rect metal1 [expr {$out_rail - 0.08}] [expr {$pb + 0.02}] [expr {$out_rail + 0.08}] $height
+        if {$p_fingers == 2} {
+            rect metal1 [expr {$p_right - 0.08}] $bus_low [expr {$p_right + 0.08}] [expr {$pb + $wp - 0.02}]
+            rect metal1 [expr {$out_y - 0.08}] $bus_low [expr {$p_right + 0.08}] $bus_high
+        }
+        set out_right [expr {$p_right + 0.15}]
+        set low_pc [expr {$out_gate - 0.12}]
+        rect poly [expr {$low_pc - 0.15}] 0.42 [expr {$out_gate + $half_gate}] 0.72
+        rect pc [expr {$low_pc - 0.08}] 0.49 [expr {$low_pc + 0.08}] 0.65
+        set out_pad_x [expr {$out_y - 0.08 - 0.18 - 0.13}]
+        rect poly [expr {$out_pad_x - 0.15}] [expr {$bus_mid - 0.15}] [expr {$out_gate + ($p_fingers - 1) * $pitch + $half_gate}] [expr {$bus_mid + 0.15}]
+        rect pc [expr {$out_pad_x - 0.08}] [expr {$bus_mid - 0.08}] [expr {$out_pad_x + 0.08}] [expr {$bus_mid + 0.08}]
+        rect metal1 [expr {$out_pad_x - 0.13}] [expr {$bus_mid - 0.08}] [expr {$out_pad_x + 0.13}] [expr {$bus_mid + 0.08}]
 
-    # dynamic buses: under the strip to the inverter's low contact, and in the gap from
-    # the precharge drain to its pad; the label lets benches probe the node
-    rect metal1 [expr {[lindex $dynamic_x 0] - 0.08}] 0.49 [expr {$low_pc + 0.13}] 0.65
-    if {[lindex $path end] eq "dynamic"} {
-        # an odd fan-in ends the strip on a drain, whose bar the bus takes in
-        rect metal1 [expr {[lindex $dynamic_x end] - 0.08}] 0.49 [expr {[lindex $dynamic_x end] + 0.08}] 0.75
-    }
-    rect metal1 [expr {$low_pc - 0.13}] 0.49 [expr {$low_pc + 0.13}] 0.65
-    rect metal1 [expr {$pre_dynamic_x - 0.08}] $bus_low [expr {$out_pad_x + 0.13}] $bus_high
-    net_label metal1 [expr {$pre_dynamic_x - 0.08}] $bus_low [expr {$pre_dynamic_x + 0.08}] $bus_high dynamic
+        # dynamic buses: under the strip to the inverter's low contact, and in the gap from
+        # the precharge drain to its pad; the label lets benches probe the node
+        rect metal1 [expr {[lindex $dynamic_x 0] - 0.08}] 0.49 [expr {$low_pc + 0.13}] 0.65
+        if {[lindex $path end] eq "dynamic"} {
+            # an odd fan-in ends the strip on a drain, whose bar the bus takes in
+            rect metal1 [expr {[lindex $dynamic_x end] - 0.08}] 0.49 [expr {[lindex $dynamic_x end] + 0.08}] 0.75
+        }
+        rect metal1 [expr {$low_pc - 0.13}] 0.49 [expr {$low_pc + 0.13}] 0.65
+        rect metal1 [expr {$pre_dynamic_x - 0.08}] $bus_low [expr {$out_pad_x + 0.13}] $bus_high
+        net_label metal1 [expr {$pre_dynamic_x - 0.08}] $bus_low [expr {$pre_dynamic_x + 0.08}] $bus_high dynamic
 
-    # Y: route from the Y bar to the keeper pad, and a stack up to the data track
-    set y_low [expr {$keeper_pad_y - 0.13}]
-    set y_high [expr {$keeper_pad_y + 0.13}]
-    set stack_x [expr {$out_y - 0.50}]
-    set route_left [expr {$keeper_on_y ? $keeper_pad_x - 0.08 : $stack_x - 0.15}]
-    rect metal1 $route_left $y_low [expr {$out_y + 0.08}] $y_high
-    set y_mid [expr {($y_low + $y_high) / 2.0}]
-    via via1 $stack_x $y_mid
-    set stack_low [expr {min($y_mid, $data_y) - 0.15}]
-    set stack_high [expr {max(max($y_mid, $data_y) + 0.15, $stack_low + 0.50)}]
-    rect metal2 [expr {$stack_x - 0.15}] $stack_low [expr {$stack_x + 0.15}] $stack_high
-    via via2 $stack_x $data_y
-    rect metal3 [expr {$stack_x - 0.15}] [expr {$data_y - 0.10}] $width [expr {$data_y + 0.10}]
-    dict set pins Y [list metal3 [expr {$width - 0.20}] [expr {$data_y - 0.10}] $width [expr {$data_y + 0.10}]]
-    if {$out_right > $width - [dict get $::lineslice::template::keepout diffusion]} {
-        error "$cell: the output inverter ends at [format %.3f $out_right], past the keep-out of a slice [format %.2f $width] um wide"
+        # Y: route from the Y bar to the keeper pad, and a stack up to the data track
+        set y_low [expr {$keeper_pad_y - 0.13}]
+        set y_high [expr {$keeper_pad_y + 0.13}]
+        set stack_x [expr {$out_y - 0.50}]
+        set route_left [expr {$keeper_on_y ? $keeper_pad_x - 0.08 : $stack_x - 0.15}]
+        rect metal1 $route_left $y_low [expr {$out_y + 0.08}] $y_high
+        set y_mid [expr {($y_low + $y_high) / 2.0}]
+        via via1 $stack_x $y_mid
+        set stack_low [expr {min($y_mid, $data_y) - 0.15}]
+        set stack_high [expr {max(max($y_mid, $data_y) + 0.15, $stack_low + 0.50)}]
+        rect metal2 [expr {$stack_x - 0.15}] $stack_low [expr {$stack_x + 0.15}] $stack_high
+        via via2 $stack_x $data_y
+        rect metal3 [expr {$stack_x - 0.15}] [expr {$data_y - 0.10}] $width [expr {$data_y + 0.10}]
+        dict set pins Y [list metal3 [expr {$width - 0.20}] [expr {$data_y - 0.10}] $width [expr {$data_y + 0.10}]]
+        if {$out_right > $width - [dict get $::lineslice::template::keepout diffusion]} {
+            error "$cell: the output inverter ends at [format %.3f $out_right], past the keep-out of a slice [format %.2f $width] um wide"
+        }
+
     }
 
     # ties and the pSD band

@@ -73,7 +73,7 @@ namespace eval ::lineslice::template {
         clkdrv3   {32}
         dom_or    {11 + 9*N/8.0}
         dom_and2  {12}
-        doe_nor   {18 + 9*N/8.0}
+        doe_nor   {21 + 9*N/8.0}
     }
 }
 

@@ -54,9 +54,13 @@ proc ::lineslice::liberty_path {corner} {
     return $path
 }
 
-# Delays of each arc at the standard slew and load, from the typ Liberty
-proc ::lineslice::specify_delays {topology} {
-    set library [liberty::read [liberty_path typ]]
+# Delays of each arc at the standard slew and load, from the typ Liberty. Only the
+# timing groups of outputs are arcs, so a setup in an input's pin adds no path.
+proc ::lineslice::specify_delays {topology {path ""}} {
+    if {$path eq ""} {
+        set path [liberty_path typ]
+    }
+    set library [liberty::read $path]
     set group [liberty::cell $library [dict get $topology cell]]
     set arcs {}
     foreach output [liberty::pins $group output] {

@@ -137,5 +137,65 @@ test "an output PMOS finger a grid step wider than the placer fits is refused" {
     expect_error {::lineslice::draw_slice [domino 4 K3 {MPOUT1 w 1.205 MPOUT2 w 1.205}]} "dom_or4_k3: the domino placer fits output PMOS fingers of one width from 0.30 to 1.20 um"
 }
 
+# DOE NOR slices, the dynamic stage from dom_or4_k3's sizing and the rest from doe_nor4_k3's
+proc doe {fanin {changes {}}} {
+    set topology [::lineslice::cells::doe_nor [list fanin $fanin keeper K3 \
+        stage_sizing [file join $::lineslice::root sizing dom_or4_k3.tcl] \
+        sizing [file join $::lineslice::root sizing doe_nor4_k3.tcl]]]
+    foreach {device key value} $changes {
+        dict set topology devices $device $key $value
+    }
+    return $topology
+}
+
+test "doe_nor4_k3 is drawn, passes Magic's DRC and keeps its pins, precharge and setup" {
+    expect_equal [lineslice gen doe_nor -fanin 4 -keeper K3] doe_nor4_k3
+    expect_equal [saved doe_nor4_k3] 1
+    set description [::lineslice::char::read_description [file join $::lineslice::build cells doe_nor4_k3.tcl]]
+    expect_equal [lsort [dict keys [dict get $description pins]]] {B C CK D}
+    expect_equal [dict get $description precharge] !CK
+    expect_equal [dict get $description setup] {CK {A B C D}}
+    expect_equal [dict get $description functions] {Y {CK & !(A|B|C|D)}}
+    expect_equal [dict get $description width] 12.48
+}
+
+foreach fanin {2 5} {
+    test "the DOE stage behind fan-in $fanin passes Magic's DRC" {
+        ::lineslice::draw_slice [doe $fanin]
+        expect_equal [saved doe_nor${fanin}_k3] 1
+    }
+}
+
+test "a NAND with its inputs swapped is drawn with the stack turned round" {
+    set topology [doe 4 {MNNT1 gate dynamic MNNB1 gate ck_delayed}]
+    dict set topology cell doe_nor4_k3_swapped
+    ::lineslice::draw_slice $topology
+    expect_equal [saved doe_nor4_k3_swapped] 1
+}
+
+test "a NAND with both NMOS on the dynamic node is refused" {
+    expect_error {::lineslice::draw_slice [doe 4 {MNNT1 gate dynamic}]} "doe_nor4_k3: the NAND's NMOS do not form one stack from VSS to nand with one input each"
+}
+
+test "a NAND NMOS pair a grid step taller than its island is refused" {
+    expect_error {::lineslice::draw_slice [doe 4 {MNNT1 w 1.135 MNNB1 w 1.135}]} "doe_nor4_k3: the DOE stage fits NAND NMOS from 0.30 to 1.13 um and NAND PMOS of 0.30 um, not 1.135"
+}
+
+test "NAND NMOS of two widths are refused" {
+    expect_error {::lineslice::draw_slice [doe 4 {MNNT1 w 0.74}]} "doe_nor4_k3: the NAND's NMOS share their diffusion, so they need one width"
+}
+
+test "a second feedback inverter finger is refused" {
+    set topology [doe 4]
+    dict set topology devices MNFB2 [dict get $topology devices MNFB1]
+    expect_error {::lineslice::draw_slice $topology} "doe_nor4_k3: the DOE stage draws one feedback_nmos device"
+}
+
+test "DOE fan-in 17 and keeper K6 are refused before drawing" {
+    expect_error {lineslice gen doe_nor -fanin 17 -keeper K3} "lineslice: gen doe_nor: fan-in '17' out of range; allowed: 1 to 16"
+    expect_error {lineslice gen doe_nor -fanin 4 -keeper K6} "lineslice: gen doe_nor: unknown keeper 'K6'*"
+    expect_equal [saved doe_nor17_k3] 0
+}
+
 file delete -force $::lineslice::build
 summary

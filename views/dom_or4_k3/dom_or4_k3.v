@@ -13,7 +13,17 @@ module dom_or4_k3 (A, B, C, D, CK, Y, CK1, CK2, CK3);
     input CK1;
     input CK2;
     input CK3;
-    assign Y = CK & (A|B|C|D);
+
+    // a data input that falls while the clock is high leaves the node discharged
+    reg dynamic;
+
+    always @(CK or A or B or C or D)
+        if (!CK)
+            dynamic <= 1'b1;
+        else if (A|B|C|D)
+            dynamic <= 1'b0;
+
+    assign Y = ~dynamic;
 
     specify
         (A => Y) = (0.0899, 0.0899);

@@ -25,21 +25,45 @@ module dom_or4_k3_x3 (A0, B0, C0, D0, CK_0, Y0, A1, B1, C1, D1, CK_1, Y1, A2, B2
     input CK1;
     input CK2;
     input CK3;
-    assign Y0 = CK_0&(A0|B0|C0|D0);
-    assign Y1 = CK_1&(A1|B1|C1|D1);
-    assign Y2 = CK_2&(A2|B2|C2|D2);
+
+    // a data input that falls while the clock is high leaves the node discharged
+    reg X0_dynamic;
+    reg X1_dynamic;
+    reg X2_dynamic;
+
+    always @(CK_0 or A0 or B0 or C0 or D0)
+        if (!CK_0)
+            X0_dynamic <= 1'b1;
+        else if (A0|B0|C0|D0)
+            X0_dynamic <= 1'b0;
+
+    always @(CK_1 or A1 or B1 or C1 or D1)
+        if (!CK_1)
+            X1_dynamic <= 1'b1;
+        else if (A1|B1|C1|D1)
+            X1_dynamic <= 1'b0;
+
+    always @(CK_2 or A2 or B2 or C2 or D2)
+        if (!CK_2)
+            X2_dynamic <= 1'b1;
+        else if (A2|B2|C2|D2)
+            X2_dynamic <= 1'b0;
+
+    assign Y0 = ~X0_dynamic;
+    assign Y1 = ~X1_dynamic;
+    assign Y2 = ~X2_dynamic;
 
     specify
-        (A0 => Y0) = (0.0900, 0.0900);
-        (B0 => Y0) = (0.0900, 0.0900);
-        (C0 => Y0) = (0.0900, 0.0900);
-        (CK_0 => Y0) = (0.0929, 0.2840);
-        (D0 => Y0) = (0.0900, 0.0900);
+        (A0 => Y0) = (0.0899, 0.0899);
+        (B0 => Y0) = (0.0899, 0.0899);
+        (C0 => Y0) = (0.0899, 0.0899);
+        (CK_0 => Y0) = (0.0929, 0.2839);
+        (D0 => Y0) = (0.0899, 0.0899);
         (A1 => Y1) = (0.0899, 0.0899);
-        (B1 => Y1) = (0.0900, 0.0900);
-        (C1 => Y1) = (0.0900, 0.0900);
+        (B1 => Y1) = (0.0899, 0.0899);
+        (C1 => Y1) = (0.0899, 0.0899);
         (CK_1 => Y1) = (0.0929, 0.2839);
-        (D1 => Y1) = (0.0900, 0.0900);
+        (D1 => Y1) = (0.0899, 0.0899);
         (A2 => Y2) = (0.0899, 0.0899);
         (B2 => Y2) = (0.0899, 0.0899);
         (C2 => Y2) = (0.0899, 0.0899);

@@ -14,8 +14,18 @@ module row_tap_dom (IN, B, C, D, CK, N1, OUT, CK1, CK2, CK3);
     input CK1;
     input CK2;
     input CK3;
-    assign N1 = CK&(IN|B|C|D);
-    assign OUT = ~(CK&(IN|B|C|D));
+
+    // a data input that falls while the clock is high leaves the node discharged
+    reg X1_dynamic;
+
+    always @(CK or IN or B or C or D)
+        if (!CK)
+            X1_dynamic <= 1'b1;
+        else if (IN|B|C|D)
+            X1_dynamic <= 1'b0;
+
+    assign N1 = ~X1_dynamic;
+    assign OUT = X1_dynamic;
 
     specify
         (B => N1) = (0.0948, 0.0948);

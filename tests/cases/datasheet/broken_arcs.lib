@@ -1,5 +1,6 @@
-/* Arcs whose tables the datasheet cannot set out: one with falling tables only and one
-   whose rising edge has no transition table. Made-up figures. */
+/* Arcs with one edge: falling tables timed on the input's rise, which the datasheet sets
+   out, falling tables timed on the input's fall, and a rising edge without a transition
+   table, which it cannot. Made-up figures. */
 
 library (lineslice_typ_1p20V_25C) {
   comment : "test case for tests/test_datasheet.tcl, its figures are made up";
@@ -43,6 +44,44 @@ library (lineslice_typ_1p20V_25C) {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_fall (delay_2x2) {
+          values ( \
+          "0.05, 0.06", \
+          "0.06, 0.07" \
+          );
+        }
+        fall_transition (delay_2x2) {
+          values ( \
+          "0.04, 0.05", \
+          "0.05, 0.06" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        fall_power (energy_2x2) {
+          values ( \
+          "0.002, 0.0021", \
+          "0.0021, 0.0022" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.003;
+    }
+  }
+  cell (fall_on_fall) {
+    area : 7.2576;
+    cell_leakage_power : 95;
+    pin (Y) {
+      direction : "output";
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
         timing_type : combinational;
         cell_fall (delay_2x2) {
           values ( \

@@ -1,0 +1,351 @@
+# Output stage of the DOE gates, right of the domino placer's dynamic stage: feedback
+# inverter, NAND2, delay pair and output inverter, each an island of its own
+
+namespace eval ::lineslice::place {
+    # bottoms of the islands' NMOS and PMOS, and their tallest devices
+    variable doe_nmos_bottom 0.45
+    variable doe_feedback_bottom 0.81
+    variable doe_nmos_top 1.58
+    variable doe_pmos_top 3.40
+    # Metal2 heights: the CK run over the stage, the delayed clock and the NAND output
+    variable doe_ck_y 3.40
+    variable doe_ck_drop_y 3.235
+    variable doe_delayed_y 2.805
+    variable doe_nand_y 1.00
+}
+
+# Islands and their devices, by diffusion nets; the NAND's NMOS are ordered so that the
+# one on the dynamic node sits next to the feedback inverter, whichever end of the stack
+# it takes
+proc ::lineslice::place::doe_devices {topology roles} {
+    set cell [dict get $topology cell]
+    set devices [dict get $topology devices]
+    foreach role {feedback_nmos feedback_pmos ck_inverted_nmos ck_inverted_pmos ck_delayed_nmos ck_delayed_pmos} {
+        if {![dict exists $roles $role] || [llength [dict get $roles $role]] != 1} {
+            error "$cell: the DOE stage draws one $role device"
+        }
+    }
+    foreach role {nand_nmos nand_pmos} {
+        if {![dict exists $roles $role] || [llength [dict get $roles $role]] != 2} {
+            error "$cell: the DOE stage draws two $role devices"
+        }
+    }
+    set expected {
+        feedback_nmos {dynamic VSS} feedback_pmos {dynamic VDD}
+        ck_inverted_nmos {CK VSS} ck_inverted_pmos {CK VDD}
+        ck_delayed_nmos {ck_inverted VSS} ck_delayed_pmos {ck_inverted VDD}
+    }
+    dict for {role nets} $expected {
+        set device [dict get $devices [dict get $roles $role]]
+        if {[list [dict get $device gate] [dict get $device source]] ne $nets} {
+            error "$cell: the DOE stage needs [dict get $roles $role] with gate and source $nets"
+        }
+    }
+
+    # NAND: one NMOS on the dynamic node, one on the delayed clock, in series from VSS to nand
+    set stack {}
+    foreach name [dict get $roles nand_nmos] {
+        set device [dict get $devices $name]
+        set gate [dict get $device gate]
+        set outer [expr {[dict get $device drain] eq "nand_stack" ? [dict get $device source] : [dict get $device drain]}]
+        if {$gate ni {dynamic ck_delayed} || $outer ni {VSS nand}} {
+            error "$cell: NAND device $name is not on the dynamic node or the delayed clock between VSS and nand"
+        }
+        dict set stack $gate [list $name $outer]
+    }
+    if {[dict size $stack] != 2 || [lindex [dict get $stack dynamic] 1] eq [lindex [dict get $stack ck_delayed] 1]} {
+        error "$cell: the NAND's NMOS do not form one stack from VSS to nand with one input each"
+    }
+    set pull_ups {}
+    foreach name [dict get $roles nand_pmos] {
+        set device [dict get $devices $name]
+        dict set pull_ups [dict get $device gate] $name
+        if {[dict get $device source] ne "VDD"} {
+            error "$cell: NAND device $name does not pull nand up from VDD"
+        }
+    }
+    if {[lsort [dict keys $pull_ups]] ne {ck_delayed dynamic}} {
+        error "$cell: the NAND's PMOS are not on the dynamic node and the delayed clock"
+    }
+
+    # widths the islands can hold
+    variable doe_nmos_bottom
+    variable doe_nmos_top
+    variable doe_pmos_top
+    set pmos_room [format %.2f [expr {$doe_pmos_top - $::lineslice::place::domino_pmos_bottom}]]
+    set nmos_room [format %.2f [expr {$doe_nmos_top - $doe_nmos_bottom}]]
+    foreach name [concat [dict get $roles nand_nmos] [dict get $roles nand_pmos]] {
+        set w [dict get $devices $name w]
+        if {$w < 0.30 || $w > ([dict get $devices $name type] eq "nmos" ? $nmos_room : 0.30)} {
+            error "$cell: the DOE stage fits NAND NMOS from 0.30 to $nmos_room um and NAND PMOS of 0.30 um, not $w"
+        }
+    }
+    set nmos [dict get $roles nand_nmos]
+    if {[dict get $devices [lindex $nmos 0] w] != [dict get $devices [lindex $nmos 1] w]} {
+        error "$cell: the NAND's NMOS share their diffusion, so they need one width"
+    }
+    foreach {role low high} [list feedback_nmos 0.30 0.30 feedback_pmos 0.30 0.30 \
+            ck_inverted_nmos 0.30 $nmos_room ck_inverted_pmos 0.30 0.30 \
+            ck_delayed_nmos 0.30 0.60 ck_delayed_pmos 0.30 $pmos_room] {
+        set w [dict get $devices [dict get $roles $role] w]
+        if {$w < $low || $w > $high} {
+            error "$cell: the DOE stage fits $role from $low to $high um, not $w"
+        }
+    }
+    return [dict create stack $stack pull_ups $pull_ups]
+}
+
+proc ::lineslice::place::doe_stage {topology layout width context} {
+    variable ::lineslice::template::height
+    variable ::lineslice::template::data_y
+    variable domino_pmos_bottom
+    variable domino_bus_y
+    variable doe_nmos_bottom
+    variable doe_feedback_bottom
+    variable doe_ck_y
+    variable doe_ck_drop_y
+    variable doe_delayed_y
+    variable doe_nand_y
+
+    set cell [dict get $topology cell]
+    set devices [dict get $topology devices]
+    set roles [dict get $layout roles]
+    set nand [doe_devices $topology $roles]
+    set pitch $::lineslice::template::stack_gate_pitch
+    set half_gate 0.065
+    set pb $domino_pmos_bottom
+    set nb $doe_nmos_bottom
+    lassign $domino_bus_y bus_low bus_high
+    dict with context {}
+    set width_of [lambda_width $topology]
+    set pins [dict create]
+
+    # dynamic: the gap bus rises from the bus under the strip on a Metal2 riser right of
+    # the last input's pin, so the feedback inverter's Y bar can cross the gap
+    set riser_x [expr {$last_pin_x + 0.41}]
+    set riser_top [expr {($bus_low + $bus_high) / 2.0}]
+    via_landing $riser_x 0.57
+    via_landing $riser_x $riser_top
+    rect metal2 [expr {$riser_x - 0.10}] 0.47 [expr {$riser_x + 0.10}] [expr {$riser_top + 0.10}]
+    rect metal1 [expr {$pre_dynamic_x - 0.08}] $bus_low [expr {$riser_x + 0.105}] $bus_high
+    net_label metal1 [expr {$pre_dynamic_x - 0.08}] $bus_low [expr {$pre_dynamic_x + 0.08}] $bus_high dynamic
+    if {[lindex [dict get $layout path] end] eq "dynamic"} {
+        set last [lindex $dynamic_x end]
+        rect metal1 [expr {$last - 0.08}] 0.49 [expr {$last + 0.08}] 0.75
+    }
+
+    # feedback inverter feedback | dynamic | rail, its gate contacted under the NMOS on the
+    # bus from the strip, its output up to a route to the keeper's pad
+    set f0 [expr {max($strip_right + 0.36, $riser_x + 0.365)}]
+    set f_gate [expr {$f0 + $pitch / 2.0}]
+    set f1 [expr {$f0 + $pitch}]
+    set fb $doe_feedback_bottom
+    set wfn [{*}$width_of [dict get $roles feedback_nmos]]
+    set wfp [{*}$width_of [dict get $roles feedback_pmos]]
+    island ndiff nmos $f0 1 [expr {$fb}] $wfn
+    island pdiff pmos $f0 1 $pb $wfp
+    set low_pc [expr {$f_gate - 0.12}]
+    rect poly [expr {$low_pc - 0.15}] 0.42 [expr {$f_gate + $half_gate}] 0.72
+    rect pc [expr {$low_pc - 0.08}] 0.49 [expr {$low_pc + 0.08}] 0.65
+    rect metal1 [expr {[lindex $dynamic_x 0] - 0.08}] 0.49 [expr {$low_pc + 0.13}] 0.65
+    rect poly [expr {$f_gate - $half_gate}] 0.42 [expr {$f_gate + $half_gate}] [expr {$pb + $wfp + 0.18}]
+    rail_bar VSS $f1 [expr {$fb + $wfn}]
+    rail_bar VDD $f1 $pb
+    set route_low [expr {$keeper_pad_y - 0.13}]
+    set route_high [expr {$keeper_pad_y + 0.13}]
+    rect metal1 [expr {$f0 - 0.08}] [expr {$fb + 0.02}] [expr {$f0 + 0.08}] $route_high
+    rect metal1 [expr {$keeper_pad_x - 0.08}] $route_low [expr {$f0 + 0.08}] $route_high
+    set f_right [expr {$f1 + 0.15}]
+
+    # NAND: NMOS outer | dynamic | stack | delayed clock | outer, PMOS VDD | dynamic | nand |
+    # delayed clock | VDD; a poly bridge in the gap takes the dynamic node from the
+    # feedback inverter's gate
+    set n0 [expr {$f_right + 0.21 + 0.15}]
+    set n_dynamic [expr {$n0 + $pitch / 2.0}]
+    set n1 [expr {$n0 + $pitch}]
+    set n_delayed [expr {$n1 + $pitch / 2.0}]
+    set n2 [expr {$n1 + $pitch}]
+    set stack [dict get $nand stack]
+    set wnn [{*}$width_of [lindex [dict get $stack dynamic] 0]]
+    set wnp 0.30
+    island ndiff nmos $n0 2 $nb $wnn
+    island pdiff pmos $n0 2 $pb $wnp
+    set n_top [expr {$nb + $wnn}]
+    set bridge_low [expr {$n_top + 0.10}]
+    rect poly [expr {$n_dynamic - $half_gate}] [expr {$nb - 0.18}] [expr {$n_dynamic + $half_gate}] [expr {$pb + $wnp + 0.18}]
+    rect poly [expr {$f_gate - $half_gate}] $bridge_low [expr {$n_dynamic + $half_gate}] [expr {$bridge_low + 0.13}]
+    rail_bar VDD $n0 $pb
+    rail_bar VDD $n2 $pb
+
+    # nand joins the PMOS drain to the NMOS end that the stack gives it, in the gap
+    set ends [dict create [lindex [dict get $stack dynamic] 1] $n0 [lindex [dict get $stack ck_delayed] 1] $n2]
+    set nand_x [dict get $ends nand]
+    set vss_x [dict get $ends VSS]
+    rail_bar VSS $vss_x $n_top
+    set jog_low [expr {$bridge_low + 0.13 + 0.02}]
+    set jog_high [expr {$jog_low + 0.16}]
+    rect metal1 [expr {$nand_x - 0.08}] [expr {$nb + 0.02}] [expr {$nand_x + 0.08}] $jog_high
+    rect metal1 [expr {$n1 - 0.08}] $jog_low [expr {$n1 + 0.08}] [expr {$pb + 0.28}]
+    rect metal1 [expr {min($nand_x, $n1) - 0.08}] $jog_low [expr {max($nand_x, $n1) + 0.08}] $jog_high
+    via_landing $nand_x $doe_nand_y h
+
+    # delayed clock gate: a pad above the short PMOS, clear of the VDD bar to its right
+    set delayed_pad_x [expr {$n1 + 0.17}]
+    set delayed_pc_y [expr {$doe_delayed_y + 0.295}]
+    rect poly [expr {$n_delayed - $half_gate}] [expr {$nb - 0.18}] [expr {$n_delayed + $half_gate}] [expr {$delayed_pc_y + 0.15}]
+    rect poly [expr {$delayed_pad_x - 0.15}] [expr {$delayed_pc_y - 0.15}] [expr {$n_delayed + $half_gate}] [expr {$delayed_pc_y + 0.15}]
+    rect pc [expr {$delayed_pad_x - 0.08}] [expr {$delayed_pc_y - 0.08}] [expr {$delayed_pad_x + 0.08}] [expr {$delayed_pc_y + 0.08}]
+    rect metal1 [expr {$delayed_pad_x - 0.105}] [expr {$doe_delayed_y - 0.145}] [expr {$delayed_pad_x + 0.105}] [expr {$delayed_pc_y + 0.13}]
+    via via1 $delayed_pad_x $doe_delayed_y
+    via_metal2 $delayed_pad_x $doe_delayed_y h
+    set n_right [expr {$n2 + 0.15}]
+
+    # delay pair, second inverter first: delayed | ck_inverted | rail
+    set d0 [expr {$n_right + 0.21 + 0.15}]
+    set d_gate [expr {$d0 + $pitch / 2.0}]
+    set d1 [expr {$d0 + $pitch}]
+    set wdn [{*}$width_of [dict get $roles ck_delayed_nmos]]
+    set wdp [{*}$width_of [dict get $roles ck_delayed_pmos]]
+    island ndiff nmos $d0 1 $nb $wdn
+    island pdiff pmos $d0 1 $pb $wdp
+    rect poly [expr {$d_gate - $half_gate}] [expr {$nb - 0.18}] [expr {$d_gate + $half_gate}] [expr {$pb + $wdp + 0.18}]
+    rail_bar VSS $d1 [expr {$nb + $wdn}]
+    rail_bar VDD $d1 $pb
+    rect metal1 [expr {$d0 - 0.08}] [expr {$nb + 0.02}] [expr {$d0 + 0.08}] [expr {$pb + $wdp - 0.02}]
+    via_landing $d0 $doe_delayed_y h
+    rect metal2 [expr {$delayed_pad_x - 0.10}] [expr {$doe_delayed_y - 0.10}] [expr {$d0 + 0.10}] [expr {$doe_delayed_y + 0.10}]
+    net_label metal1 [expr {$d0 - 0.08}] [expr {$doe_delayed_y - 0.10}] [expr {$d0 + 0.08}] [expr {$doe_delayed_y + 0.10}] ck_delayed
+    set d_right [expr {$d1 + 0.15}]
+
+    # first inverter ck_inverted | CK | rail; its Y bar takes the second's gate pad by a
+    # jog in the gap, and CK comes down from the Metal2 run onto a pad above the PMOS
+    set c0 [expr {$d_right + 0.21 + 0.15}]
+    set c_gate [expr {$c0 + $pitch / 2.0}]
+    set c1 [expr {$c0 + $pitch}]
+    set wcn [{*}$width_of [dict get $roles ck_inverted_nmos]]
+    set wcp [{*}$width_of [dict get $roles ck_inverted_pmos]]
+    island ndiff nmos $c0 1 $nb $wcn
+    island pdiff pmos $c0 1 $pb $wcp
+    set ck_pc_y [expr {$pb + $wcp + 0.31}]
+    rect poly [expr {$c_gate - $half_gate}] [expr {$nb - 0.18}] [expr {$c_gate + $half_gate}] [expr {$ck_pc_y + 0.15}]
+    set ck_pad_x [expr {$c_gate - 0.10}]
+    rect poly [expr {$ck_pad_x - 0.15}] [expr {$ck_pc_y - 0.15}] [expr {$c_gate + $half_gate}] [expr {$ck_pc_y + 0.15}]
+    rect pc [expr {$ck_pad_x - 0.08}] [expr {$ck_pc_y - 0.08}] [expr {$ck_pad_x + 0.08}] [expr {$ck_pc_y + 0.08}]
+    rect metal1 [expr {$ck_pad_x - 0.105}] [expr {$ck_pc_y - 0.13}] [expr {$ck_pad_x + 0.105}] [expr {$doe_ck_drop_y + 0.145}]
+    via via1 $ck_pad_x $doe_ck_drop_y
+    via_metal2 $ck_pad_x $doe_ck_drop_y v
+    rail_bar VSS $c1 [expr {$nb + $wcn}]
+    rail_bar VDD $c1 $pb
+    set gap_pad_y [expr {($nb + $wdn + $pb) / 2.0}]
+    set c_bar_top [expr {$pb + $wcp - 0.02}]
+    rect metal1 [expr {$c0 - 0.08}] [expr {$nb + 0.02}] [expr {$c0 + 0.08}] $c_bar_top
+    set inverted_pad_x [expr {$d_gate + 0.12}]
+    rect poly [expr {$d_gate - $half_gate}] [expr {$gap_pad_y - 0.15}] [expr {$inverted_pad_x + 0.15}] [expr {$gap_pad_y + 0.15}]
+    rect pc [expr {$inverted_pad_x - 0.08}] [expr {$gap_pad_y - 0.08}] [expr {$inverted_pad_x + 0.08}] [expr {$gap_pad_y + 0.08}]
+    rect metal1 [expr {$inverted_pad_x - 0.13}] [expr {$gap_pad_y - 0.13}] [expr {$c0 + 0.08}] [expr {$gap_pad_y + 0.13}]
+    set c_right [expr {$c1 + 0.15}]
+
+    # CK: from the stub up past the tracks, over the stage on Metal2, down onto the pad
+    lassign $stub stub_left stub_low stub_right stub_high
+    set stub_y [expr {($stub_low + $stub_high) / 2.0}]
+    set ck_riser_x [expr {$stub_right + 0.09}]
+    rect metal1 [expr {$stub_right - 0.01}] $stub_low [expr {$ck_riser_x + 0.105}] $stub_high
+    via via1 $ck_riser_x $stub_y
+    via_metal2 $ck_riser_x $stub_y v
+    rect metal2 [expr {$ck_riser_x - 0.10}] [expr {$stub_y - 0.10}] [expr {$ck_riser_x + 0.10}] [expr {$doe_ck_y + 0.10}]
+    rect metal2 [expr {$ck_riser_x - 0.10}] [expr {$doe_ck_y - 0.10}] [expr {$ck_pad_x - 0.10}] [expr {$doe_ck_y + 0.10}]
+    rect metal2 [expr {$ck_pad_x - 0.10}] [expr {$doe_ck_drop_y - 0.10}] [expr {$ck_pad_x + 0.10}] [expr {$doe_ck_y + 0.10}]
+
+    # output inverter Y | nand | rail, PMOS Y | nand | VDD | nand | Y with a Y strap in the gap
+    set o0 [expr {$c_right + 0.21 + 0.15}]
+    set o_gate [expr {$o0 + $pitch / 2.0}]
+    set o1 [expr {$o0 + $pitch}]
+    set won [{*}$width_of [dict get $roles output_nmos]]
+    set p_fingers [llength [dict get $roles output_pmos]]
+    set wop [{*}$width_of [lindex [dict get $roles output_pmos] 0]]
+    island ndiff nmos $o0 1 $nb $won
+    island pdiff pmos $o0 $p_fingers $pb $wop
+    set o_right [expr {$o0 + $p_fingers * $pitch}]
+    set out_pad_y [expr {$nb + $won + 0.35}]
+    set finger_bridge [expr {$out_pad_y + 0.35}]
+    for {set i 0} {$i < $p_fingers} {incr i} {
+        set x [expr {$o_gate + $i * $pitch}]
+        rect poly [expr {$x - $half_gate}] [expr {$i ? $finger_bridge : $nb - 0.18}] [expr {$x + $half_gate}] [expr {$pb + $wop + 0.18}]
+    }
+    if {$p_fingers == 2} {
+        rect poly [expr {$o_gate - $half_gate}] $finger_bridge [expr {$o_gate + $pitch + $half_gate}] [expr {$finger_bridge + 0.13}]
+        rect metal1 [expr {$o_right - 0.08}] $bus_low [expr {$o_right + 0.08}] [expr {$pb + $wop - 0.02}]
+        rect metal1 [expr {$o0 - 0.08}] $bus_low [expr {$o_right + 0.08}] $bus_high
+    } elseif {$p_fingers != 1} {
+        error "$cell: the DOE stage draws one or two output PMOS fingers"
+    }
+    rail_bar VSS $o1 [expr {$nb + $won}]
+    rail_bar VDD $o1 $pb
+    rect metal1 [expr {$o0 - 0.08}] [expr {$nb + 0.02}] [expr {$o0 + 0.08}] [expr {$pb + $wop - 0.02}]
+    set out_pad_x [expr {$o_gate + 0.12}]
+    rect poly [expr {$o_gate - $half_gate}] [expr {$out_pad_y - 0.15}] [expr {$out_pad_x + 0.15}] [expr {$out_pad_y + 0.15}]
+    rect pc [expr {$out_pad_x - 0.08}] [expr {$out_pad_y - 0.08}] [expr {$out_pad_x + 0.08}] [expr {$out_pad_y + 0.08}]
+    via_landing $out_pad_x $out_pad_y
+    rect metal1 [expr {$out_pad_x - 0.105}] [expr {$nb + $won + 0.18}] [expr {$out_pad_x + 0.105}] [expr {$out_pad_y + 0.26}]
+    rect metal2 [expr {$nand_x - 0.10}] [expr {$doe_nand_y - 0.10}] [expr {$out_pad_x + 0.10}] [expr {$doe_nand_y + 0.10}]
+    rect metal2 [expr {$out_pad_x - 0.10}] [expr {$doe_nand_y - 0.10}] [expr {$out_pad_x + 0.10}] [expr {$out_pad_y + 0.10}]
+
+    # Y up to the data track at the right edge
+    set stack_x [expr {$p_fingers == 2 ? $o_right : $o0}]
+    set stack_low [expr {$data_y - 0.30}]
+    via_landing $stack_x $stack_low
+    rect metal2 [expr {$stack_x - 0.15}] [expr {$stack_low - 0.15}] [expr {$stack_x + 0.15}] [expr {$data_y + 0.15}]
+    via via2 $stack_x $data_y
+    rect metal3 [expr {min($stack_x - 0.15, $width - 0.72)}] [expr {$data_y - 0.10}] $width [expr {$data_y + 0.10}]
+    dict set pins Y [list metal3 [expr {$width - 0.20}] [expr {$data_y - 0.10}] $width [expr {$data_y + 0.10}]]
+    set out_right [expr {$o_right + 0.15}]
+    if {$out_right > $width - [dict get $::lineslice::template::keepout diffusion]} {
+        error "$cell: the output inverter ends at [format %.3f $out_right], past the keep-out of a slice [format %.2f $width] um wide"
+    }
+    return $pins
+}
+
+# An island of diffusion with fingers gates, contacts at every end and between fingers,
+# contacted as tall as it is; gates and bars are drawn by the caller
+proc ::lineslice::place::island {diffusion device x0 fingers bottom w} {
+    set pitch $::lineslice::template::stack_gate_pitch
+    set right [expr {$x0 + $fingers * $pitch}]
+    rect $diffusion [expr {$x0 - 0.15}] $bottom [expr {$right + 0.15}] [expr {$bottom + $w}]
+    set contact [expr {$diffusion eq "ndiff" ? "ndc" : "pdc"}]
+    for {set i 0} {$i < $fingers} {incr i} {
+        set x [expr {$x0 + ($i + 0.5) * $pitch}]
+        rect $device [expr {$x - 0.065}] $bottom [expr {$x + 0.065}] [expr {$bottom + $w}]
+    }
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        if {$diffusion eq "ndiff" && $fingers == 2 && $i == 1} {
+            continue
+        }
+        contact_column $contact $x [expr {$bottom + 0.07}] [expr {$bottom + $w - 0.07}]
+    }
+}
+
+# Metal1 from a contact column to its rail
+proc ::lineslice::place::rail_bar {rail x edge} {
+    if {$rail eq "VSS"} {
+        rect metal1 [expr {$x - 0.08}] 0 [expr {$x + 0.08}] [expr {$edge - 0.02}]
+    } else {
+        rect metal1 [expr {$x - 0.08}] [expr {$edge + 0.02}] [expr {$x + 0.08}] $::lineslice::template::height
+    }
+}
+
+# Via1 with Metal1 0.005 um around Magic's 0.20 um via and 0.045 um more in y, and
+# Metal2 0.045 um past the via along its wire, vertical (v) or horizontal (h)
+proc ::lineslice::place::via_landing {x y {wire v}} {
+    rect metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+    via via1 $x $y
+    via_metal2 $x $y $wire
+}
+
+proc ::lineslice::place::via_metal2 {x y wire} {
+    if {$wire eq "v"} {
+        rect metal2 [expr {$x - 0.10}] [expr {$y - 0.145}] [expr {$x + 0.10}] [expr {$y + 0.145}]
+    } else {
+        rect metal2 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
+    }
+}

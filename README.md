@@ -2,7 +2,7 @@
 
 lineslice draws pitch-matched dynamic-logic slices (domino and Delayed Output Evaluation) for gate-level pipelines in IHP SG13G2 at 1.2 V. It runs inside Magic 8.3 with the kit's tech file, generates every slice from a transistor topology in `cells/`, and tiles slices by abutment. Each slice is a LEF block with its own views: Magic layout, SPICE schematic, LEF, Verilog and Liberty at three corners.
 
-The library holds the footed domino OR4 `dom_or4_k3`, the static output inverter `inv_1` and the tap and row-end slice `tap_end`, with three-bit arrays of each (R0, MX, R0), the rows `tap_end inv_1 inv_1 tap_end` (`row_tap_inv`, with a three-bit array of its own) and `tap_end dom_or4_k3 inv_1 tap_end` (`row_tap_dom`). Everything else the plan names is listed in `signoff/pending`, one row each.
+The library holds the footed domino OR4 `dom_or4_k3`, the DOE NOR4 `doe_nor4_k3`, the static output inverter `inv_1` and the tap and row-end slice `tap_end`, with three-bit arrays of each (R0, MX, R0), and the rows `tap_end inv_1 inv_1 tap_end` (`row_tap_inv`, with a three-bit array of its own), `tap_end dom_or4_k3 inv_1 tap_end` (`row_tap_dom`) and `tap_end dom_or4_k3 doe_nor4_k3 inv_1 tap_end` (`row_tap_doe`). Everything else the plan names is listed in `signoff/pending`, one row each.
 
 ## Set-up
 
@@ -15,7 +15,7 @@ make test     # what CI runs
 
 `make` runs gen in batch Magic, then `signoff extract` and char (ngspice, three corners) in tclsh, then views in batch Magic again, because the Verilog takes its delays from the typ Liberty.
 
-`make test` runs the unit tests under tclsh and the gen tests in batch Magic, confirms that `doc/template.md` and the datasheets are current, builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole (with the specification's benches in `benches/` and the planted faults of `tests/faults/`, each applied to a copy), checks the tap slice's load figures against the extracted capacitance, and compares the datasheet's energy per transition with a second simulation. It prints `signoff/pending` at the end and fails when any step fails.
+`make test` runs the unit tests under tclsh and the gen tests in batch Magic, confirms that `doc/template.md` and the datasheets are current, builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole (with the specification's benches in `benches/` and the planted faults of `tests/faults/`, each applied to a copy), checks the tap slice's load figures against the extracted capacitance, and compares the datasheet's energy per transition with a second simulation. It then simulates the Verilog of each dynamic slice in Icarus and its extracted netlist in ngspice through the same sequence, with inputs that fall while CK is high, and expects the committed combinational models in `tests/cases/state/` to be caught by the same check (`scripts/state_check.tcl`). Last, it finds the latest arrival of `doe_nor4_k3`'s input A before CK at each corner and checks the Liberty setup value against it (`scripts/setup_check.tcl`), because sign-off simulates no constraint of a cell with `vectors`. It prints `signoff/pending` at the end and fails when any step fails.
 
 ## Using it by hand
 
@@ -24,6 +24,7 @@ magic -dnull -noconsole -T $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech 
 lineslice gen inv
 lineslice gen tap_end
 lineslice gen dom_or -fanin 4 -keeper K3
+lineslice gen doe_nor -fanin 4 -keeper K3
 lineslice array inv_1 -bits 3
 lineslice row row_tap_inv tap_end inv_1 inv_1 tap_end
 lineslice char inv_1 -corner typ
@@ -44,4 +45,4 @@ lineslice datasheet inv_1
 
 `char` runs in tclsh (`tcl/lineslice/char_cli.tcl`), so it can wait on its ngspice jobs; inside Magic the subcommand calls it. `rules` and `chain` are named in the plan and answer that they are not built yet. Unknown subcommands, families and options give a one-line error naming what is allowed.
 
-The template numbers live in `tcl/lineslice/template.tcl`, and `doc/template.md` is generated from it. The placers and the domino slice's floorplan and first sizing are described in `doc/slices.md`, and the sizing records are in `sizing/`. The specification, with the characterisation conventions and the cross-checks, is `doc/spec.md`, the datasheets are in `doc/datasheets/`, the review of the plan is `doc/design_review.rst`, and `doc/budget.md` holds the run times.
+The template numbers live in `tcl/lineslice/template.tcl`, and `doc/template.md` is generated from it. The placers and the floorplans and first sizings of the domino and DOE slices are described in `doc/slices.md`, and the sizing records are in `sizing/`. The specification, with the characterisation conventions and the cross-checks, is `doc/spec.md`, the datasheets are in `doc/datasheets/`, the review of the plan is `doc/design_review.rst`, and `doc/budget.md` holds the run times.

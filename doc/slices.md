@@ -62,3 +62,53 @@ Until the sizing search exists, `sizing/dom_or4_k3.tcl` holds a first sizing, wh
 | output PMOS | 2 | 1.20 |
 
 The specification's rows for the cell (evaluation delay, keeper hold, keeper restore and noise) are `[[spec]]` rows of `signoff/lineslice.toml`, run on the extracted netlist by `benches/dom_or4_*.sp`.
+
+## DOE NOR (`doe_nor`)
+
+`lineslice gen doe_nor -fanin N -keeper Kn` builds `doe_norN_kn`. Its dynamic stage is the one of `dom_orN_kn`, with the same sizes from `sizing/dom_orN_kn.tcl`: precharge PMOS, parallel pull-down, foot on CK and keeper. The output stage is a NAND2 of the dynamic node and a delayed clock, followed by an inverter to Y. Two inverters on CK make the delayed clock (`ck_delayed`), and a feedback inverter of its own drives the keeper, because the NAND output stays high until the delayed clock rises. The delayed clock drives the NAND's NMOS next to its output, since it arrives last. The Liberty function is `Y = CK & !(A|B|...)`. The ports and pins are those of the domino OR.
+
+The gate evaluates when the delayed clock opens the NAND. With every input low the dynamic node stays high, and Y rises about 40 ps after the domino OR's Y would. An input that is high before CK rises must pull the dynamic node down before the delayed clock arrives, or Y pulses. Each input therefore carries a setup time to CK rising, which char measures and our own bench checks. An input that falls while CK is high changes nothing, because the node stays discharged. So the sign-off configuration gives the cell `vectors` in which inputs rise only while CK is high and fall only while it is low.
+
+### Floorplan
+
+Left of x = 5.5 um the slice is the domino OR's dynamic stage, drawn by the same code. The output stage follows in five islands of diffusion, each with its NMOS below and PMOS above on straight gates:
+
+| island | NMOS | PMOS | gate |
+|---|---|---|---|
+| feedback inverter | feedback, VSS | feedback, VDD | dynamic, contacted under the NMOS on the bus from the strip |
+| NAND | VSS, stack, nand | VDD, nand, VDD | dynamic (poly bridge in the gap from the feedback inverter), delayed clock (pad above the PMOS) |
+| second delay inverter | ck_delayed, VSS | ck_delayed, VDD | ck_inverted, pad in the gap joined to the first inverter's output |
+| first delay inverter | ck_inverted, VSS | ck_inverted, VDD | CK, pad above the PMOS |
+| output inverter | Y, VSS | Y, VDD, Y | nand, pad in the gap |
+
+The islands have devices of different widths, and a contact shared between two widths would bring a gate within 0.07 um of the wider diffusion, so each island has its own diffusion. The feedback inverter's output rises to the route at the keeper pad's height, which the domino OR uses for Y, so the keeper is fed from the right without crossing a VDD bar. The gap bus from the precharge drain therefore cannot reach the feedback inverter, and it joins the bus under the strip by a Metal2 riser right of the last input's pin instead.
+
+Three nets use Metal2. CK rises from the stub past the clock tracks, runs over the stage at y = 3.40 um (the one height at which Metal2 clears A's Metal2 column) and drops onto the first delay inverter's pad. The delayed clock runs at y = 2.805 um to the NAND's pad, and the NAND output at y = 1.00 um to the output inverter. The layout labels `dynamic` and `ck_delayed`, which the benches probe.
+
+With an input swapped onto the NAND's other NMOS (the planted fault `doe_nand_swap`), the placer turns the stack round so the NMOS on the dynamic node still sits next to the feedback inverter, and only the NAND's two outer contacts change places.
+
+The first layout fixed the width at 21 + 9N/8 columns, three columns more than the plan's first estimate. `doe_nor4_k3` is 26 columns (12.48 um) wide. At 25 columns the output inverter's PMOS came within 0.15 um of the right edge, inside the 0.31 um that its NWell must overlap it (NW.c).
+
+### Limits of the DOE stage
+
+| item | range |
+|---|---|
+| dynamic stage | as for the domino OR |
+| feedback inverter | one finger each, 0.30 um |
+| NAND NMOS | one finger each, of one width, 0.30 to 1.13 um |
+| NAND PMOS | one finger each, 0.30 um |
+| first delay inverter | NMOS 0.30 to 1.13 um, PMOS 0.30 um |
+| second delay inverter | NMOS 0.30 to 0.60 um, PMOS 0.30 to 1.20 um |
+| output inverter | as for the domino OR |
+
+### Sizing
+
+`sizing/doe_nor4_k3.tcl` holds the DOE gate's own devices, a first sizing that was not searched. The delay pair is skewed for the rising edge of CK (a wide first NMOS and a wide second PMOS), which puts the delayed clock about 40 ps after CK at typ. The NAND's NMOS are 1.10 um, as tall as their island allows, because the stage from the delayed clock to Y is most of the evaluation delay. In the schematic sweep made before the layout, with an input high from precharge, the dynamic node passed VDD/2 about 10 ps after the delayed clock at typ, and Y still peaked at only 0.6% of VDD, so the delay pair need not wait for the node.
+
+| device | fingers | width (um) |
+|---|---|---|
+| feedback inverter NMOS, PMOS | 1, 1 | 0.30, 0.30 |
+| first delay inverter NMOS, PMOS | 1, 1 | 1.00, 0.30 |
+| second delay inverter NMOS, PMOS | 1, 1 | 0.30, 1.20 |
+| NAND NMOS (each) | 1 | 1.10 |
+| NAND PMOS (each) | 1 | 0.30 |

@@ -18,13 +18,17 @@ lineslice slices run from a 1.2 V supply and are characterised on the netlist th
 | noise | a 300 mV, 200 ps glitch on one input in evaluation leaves a domino Y below 10% of VDD, and a DOE Y above 90% of VDD at the end of evaluation, typ |
 | charge-sharing droop | the worst simulated droop on the dynamic node is at least 100 mV below the output stage's switching margin (VDD minus its switching threshold), typ and slow |
 | clock driver | CK1 to CK3 edges within 40 ps (20% to 80%) into one 16-stage row of `dom_or16_k3` slices with their extracted straps, typ |
-| DOE output stage | the delay from the delayed clock at the NAND input to Y, at the standard load, at or below a value set with the first DOE layout |
+| DOE output stage | the delay from the delayed clock at the NAND input to Y rising, at the standard load and typ, at most 65 ps for `doe_nor4_k3` |
 
 | tap slice load | `tap_end` adds at most 5 fF to the data track and at most 5 fF to one clock phase, at every corner |
 
 The tap slice has no logic, so its feedthrough bench (`benches/tap_feed.sp`, and `benches/tap_x3_feed.sp` for the three-bit array) stands in for the logic and arcs checks. It measures the charge that one rising edge on the data track and on CK1 draws, over the swing.
 
 The evaluation delay is measured from CK rising to Y rising, at the standard load, with one input high for a domino gate and with all inputs low for a DOE gate.
+
+The DOE output stage's limit was set with the first layout of `doe_nor4_k3`, whose stage measured 62.9 ps (`signoff sim signoff/lineslice.toml doe_nor4_stage --corner typ` on the extracted netlist, at commit COMMIT_DOE), rounded up to the next 5 ps. The row guards the order of the NAND's inputs, and with the inputs swapped (the planted fault `doe_nand_swap`) the same run measured 70.2 ps.
+
+A DOE gate must not pulse. With one input high from precharge, Y stays below 10% of VDD through evaluation at typ, slow and fast (`benches/doe_nor4_nopulse.sp`). Its inputs carry a setup time to CK rising, which char writes into the Liberty and `scripts/setup_check.tcl` checks for A at each corner, because sign-off simulates no constraint of a cell with `vectors`. The Liberty's latest arrival must hold Y low when simulated, and must lie within 10% or 2 ps (whichever is larger) of the latest arrival that the check's own bisection finds (0.5 ps wide).
 
 The droop is predicted from Magic's extraction with the charge-sharing relation dV = -VDD Cx/(Cy+Cx), where Cx and Cy are the totals on the internal node and the dynamic node. This is the second case of charge sharing in *VLSI Design 2021-22, Lecture 13: Domino Logic*. Only a node inside a series stack can share charge (the A-B node of `dom_and2`). The relation is an upper bound, because the internal node can stop a threshold below the dynamic node, so the simulated droop must lie between 0.5 and 1.1 times the prediction. A footed OR or NOR has no sharing node, since its foot holds the only inner node at VSS while the dynamic node floats.
 
@@ -37,7 +41,7 @@ The droop is predicted from Magic's extraction with the charge-sharing relation 
 | input slews (20% to 80%) | 10, 40, 100, 250 and 600 ps |
 | loads | 2, 5, 10, 25 and 60 fF |
 | input waveform | a straight ramp, which covers the full swing in slew / 0.6 |
-| settling | each edge is followed by 1.5 ns, at the end of which every measured output must be within 2% of VDD of its rail; the edge on which a dynamic cell precharges gets 25 ps more per fF of load (3.0 ns at 60 fF) |
+| settling | each edge is followed by 1.5 ns, at the end of which every measured output must be within 2% of VDD of its rail; the edge on which a dynamic cell precharges gets 25 ps more per fF of load (3.0 ns at 60 fF), and so does a data input's rise in evaluation where a precharged output falls on it, as in a DOE gate |
 | internal step | at most 4 ps |
 
 Both standard-point values are on the grid, so the datasheet reads them without interpolation. The index values are those of `tcl/lineslice/char.tcl`, and every table of every cell uses them.
@@ -48,19 +52,35 @@ A transient drives one input up and, after the settling time, down again, so one
 
 The internal energy of an edge is the energy drawn from VDD over the edge's window, less the leakage over the window and less C VDD^2 for each output that rises in it. So rise_power plus fall_power plus C VDD^2 is the supply energy of one full input cycle. In a cell with several outputs, each output's internal_power holds the whole energy of its input's edge, which is what sign-off compares it with, so a power tool that adds the outputs counts it more than once. Leakage is the power of every source at an operating point, a high input's source included, because the gate current flows from it. It is taken for every state of the inputs that reach a device, and `cell_leakage_power` is their mean. Beyond eight such inputs the states grow too many (32768 for `dom_or4_k3_x3`), so they are taken one bit of a tiled cell at a time, with the other bits' inputs low, and `cell_leakage_power` is the all-low value plus each bit's mean above it. Pin capacitance is the charge that the input's source delivers over one edge at the standard slew and load, over the swing, for each edge apart. Pins wired to no device, such as the clock tracks of `inv_1`, get a transient of their own.
 
+A tiled cell whose instances share no net but supplies and tracks that all of them carry and that no function names is a cell of bits: the three-bit arrays `inv_1_x3`, `tap_end_x3`, `row_tap_inv_x3`, `dom_or4_k3_x3` and `doe_nor4_k3_x3`. Each bit is then its slice with pins of its own, so the cell takes its delay, transition and energy tables from its slices at the same corner, under its own pin names. Its own netlist still runs every arc and side state, at the standard slew and load only, and each of those figures must lie within 1% of the slice's delay or transition, and within 3% or 0.2 fJ of its energy, or the cell fails. Its pin capacitances and leakage are its own. A full run of every array at 2026-12-20, before this rule, found the bits within 0.3% of their slices' delays and transitions at the standard point and within 0.6% anywhere on the grid, and their energies within 2.4% or 0.14 fJ (the middle bit of `row_tap_inv_x3`, whose neighbours add wire). The arrays had taken 57% of characterisation time. A row whose slices drive one another, such as `row_tap_doe`, is characterised whole.
+
 ### Dynamic cells
 
 A dynamic cell carries `precharge = "!CK"` in the sign-off configuration and the line `precharge !CK` in its description, which gen writes from the topology. A tiled cell lists one `!CLOCK` term for each of its slices' clock nets (`precharge {!CK_0 !CK_1 !CK_2}` for `dom_or4_k3_x3`), and each output is timed against the one clock in its function; an output that depends on no clock or on two fails the cell. Sign-off's logic check then lets the data inputs rise only while CK is high, so the Liberty function stays combinational (`Y = CK & (A|B|C|D)`). Every arc of `dom_or4_k3` is `positive_unate` and `combinational`, and CK needs no `clock` attribute. An output that is negative in the precharged function, such as OUT of `row_tap_dom` behind its inverter, gets the same arcs with the edges of the output swapped.
+
+The DOE gate `doe_nor4_k3` (`Y = CK & !(A|B|C|D)`) has the dynamic stage of `dom_or4_k3`, and its output NAND opens on CK delayed by two inverters. Its CK arcs are timed with every data input low, where Y rises in evaluation. A data input that rises while CK is high makes Y fall, so the data arcs are `negative_unate` with falling tables only. Sign-off checks its logic on configured `vectors` in which the inputs rise only while CK is high and fall only while CK is low.
 
 | arc | tables |
 |---|---|
 | CK rising to Y rising (evaluation) | cell_rise, rise_transition, rise_power |
 | CK falling to Y falling (precharge) | cell_fall, fall_transition, fall_power |
 | each data input rising to Y rising, CK high | cell_rise, rise_transition, rise_power |
+| DOE: each data input rising to Y falling, CK high | cell_fall, fall_transition, fall_power |
+| DOE: each data input rising, setup to CK rising | rise_constraint of a `setup_rising` group in the input's pin |
 
-There is no input-fall arc, because an input that falls while CK is high leaves the dynamic node discharged. We time a data input in evaluation: CK rises at the standard slew, the input rises 0.5 ns later, CK falls 1.5 ns after the input's ramp, and the input falls once CK is low. The input's fall capacitance is taken on that return, during precharge. A data run returns to precharge at the standard point only, where the fall capacitance is taken. The CK arc starts in precharge with the side state held, and both of its edges are measured in one transient. Its tables keep the slowest side state of the data inputs, which is one input high for CK rising and all inputs high for CK falling, since a precharge then restores the most charge. To keep the run count down, every side state is first simulated at the two opposite corners of the grid (10 ps and 2 fF, 600 ps and 60 fF) and at the standard point, and only the states slowest in delay, transition or supply charge at one of these points run the whole grid. States within 0.1% count as tied, and the first is kept. For `dom_or4_k3` this keeps 2 of the 15 states. On an earlier trial sizing of the cell (a 0.30 um output NMOS), where both were run, every table value came within 0.002% of the slowest of all 15. Leakage states with CK high are reached by a short transient from precharge, because an operating point may settle with the dynamic node discharged.
+There is no input-fall arc, because an input that falls while CK is high leaves the dynamic node discharged. We time a data input in evaluation: CK rises at the standard slew, the input rises 0.5 ns later, CK falls 1.5 ns after the input's ramp, and the input falls once CK is low. The input's fall capacitance is taken on that return, during precharge. A data run returns to precharge at the standard point only, where the fall capacitance is taken. The CK arc starts in precharge with the side state held, and both of its edges are measured in one transient. Its tables keep the slowest side state of the data inputs, which is one input high for CK rising and all inputs high for CK falling, since a precharge then restores the most charge. To keep the run count down, every side state is first simulated at the two opposite corners of the grid (10 ps and 2 fF, 600 ps and 60 fF) and at the standard point, and only the states slowest in delay, transition or supply charge at one of these points run the whole grid. States within 0.1% count as tied, and the first is kept. For `dom_or4_k3` this keeps 2 of the 15 states. On an earlier trial sizing of the cell (a 0.30 um output NMOS), where both were run, every table value came within 0.002% of the slowest of all 15.
 
-The Verilog model of a cell carries one specify path per arc, with the rise and fall delays at the standard point from the typ Liberty. A tiled cell is modelled by the functions of its outputs, with its own paths, rather than by instances of its slices.
+Leakage states with CK high are reached by a short transient from precharge, because an operating point may settle with the dynamic node discharged. A state whose power moves by more than 1% between the first and last quarter of its 2 ns window has not reached its operating point, so its transient runs on to 100 us and the last 10 us are averaged, which must move by no more than 1% from the 10 us before. This happens in `doe_nor4_k3`, whose NAND stack node floats once the dynamic node has discharged and charges through the upper NMOS in subthreshold for microseconds. With D and CK high at typ, the 2 ns window gave 21.9 nW, against 387.74 pW after 100 us and 387.74 pW at an operating point started near that state. No state of the other cells moves by more than 0.0001%, so their leakage is that of the 2 ns window.
+
+An input of a DOE gate that is already high when CK rises must discharge the dynamic node before the delayed clock opens the NAND, or Y pulses high. The description lists such inputs against their clock (`setup {CK {A B C D}}`), and each gets a `setup_rising` group to CK with a `rise_constraint` table. The setup is the latest arrival of the input's rising edge (50%) before CK's rising edge (50%) at which Y stays below 10% of VDD, with every other input low and 10 fF on Y. It is negative where the input may arrive after CK, as at the standard slew (about -29 ps at typ on the schematic). In a tiled cell every output timed against the clock is watched, and one that is high in precharge, such as OUT of `row_tap_doe` behind its inverter, must stay above 90% of VDD.
+
+Each point is bisected in one ngspice process, and these processes share the job pool with the other decks. The early end of the bracket has the input settled 50 ps before CK starts to rise and must hold Y low, and the late end starts the input 400 ps after CK has risen and must let Y pulse. Thirteen halvings follow, which leave at most 0.23 ps of the widest bracket (1.87 ns), and the table takes the early end of the last bracket. Every trial runs to 700 ps after the later of the two ramps, where each output must be back within 2% of VDD of its precharged level. char then repeats the bisection on the logged values, so a trial away from the point it asks for, a missing or garbled value, or a bracket end that does not behave fails the cell.
+
+A tiled cell takes the setup tables of its slices at the same corner, under its own pin names, because the bisections of a three-bit array were most of its characterisation time, and bit 0 of `doe_nor4_k3_x3` came within 0.2 ps of the slice when both were run. An input that the cell drives from inside, such as the DOE slice's A behind the domino slice of `row_tap_doe`, gets none.
+
+The table has input slews of 10, 100 and 600 ps by CK slews of 10, 40 and 250 ps. The setup is nearly straight in the input's slew, so three points span the grid, and it is convex in CK's slew, so interpolation errs on the safe side. On a grid of five input slews and four CK slews (10 to 250 ps) at all three corners on the schematic, the interpolated setup was never more than 0.02 ps below the simulated one and at most 16 ps above it (600 ps input, 100 ps CK, fast). The CK axis stops at 250 ps because the gate fails beyond it however early the input rises. With A high from precharge, Y peaks at 20% of VDD for a 600 ps CK edge at typ and at 18% for a 400 ps edge at fast, so CK has a `max_transition` of 0.25 ns in this cell. OpenSTA checks the setup against CK whether or not CK has `clock : true`, and sign-off reads neither, so CK carries no clock attribute here either. Sign-off does not simulate constraints of a cell with `vectors`, so our own bench checks them. A separate deck with Gear integration and a 0.5 ps step (`tests/cases/char/doe_nor4_k3_setup.sp`, run once with `ngspice -b` on the schematic, not in CI) found the setup of A at typ, 100 ps on A and 40 ps on CK, at -2.718 ps against -2.749 ps from char.
+
+The Verilog model of a cell carries one specify path per arc, with the rise and fall delays at the standard point from the typ Liberty. An arc timed one way only, such as a data input of a domino or DOE gate, gives its one delay both ways. Setup stays out of the specify block, because sign-off asks for none there. A tiled cell is modelled in one module with its own paths rather than by instances of its slices. Its static outputs are the functions of its slices, and each dynamic slice in it keeps a held node of its own (`X0_dynamic`), as described under Sizing and models of dynamic gates.
 
 ### Cross-checks
 
@@ -76,12 +96,16 @@ Sign-off simulates our delays, slews, pin capacitances, leakage states and energ
 | internal energy of an edge | a hand calculation of one grid point, with C VDD^2 taken from the rising edge | `tests/test_char.tcl` |
 | `cell_leakage_power` of `dom_or4_k3_x3`, from the states taken one bit at a time | a hand calculation, three times the `cell_leakage_power` of `dom_or4_k3` (the mean over all its 32 states): 605.035 against 605.037 pW at typ, 2627.66 against 2627.65 pW at slow, 1441.94 against 1441.94 pW at fast; and a second simulation of 12 whole-array states with every bit away from all-low (seed 1), within 0.0007% | `tests/cases/char/dom_or4_k3_x3_leakage.tcl`, run by `tclsh` from the project's root after `make char`, on the libraries committed with this sizing; not run in CI |
 | CK rising to Y delay and slew of a domino OR4, typ, standard point | a separate ngspice deck with Gear integration and a 0.5 ps step: 140.30 ps and 62.43 ps against 140.29 ps and 62.52 ps from char on the same netlist, within 0.15% | `tests/cases/char/dom_or4_k3_ck_delay.sp`, run once with `ngspice -b` on `tests/cases/char/dom_or4_k3.spice`, the schematic of an earlier trial sizing (one foot finger, a 0.50 and 1.00 um output stage); not run in CI |
+| energy of one falling transition of a fall-only arc (a DOE data input), formula | a hand calculation on a trimmed DOE library and a made-up peer, which would show a halved energy, an added C VDD^2 or the rising edge | `tests/test_datasheet.tcl` |
+| setup of A to CK of `doe_nor4_k3`, standard point, every corner | a second simulation with its own bisection and a 1 ps step: the Liberty's latest arrival must hold Y low when simulated and lie within 10% or 2 ps of the bisected one | `make setup-check` (`scripts/setup_check.tcl`, tested in `tests/test_setup_check.tcl`) |
 
 ## Datasheets
 
 `lineslice datasheet CELL` (or `make datasheets`) writes `doc/datasheets/CELL.md` from the committed Liberty files. It sets area, delay and transition of each edge, input capacitance, leakage and energy per transition beside the same figures of the cell's nearest kit gate, read from the kit's Liberty of the same corner. The energy per transition is (rise_power + fall_power + C VDD^2) / 2 at the standard point. The kit's grid does not hold the standard point, so its figures are interpolated bilinearly, and a point outside a table fails rather than being extrapolated. CI regenerates each datasheet and fails when the committed one differs.
 
 A dynamic cell's datasheet opens with a short section on how the cell is clocked. Its data-input arcs have rising tables only, so their rows give the energy of one rising output transition, rise_power + C VDD^2, beside the same figure of the peer's arc. The clock has no counterpart at the peer, so its rows show a dash for the peer and the ratio. Where the peer names a pin differently, the topology maps it (`peer_pins {Y X}` sets the peer's X beside our Y of `dom_or4_k3`).
+
+The data arcs of a DOE gate have falling tables only. Their rows give fall_power alone as the energy of one falling output transition, because the load draws nothing from the supply as Y falls, and set it beside the peer's fall_power for the same input rising. A data arc with one edge must be timed on the input's rise, and every compared arc must have the peer's `timing_sense`, so that an output edge stands for the same input edge on both sides. The Operation section of a DOE gate also gives CK's `max_transition` and the setup of each input to CK rising at each corner, interpolated bilinearly from the `rise_constraint` table at 40 ps on both pins. A setup group that is missing, doubled, or not over the two slews fails, and so does any other timing group on an input.
 
 ## Sizing and models of dynamic gates
 

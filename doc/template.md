@@ -122,7 +122,7 @@ The gate families grow with the fan-in N and are rounded up to whole columns.
 | family | columns | N = 4 | N = 8 | N = 16 |
 | --- | --- | --- | --- | --- |
 | `dom_or` | ceil(11 + 9*N/8.0) | 16 (7.68) | 20 (9.60) | 29 (13.92) |
-| `doe_nor` | ceil(18 + 9*N/8.0) | 23 (11.04) | 27 (12.96) | 36 (17.28) |
+| `doe_nor` | ceil(21 + 9*N/8.0) | 26 (12.48) | 30 (14.40) | 39 (18.72) |
 
 ## Regenerating
 
