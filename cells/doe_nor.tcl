@@ -74,20 +74,6 @@ proc ::lineslice::cells::doe_nor_options {cell} {
 # The DOE gate's own devices; the dynamic stage and output inverter come from the
 # domino OR of the same fan-in and keeper
 proc ::lineslice::cells::doe_sizing_of {cell {path ""}} {
-    variable sizing_dir
-    if {$path eq ""} {
-        set path [file join $sizing_dir $cell.tcl]
-    }
-    if {![file exists $path]} {
-        error "$cell: no sizing record $path; the sizing search (gen -size) is not built yet"
-    }
-    namespace eval ::lineslice::cells::record [list source $path]
-    set sizing [set ::lineslice::cells::record::sizing]
-    namespace delete ::lineslice::cells::record
-    foreach part {feedback_n feedback_p delay1_n delay1_p delay2_n delay2_p nand_top nand_bottom nand_pd nand_pc} {
-        if {![dict exists $sizing $part w]} {
-            error "$cell: sizing record $path has no $part width"
-        }
-    }
-    return $sizing
+    return [sizing_record $cell $path \
+        {feedback_n feedback_p delay1_n delay1_p delay2_n delay2_p nand_top nand_bottom nand_pd nand_pc} w]
 }

@@ -100,9 +100,15 @@ proc ::lineslice::cells::dom_or_options {cell} {
     return {}
 }
 
-# The committed sizing record of a cell, or of its family's first member where the cell
-# has none yet. A file given in the options (a fault's or a test's) comes first.
+# The sizing record of a domino cell: the file given in the options (a fault's or a
+# test's), or else the cell's own in sizing/
 proc ::lineslice::cells::sizing_of {cell {path ""}} {
+    return [sizing_record $cell $path {keeper precharge pulldown foot output_n output_p}]
+}
+
+# The sizing record of a cell (path, or the cell's own file in sizing/), which must give
+# each part, and with key given each part's key
+proc ::lineslice::cells::sizing_record {cell path parts {key ""}} {
     variable sizing_dir
     if {$path eq ""} {
         set path [file join $sizing_dir $cell.tcl]
@@ -110,13 +116,12 @@ proc ::lineslice::cells::sizing_of {cell {path ""}} {
     if {![file exists $path]} {
         error "$cell: no sizing record $path; the sizing search (gen -size) is not built yet"
     }
-    set sizing ""
     namespace eval ::lineslice::cells::record [list source $path]
     set sizing [set ::lineslice::cells::record::sizing]
     namespace delete ::lineslice::cells::record
-    foreach part {keeper precharge pulldown foot output_n output_p} {
-        if {![dict exists $sizing $part]} {
-            error "$cell: sizing record $path has no $part"
+    foreach part $parts {
+        if {![dict exists $sizing $part {*}$key]} {
+            error "$cell: sizing record $path has no $part[expr {$key eq "" ? "" : " $key"}]"
         }
     }
     return $sizing

@@ -146,16 +146,7 @@ proc ::lineslice::netlist::state_model {topology} {
         set pending $waiting
     }
 
-    set outputs {}
-    dict for {port info} [dict get $topology ports] {
-        if {[dict get $info class] eq "output"} {
-            if {![dict exists $known $port]} {
-                error "$cell: no instance drives output $port"
-            }
-            lappend outputs $port [dict get $known $port]
-        }
-    }
-    return [dict create states $states outputs $outputs]
+    return [dict create states $states outputs [output_values $topology $known]]
 }
 
 # Each held node is a reg, set while its clock is low and cleared while the clock is
@@ -275,6 +266,12 @@ proc ::lineslice::netlist::functions {topology} {
         set pending $waiting
     }
 
+    return [output_values $topology $known]
+}
+
+# Each output port of a tiled topology with its expression from known, the expressions
+# of the nets that its instances drive
+proc ::lineslice::netlist::output_values {topology known} {
     set result {}
     dict for {port info} [dict get $topology ports] {
         if {[dict get $info class] eq "output"} {

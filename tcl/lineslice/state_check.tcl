@@ -178,54 +178,48 @@ proc ::lineslice::state_check::testbench {topology steps} {
 # Levels the bench printed, {step output} to 0, 1, x or z. A line that names no expected
 # sample, a doubled or garbled line, a missing sample or a missing end fails.
 proc ::lineslice::state_check::parse_model {text count outputs} {
-    set levels [dict create]
-    set ended 0
-    foreach line [split $text \n] {
-        if {![regexp {^sample\M} $line]} {
-            continue
-        }
-        if {[string trim $line] eq "sample end"} {
-            set ended 1
-            continue
-        }
-        if {![regexp {^sample (\d+) (\S+) ([01xXzZ])$} [string trim $line] -> index output level]} {
-            fail "unreadable line of the model's simulation: '$line'"
-        }
-        check_sample $index $output $count $outputs $levels "model's simulation"
-        dict set levels [list $index $output] [string tolower $level]
-    }
-    if {!$ended} {
-        fail "the model's simulation stopped before its last sample"
-    }
-    missing_samples $levels $count $outputs "model's simulation"
-    return $levels
+    return [parse_samples $text $count $outputs "model's simulation" {^sample (\d+) (\S+) ([01xXzZ])$} \
+        {string tolower}]
 }
 
 # Voltages ngspice printed, {step output} to volts, under the same rules
 proc ::lineslice::state_check::parse_netlist {text count outputs} {
-    set voltages [dict create]
+    return [parse_samples $text $count $outputs "netlist's simulation" {^sample\s+(\d+)\s+(\S+)\s+(\S+)$} \
+        {::lineslice::state_check::volts}]
+}
+
+proc ::lineslice::state_check::volts {value} {
+    if {![string is double -strict $value]} {
+        error "not a voltage"
+    }
+    return $value
+}
+
+# The lines 'sample INDEX OUTPUT VALUE' of a simulation's output up to 'sample end',
+# each matched by pattern and its value read by the command prefix convert
+proc ::lineslice::state_check::parse_samples {text count outputs source pattern convert} {
+    set found [dict create]
     set ended 0
     foreach line [split $text \n] {
         if {![regexp {^sample\M} $line]} {
             continue
         }
-        if {[string trim $line] eq "sample end"} {
+        set trimmed [string trim $line]
+        if {$trimmed eq "sample end"} {
             set ended 1
             continue
         }
-        set words [regexp -all -inline {\S+} $line]
-        lassign $words - index output value
-        if {[llength $words] != 4 || ![string is digit -strict $index] || ![string is double -strict $value]} {
-            fail "unreadable line of the netlist's simulation: '$line'"
+        if {![regexp $pattern $trimmed -> index output value] || [catch {{*}$convert $value} value]} {
+            fail "unreadable line of the $source: '$line'"
         }
-        check_sample $index $output $count $outputs $voltages "netlist's simulation"
-        dict set voltages [list [scan $index %d] $output] $value
+        check_sample $index $output $count $outputs $found $source
+        dict set found [list [scan $index %d] $output] $value
     }
     if {!$ended} {
-        fail "the netlist's simulation stopped before its last sample"
+        fail "the $source stopped before its last sample"
     }
-    missing_samples $voltages $count $outputs "netlist's simulation"
-    return $voltages
+    missing_samples $found $count $outputs $source
+    return $found
 }
 
 proc ::lineslice::state_check::check_sample {index output count outputs found source} {
