@@ -26,7 +26,7 @@ The tap slice has no logic, so its feedthrough bench (`benches/tap_feed.sp`, and
 
 The evaluation delay is measured from CK rising to Y rising, at the standard load, with one input high for a domino gate and with all inputs low for a DOE gate.
 
-The DOE output stage's limit was set with the first layout of `doe_nor4_k3`, whose stage measured 62.9 ps (`signoff sim signoff/lineslice.toml doe_nor4_stage --corner typ` on the extracted netlist, in the sign-off run of `.ci/run` on a clean clone at commit ca006b2, 62.91 ps), rounded up to the next 5 ps. The row guards the order of the NAND's inputs, and with the inputs swapped (the planted fault `doe_nand_swap`) the same run measured 70.2 ps.
+The DOE output stage's limit was set with the first layout of `doe_nor4_k3`, whose stage measured 62.91 ps (row `doe_nor4_output_stage`, typ, on the extracted netlist, in the sign-off run of `.ci/run` on a clean clone at commit ca006b2), rounded up to the next 5 ps. The row guards the order of the NAND's inputs: in the same run, the planted fault `doe_nand_swap` (the inputs swapped) measured 70.19 ps on it and was caught.
 
 A DOE gate must not pulse. With one input high from precharge, Y stays below 10% of VDD through evaluation at typ, slow and fast (`benches/doe_nor4_nopulse.sp`). Its inputs carry a setup time to CK rising, which char writes into the Liberty and `scripts/setup_check.tcl` checks for A at each corner, because sign-off simulates no constraint of a cell with `vectors`. The Liberty's latest arrival must hold Y low when simulated, and must lie within 10% or 2 ps (whichever is larger) of the latest arrival that the check's own bisection finds (0.5 ps wide).
 
