@@ -11,5 +11,11 @@ CI must finish within 60 minutes on the machine that runs it, and we hold `make 
 | 33dce38 | of which char alone (`char:` line of `build/char.log`), 18 runs of ngspice | 19.6 s | 50.4 s |
 | 2e5152e | `.ci/run` on a clean clone, with `dom_or4_k3`, its three-bit array and the row `row_tap_dom` (nine cells), their specification benches and the two planted faults in sign-off | 340.9 s | 940.7 s |
 | 2e5152e | of which char alone, nine cells at three corners in decks of about 15 s each | 246.4 s | 715.6 s |
+| ca006b2 | `.ci/run` on a clean clone, with `doe_nor4_k3`, its three-bit array and the row `row_tap_doe` (twelve cells), their specification benches, three planted faults, the state checks and the setup check | 976.8 s | not run |
+| ca006b2 | of which char alone, twelve cells at three corners, the three-bit arrays from their slices' tables | 518.4 s | not run |
+| 5e7fb9d | `.ci/run` on a clean clone, the same build and checks, with the state check's and sizing readers merged | not run | 2507.9 s |
+| 5e7fb9d | of which char alone | not run | 1529.7 s |
 
-Of the sign-off run at 2e5152e on 8 cores, logic takes about 54 s and arcs 60 s, the kit's KLayout DRC about 10 s, the planted faults 10 s and the specification benches 5 s, and the remaining checks 1 to 4 s each. The dynamic cells dominate char: the CK arc of each domino bit is screened over its 15 side states before the whole grid runs for the slowest, and their runs are split into decks of about 15 s so that no one cell sets the wall time. The pool starts the largest decks first. The chains and the study are not built yet. The plan's estimate for the whole library, with characterisation, is 47 minutes on two cores, and each later issue adds its own line here.
+Of the sign-off run at ca006b2 on 8 cores, arcs takes 249 s and logic 78 s, the liberty check 23 s, the planted faults 20 s, the kit's KLayout DRC 18 s and the specification benches 11 s, and the remaining checks 2 to 8 s each. On two cores at 5e7fb9d, arcs took 762 s and logic 162 s, and the run stayed 8 minutes inside the 50 that we hold. After sign-off, the state checks, the setup check and the cross-checks take about 2 minutes on 8 cores, most of it ngspice on one core at a time.
+
+The dynamic cells dominate char. The CK arc of each domino bit is screened over its 15 side states, and then the whole grid runs for the slowest. Runs are split into decks of about 15 s, so that no one cell sets the wall time, and the pool starts the largest decks first. The DOE slice adds 36 setup bisections of 15 trials at each corner. On the tree before ca006b2, with every array characterised in full, char of the twelve cells took 1092.7 s on 8 cores, and its decks together ran 6604 s (the sum of each deck's own wall time, eight at a time), 57% of it in the two dynamic arrays. That tree was never committed, so it has no row. Since ca006b2 a three-bit array takes its slices' tables and simulates only the standard point, its capacitances and its leakage (`doc/spec.md`, Characterisation), and in the build whose views ca006b2 committed the decks together ran 2984 s, 45% of it in `row_tap_doe`. The chains and the study are not built yet. The plan's estimate for the whole library, with characterisation, is 47 minutes on two cores, and each later issue adds its own line here.

@@ -105,6 +105,8 @@ The first layout fixed the width at 21 + 9N/8 columns, three columns more than t
 
 `sizing/doe_nor4_k3.tcl` holds the DOE gate's own devices, a first sizing that was not searched. The delay pair is skewed for the rising edge of CK (a wide first NMOS and a wide second PMOS), which puts the delayed clock about 40 ps after CK at typ. The NAND's NMOS are 1.10 um, as tall as their island allows, because the stage from the delayed clock to Y is most of the evaluation delay. In the schematic sweep made before the layout, with an input high from precharge, the dynamic node passed VDD/2 about 10 ps after the delayed clock at typ, and Y still peaked at only 0.6% of VDD, so the delay pair need not wait for the node.
 
+The NAND's PMOS are the weak part of this sizing. An input that rises while CK is high pulls the dynamic node down, and the NAND output must then rise through one 0.30 um PMOS before the output inverter pulls Y low. At typ and the standard point A to Y takes 260.1 ps, against 62.40 ps for `sg13g2_nor4_1` (`doc/datasheets/doe_nor4_k3.md`, from the libraries committed at 5e7fb9d). The PMOS are held at 0.30 um because the delayed clock reaches its NAND gate by a pad above them, which leaves no height for wider ones; the sizing search, not built yet, is where that trade is to be made.
+
 | device | fingers | width (um) |
 |---|---|---|
 | feedback inverter NMOS, PMOS | 1, 1 | 0.30, 0.30 |
