@@ -67,7 +67,7 @@ The specification's rows for the cell (evaluation delay, keeper hold, keeper res
 
 `lineslice gen doe_nor -fanin N -keeper Kn` builds `doe_norN_kn`. Its dynamic stage is the one of `dom_orN_kn`, with the same sizes from `sizing/dom_orN_kn.tcl`: precharge PMOS, parallel pull-down, foot on CK and keeper. The output stage is a NAND2 of the dynamic node and a delayed clock, followed by an inverter to Y. Two inverters on CK make the delayed clock (`ck_delayed`), and a feedback inverter of its own drives the keeper, because the NAND output stays high until the delayed clock rises. The delayed clock drives the NAND's NMOS next to its output, since it arrives last. The Liberty function is `Y = CK & !(A|B|...)`. The ports and pins are those of the domino OR.
 
-The gate evaluates when the delayed clock opens the NAND. With every input low the dynamic node stays high, and Y rises about 40 ps after the domino OR's Y would. An input that is high before CK rises must pull the dynamic node down before the delayed clock arrives, or Y pulses. Each input therefore carries a setup time to CK rising, which char measures and our own bench checks. An input that falls while CK is high changes nothing, because the node stays discharged. So the sign-off configuration gives the cell `vectors` in which inputs rise only while CK is high and fall only while it is low.
+The gate evaluates when the delayed clock opens the NAND. With every input low the dynamic node stays high, and Y rises later than the domino OR's Y would: 104.25 ps after CK against 91.32 ps at typ, in the two evaluation delay rows of the sign-off run at ca006b2. An input that is high before CK rises must pull the dynamic node down before the delayed clock arrives, or Y pulses. Each input therefore carries a setup time to CK rising, which char measures and our own bench checks. An input that falls while CK is high changes nothing, because the node stays discharged. So the sign-off configuration gives the cell `vectors` in which inputs rise only while CK is high and fall only while it is low.
 
 ### Floorplan
 
@@ -103,7 +103,7 @@ The first layout fixed the width at 21 + 9N/8 columns, three columns more than t
 
 ### Sizing
 
-`sizing/doe_nor4_k3.tcl` holds the DOE gate's own devices, a first sizing that was not searched. The delay pair is skewed for the rising edge of CK (a wide first NMOS and a wide second PMOS), which puts the delayed clock about 40 ps after CK at typ. The NAND's NMOS are 1.10 um, as tall as their island allows, because the stage from the delayed clock to Y is most of the evaluation delay. In the schematic sweep made before the layout, with an input high from precharge, the dynamic node passed VDD/2 about 10 ps after the delayed clock at typ, and Y still peaked at only 0.6% of VDD, so the delay pair need not wait for the node.
+`sizing/doe_nor4_k3.tcl` holds the DOE gate's own devices, a first sizing that was not searched. The delay pair is skewed for the rising edge of CK (a wide first NMOS and a wide second PMOS), which puts the delayed clock 41.3 ps after CK at typ (the evaluation delay less the output stage, 104.25 less 62.91 ps, two rows of the sign-off run at ca006b2 on the same stimulus). The NAND's NMOS are 1.10 um, as tall as their island allows, because the stage from the delayed clock to Y is most of the evaluation delay. With an input high from precharge, Y peaked at 0.23% to 0.41% of VDD over the three corners (row `doe_nor4_nopulse`, sign-off run at ca006b2), so the delay pair need not wait longer for the node.
 
 The NAND's PMOS are the weak part of this sizing. An input that rises while CK is high pulls the dynamic node down, and the NAND output must then rise through one 0.30 um PMOS before the output inverter pulls Y low. At typ and the standard point A to Y takes 260.1 ps, against 62.40 ps for `sg13g2_nor4_1` (`doc/datasheets/doe_nor4_k3.md`, from the libraries committed at 5e7fb9d). The PMOS are held at 0.30 um because the delayed clock reaches its NAND gate by a pad above them, which leaves no height for wider ones; the sizing search, not built yet, is where that trade is to be made.
 

@@ -70,15 +70,15 @@ The DOE gate `doe_nor4_k3` (`Y = CK & !(A|B|C|D)`) has the dynamic stage of `dom
 
 There is no input-fall arc, because an input that falls while CK is high leaves the dynamic node discharged. We time a data input in evaluation: CK rises at the standard slew, the input rises 0.5 ns later, CK falls 1.5 ns after the input's ramp, and the input falls once CK is low. The input's fall capacitance is taken on that return, during precharge. A data run returns to precharge at the standard point only, where the fall capacitance is taken. The CK arc starts in precharge with the side state held, and both of its edges are measured in one transient. Its tables keep the slowest side state of the data inputs, which is one input high for CK rising and all inputs high for CK falling, since a precharge then restores the most charge. To keep the run count down, every side state is first simulated at the two opposite corners of the grid (10 ps and 2 fF, 600 ps and 60 fF) and at the standard point, and only the states slowest in delay, transition or supply charge at one of these points run the whole grid. States within 0.1% count as tied, and the first is kept. For `dom_or4_k3` this keeps 2 of the 15 states. On an earlier trial sizing of the cell (a 0.30 um output NMOS), where both were run, every table value came within 0.002% of the slowest of all 15.
 
-Leakage states with CK high are reached by a short transient from precharge, because an operating point may settle with the dynamic node discharged. A state whose power moves by more than 1% between the first and last quarter of its 2 ns window has not reached its operating point, so its transient runs on to 100 us and the last 10 us are averaged, which must move by no more than 1% from the 10 us before. This happens in `doe_nor4_k3`, whose NAND stack node floats once the dynamic node has discharged and charges through the upper NMOS in subthreshold for microseconds. With D and CK high at typ, the 2 ns window gave 21.9 nW, against 387.74 pW after 100 us and 387.74 pW at an operating point started near that state. No state of the other cells moves by more than 0.0001%, so their leakage is that of the 2 ns window.
+Leakage states with CK high are reached by a short transient from precharge, because an operating point may settle with the dynamic node discharged. A state whose power moves by more than 1% between the first and last quarter of its 2 ns window has not reached its operating point, so its transient runs on to 100 us and the last 10 us are averaged, which must move by no more than 1% from the 10 us before. This happens in `doe_nor4_k3`, whose NAND stack node floats once the dynamic node has discharged and charges through the upper NMOS in subthreshold for microseconds. With D and CK high at typ, the 2 ns window gave 15.5 nW, against 378.02 pW over the last 10 us of 100 us, which is the value in the typ library committed at ca006b2 (`tests/cases/char/doe_nor4_k3_leak_follow.sp`, run once with `ngspice -b` after `make char` on the netlist of signoff extract at 8c1ae84, not in CI). In the CI run at 8c1ae84 no leakage state of a cell without a DOE slice moved by more than 0.00003% in its window, so their leakage is that of the 2 ns window.
 
-An input of a DOE gate that is already high when CK rises must discharge the dynamic node before the delayed clock opens the NAND, or Y pulses high. The description lists such inputs against their clock (`setup {CK {A B C D}}`), and each gets a `setup_rising` group to CK with a `rise_constraint` table. The setup is the latest arrival of the input's rising edge (50%) before CK's rising edge (50%) at which Y stays below 10% of VDD, with every other input low and 10 fF on Y. It is negative where the input may arrive after CK, as at the standard slew (about -29 ps at typ on the schematic). In a tiled cell every output timed against the clock is watched, and one that is high in precharge, such as OUT of `row_tap_doe` behind its inverter, must stay above 90% of VDD.
+An input of a DOE gate that is already high when CK rises must discharge the dynamic node before the delayed clock opens the NAND, or Y pulses high. The description lists such inputs against their clock (`setup {CK {A B C D}}`), and each gets a `setup_rising` group to CK with a `rise_constraint` table. The setup is the latest arrival of the input's rising edge (50%) before CK's rising edge (50%) at which Y stays below 10% of VDD, with every other input low and 10 fF on Y. It is negative where the input may arrive after CK, as at the standard slew (-29.87 ps for A at typ in the library committed at ca006b2). In a tiled cell every output timed against the clock is watched, and one that is high in precharge, such as OUT of `row_tap_doe` behind its inverter, must stay above 90% of VDD.
 
 Each point is bisected in one ngspice process, and these processes share the job pool with the other decks. The early end of the bracket has the input settled 50 ps before CK starts to rise and must hold Y low, and the late end starts the input 400 ps after CK has risen and must let Y pulse. Thirteen halvings follow, which leave at most 0.23 ps of the widest bracket (1.87 ns), and the table takes the early end of the last bracket. Every trial runs to 700 ps after the later of the two ramps, where each output must be back within 2% of VDD of its precharged level. char then repeats the bisection on the logged values, so a trial away from the point it asks for, a missing or garbled value, or a bracket end that does not behave fails the cell.
 
-A tiled cell takes the setup tables of its slices at the same corner, under its own pin names, because the bisections of a three-bit array were most of its characterisation time, and bit 0 of `doe_nor4_k3_x3` came within 0.2 ps of the slice when both were run. An input that the cell drives from inside, such as the DOE slice's A behind the domino slice of `row_tap_doe`, gets none.
+A tiled cell takes the setup tables of its slices at the same corner, under its own pin names, because the bisections of a three-bit array were most of its characterisation time, and bit 0 of `doe_nor4_k3_x3` came within 0.2 ps of the slice when both were run, on a tree of the session that built the cell that was never committed; its logs were not kept. An input that the cell drives from inside, such as the DOE slice's A behind the domino slice of `row_tap_doe`, gets none.
 
-The table has input slews of 10, 100 and 600 ps by CK slews of 10, 40 and 250 ps. The setup is nearly straight in the input's slew, so three points span the grid, and it is convex in CK's slew, so interpolation errs on the safe side. On a grid of five input slews and four CK slews (10 to 250 ps) at all three corners on the schematic, the interpolated setup was never more than 0.02 ps below the simulated one and at most 16 ps above it (600 ps input, 100 ps CK, fast). The CK axis stops at 250 ps because the gate fails beyond it however early the input rises. With A high from precharge, Y peaks at 20% of VDD for a 600 ps CK edge at typ and at 18% for a 400 ps edge at fast, so CK has a `max_transition` of 0.25 ns in this cell. OpenSTA checks the setup against CK whether or not CK has `clock : true`, and sign-off reads neither, so CK carries no clock attribute here either. Sign-off does not simulate constraints of a cell with `vectors`, so our own bench checks them. A separate deck with Gear integration and a 0.5 ps step (`tests/cases/char/doe_nor4_k3_setup.sp`, run once with `ngspice -b` on the schematic, not in CI) found the setup of A at typ, 100 ps on A and 40 ps on CK, at -2.718 ps against -2.749 ps from char.
+The table has input slews of 10, 100 and 600 ps by CK slews of 10, 40 and 250 ps. The setup is nearly straight in the input's slew, so three points span the grid, and it is convex in CK's slew, so interpolation errs on the safe side. In a study on the schematic in the session that built the cell, whose decks were not kept, on a grid of five input slews and four CK slews (10 to 250 ps) at all three corners, the interpolated setup was never more than 0.02 ps below the simulated one and at most 16 ps above it (600 ps input, 100 ps CK, fast). The CK axis stops at 250 ps because the gate fails beyond it however early the input rises. In the same study, with A high from precharge, Y peaked at 20% of VDD for a 600 ps CK edge at typ and at 18% for a 400 ps edge at fast, so CK has a `max_transition` of 0.25 ns in this cell. OpenSTA checks the setup against CK whether or not CK has `clock : true`, and sign-off reads neither, so CK carries no clock attribute here either. Sign-off does not simulate constraints of a cell with `vectors`, so our own bench checks them. A separate deck with Gear integration and a 0.5 ps step (`tests/cases/char/doe_nor4_k3_setup.sp`, run once with `ngspice -b` on the schematic, not in CI) found the setup of A at typ, 100 ps on A and 40 ps on CK, at -2.718 ps against -2.749 ps from char.
 
 The Verilog model of a cell carries one specify path per arc, with the rise and fall delays at the standard point from the typ Liberty. An arc timed one way only, such as a data input of a domino or DOE gate, gives its one delay both ways. Setup stays out of the specify block, because sign-off asks for none there. A tiled cell is modelled in one module with its own paths rather than by instances of its slices. Its static outputs are the functions of its slices, and each dynamic slice in it keeps a held node of its own (`X0_dynamic`), as described under Sizing and models of dynamic gates.
 
