@@ -116,7 +116,14 @@ proc ::lineslice::cells::sizing_record {cell path parts {key ""}} {
     if {![file exists $path]} {
         error "$cell: no sizing record $path; the sizing search (gen -size) is not built yet"
     }
+    # The record's own namespace variable, declared first, so that a global "sizing"
+    # cannot take the record's value instead.
+    namespace eval ::lineslice::cells::record {variable sizing}
     namespace eval ::lineslice::cells::record [list source $path]
+    if {![info exists ::lineslice::cells::record::sizing]} {
+        namespace delete ::lineslice::cells::record
+        error "$cell: sizing record $path sets no sizing"
+    }
     set sizing [set ::lineslice::cells::record::sizing]
     namespace delete ::lineslice::cells::record
     foreach part $parts {

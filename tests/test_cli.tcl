@@ -130,18 +130,38 @@ test "pair placer takes the inverter as it is" {
 }
 
 test "pair placer refuses unequal gate lengths, either way" {
-    expect_error {::lineslice::place::pair_devices [pair_variant {MP l 0.20}]} "inv_1: pair placer needs the same l on both devices"
-    expect_error {::lineslice::place::pair_devices [pair_variant {MN l 0.20}]} "inv_1: pair placer needs the same l on both devices"
+    expect_error {::lineslice::place::pair_devices [pair_variant {MP l 0.20}]} "inv_1: device MP l is 0.20; the pair placer draws one straight gate, at MN's 0.13 um"
+    expect_error {::lineslice::place::pair_devices [pair_variant {MN l 0.20}]} "inv_1: device MP l is 0.13; the pair placer draws one straight gate, at MN's 0.20 um"
 }
 
 test "pair placer refuses a source or bulk off its rail" {
-    expect_error {::lineslice::place::pair_devices [pair_variant {MN source FOOT}]} "inv_1: pair placer ties the nmos source and bulk to VSS"
-    expect_error {::lineslice::place::pair_devices [pair_variant {MP bulk VSS}]} "inv_1: pair placer ties the pmos source and bulk to VDD"
+    expect_error {::lineslice::place::pair_devices [pair_variant {MN source FOOT}]} "inv_1: device MN source is FOOT; the pair placer draws it on VSS"
+    expect_error {::lineslice::place::pair_devices [pair_variant {MP bulk VSS}]} "inv_1: device MP bulk is VSS; the pair placer draws it on VDD"
 }
 
-test "pair placer refuses split gates or drains" {
-    expect_error {::lineslice::place::pair_devices [pair_variant {MP gate B}]} "inv_1: pair placer needs the same gate on both devices"
-    expect_error {::lineslice::place::pair_devices [pair_variant {MN drain Z}]} "inv_1: pair placer needs the same drain on both devices"
+test "pair placer refuses a gate off A or a drain off Y" {
+    expect_error {::lineslice::place::pair_devices [pair_variant {MP gate B}]} "inv_1: device MP gate is B; the pair placer draws it on A"
+    expect_error {::lineslice::place::pair_devices [pair_variant {MN drain Z}]} "inv_1: device MN drain is Z; the pair placer draws it on Y"
+}
+
+test "pair placer refuses a device key it does not draw, and a missing one" {
+    expect_error {::lineslice::place::pair_devices [pair_variant {MN nf 2}]} "inv_1: device MN has nf, which the pair placer does not draw"
+    set topology [pair_variant {}]
+    dict unset topology devices MP w
+    expect_error {::lineslice::place::pair_devices $topology} "inv_1: device MP has no w"
+}
+
+test "pair placer refuses a port it does not draw, and a missing one" {
+    set topology [pair_variant {}]
+    dict set topology ports B {class input use signal}
+    expect_error {::lineslice::place::pair_devices $topology} "inv_1: port B is not one the pair placer draws"
+    set topology [pair_variant {}]
+    dict unset topology ports Y
+    expect_error {::lineslice::place::pair_devices $topology} "inv_1: the pair placer draws port Y, which the topology lacks"
+}
+
+test "pair placer refuses two devices of one type" {
+    expect_error {::lineslice::place::pair_devices [pair_variant {MP type nmos}]} "inv_1: pair placer takes exactly one NMOS and one PMOS"
 }
 
 test "pair placer refuses a third device" {
@@ -158,6 +178,44 @@ test "slice widths in columns" {
     expect_equal [::lineslice::template::columns_of doe_nor 4] 26
     expect_equal [::lineslice::template::columns_of doe_nor 16] 39
     expect_error {::lineslice::template::columns_of nokit_family} "no slice width for family 'nokit_family'*"
+}
+
+# arrays and rows place only slices drawn from their topology, refused before Magic is used
+test "array and row refuse a slice that gen has not drawn" {
+    file delete -force $::lineslice::build
+    expect_error {lineslice array inv_1 -bits 3} "lineslice: array inv_1: inv_1 is not built; run gen first"
+    expect_error {lineslice row row_nokit tap_end inv_1 tap_end} "lineslice: row row_nokit: tap_end is not built; run gen first"
+}
+
+test "array and row refuse a slice drawn from another device list" {
+    set topology [pair_variant {MN w 0.50}]
+    ::lineslice::netlist::write_file [::lineslice::build_path spice inv_1.spice] [::lineslice::netlist::spice $topology]
+    expect_error {lineslice array inv_1 -bits 3} "lineslice: array inv_1: inv_1 was drawn from another device list than its topology gives now; run gen again"
+    ::lineslice::netlist::write_file [::lineslice::build_path spice tap_end.spice] [::lineslice::netlist::spice [::lineslice::cells::tap_end {}]]
+    expect_error {lineslice row row_nokit tap_end inv_1 tap_end} "lineslice: row row_nokit: inv_1 was drawn from another device list*"
+}
+
+test "array and row refuse a cell without the tracks and rails that abut" {
+    set topology [::lineslice::cells::inv {}]
+    dict set topology cell nokit_untracked
+    dict unset topology ports CK2
+    dict set ::lineslice::arrays nokit_untracked $topology
+    expect_error {lineslice array nokit_untracked -bits 3} "lineslice: array nokit_untracked: nokit_untracked has no port CK2, which abutment joins"
+    dict unset ::lineslice::arrays nokit_untracked
+}
+
+test "row refuses a slice that carries no data track" {
+    set topology [::lineslice::cells::inv {}]
+    dict set topology cell nokit_nodata
+    dict unset topology ports A
+    dict set ::lineslice::arrays nokit_nodata $topology
+    expect_error {lineslice row row_nokit tap_end nokit_nodata} "lineslice: row row_nokit: nokit_nodata carries no data track, as A to Y or as D"
+    set topology [::lineslice::cells::tap_end {}]
+    dict set topology cell nokit_tapout
+    dict set topology ports Y {class output use signal}
+    dict set ::lineslice::arrays nokit_tapout $topology
+    expect_error {lineslice row row_nokit nokit_tapout inv_1} "lineslice: row row_nokit: nokit_tapout carries no data track*"
+    set ::lineslice::arrays [dict remove $::lineslice::arrays nokit_nodata nokit_tapout]
 }
 
 file delete -force $::lineslice::build

@@ -16,6 +16,7 @@ proc ::lineslice::array {args} {
         fail "array $cell: bits '$bits' out of range; allowed: 2 to 16"
     }
     set slice [topology_of $cell]
+    confirm_placed "array $cell" $cell $slice
     set height $template::height
     set width [cell_width $slice]
     if {[dict exists $slice height] && [dict get $slice height] != $height} {
@@ -92,6 +93,11 @@ proc ::lineslice::row {args} {
         if {[dict get $slice family] eq "array"} {
             fail "row $name: $cell is tiled already; rows take slices"
         }
+        set ports [dict keys [dict get $slice ports]]
+        if {!("A" in $ports && "Y" in $ports) && !("D" in $ports && "Y" ni $ports)} {
+            fail "row $name: $cell carries no data track, as A to Y or as D"
+        }
+        confirm_placed "row $name" $cell $slice
         set width [cell_width $slice]
         lappend placements [list $cell $x 0 R0]
         lappend slices [list $slice $x $width]
@@ -195,6 +201,30 @@ proc ::lineslice::row {args} {
     }
     build_tiled $name $placements $ports $instances $labels $total $height
     return $name
+}
+
+# A cell that an array or row places must have the tracks and rails that abutment joins,
+# and a slice must have been drawn from the device list that its topology gives now. A
+# tiled cell's slices were confirmed when it was built.
+proc ::lineslice::confirm_placed {command cell topology} {
+    foreach port {CK1 CK2 CK3 VDD VSS} {
+        if {![dict exists $topology ports $port]} {
+            fail "$command: $cell has no port $port, which abutment joins"
+        }
+    }
+    if {[dict exists $topology instances]} {
+        return
+    }
+    set path [file join $::lineslice::build spice $cell.spice]
+    if {![file exists $path]} {
+        fail "$command: $cell is not built; run gen first"
+    }
+    set channel [open $path]
+    set drawn [read $channel]
+    close $channel
+    if {$drawn ne [netlist::spice $topology]} {
+        fail "$command: $cell was drawn from another device list than its topology gives now; run gen again"
+    }
 }
 
 proc ::lineslice::cell_width {topology} {

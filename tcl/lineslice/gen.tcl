@@ -66,10 +66,11 @@ proc ::lineslice::slice_width {topology} {
 proc ::lineslice::draw_slice {topology} {
     set cell [dict get $topology cell]
     set width [slice_width $topology]
-    set validate place::[dict get $topology placer]_devices
-    if {[info commands $validate] ne ""} {
-        $validate $topology
+    set placer [dict get $topology placer]
+    if {[info commands place::${placer}_devices] eq ""} {
+        error "$cell: placer '$placer' has no check of its device list"
     }
+    place::${placer}_devices $topology
 
     # an older layout on the search path would be loaded and drawn over, and must not
     # outlive a failed run either

@@ -4,32 +4,87 @@ namespace eval ::lineslice::place {
     namespace path {::lineslice::draw ::lineslice::frame ::lineslice::template}
 }
 
-proc ::lineslice::place::device_of {topology type} {
-    dict for {name device} [dict get $topology devices] {
-        if {[dict get $device type] eq $type} {
-            return $device
-        }
-    }
-    error "[dict get $topology cell]: no $type device"
+namespace eval ::lineslice::place {
+    # the keys of a device, all written to the schematic and all drawn
+    variable device_keys {type drain gate source bulk w l}
+    variable rails {nmos VSS pmos VDD}
 }
 
-# The pair the placer can draw: one straight gate, one drain, sources on the rails
-proc ::lineslice::place::pair_devices {topology} {
+# A device's keys, type and bulk, and each terminal that expected names: one of a list
+# of nets, or for w and l a value or a {least greatest} range in um
+proc ::lineslice::place::confirm {topology placer name expected} {
+    variable device_keys
+    variable rails
     set cell [dict get $topology cell]
-    set nmos [device_of $topology nmos]
-    set pmos [device_of $topology pmos]
-    if {[dict size [dict get $topology devices]] != 2} {
+    set device [dict get $topology devices $name]
+    foreach key [dict keys $device] {
+        if {$key ni $device_keys} {
+            error "$cell: device $name has $key, which the $placer placer does not draw"
+        }
+    }
+    foreach key $device_keys {
+        if {![dict exists $device $key]} {
+            error "$cell: device $name has no $key"
+        }
+    }
+    set type [dict get $device type]
+    if {![dict exists $rails $type]} {
+        error "$cell: device $name type is $type; the $placer placer draws nmos and pmos"
+    }
+    dict set expected bulk [dict get $rails $type]
+    dict for {terminal allowed} $expected {
+        set value [dict get $device $terminal]
+        if {$terminal in {w l}} {
+            lassign $allowed least greatest
+            if {$greatest eq ""} {
+                set greatest $least
+            }
+            if {![string is double -strict $value] || $value < $least - 1e-9 || $value > $greatest + 1e-9} {
+                set drawn [expr {$least == $greatest ? "$least um" : "$least to $greatest um"}]
+                error "$cell: device $name $terminal is $value; the $placer placer draws $drawn"
+            }
+        } elseif {$value ni $allowed} {
+            error "$cell: device $name $terminal is $value; the $placer placer draws it on [join $allowed { or }]"
+        }
+    }
+}
+
+# The ports a placer draws, exactly: the template's and its own
+proc ::lineslice::place::confirm_ports {topology placer ports} {
+    set cell [dict get $topology cell]
+    foreach port [dict keys [dict get $topology ports]] {
+        if {$port ni $ports} {
+            error "$cell: port $port is not one the $placer placer draws"
+        }
+    }
+    foreach port $ports {
+        if {![dict exists $topology ports $port]} {
+            error "$cell: the $placer placer draws port $port, which the topology lacks"
+        }
+    }
+}
+
+# The pair the placer can draw: one straight gate on A, one drain on Y, sources on the rails
+proc ::lineslice::place::pair_devices {topology} {
+    variable rails
+    set cell [dict get $topology cell]
+    confirm_ports $topology pair {A Y CK1 CK2 CK3 VDD VSS}
+    set by_type [dict create]
+    dict for {name device} [dict get $topology devices] {
+        dict lappend by_type [expr {[dict exists $device type] ? [dict get $device type] : ""}] $name
+    }
+    if {[dict size [dict get $topology devices]] != 2 || ![dict exists $by_type nmos] || ![dict exists $by_type pmos]} {
         error "$cell: pair placer takes exactly one NMOS and one PMOS"
     }
-    foreach terminal {gate drain l} {
-        if {[dict get $pmos $terminal] ne [dict get $nmos $terminal]} {
-            error "$cell: pair placer needs the same $terminal on both devices"
-        }
+    set n [dict get $by_type nmos]
+    set p [dict get $by_type pmos]
+    foreach name [list $n $p] {
+        confirm $topology pair $name [list gate A drain Y source [dict get $rails [dict get $topology devices $name type]]]
     }
-    foreach {device rail} [list $nmos VSS $pmos VDD] {
-        if {[dict get $device source] ne $rail || [dict get $device bulk] ne $rail} {
-            error "$cell: pair placer ties the [dict get $device type] source and bulk to $rail"
-        }
+    set nmos [dict get $topology devices $n]
+    set pmos [dict get $topology devices $p]
+    if {[dict get $pmos l] != [dict get $nmos l]} {
+        error "$cell: device $p l is [dict get $pmos l]; the pair placer draws one straight gate, at $n's [dict get $nmos l] um"
     }
     set wn [dict get $nmos w]
     set wp [dict get $pmos w]
@@ -40,6 +95,15 @@ proc ::lineslice::place::pair_devices {topology} {
         error "$cell: pair placer fits NMOS up to 0.86 um and PMOS up to 1.20 um"
     }
     return [list $nmos $pmos]
+}
+
+# The tap slice holds ties and feedthroughs only
+proc ::lineslice::place::tap_devices {topology} {
+    set cell [dict get $topology cell]
+    confirm_ports $topology tap {D CK1 CK2 CK3 VDD VSS}
+    foreach name [dict keys [dict get $topology devices]] {
+        error "$cell: device $name is not drawn; the tap placer draws no devices"
+    }
 }
 
 # One NMOS under one PMOS on a straight gate. The source contacts sit on the first input

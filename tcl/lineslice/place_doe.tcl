@@ -21,51 +21,51 @@ proc ::lineslice::place::doe_devices {topology roles} {
     set cell [dict get $topology cell]
     set devices [dict get $topology devices]
     foreach role {feedback_nmos feedback_pmos ck_inverted_nmos ck_inverted_pmos ck_delayed_nmos ck_delayed_pmos} {
-        if {![dict exists $roles $role] || [llength [dict get $roles $role]] != 1} {
-            error "$cell: the DOE stage draws one $role device"
+        if {![dict exists $roles $role]} {
+            error "$cell: the DOE stage finds no $role device"
+        }
+        if {[llength [dict get $roles $role]] != 1} {
+            error "$cell: the DOE stage draws one $role device, not [join [dict get $roles $role] {, }]"
         }
     }
     foreach role {nand_nmos nand_pmos} {
-        if {![dict exists $roles $role] || [llength [dict get $roles $role]] != 2} {
-            error "$cell: the DOE stage draws two $role devices"
+        set names [expr {[dict exists $roles $role] ? [dict get $roles $role] : {}}]
+        if {[llength $names] != 2} {
+            error "$cell: the DOE stage draws two $role devices, not [expr {[llength $names] ? [join $names {, }] : "none"}]"
         }
     }
-    set expected {
+    dict for {role nets} {
         feedback_nmos {dynamic VSS} feedback_pmos {dynamic VDD}
         ck_inverted_nmos {CK VSS} ck_inverted_pmos {CK VDD}
         ck_delayed_nmos {ck_inverted VSS} ck_delayed_pmos {ck_inverted VDD}
-    }
-    dict for {role nets} $expected {
-        set device [dict get $devices [dict get $roles $role]]
-        if {[list [dict get $device gate] [dict get $device source]] ne $nets} {
-            error "$cell: the DOE stage needs [dict get $roles $role] with gate and source $nets"
-        }
+    } {
+        lassign $nets gate source
+        confirm $topology domino [dict get $roles $role] [list gate $gate source $source]
     }
 
     # NAND: one NMOS on the dynamic node, one on the delayed clock, in series from VSS to nand
     set stack {}
     foreach name [dict get $roles nand_nmos] {
+        confirm $topology domino $name {gate {dynamic ck_delayed}}
         set device [dict get $devices $name]
-        set gate [dict get $device gate]
-        set outer [expr {[dict get $device drain] eq "nand_stack" ? [dict get $device source] : [dict get $device drain]}]
-        if {$gate ni {dynamic ck_delayed} || $outer ni {VSS nand}} {
-            error "$cell: NAND device $name is not on the dynamic node or the delayed clock between VSS and nand"
+        set terminal [expr {[dict get $device drain] eq "nand_stack" ? "source" : "drain"}]
+        set outer [dict get $device $terminal]
+        if {$outer ni {VSS nand}} {
+            error "$cell: device $name $terminal is $outer; the DOE stage draws the NAND stack from VSS to nand"
         }
-        dict set stack $gate [list $name $outer]
+        dict set stack [dict get $device gate] [list $name $outer]
     }
     if {[dict size $stack] != 2 || [lindex [dict get $stack dynamic] 1] eq [lindex [dict get $stack ck_delayed] 1]} {
         error "$cell: the NAND's NMOS do not form one stack from VSS to nand with one input each"
     }
     set pull_ups {}
     foreach name [dict get $roles nand_pmos] {
-        set device [dict get $devices $name]
-        dict set pull_ups [dict get $device gate] $name
-        if {[dict get $device source] ne "VDD"} {
-            error "$cell: NAND device $name does not pull nand up from VDD"
+        confirm $topology domino $name {gate {dynamic ck_delayed} source VDD}
+        set gate [dict get $devices $name gate]
+        if {[dict exists $pull_ups $gate]} {
+            error "$cell: device $name gate is $gate, as is [dict get $pull_ups $gate]'s; the DOE stage draws one NAND PMOS on each input"
         }
-    }
-    if {[lsort [dict keys $pull_ups]] ne {ck_delayed dynamic}} {
-        error "$cell: the NAND's PMOS are not on the dynamic node and the delayed clock"
+        dict set pull_ups $gate $name
     }
 
     # widths the islands can hold
@@ -112,7 +112,7 @@ proc ::lineslice::place::doe_stage {topology layout width context} {
     set roles [dict get $layout roles]
     set nand [doe_devices $topology $roles]
     set pitch $::lineslice::template::stack_gate_pitch
-    set half_gate 0.065
+    set half_gate [expr {$::lineslice::place::domino_gate_length / 2.0}]
     set pb $domino_pmos_bottom
     set nb $doe_nmos_bottom
     lassign $domino_bus_y bus_low bus_high

@@ -8,6 +8,7 @@ namespace eval ::lineslice::place {
     variable domino_first_gate 1.84
     variable domino_pin_offset 0.145
     variable domino_max_fanin 5
+    variable domino_gate_length 0.13
 
     # heights: dynamic bus under the strip's drains, foot bus over its sources, input pads
     # above that, and the gap bus under the PMOS
@@ -24,81 +25,132 @@ proc ::lineslice::place::domino_devices {topology} {
     variable domino_max_fanin
     variable domino_strip_bottom
     variable domino_strip_top
+    variable domino_gate_length
     set cell [dict get $topology cell]
     set fanin [dict get $topology fanin]
     if {$fanin < 2 || $fanin > $domino_max_fanin} {
         error "$cell: the domino placer routes 2 to $domino_max_fanin inputs so far"
     }
-
-    # roles by the diffusion nets, so a fault that moves a gate keeps its device
-    set foot_edges {}
-    set pulldown_edges {}
-    set strip_width ""
-    set roles [dict create]
     set doe [expr {[dict get $topology family] eq "doe_nor"}]
-    dict for {name device} [dict get $topology devices] {
+    set devices [dict get $topology devices]
+
+    # data inputs are the signal inputs; the placer draws their pins, CK's stub and Y
+    set inputs {}
+    dict for {port info} [dict get $topology ports] {
+        if {[dict get $info class] eq "input" && [dict get $info use] eq "signal"} {
+            lappend inputs $port
+        }
+    }
+    confirm_ports $topology domino [concat $inputs {CK Y CK1 CK2 CK3 VDD VSS}]
+    if {[llength $inputs] != $fanin} {
+        error "$cell: the domino placer draws $fanin data inputs, not [llength $inputs]"
+    }
+
+    # roles by type and drain, so a fault that moves a gate keeps its device
+    set roles [dict create]
+    dict for {name device} $devices {
+        confirm $topology domino $name [list l $domino_gate_length]
         set type [dict get $device type]
         set drain [dict get $device drain]
-        set source [dict get $device source]
         set role ""
-        if {$type eq "nmos" && $source eq "VSS" && $drain eq "foot"} {
+        if {$type eq "nmos" && $drain eq "foot"} {
             set role foot
-            lappend foot_edges [list $name $drain $source]
-        } elseif {$type eq "nmos" && $drain eq "dynamic" && $source eq "foot"} {
+        } elseif {$type eq "nmos" && $drain eq "dynamic"} {
             set role pulldown
-            lappend pulldown_edges [list $name $drain $source]
-        } elseif {$type eq "pmos" && $drain eq "dynamic" && [dict get $device gate] eq "CK"} {
-            set role precharge
         } elseif {$type eq "pmos" && $drain eq "dynamic"} {
-            set role keeper
+            set role [expr {[dict get $device gate] eq "CK" ? "precharge" : "keeper"}]
         } elseif {$drain eq "Y"} {
             set role output_$type
         } elseif {$doe && $drain in {feedback ck_inverted ck_delayed}} {
             set role ${drain}_$type
-        } elseif {$doe && $type eq "nmos" && "nand_stack" in [list $drain $source]} {
+        } elseif {$doe && $type eq "nmos" && "nand_stack" in [list $drain [dict get $device source]]} {
             set role nand_nmos
         } elseif {$doe && $type eq "pmos" && $drain eq "nand"} {
             set role nand_pmos
         } else {
-            error "$cell: the domino placer has no place for device $name"
+            error "$cell: the domino placer has no place for device $name ($type, drain $drain)"
         }
-        if {$role in {foot pulldown}} {
-            if {$strip_width eq ""} {
-                set strip_width [dict get $device w]
-            } elseif {[dict get $device w] != $strip_width} {
-                error "$cell: the domino placer needs one width for the foot and the pull-down"
-            }
-        }
-        if {$role ne "pulldown"} {
-            dict lappend roles $role $name
-        }
+        dict lappend roles $role $name
     }
-    foreach role {foot precharge keeper output_nmos output_pmos} {
+    foreach role {foot pulldown precharge keeper output_nmos output_pmos} {
         if {![dict exists $roles $role]} {
             error "$cell: the domino placer finds no $role device"
         }
     }
     foreach role {precharge keeper output_nmos} {
         if {[llength [dict get $roles $role]] != 1} {
-            error "$cell: the domino placer draws one $role finger"
+            error "$cell: the domino placer draws one $role finger, not [join [dict get $roles $role] {, }]"
         }
     }
     if {[llength [dict get $roles output_pmos]] > 2} {
         error "$cell: the domino placer draws one or two output_pmos fingers"
     }
+
+    # the nets each role's device is drawn on, past its drain
+    set output_gate [expr {$doe ? "nand" : "dynamic"}]
+    foreach {role expected} [list \
+            foot {source VSS} pulldown {source foot} precharge {source VDD} keeper {source VDD} \
+            output_nmos [list source VSS gate $output_gate] output_pmos [list source VDD gate $output_gate]] {
+        foreach name [dict get $roles $role] {
+            confirm $topology domino $name $expected
+        }
+    }
+
+    # one pull-down an input, the first input A, which comes down from the data track
+    set seen [dict create]
+    foreach name [dict get $roles pulldown] {
+        set gate [dict get $devices $name gate]
+        if {$gate ni $inputs} {
+            error "$cell: device $name gate is $gate; the domino placer draws a pull-down on a data input"
+        }
+        if {[dict exists $seen $gate]} {
+            error "$cell: device $name gate is $gate, which drives [dict get $seen $gate] already; the domino placer draws one pull-down an input"
+        }
+        dict set seen $gate $name
+    }
+    if {"A" ni $inputs} {
+        error "$cell: the domino placer takes the first input on the data track, as A, and finds no port A"
+    }
+
+    # The keeper's gate is Y, the feedback inverter's output in a DOE gate, or a net that
+    # no other terminal and no port shares (the planted fault), which gets a pad alone.
+    set keeper [dict get $roles keeper]
+    set keeper_gate [dict get $devices $keeper gate]
+    set uses 0
+    dict for {name device} $devices {
+        foreach terminal {drain gate source bulk} {
+            incr uses [expr {[dict get $device $terminal] eq $keeper_gate}]
+        }
+    }
+    set own [expr {$uses == 1 && ![dict exists $topology ports $keeper_gate]}]
+    if {$doe && $keeper_gate ne "feedback"} {
+        error "$cell: device $keeper gate is $keeper_gate; the domino placer draws it on feedback"
+    } elseif {!$doe && $keeper_gate ne "Y" && !$own} {
+        error "$cell: device $keeper gate is $keeper_gate; the domino placer draws it on Y or on a net of its own"
+    }
+
     if {$doe} {
         doe_devices $topology $roles
     }
+
+    # widths
     set room [expr {$domino_strip_top - $domino_strip_bottom}]
-    if {$strip_width != $room} {
-        error "$cell: the domino placer draws the NMOS strip [format %.2f $room] um wide, not $strip_width"
+    foreach name [concat [dict get $roles foot] [dict get $roles pulldown]] {
+        if {[dict get $devices $name w] != [dict get $devices [lindex [dict get $roles foot] 0] w]} {
+            error "$cell: the domino placer needs one width for the foot and the pull-down"
+        }
+    }
+    foreach name [concat [dict get $roles foot] [dict get $roles pulldown]] {
+        if {[dict get $devices $name w] != $room} {
+            error "$cell: the domino placer draws the NMOS strip [format %.2f $room] um wide, not [dict get $devices $name w]"
+        }
     }
     set width_of [lambda_width $topology]
     if {[{*}$width_of [dict get $roles precharge]] != 0.30} {
         error "$cell: the domino placer draws the precharge device 0.30 um wide"
     }
-    set keeper [{*}$width_of [dict get $roles keeper]]
-    if {$keeper < 0.30 || $keeper > 0.60} {
+    set keeper_w [{*}$width_of $keeper]
+    if {$keeper_w < 0.30 || $keeper_w > 0.60} {
         error "$cell: the domino placer draws keepers from 0.30 to 0.60 um wide, so far"
     }
     set output_n [{*}$width_of [dict get $roles output_nmos]]
@@ -113,6 +165,8 @@ proc ::lineslice::place::domino_devices {topology} {
     }
 
     # the foot fingers from the end that leaves the foot net next to the pull-down
+    set foot_edges [lmap name [dict get $roles foot] {list $name foot VSS}]
+    set pulldown_edges [lmap name [dict get $roles pulldown] {list $name dynamic foot}]
     set fingers [llength [dict get $roles foot]]
     set foot_path [lindex [::lineslice::euler::paths $foot_edges -start [expr {$fingers % 2 ? "VSS" : "foot"}]] 0]
     set pulldown_path [::lineslice::euler::paths $pulldown_edges -start foot]
@@ -120,6 +174,19 @@ proc ::lineslice::place::domino_devices {topology} {
         error "$cell: the NMOS strip has no single path from VSS through the foot"
     }
     set path [concat [lrange $foot_path 0 end-1] [lindex $pulldown_path 0]]
+    set first_input [dict get $devices [lindex $path [expr {2 * $fingers + 1}]] gate]
+    if {$first_input ne "A"} {
+        error "$cell: the first input of the strip is $first_input, not A"
+    }
+
+    # foot fingers all on CK, or all on the first input (the planted fault), by a poly bridge
+    set first_foot [lindex [dict get $roles foot] 0]
+    foreach name [dict get $roles foot] {
+        confirm $topology domino $name [list gate [list CK A]]
+        if {[dict get $devices $name gate] ne [dict get $devices $first_foot gate]} {
+            error "$cell: device $name gate is [dict get $devices $name gate]; the domino placer draws every foot finger on $first_foot's [dict get $devices $first_foot gate]"
+        }
+    }
     return [dict create path $path roles $roles fingers $fingers]
 }
 
@@ -141,6 +208,7 @@ proc ::lineslice::place::domino {topology width} {
     variable domino_pmos_bottom
     variable domino_output_bottom
     variable domino_tab_top
+    variable domino_gate_length
 
     set layout [domino_devices $topology]
     set path [dict get $layout path]
@@ -149,7 +217,7 @@ proc ::lineslice::place::domino {topology width} {
     set devices [dict get $topology devices]
     set cell [dict get $topology cell]
     set pitch $::lineslice::template::stack_gate_pitch
-    set half_gate 0.065
+    set half_gate [expr {$domino_gate_length / 2.0}]
     set nb $domino_strip_bottom
     set nt $domino_strip_top
     set pb $domino_pmos_bottom
@@ -226,9 +294,6 @@ proc ::lineslice::place::domino {topology width} {
         pad_contact $pin_x $domino_pad_y
         via via1 $pin_x $domino_pad_y
         if {$input_index == 0} {
-            if {$gate ne "A"} {
-                error "$cell: the first input of the strip is $gate, not A"
-            }
             # A comes down from the data track
             rect metal2 [expr {$pin_x - 0.10}] [expr {$domino_pad_y - 0.145}] [expr {$pin_x + 0.10}] [expr {$data_y + 0.15}]
             via via2 $pin_x $data_y
@@ -249,7 +314,6 @@ proc ::lineslice::place::domino {topology width} {
     # to the first input, a poly bridge under the strip joins them to its gate
     set jog_low [expr {$nt + 0.36}]
     set foot_gate [dict get $devices [lindex $path 1] gate]
-    set input_gate [dict get $devices [lindex $path [expr {2 * $fingers + 1}]] gate]
     set last_foot [expr {$x0 + ($fingers - 1) * $pitch}]
     if {$foot_gate eq "CK"} {
         for {set k 0} {$k < $fingers} {incr k} {
@@ -257,7 +321,7 @@ proc ::lineslice::place::domino {topology width} {
             rect poly [expr {$x - $half_gate}] $poly_bottom [expr {$x + $half_gate}] $jog_low
         }
         set jog_right [expr {$last_foot + $half_gate}]
-    } elseif {$foot_gate eq $input_gate} {
+    } else {
         set bridge_low [expr {$poly_bottom - 0.02}]
         for {set k 0} {$k < $fingers} {incr k} {
             set x [expr {$x0 + $k * $pitch}]
@@ -265,13 +329,6 @@ proc ::lineslice::place::domino {topology width} {
         }
         rect poly [expr {$x0 - $half_gate}] $bridge_low [expr {$x0 + $fingers * $pitch + $half_gate}] [expr {$bridge_low + 0.13}]
         set jog_right [expr {$x0 + $half_gate}]
-    } else {
-        error "$cell: the domino placer ties the foot's gate to CK or to the first input"
-    }
-    foreach device [dict get $roles foot] {
-        if {[dict get $devices $device gate] ne $foot_gate} {
-            error "$cell: the foot fingers have different gates"
-        }
     }
 
     # CK: stub under the three tracks, to a pad on the jog left of the strip

@@ -118,19 +118,12 @@ test "a pull-down a grid step wider than the strip is refused" {
     expect_error {::lineslice::draw_slice [domino 4 K3 {MB w 0.745}]} "dom_or4_k3: the domino placer needs one width for the foot and the pull-down"
 }
 
-test "a foot on the first input and a keeper on a net of its own are drawn" {
-    set topology [domino 4 K3 {MFOOT1 gate A MFOOT2 gate A MFOOT3 gate A MKEEP gate keeper_gate}]
-    dict set topology cell dom_or4_k3_faulted
-    ::lineslice::draw_slice $topology
-    expect_equal [saved dom_or4_k3_faulted] 1
-}
-
 test "a foot on an input that is not the first is refused" {
-    expect_error {::lineslice::draw_slice [domino 4 K3 {MFOOT1 gate C MFOOT2 gate C MFOOT3 gate C}]} "dom_or4_k3: the domino placer ties the foot's gate to CK or to the first input"
+    expect_error {::lineslice::draw_slice [domino 4 K3 {MFOOT1 gate C MFOOT2 gate C MFOOT3 gate C}]} "dom_or4_k3: device MFOOT1 gate is C; the domino placer draws it on CK or A"
 }
 
 test "foot fingers on different gates are refused" {
-    expect_error {::lineslice::draw_slice [domino 4 K3 {MFOOT2 gate A}]} "dom_or4_k3: the foot fingers have different gates"
+    expect_error {::lineslice::draw_slice [domino 4 K3 {MFOOT2 gate A}]} "dom_or4_k3: device MFOOT2 gate is A; the domino placer draws every foot finger on MFOOT1's CK"
 }
 
 test "an output PMOS finger a grid step wider than the placer fits is refused" {
@@ -166,13 +159,6 @@ foreach fanin {2 5} {
     }
 }
 
-test "a NAND with its inputs swapped is drawn with the stack turned round" {
-    set topology [doe 4 {MNNT1 gate dynamic MNNB1 gate ck_delayed}]
-    dict set topology cell doe_nor4_k3_swapped
-    ::lineslice::draw_slice $topology
-    expect_equal [saved doe_nor4_k3_swapped] 1
-}
-
 test "a NAND with both NMOS on the dynamic node is refused" {
     expect_error {::lineslice::draw_slice [doe 4 {MNNT1 gate dynamic}]} "doe_nor4_k3: the NAND's NMOS do not form one stack from VSS to nand with one input each"
 }
@@ -188,7 +174,7 @@ test "NAND NMOS of two widths are refused" {
 test "a second feedback inverter finger is refused" {
     set topology [doe 4]
     dict set topology devices MNFB2 [dict get $topology devices MNFB1]
-    expect_error {::lineslice::draw_slice $topology} "doe_nor4_k3: the DOE stage draws one feedback_nmos device"
+    expect_error {::lineslice::draw_slice $topology} "doe_nor4_k3: the DOE stage draws one feedback_nmos device, not MNFB1, MNFB2"
 }
 
 test "DOE fan-in 17 and keeper K6 are refused before drawing" {
@@ -198,4 +184,51 @@ test "DOE fan-in 17 and keeper K6 are refused before drawing" {
 }
 
 file delete -force $::lineslice::build
+
+# Changed topologies of tests/cases/gen. A refused one writes nothing. A drawn one must
+# match its schematic in signoff extract, which also holds each size within 1%, and its
+# extracted netlist must hold the device that the case changed.
+source [file join $::lineslice::root tests gen_case.tcl]
+set ::lineslice::build [file join $::lineslice::root build gen_cases]
+file delete -force $::lineslice::build
+
+proc extracted_device {cell type diffusion1 gate diffusion2 bulk w} {
+    set path [file join $::lineslice::root build extracted $cell.spice]
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach line $lines {
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sg13_lv_(\S+) .* w=([0-9.]+)u } $line -> d g s b t width]} {
+            continue
+        }
+        set ends [expr {([string match $diffusion1 $d] && [string match $diffusion2 $s]) ||
+            ([string match $diffusion1 $s] && [string match $diffusion2 $d])}]
+        if {$t eq $type && $ends && [string match $gate $g] && $b eq $bulk && abs($width - $w) < 1e-6} {
+            return 1
+        }
+    }
+    return 0
+}
+
+foreach path [::gen_case::paths] {
+    set case [::gen_case::read $path]
+    set name [file rootname [file tail $path]]
+    if {[dict exists $case refused]} {
+        test "gen case $name is refused" {
+            expect_error {::lineslice::draw_slice [::gen_case::topology $path]} "$name: [dict get $case refused]"
+            expect_equal [saved $name] 0
+        }
+    } else {
+        test "gen case $name is drawn and matches its schematic" {
+            set topology [::gen_case::topology $path]
+            ::lineslice::draw_slice $topology
+            ::lineslice::netlist::write_file [::lineslice::build_path spice $name.spice] [::lineslice::netlist::spice $topology]
+            cd $::lineslice::root
+            file delete -force {*}[glob -nocomplain [file join build extracted $name.*]]
+            exec signoff extract tests/cases/gen/drawn.toml $name
+            expect_equal [extracted_device $name {*}[dict get $case drawn]] 1
+        }
+    }
+}
+
 summary

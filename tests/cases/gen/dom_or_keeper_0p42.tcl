@@ -1,0 +1,4 @@
+# a wider keeper, inside the placer's range
+family dom_or
+changes {MKEEP w 0.42}
+drawn {pmos dynamic Y VDD VDD 0.42}

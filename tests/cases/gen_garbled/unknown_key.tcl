@@ -1,0 +1,5 @@
+# a key the loader does not know
+family dom_or
+changes {MKEEP w 0.42}
+drawn {pmos dynamic Y VDD VDD 0.42}
+expect refused

@@ -1,0 +1,2 @@
+# a sizing record that sets nothing
+set widths {keeper {w 0.30}}
