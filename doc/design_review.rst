@@ -106,3 +106,28 @@ Five choices that the first slices (``inv_1``, ``tap_end`` and their arrays) mad
      - low
      - The placer refuses unequal lengths, split gates or drains, a third device, and a source or bulk off its rail, before anything is drawn.
      - ``tests/test_cli.tcl`` pair placer tests
+
+Review of the gen contract
+--------------------------
+
+After the first three dynamic slices landed, the plan gained a contract for the placers: each draws its device list exactly or refuses it. One reviewer got the requirements and the whole plan and worked U1 by reading. G1 was found on the built placers by applying four changed device lists to copies of the ``dom_or`` and ``doe_nor`` topologies and running sign-off's LVS on the layouts drawn from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - ref
+     - case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Four changed topologies were drawn as the usual slice: in ``dom_or`` the keeper's gate on ``dynamic``, the keeper's source on Y and the output NMOS gate on ``foot``, and in ``doe_nor`` the keeper's gate on Y. The placers read their devices' places from the drain nets and drew their usual wiring for the other terminals, so each schematic and layout described different circuits and only LVS failed, naming unmatched nets rather than the device.
+     - high
+     - Every placer gives each device a place by type and drain, then confirms its gate, source, bulk, width, length and key set, the finger count of each place and the ports, before anything is drawn. Sizes must lie on the grid, and net names must be plain words that differ in more than case. A refusal names the device and the terminal. Arrays and rows refuse a slice whose schematic is not the one its topology gives now, or that lacks the ports abutment joins or the data track.
+     - the refused cases of ``tests/cases/gen`` in ``tests/magic/test_gen.tcl`` (the four above, and changes to every other place of both families, to the inverter and to the tap slice), the drawn case ``dom_or_keeper_0p42`` matched by ``signoff extract``, and the array and row tests of ``tests/test_cli.tcl``
+   * - U1
+     - A placer that refuses every topology it does not usually draw also refuses the three planted faults (foot on data, keeper gate on a net of its own, NAND inputs swapped). Each fault's build then stops, or leaves the clean layout in the copy, so the keeper restore row, the output-stage row and the logic check are never shown to catch anything.
+     - high
+     - The planted faults' device lists are among those the placers draw exactly, so each fault's build is LVS-clean and reaches its bench or check.
+     - the drawn cases ``fault_foot_gate_on_data``, ``fault_keeper_feedback_cut`` and ``fault_doe_nand_swap`` of ``tests/cases/gen``, each matched by ``signoff extract`` in ``tests/magic/test_gen.tcl``; ``tests/test_gen_cases.tcl``, which applies each patch of ``tests/faults`` to a copy of ``cells/`` and requires its case to have exactly the patched device list; the ``[[fault]]`` entries of ``signoff/lineslice.toml``

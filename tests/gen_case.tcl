@@ -2,7 +2,7 @@
 # the placer must do with it (refuse it with a message, or draw it)
 
 namespace eval ::gen_case {
-    variable keys {family fault changes add add_ports refused drawn}
+    variable keys {family fault changes add remove add_ports remove_ports refused drawn}
 }
 
 proc ::gen_case::read {path} {
@@ -57,6 +57,19 @@ proc ::gen_case::topology {path} {
                 error "[file tail $path]: no device $device in $family"
             }
             dict set topology devices $device $key $value
+        }
+    }
+    if {[dict exists $case remove]} {
+        foreach device [dict get $case remove] {
+            if {![dict exists $topology devices $device]} {
+                error "[file tail $path]: no device $device in $family"
+            }
+            dict unset topology devices $device
+        }
+    }
+    if {[dict exists $case remove_ports]} {
+        foreach port [dict get $case remove_ports] {
+            dict unset topology ports $port
         }
     }
     if {[dict exists $case add]} {

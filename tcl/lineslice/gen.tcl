@@ -73,9 +73,9 @@ proc ::lineslice::draw_slice {topology} {
     place::${placer}_devices $topology
 
     # an older layout on the search path would be loaded and drawn over, and must not
-    # outlive a failed run either
+    # outlive a failed run either; nor may its schematic, which arrays compare
     set magfile [build_path mag $cell.mag]
-    file delete -force $magfile
+    file delete -force $magfile [file join $::lineslice::build spice $cell.spice]
     new_cell $cell
 
     frame::rails $width

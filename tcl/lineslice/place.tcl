@@ -11,7 +11,8 @@ namespace eval ::lineslice::place {
 }
 
 # A device's keys, type and bulk, and each terminal that expected names: one of a list
-# of nets, or for w and l a value or a {least greatest} range in um
+# of nets, or for w and l a value or a {least greatest} range in um ({} for any size),
+# on the grid
 proc ::lineslice::place::confirm {topology placer name expected} {
     variable device_keys
     variable rails
@@ -39,9 +40,17 @@ proc ::lineslice::place::confirm {topology placer name expected} {
             if {$greatest eq ""} {
                 set greatest $least
             }
-            if {![string is double -strict $value] || $value < $least - 1e-9 || $value > $greatest + 1e-9} {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$cell: device $name $terminal is '$value', not a size in um"
+            }
+            if {$least ne "" && ($value < $least - 1e-9 || $value > $greatest + 1e-9)} {
+                lassign [lmap bound [list $least $greatest] {regsub {0$} [format %.3f $bound] {}}] least greatest
                 set drawn [expr {$least == $greatest ? "$least um" : "$least to $greatest um"}]
                 error "$cell: device $name $terminal is $value; the $placer placer draws $drawn"
+            }
+            set steps [expr {$value / $::lineslice::template::grid}]
+            if {abs($steps - round($steps)) > 1e-6} {
+                error "$cell: device $name $terminal is $value, off the $::lineslice::template::grid um grid that the $placer placer draws on"
             }
         } elseif {$value ni $allowed} {
             error "$cell: device $name $terminal is $value; the $placer placer draws it on [join $allowed { or }]"
@@ -49,9 +58,33 @@ proc ::lineslice::place::confirm {topology placer name expected} {
     }
 }
 
-# The ports a placer draws, exactly: the template's and its own
+# The ports a placer draws, exactly: the template's and its own. Every net of the
+# topology must be a plain name, unlike every other but in case, because SPICE reads
+# "0" as ground, splits a name at a space and folds case.
 proc ::lineslice::place::confirm_ports {topology placer ports} {
     set cell [dict get $topology cell]
+    set nets [dict create]
+    foreach port [dict keys [dict get $topology ports]] {
+        dict set nets $port "port $port"
+    }
+    dict for {name device} [dict get $topology devices] {
+        foreach terminal {drain gate source bulk} {
+            if {[dict exists $device $terminal] && ![dict exists $nets [dict get $device $terminal]]} {
+                dict set nets [dict get $device $terminal] "device $name $terminal"
+            }
+        }
+    }
+    set folded [dict create]
+    dict for {net where} $nets {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+            error "$cell: $where is '$net'; the $placer placer draws nets named by a letter, then letters, digits and _"
+        }
+        set key [string tolower $net]
+        if {[dict exists $folded $key]} {
+            error "$cell: $where is $net, which differs from [dict get $folded $key] only in case"
+        }
+        dict set folded $key $net
+    }
     foreach port [dict keys [dict get $topology ports]] {
         if {$port ni $ports} {
             error "$cell: port $port is not one the $placer placer draws"
@@ -78,21 +111,15 @@ proc ::lineslice::place::pair_devices {topology} {
     }
     set n [dict get $by_type nmos]
     set p [dict get $by_type pmos]
-    foreach name [list $n $p] {
-        confirm $topology pair $name [list gate A drain Y source [dict get $rails [dict get $topology devices $name type]]]
+    # contacts need 0.30 um; the NMOS and PMOS rows hold 0.86 and 1.20 um
+    foreach {name widest} [list $n 0.86 $p 1.20] {
+        confirm $topology pair $name [list gate A drain Y source [dict get $rails [dict get $topology devices $name type]] \
+            w [list 0.30 $widest] l {}]
     }
     set nmos [dict get $topology devices $n]
     set pmos [dict get $topology devices $p]
     if {[dict get $pmos l] != [dict get $nmos l]} {
         error "$cell: device $p l is [dict get $pmos l]; the pair placer draws one straight gate, at $n's [dict get $nmos l] um"
-    }
-    set wn [dict get $nmos w]
-    set wp [dict get $pmos w]
-    if {$wn < 0.30 || $wp < 0.30} {
-        error "$cell: pair placer needs devices at least 0.30 um wide for their contacts"
-    }
-    if {$wn > 0.86 || $wp > 1.20} {
-        error "$cell: pair placer fits NMOS up to 0.86 um and PMOS up to 1.20 um"
     }
     return [list $nmos $pmos]
 }

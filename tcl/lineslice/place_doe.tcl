@@ -53,10 +53,17 @@ proc ::lineslice::place::doe_devices {topology roles} {
         if {$outer ni {VSS nand}} {
             error "$cell: device $name $terminal is $outer; the DOE stage draws the NAND stack from VSS to nand"
         }
-        dict set stack [dict get $device gate] [list $name $outer]
-    }
-    if {[dict size $stack] != 2 || [lindex [dict get $stack dynamic] 1] eq [lindex [dict get $stack ck_delayed] 1]} {
-        error "$cell: the NAND's NMOS do not form one stack from VSS to nand with one input each"
+        set gate [dict get $device gate]
+        if {[dict exists $stack $gate]} {
+            error "$cell: device $name gate is $gate, as is [lindex [dict get $stack $gate] 0]'s; the DOE stage draws one NAND NMOS on each input"
+        }
+        dict for {other_gate other} $stack {
+            lassign $other other_name other_outer
+            if {$other_outer eq $outer} {
+                error "$cell: device $name $terminal is $outer, the end that $other_name takes; the DOE stage draws the NAND stack from VSS to nand"
+            }
+        }
+        dict set stack $gate [list $name $outer]
     }
     set pull_ups {}
     foreach name [dict get $roles nand_pmos] {
@@ -74,23 +81,24 @@ proc ::lineslice::place::doe_devices {topology roles} {
     variable doe_pmos_top
     set pmos_room [format %.2f [expr {$doe_pmos_top - $::lineslice::place::domino_pmos_bottom}]]
     set nmos_room [format %.2f [expr {$doe_nmos_top - $doe_nmos_bottom}]]
-    foreach name [concat [dict get $roles nand_nmos] [dict get $roles nand_pmos]] {
-        set w [dict get $devices $name w]
-        if {$w < 0.30 || $w > ([dict get $devices $name type] eq "nmos" ? $nmos_room : 0.30)} {
-            error "$cell: the DOE stage fits NAND NMOS from 0.30 to $nmos_room um and NAND PMOS of 0.30 um, not $w"
-        }
-    }
     set nmos [dict get $roles nand_nmos]
-    if {[dict get $devices [lindex $nmos 0] w] != [dict get $devices [lindex $nmos 1] w]} {
-        error "$cell: the NAND's NMOS share their diffusion, so they need one width"
+    # below 0.63 um the delayed clock's poly no longer overhangs the NAND's NMOS (Gat.c)
+    foreach name $nmos {
+        confirm $topology domino $name [list w [list 0.63 $nmos_room]]
+    }
+    foreach name [dict get $roles nand_pmos] {
+        confirm $topology domino $name {w 0.30}
+    }
+    # the island takes the width of the NMOS on the dynamic node
+    set reference [lindex [dict get $stack dynamic] 0]
+    set other [lindex [dict get $stack ck_delayed] 0]
+    if {[dict get $devices $other w] != [dict get $devices $reference w]} {
+        error "$cell: device $other w is [dict get $devices $other w]; the NAND's NMOS share their diffusion, so the DOE stage draws it at $reference's [dict get $devices $reference w] um"
     }
     foreach {role low high} [list feedback_nmos 0.30 0.30 feedback_pmos 0.30 0.30 \
             ck_inverted_nmos 0.30 $nmos_room ck_inverted_pmos 0.30 0.30 \
-            ck_delayed_nmos 0.30 0.60 ck_delayed_pmos 0.30 $pmos_room] {
-        set w [dict get $devices [dict get $roles $role] w]
-        if {$w < $low || $w > $high} {
-            error "$cell: the DOE stage fits $role from $low to $high um, not $w"
-        }
+            ck_delayed_nmos 0.30 0.60 ck_delayed_pmos 0.48 $pmos_room] {
+        confirm $topology domino [dict get $roles $role] [list w [list $low $high]]
     }
     return [dict create stack $stack pull_ups $pull_ups]
 }
@@ -236,7 +244,10 @@ proc ::lineslice::place::doe_stage {topology layout width context} {
     via_metal2 $ck_pad_x $doe_ck_drop_y v
     rail_bar VSS $c1 [expr {$nb + $wcn}]
     rail_bar VDD $c1 $pb
-    set gap_pad_y [expr {($nb + $wdn + $pb) / 2.0}]
+    # the pad's centre halfway across the gap can fall between grid points, and Magic
+    # then rounds the pad and its contact apart (Cnd.d), so it is snapped to the grid
+    set grid $::lineslice::template::grid
+    set gap_pad_y [expr {round(($nb + $wdn + $pb) / 2.0 / $grid) * $grid}]
     set c_bar_top [expr {$pb + $wcp - 0.02}]
     rect metal1 [expr {$c0 - 0.08}] [expr {$nb + 0.02}] [expr {$c0 + 0.08}] $c_bar_top
     set inverted_pad_x [expr {$d_gate + 0.12}]

@@ -41,6 +41,15 @@ proc ::lineslice::place::domino_devices {topology} {
             lappend inputs $port
         }
     }
+    set own_nets {CK Y CK1 CK2 CK3 VDD VSS dynamic foot}
+    if {$doe} {
+        lappend own_nets feedback ck_inverted ck_delayed nand nand_stack
+    }
+    foreach input $inputs {
+        if {[string tolower $input] in [string tolower $own_nets]} {
+            error "$cell: port $input is a data input; the domino placer draws $input as a net of its own"
+        }
+    }
     confirm_ports $topology domino [concat $inputs {CK Y CK1 CK2 CK3 VDD VSS}]
     if {[llength $inputs] != $fanin} {
         error "$cell: the domino placer draws $fanin data inputs, not [llength $inputs]"
@@ -108,6 +117,11 @@ proc ::lineslice::place::domino_devices {topology} {
         }
         dict set seen $gate $name
     }
+    foreach input $inputs {
+        if {![dict exists $seen $input]} {
+            error "$cell: port $input drives no pull-down device; the domino placer draws one for each data input"
+        }
+    }
     if {"A" ni $inputs} {
         error "$cell: the domino placer takes the first input on the data track, as A, and finds no port A"
     }
@@ -133,34 +147,20 @@ proc ::lineslice::place::domino_devices {topology} {
         doe_devices $topology $roles
     }
 
-    # widths
-    set room [expr {$domino_strip_top - $domino_strip_bottom}]
+    # widths: the strip holds the foot and the pull-down, the islands the rest
+    set room [format %.2f [expr {$domino_strip_top - $domino_strip_bottom}]]
     foreach name [concat [dict get $roles foot] [dict get $roles pulldown]] {
-        if {[dict get $devices $name w] != [dict get $devices [lindex [dict get $roles foot] 0] w]} {
-            error "$cell: the domino placer needs one width for the foot and the pull-down"
-        }
+        confirm $topology domino $name [list w $room]
     }
-    foreach name [concat [dict get $roles foot] [dict get $roles pulldown]] {
-        if {[dict get $devices $name w] != $room} {
-            error "$cell: the domino placer draws the NMOS strip [format %.2f $room] um wide, not [dict get $devices $name w]"
-        }
-    }
-    set width_of [lambda_width $topology]
-    if {[{*}$width_of [dict get $roles precharge]] != 0.30} {
-        error "$cell: the domino placer draws the precharge device 0.30 um wide"
-    }
-    set keeper_w [{*}$width_of $keeper]
-    if {$keeper_w < 0.30 || $keeper_w > 0.60} {
-        error "$cell: the domino placer draws keepers from 0.30 to 0.60 um wide, so far"
-    }
-    set output_n [{*}$width_of [dict get $roles output_nmos]]
-    if {$output_n < 0.30 || $output_n > 0.69} {
-        error "$cell: the domino placer fits an output NMOS from 0.30 to 0.69 um"
-    }
-    foreach device [dict get $roles output_pmos] {
-        set output_p [{*}$width_of $device]
-        if {$output_p < 0.30 || $output_p > 1.20 || $output_p != [{*}$width_of [lindex [dict get $roles output_pmos] 0]]} {
-            error "$cell: the domino placer fits output PMOS fingers of one width from 0.30 to 1.20 um"
+    # the DOE stage's Metal1 crowds its keeper and output inverter more (doc/slices.md)
+    confirm $topology domino [dict get $roles precharge] {w 0.30}
+    confirm $topology domino $keeper [list w [list 0.30 [expr {$doe ? 0.45 : 0.60}]]]
+    confirm $topology domino [dict get $roles output_nmos] [list w [list 0.30 [expr {$doe ? 0.62 : 0.69}]]]
+    set output_p [lindex [dict get $roles output_pmos] 0]
+    foreach name [dict get $roles output_pmos] {
+        confirm $topology domino $name [list w [list [expr {$doe ? 0.315 : 0.30}] 1.20]]
+        if {[dict get $devices $name w] != [dict get $devices $output_p w]} {
+            error "$cell: device $name w is [dict get $devices $name w]; the domino placer draws the output PMOS fingers at $output_p's [dict get $devices $output_p w] um"
         }
     }
 
@@ -173,11 +173,20 @@ proc ::lineslice::place::domino_devices {topology} {
     if {[llength $pulldown_path] != 1 || [lindex $foot_path end] ne "foot"} {
         error "$cell: the NMOS strip has no single path from VSS through the foot"
     }
-    set path [concat [lrange $foot_path 0 end-1] [lindex $pulldown_path 0]]
-    set first_input [dict get $devices [lindex $path [expr {2 * $fingers + 1}]] gate]
-    if {$first_input ne "A"} {
-        error "$cell: the first input of the strip is $first_input, not A"
+
+    # Every pull-down joins the same two nets, so any order of them is a path. A's goes
+    # first, because A comes down from the data track at the left.
+    set order {}
+    foreach {net device} [lrange [lindex $pulldown_path 0] 0 end-1] {
+        if {$device ne [dict get $seen A]} {
+            lappend order $device
+        }
     }
+    set walk [list foot]
+    foreach device [concat [list [dict get $seen A]] $order] {
+        lappend walk $device [expr {[lindex $walk end] eq "foot" ? "dynamic" : "foot"}]
+    }
+    set path [concat [lrange $foot_path 0 end-1] $walk]
 
     # foot fingers all on CK, or all on the first input (the planted fault), by a poly bridge
     set first_foot [lindex [dict get $roles foot] 0]
@@ -396,7 +405,10 @@ proc ::lineslice::place::domino {topology width} {
         rect nmos [expr {$out_gate - $half_gate}] $ob [expr {$out_gate + $half_gate}] [expr {$ob + $wn}]
         contact_column ndc $out_y [expr {$ob + 0.07}] [expr {$ob + $wn - 0.07}]
         contact_column ndc $out_rail [expr {$ob + 0.07}] [expr {$ob + $wn - 0.07}]
-        rect metal1 [expr {$out_y - 0.08}] [expr {$ob + 0.02}] [expr {$out_y + 0.08}] [expr {$pb + $wp - 0.02}]
+        # The Y bar runs up to the route at the keeper pad's height even where the output
+        # PMOS is shorter than that, or a narrow output stage would leave Y open.
+        set y_bar_top [expr {max($pb + $wp - 0.02, $keeper_pad_y + 0.13)}]
+        rect metal1 [expr {$out_y - 0.08}] [expr {$ob + 0.02}] [expr {$out_y + 0.08}] $y_bar_top
         rect metal1 [expr {$out_rail - 0.08}] 0 [expr {$out_rail + 0.08}] [expr {$ob + $wn - 0.02}]
         rect poly [expr {$out_gate - $half_gate}] [expr {$ob - 0.23}] [expr {$out_gate + $half_gate}] [expr {$pb + $wp + 0.18}]
 

@@ -33,7 +33,7 @@ test "a gate shorter than Gat.a fails Magic's DRC and writes nothing" {
 
 test "the pair placer refuses a device too narrow for its contacts" {
     set topology [inv_variant thin_inv {MN w 0.295}]
-    expect_error {::lineslice::draw_slice $topology} "thin_inv: pair placer needs devices at least 0.30 um wide for their contacts"
+    expect_error {::lineslice::draw_slice $topology} "thin_inv: device MN w is 0.295; the pair placer draws 0.30 to 0.86 um"
     expect_equal [saved thin_inv] 0
 }
 
@@ -46,13 +46,13 @@ foreach {cell widths} {big_inv {MN w 0.86 MP w 1.20} small_inv {MN w 0.30 MP w 0
 
 test "the pair placer refuses a PMOS wider than its row" {
     set topology [inv_variant wide_inv {MP w 1.205}]
-    expect_error {::lineslice::draw_slice $topology} "wide_inv: pair placer fits NMOS up to 0.86 um and PMOS up to 1.20 um"
+    expect_error {::lineslice::draw_slice $topology} "wide_inv: device MP w is 1.205; the pair placer draws 0.30 to 1.20 um"
     expect_equal [saved wide_inv] 0
 }
 
 test "the pair placer refuses an NMOS wider than its row" {
     set topology [inv_variant wide_inv {MN w 0.865}]
-    expect_error {::lineslice::draw_slice $topology} "wide_inv: pair placer fits NMOS up to 0.86 um*"
+    expect_error {::lineslice::draw_slice $topology} "wide_inv: device MN w is 0.865; the pair placer draws 0.30 to 0.86 um"
 }
 
 test "the saved layout keeps its pSD hints and a fixed timestamp" {
@@ -111,11 +111,11 @@ foreach fanin {1 6} {
 test "keeper K5 passes Magic's DRC and K2 is refused" {
     ::lineslice::draw_slice [domino 4 K5]
     expect_equal [saved dom_or4_k5] 1
-    expect_error {::lineslice::draw_slice [domino 4 K2]} "dom_or4_k2: the domino placer draws keepers from 0.30 to 0.60 um wide, so far"
+    expect_error {::lineslice::draw_slice [domino 4 K2]} "dom_or4_k2: device MKEEP w is 0.22; the domino placer draws 0.30 to 0.60 um"
 }
 
 test "a pull-down a grid step wider than the strip is refused" {
-    expect_error {::lineslice::draw_slice [domino 4 K3 {MB w 0.745}]} "dom_or4_k3: the domino placer needs one width for the foot and the pull-down"
+    expect_error {::lineslice::draw_slice [domino 4 K3 {MB w 0.745}]} "dom_or4_k3: device MB w is 0.745; the domino placer draws 0.74 um"
 }
 
 test "a foot on an input that is not the first is refused" {
@@ -127,7 +127,7 @@ test "foot fingers on different gates are refused" {
 }
 
 test "an output PMOS finger a grid step wider than the placer fits is refused" {
-    expect_error {::lineslice::draw_slice [domino 4 K3 {MPOUT1 w 1.205 MPOUT2 w 1.205}]} "dom_or4_k3: the domino placer fits output PMOS fingers of one width from 0.30 to 1.20 um"
+    expect_error {::lineslice::draw_slice [domino 4 K3 {MPOUT1 w 1.205 MPOUT2 w 1.205}]} "dom_or4_k3: device MPOUT1 w is 1.205; the domino placer draws 0.30 to 1.20 um"
 }
 
 # DOE NOR slices, the dynamic stage from dom_or4_k3's sizing and the rest from doe_nor4_k3's
@@ -160,15 +160,15 @@ foreach fanin {2 5} {
 }
 
 test "a NAND with both NMOS on the dynamic node is refused" {
-    expect_error {::lineslice::draw_slice [doe 4 {MNNT1 gate dynamic}]} "doe_nor4_k3: the NAND's NMOS do not form one stack from VSS to nand with one input each"
+    expect_error {::lineslice::draw_slice [doe 4 {MNNT1 gate dynamic}]} "doe_nor4_k3: device MNNB1 gate is dynamic, as is MNNT1's; the DOE stage draws one NAND NMOS on each input"
 }
 
 test "a NAND NMOS pair a grid step taller than its island is refused" {
-    expect_error {::lineslice::draw_slice [doe 4 {MNNT1 w 1.135 MNNB1 w 1.135}]} "doe_nor4_k3: the DOE stage fits NAND NMOS from 0.30 to 1.13 um and NAND PMOS of 0.30 um, not 1.135"
+    expect_error {::lineslice::draw_slice [doe 4 {MNNT1 w 1.135 MNNB1 w 1.135}]} "doe_nor4_k3: device MNNT1 w is 1.135; the domino placer draws 0.63 to 1.13 um"
 }
 
 test "NAND NMOS of two widths are refused" {
-    expect_error {::lineslice::draw_slice [doe 4 {MNNT1 w 0.74}]} "doe_nor4_k3: the NAND's NMOS share their diffusion, so they need one width"
+    expect_error {::lineslice::draw_slice [doe 4 {MNNT1 w 0.74}]} "doe_nor4_k3: device MNNT1 w is 0.74; the NAND's NMOS share their diffusion, so the DOE stage draws it at MNNB1's 1.10 um"
 }
 
 test "a second feedback inverter finger is refused" {

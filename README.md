@@ -15,7 +15,7 @@ make test     # what CI runs
 
 `make` runs gen in batch Magic, then `signoff extract` and char (ngspice, three corners) in tclsh, then views in batch Magic again, because the Verilog takes its delays from the typ Liberty.
 
-`make test` runs the unit tests under tclsh and the gen tests in batch Magic, confirms that `doc/template.md` and the datasheets are current, builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole (with the specification's benches in `benches/` and the planted faults of `tests/faults/`, each applied to a copy), checks the tap slice's load figures against the extracted capacitance, and compares the datasheet's energy per transition with a second simulation. It then simulates the Verilog of each dynamic slice in Icarus and its extracted netlist in ngspice through the same sequence, with inputs that fall while CK is high, and expects the committed combinational models in `tests/cases/state/` to be caught by the same check (`scripts/state_check.tcl`). Last, it finds the latest arrival of `doe_nor4_k3`'s input A before CK at each corner and checks the Liberty setup value against it (`scripts/setup_check.tcl`), because sign-off simulates no constraint of a cell with `vectors`. It prints `signoff/pending` at the end and fails when any step fails.
+`make test` runs the unit tests under tclsh and the gen tests in batch Magic (among them the changed topologies of `tests/cases/gen`, which a placer must refuse with the case's message or draw so that `signoff extract` matches the layout with its schematic), confirms that `doc/template.md` and the datasheets are current, builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole (with the specification's benches in `benches/` and the planted faults of `tests/faults/`, each applied to a copy), checks the tap slice's load figures against the extracted capacitance, and compares the datasheet's energy per transition with a second simulation. It then simulates the Verilog of each dynamic slice in Icarus and its extracted netlist in ngspice through the same sequence, with inputs that fall while CK is high, and expects the committed combinational models in `tests/cases/state/` to be caught by the same check (`scripts/state_check.tcl`). Last, it finds the latest arrival of `doe_nor4_k3`'s input A before CK at each corner and checks the Liberty setup value against it (`scripts/setup_check.tcl`), because sign-off simulates no constraint of a cell with `vectors`. It prints `signoff/pending` at the end and fails when any step fails.
 
 ## Using it by hand
 
@@ -43,6 +43,6 @@ lineslice datasheet inv_1
 | `check CELL` | nothing; confirms the template numbers on the built layout and LEF |
 | `datasheet CELL` | `doc/datasheets/CELL.md`, the cell beside its nearest kit gate, from the committed Liberty |
 
-`char` runs in tclsh (`tcl/lineslice/char_cli.tcl`), so it can wait on its ngspice jobs; inside Magic the subcommand calls it. `rules` and `chain` are named in the plan and answer that they are not built yet. Unknown subcommands, families and options give a one-line error naming what is allowed.
+`char` runs in tclsh (`tcl/lineslice/char_cli.tcl`), so it can wait on its ngspice jobs; inside Magic the subcommand calls it. `rules` and `chain` are named in the plan and answer that they are not built yet. Unknown subcommands, families and options give a one-line error naming what is allowed. A placer draws its device list exactly or refuses it with a one-line error that names the device and the terminal, before anything is written (`doc/slices.md`).
 
 The template numbers live in `tcl/lineslice/template.tcl`, and `doc/template.md` is generated from it. The placers and the floorplans and first sizings of the domino and DOE slices are described in `doc/slices.md`, and the sizing records are in `sizing/`. The specification, with the characterisation conventions and the cross-checks, is `doc/spec.md`, the datasheets are in `doc/datasheets/`, the review of the plan is `doc/design_review.rst`, and `doc/budget.md` holds the run times.

@@ -2,6 +2,20 @@
 
 Every slice is generated from its topology in `cells/`, which returns the device list for a fan-in, a keeper rung and a sizing record. The schematic is written from that list, and the placer of the family draws the layout from the same list, so a change to the topology moves both. This page describes the layout of each placer. The template numbers that every slice shares are in `doc/template.md`.
 
+A placer draws the device list exactly or refuses it. Before anything is drawn, it gives every device a place by its type and drain net, and then confirms each terminal of that device (drain, gate, source, bulk, width, length) and the number of fingers in each place against the wiring it is about to draw. Each port of the topology must be one that the placer draws, and each port it draws must be in the topology. Widths and lengths must lie on the 0.005 um grid, because Magic would round them and LVS allows 1%. Net names must start with a letter and hold only letters, digits and `_`, and no two may differ only in case, because SPICE folds case, splits a name at a space and reads `0` as ground. A device key other than `type`, `drain`, `gate`, `source`, `bulk`, `w` and `l` is refused, because the schematic would not write it. A refusal is one line that names the device and the terminal, for example
+
+```
+dom_or4_k3: device MKEEP gate is dynamic; the domino placer draws it on Y or on a net of its own
+```
+
+and nothing is written. The gen tests try every case in `tests/cases/gen` on the placers. A refused case must give its message, and a drawn case must match its schematic in `signoff extract`.
+
+## Inverter and tap slice (`inv`, `tap_end`)
+
+The pair placer of `inv_1` draws one NMOS under one PMOS on a straight gate. It accepts exactly one NMOS and one PMOS with the gate on A, the drain on Y and the source and bulk on the device's own rail, of one length, with the NMOS 0.30 to 0.86 um and the PMOS 0.30 to 1.20 um wide. Its ports are A, Y and the template's. The tap placer draws no devices, and its ports are D and the template's.
+
+Arrays and rows place slices that gen has drawn. They refuse a cell without CK1 to CK3, VDD and VSS, which abutment joins, and a slice whose schematic in `build/spice` is not the one its topology gives now, because the layout beside it was then drawn from another device list. A row also refuses a slice that does not carry the data track, as A to Y or as D.
+
 ## Footed domino OR (`dom_or`)
 
 `lineslice gen dom_or -fanin N -keeper Kn` builds `dom_orN_kn`. The gate is a precharge PMOS on CK, N parallel pull-down NMOS, a foot NMOS on CK in series with them, a keeper PMOS from VDD to the dynamic node, and an output inverter that also drives the keeper's gate. Its Liberty function is `Y = CK & (A|B|...)`, and in sign-off it carries `precharge = "!CK"`, so the logic check moves the inputs only upward while CK is high.
@@ -34,7 +48,7 @@ The first layout fixed the width at 11 + 9N/8 columns, one column more than the 
 
 ### Limits of the placer
 
-The placer draws what the first library cell needs and refuses the rest with a one-line error, before anything is written.
+The placer draws what the first library cell needs and refuses the rest with a one-line error, before anything is written. Every gate is 0.13 um long and every body is on its rail.
 
 | item | range |
 |---|---|
@@ -44,9 +58,11 @@ The placer draws what the first library cell needs and refuses the rest with a o
 | precharge | one finger, 0.30 um |
 | keeper | one finger, 0.30 to 0.60 um (K3 to K5) |
 | output NMOS | one finger, 0.30 to 0.69 um |
-| output PMOS | one or two fingers of one width, 0.30 to 1.20 um |
+| output PMOS | one or two fingers of one width, 0.30 to 1.20 um; below the keeper's height its Y bar is drawn up to the Y route |
 
 Wider gates (OR8, OR16) need more than one row of input pads, and the keepers K1 and K2 are narrower than a contacted diffusion, so both come with those cells.
+
+The placer finds each device's place by its drain. A device on `foot` is a foot finger, from VSS. One on `dynamic` is a pull-down from `foot`, and its gate must be a data input that no other pull-down takes. A PMOS on `dynamic` is the precharge device if its gate is CK and the keeper otherwise, and both come from VDD. A device on Y belongs to the output inverter, whose gate is `dynamic`. Every data input needs exactly one pull-down, and no input may take the name of a net that the placer draws itself (CK, Y, the template's ports, `dynamic` and `foot`). A's pull-down goes first in the strip whatever its place in the list, because A comes down from the data track. The keeper's gate must be Y, or a net that no other terminal and no port uses, which gets a pad of its own. That second form is the planted fault `keeper_feedback_cut`. The foot fingers must all be on CK, or all on A, which a poly bridge under the strip joins (the planted fault `foot_gate_on_data`). So a keeper gate on `dynamic`, a keeper or precharge source on Y, or an output gate on `foot` is refused, where an earlier placer drew its usual wiring and left LVS to find the difference.
 
 ### Sizing
 
@@ -93,13 +109,18 @@ The first layout fixed the width at 21 + 9N/8 columns, three columns more than t
 
 | item | range |
 |---|---|
-| dynamic stage | as for the domino OR |
+| dynamic stage | as for the domino OR, but the keeper 0.30 to 0.45 um |
 | feedback inverter | one finger each, 0.30 um |
-| NAND NMOS | one finger each, of one width, 0.30 to 1.13 um |
+| NAND NMOS | one finger each, of one width, 0.63 to 1.13 um |
 | NAND PMOS | one finger each, 0.30 um |
 | first delay inverter | NMOS 0.30 to 1.13 um, PMOS 0.30 um |
-| second delay inverter | NMOS 0.30 to 0.60 um, PMOS 0.30 to 1.20 um |
-| output inverter | as for the domino OR |
+| second delay inverter | NMOS 0.30 to 0.60 um, PMOS 0.48 to 1.20 um |
+| output NMOS | one finger, 0.30 to 0.62 um |
+| output PMOS | one or two fingers of one width, 0.315 to 1.20 um |
+
+The keeper, the output inverter and the second delay inverter's PMOS have narrower ranges than in the domino OR, and the NAND NMOS a higher floor, because past these limits the DOE stage breaks Magic's DRC (M1.b beside the keeper pad and the output NMOS, M1.d on short output and delay PMOS bars, Gat.c where the delayed clock's poly crosses a short NAND NMOS). Each limit was found with the other devices at their committed sizes, and each has a gen case at the limit, which is drawn and matched by `signoff extract`, and one a grid step past it, which is refused. Other combinations of widths were not tried, and Magic's DRC still refuses any that breaks a rule before the cell is saved.
+
+The DOE gate adds places for its own devices, again by drain, and its inputs may not take their net names either. The feedback inverter drives `feedback` from `dynamic`, the delay pair drives `ck_inverted` from CK and `ck_delayed` from `ck_inverted`, and the output inverter drives Y from `nand`. The keeper's gate must be `feedback`. The NAND's PMOS pull `nand` up from VDD, one on `dynamic` and one on `ck_delayed`. Its two NMOS form one stack through `nand_stack` from VSS to `nand`, one on each of those gates, in either order, at the width of the one on `dynamic` (the swapped order is the planted fault `doe_nand_swap`). Since the islands are symmetric, a stack device may name either end as its drain.
 
 ### Sizing
 
