@@ -8,6 +8,7 @@ namespace eval ::lineslice::place {
     variable domino_first_gate 1.84
     variable domino_pin_offset 0.145
     variable domino_max_fanin 5
+    variable domino_max_foot 3
     variable domino_gate_length 0.13
 
     # heights: dynamic bus under the strip's drains, foot bus over its sources, input pads
@@ -23,6 +24,7 @@ namespace eval ::lineslice::place {
 
 proc ::lineslice::place::domino_devices {topology} {
     variable domino_max_fanin
+    variable domino_max_foot
     variable domino_strip_bottom
     variable domino_strip_top
     variable domino_gate_length
@@ -93,6 +95,9 @@ proc ::lineslice::place::domino_devices {topology} {
     }
     if {[llength [dict get $roles output_pmos]] > 2} {
         error "$cell: the domino placer draws one or two output_pmos fingers"
+    }
+    if {[llength [dict get $roles foot]] > $domino_max_foot} {
+        error "$cell: the domino placer draws 1 to $domino_max_foot foot fingers, not [join [dict get $roles foot] {, }]"
     }
 
     # the nets each role's device is drawn on, past its drain

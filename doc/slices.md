@@ -53,7 +53,7 @@ The placer draws what the first library cell needs and refuses the rest with a o
 | item | range |
 |---|---|
 | fan-in | 2 to 5 |
-| foot | any number of fingers, each as wide as the strip, all on CK (or all on the first input, for the planted fault) |
+| foot | one to three fingers, each as wide as the strip, all on CK (or all on the first input, for the planted fault) |
 | pull-down | one finger per input, as wide as the strip (0.74 um) |
 | precharge | one finger, 0.30 um |
 | keeper | one finger, 0.30 to 0.60 um (K3 to K5) |
@@ -109,7 +109,7 @@ The first layout fixed the width at 21 + 9N/8 columns, three columns more than t
 
 | item | range |
 |---|---|
-| dynamic stage | as for the domino OR, but the keeper 0.30 to 0.45 um |
+| dynamic stage | as for the domino OR, but the keeper 0.30 to 0.45 um; one foot finger at fan-in 2 breaks M1.b, which Magic's DRC refuses |
 | feedback inverter | one finger each, 0.30 um |
 | NAND NMOS | one finger each, of one width, 0.63 to 1.13 um |
 | NAND PMOS | one finger each, 0.30 um |
