@@ -58,9 +58,9 @@ proc ::lineslice::place::confirm {topology placer name expected} {
     }
 }
 
-# The ports a placer draws, exactly: the template's and its own. Every net of the
-# topology must be a plain name, unlike every other but in case, because SPICE reads
-# "0" as ground, splits a name at a space and folds case.
+# The ports a placer draws, exactly: the template's and its own. Every net must be a
+# plain name that no other net matches once case is folded, because SPICE reads "0" as
+# ground, splits a name at a space and folds case.
 proc ::lineslice::place::confirm_ports {topology placer ports} {
     set cell [dict get $topology cell]
     set nets [dict create]

@@ -157,7 +157,7 @@ proc ::lineslice::place::domino_devices {topology} {
     foreach name [concat [dict get $roles foot] [dict get $roles pulldown]] {
         confirm $topology domino $name [list w $room]
     }
-    # the DOE stage's Metal1 crowds its keeper and output inverter more (doc/slices.md)
+    # the DOE stage leaves less room for Metal1 around its keeper and output inverter
     confirm $topology domino [dict get $roles precharge] {w 0.30}
     confirm $topology domino $keeper [list w [list 0.30 [expr {$doe ? 0.45 : 0.60}]]]
     confirm $topology domino [dict get $roles output_nmos] [list w [list 0.30 [expr {$doe ? 0.62 : 0.69}]]]
