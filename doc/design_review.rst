@@ -110,7 +110,7 @@ Five choices that the first slices (``inv_1``, ``tap_end`` and their arrays) mad
 Review of the gen contract
 --------------------------
 
-After the first three dynamic slices landed, the plan gained a contract for the placers: each draws its device list exactly or refuses it. One reviewer got the requirements and the whole plan and worked U1 by reading. G2 came from a probe of the fix for G1, which drew changed lists in batch Magic and matched each with ``signoff extract``. G1 was found on the built placers by applying four changed device lists to copies of the ``dom_or`` and ``doe_nor`` topologies and running sign-off's LVS on the layouts drawn from them.
+After the first three dynamic slices landed, the plan gained a contract for the placers: each draws its device list exactly or refuses it. One reviewer got the requirements and the whole plan and worked U1 by reading. G1 was found on the built placers by applying four changed device lists to copies of the ``dom_or`` and ``doe_nor`` topologies and running sign-off's LVS on the layouts drawn from them. G2 came from two probes of the fix for G1, which drew changed lists in batch Magic and matched each with ``signoff extract``.
 
 .. list-table::
    :header-rows: 1
@@ -127,10 +127,10 @@ After the first three dynamic slices landed, the plan gained a contract for the 
      - Every placer gives each device a place by type and drain, then confirms its gate, source, bulk, width, length and key set, the finger count of each place and the ports, before anything is drawn. Sizes must lie on the grid, and net names must be plain words that differ in more than case. A refusal names the device and the terminal. Arrays and rows refuse a slice whose schematic is not the one its topology gives now, or that lacks the ports abutment joins or the data track.
      - the refused cases of ``tests/cases/gen`` in ``tests/magic/test_gen.tcl`` (the four above, and changes to every other place of both families, to the inverter and to the tap slice), the drawn case ``dom_or_keeper_0p42`` matched by ``signoff extract``, and the array and row tests of ``tests/test_cli.tcl``
    * - G2
-     - A probe of the first form of that fix drew about 110 changed lists and matched each in ``signoff extract``. Seven kinds were still accepted and drawn differently: a keeper gate on ``y``, ``ck`` or ``DYNAMIC`` (SPICE folds case), on ``0`` (ground in ngspice) or on a name with a space; a data input named like an inner net (``foot``, ``feedback``) or a template port (``CK1``); a gate length off the grid (0.1333 um drawn as 0.135 um); and output PMOS fingers no taller than the keeper, whose Y bar stopped short of the Y route and left Y open without a DRC error. Several DOE width ranges also held widths that Magic's DRC refuses, and a second delay inverter NMOS between 10 nm steps broke Cnd.d at its gap pad.
+     - Two probes of the fix drew changed lists and matched each in ``signoff extract``, about 110 in the first. These were still accepted and drawn differently: a keeper gate on ``y``, ``ck`` or ``DYNAMIC`` (SPICE folds case), on ``0`` (ground in ngspice) or on a name with a space; a data input named like an inner net (``foot``, ``feedback``) or a template port (``CK1``); a gate length off the grid (0.1333 um drawn as 0.135 um); output PMOS fingers no taller than the keeper, whose Y bar stopped short of the Y route and left Y open without a DRC error; in the second probe, a size of ``0x1``, which Tcl reads as 1 and SPICE does not, a net named ``gnd``, which ngspice ties to ground, and a slice drawn again in a Magic session where an array already placed it, which Magic painted over the old layout. Several DOE width ranges also held widths that Magic's DRC refuses, and a second delay inverter NMOS between 10 nm steps broke Cnd.d at its gap pad.
      - medium
-     - Net names must start with a letter, hold only letters, digits and ``_`` and differ from every other in more than case. No data input may take a net name that the placer draws itself. Sizes must lie on the 0.005 um grid. The Y bar runs up to the route, the gap pad is snapped to the grid, and the DOE ranges are narrowed to the widths that draw. The placer takes one to three foot fingers and puts A's pull-down first in any list order.
-     - the cases ``dom_or_keeper_gate_lowercase_y``, ``dom_or_keeper_gate_ground``, ``dom_or_keeper_gate_two_words``, ``dom_or_input_named_foot``, ``dom_or_input_named_ck1``, ``doe_nor_input_named_feedback``, ``inv_length_off_grid`` and ``dom_or_keeper_width_off_grid`` (refused), ``dom_or_output_pmos_0p30``, ``doe_nor_delay_nmos_0p305`` and ``dom_or_pulldowns_swapped`` (drawn and matched), and a case at and a grid step past every width limit of both families
+     - Sizes must be plain decimals on the 0.005 um grid. Net names must start with a letter, hold only letters, digits and ``_``, differ from every other in more than case and not be ``gnd``, and no data input may take a net name that the placer draws itself. The Y bar runs up to the route, the gap pad is snapped to the grid, and the DOE ranges and the range of a keeper on a net of its own are narrowed to the widths that draw. The placer takes one to three foot fingers and puts A's pull-down first in any list order. Gen refuses to draw again a slice that a tiled cell of the session places.
+     - the cases ``dom_or_keeper_gate_lowercase_y``, ``dom_or_keeper_gate_ground``, ``dom_or_keeper_gate_gnd``, ``dom_or_input_named_gnd``, ``dom_or_output_pmos_hexadecimal``, ``dom_or_keeper_gate_two_words``, ``dom_or_input_named_foot``, ``dom_or_input_named_ck1``, ``doe_nor_input_named_feedback``, ``inv_length_off_grid`` and ``dom_or_keeper_width_off_grid`` (refused), ``dom_or_output_pmos_0p30``, ``doe_nor_delay_nmos_0p305`` and ``dom_or_pulldowns_swapped`` (drawn and matched), a case at and a grid step past every width limit of both families, and the gen test of a slice that an array of the session places
    * - U1
      - A placer that refuses every topology it does not usually draw also refuses the three planted faults (foot on data, keeper gate on a net of its own, NAND inputs swapped). Each fault's build then stops, or leaves the clean layout in the copy, so the keeper restore row, the output-stage row and the logic check are never shown to catch anything.
      - high

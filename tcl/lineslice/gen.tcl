@@ -72,6 +72,12 @@ proc ::lineslice::draw_slice {topology} {
     }
     place::${placer}_devices $topology
 
+    # Magic cannot unload a cell that a tiled cell of this session places, and the new
+    # layout would be painted over the old one
+    if {$cell in [cellname list allcells] && [llength [cellname list parents $cell]]} {
+        error "$cell: [join [cellname list parents $cell] {, }] places it in this session, so it cannot be drawn again here"
+    }
+
     # an older layout on the search path would be loaded and drawn over, and must not
     # outlive a failed run either; nor may its schematic, which arrays compare
     set magfile [build_path mag $cell.mag]

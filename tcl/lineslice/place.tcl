@@ -40,7 +40,8 @@ proc ::lineslice::place::confirm {topology placer name expected} {
             if {$greatest eq ""} {
                 set greatest $least
             }
-            if {![string is double -strict $value] || $value <= 0} {
+            # plain decimals only, since Tcl reads 0x1 as 1 and SPICE does not
+            if {![regexp {^[0-9]+(\.[0-9]+)?$} $value] || $value <= 0} {
                 error "$cell: device $name $terminal is '$value', not a size in um"
             }
             if {$least ne "" && ($value < $least - 1e-9 || $value > $greatest + 1e-9)} {
@@ -59,29 +60,33 @@ proc ::lineslice::place::confirm {topology placer name expected} {
 }
 
 # The ports a placer draws, exactly: the template's and its own. Every net must be a
-# plain name that no other net matches once case is folded, because SPICE reads "0" as
-# ground, splits a name at a space and folds case.
+# plain name that no other net matches once case is folded, and not gnd, because SPICE
+# reads "0" and gnd as ground, splits a name at a space and folds case.
 proc ::lineslice::place::confirm_ports {topology placer ports} {
     set cell [dict get $topology cell]
     set nets [dict create]
     foreach port [dict keys [dict get $topology ports]] {
-        dict set nets $port "port $port"
+        dict set nets $port "port named '$port'"
     }
     dict for {name device} [dict get $topology devices] {
         foreach terminal {drain gate source bulk} {
             if {[dict exists $device $terminal] && ![dict exists $nets [dict get $device $terminal]]} {
-                dict set nets [dict get $device $terminal] "device $name $terminal"
+                set net [dict get $device $terminal]
+                dict set nets $net "device $name $terminal is '$net'"
             }
         }
     }
     set folded [dict create]
-    dict for {net where} $nets {
+    dict for {net said} $nets {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
-            error "$cell: $where is '$net'; the $placer placer draws nets named by a letter, then letters, digits and _"
+            error "$cell: $said; the $placer placer draws nets named by a letter, then letters, digits and _"
         }
         set key [string tolower $net]
+        if {$key eq "gnd"} {
+            error "$cell: $said, which SPICE reads as ground; the $placer placer draws nets of their own"
+        }
         if {[dict exists $folded $key]} {
-            error "$cell: $where is $net, which differs from [dict get $folded $key] only in case"
+            error "$cell: $said, which differs from [dict get $folded $key] only in case"
         }
         dict set folded $key $net
     }

@@ -157,9 +157,10 @@ proc ::lineslice::place::domino_devices {topology} {
     foreach name [concat [dict get $roles foot] [dict get $roles pulldown]] {
         confirm $topology domino $name [list w $room]
     }
-    # the DOE stage leaves less room for Metal1 around its keeper and output inverter
+    # A keeper pad that Y does not reach, and the DOE stage's output inverter, leave less
+    # room for Metal1 (M1.b).
     confirm $topology domino [dict get $roles precharge] {w 0.30}
-    confirm $topology domino $keeper [list w [list 0.30 [expr {$doe ? 0.45 : 0.60}]]]
+    confirm $topology domino $keeper [list w [list 0.30 [expr {$keeper_gate eq "Y" ? 0.60 : 0.45}]]]
     confirm $topology domino [dict get $roles output_nmos] [list w [list 0.30 [expr {$doe ? 0.62 : 0.69}]]]
     set output_p [lindex [dict get $roles output_pmos] 0]
     foreach name [dict get $roles output_pmos] {

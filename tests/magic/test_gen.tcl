@@ -183,6 +183,18 @@ test "DOE fan-in 17 and keeper K6 are refused before drawing" {
     expect_equal [saved doe_nor17_k3] 0
 }
 
+test "a slice that an array of this session places is refused, not drawn over" {
+    expect_equal [lineslice array inv_1 -bits 2] inv_1_x2
+    set channel [open [file join $::lineslice::build mag inv_1.mag]]
+    set before [read $channel]
+    close $channel
+    expect_error {::lineslice::draw_slice [inv_variant inv_1 {MN w 0.50}]} \
+        "inv_1: inv_1_x2 places it in this session, so it cannot be drawn again here"
+    set channel [open [file join $::lineslice::build mag inv_1.mag]]
+    expect_equal [string equal [read $channel] $before] 1
+    close $channel
+}
+
 file delete -force $::lineslice::build
 
 # Changed topologies of tests/cases/gen. A refused one writes nothing. A drawn one must

@@ -2,7 +2,7 @@
 
 Every slice is generated from its topology in `cells/`, which returns the device list for a fan-in, a keeper rung and a sizing record. The schematic is written from that list, and the placer of the family draws the layout from the same list, so a change to the topology moves both. This page describes the layout of each placer. The template numbers that every slice shares are in `doc/template.md`.
 
-A placer draws the device list exactly or refuses it. Before anything is drawn, it gives every device a place by its type and drain net, and then confirms each terminal of that device (drain, gate, source, bulk, width, length) and the number of fingers in each place against the wiring it is about to draw. Each port of the topology must be one that the placer draws, and each port it draws must be in the topology. Widths and lengths must lie on the 0.005 um grid, because Magic would round them and LVS allows 1%. Net names must start with a letter and hold only letters, digits and `_`, and no two may differ only in case, because SPICE folds case, splits a name at a space and reads `0` as ground. A device key other than `type`, `drain`, `gate`, `source`, `bulk`, `w` and `l` is refused, because the schematic would not write it. A refusal is one line that names the device and the terminal, for example
+A placer draws the device list exactly or refuses it. Before anything is drawn, it gives every device a place by its type and drain net, and then confirms each terminal of that device (drain, gate, source, bulk, width, length) and the number of fingers in each place against the wiring it is about to draw. Each port of the topology must be one that the placer draws, and each port it draws must be in the topology. Widths and lengths must be plain decimals on the 0.005 um grid, because Magic would round them and LVS allows 1%, and Tcl reads `0x1` as a number where SPICE does not. Net names must start with a letter and hold only letters, digits and `_`, no two may differ only in case, and none may be `gnd`, because SPICE folds case, splits a name at a space and reads `0` and `gnd` as ground. A device key other than `type`, `drain`, `gate`, `source`, `bulk`, `w` and `l` is refused, because the schematic would not write it. A refusal is one line that names the device and the terminal, for example
 
 ```
 dom_or4_k3: device MKEEP gate is dynamic; the domino placer draws it on Y or on a net of its own
@@ -14,7 +14,7 @@ and nothing is written. The gen tests try every case in `tests/cases/gen` on the
 
 The pair placer of `inv_1` draws one NMOS under one PMOS on a straight gate. It accepts exactly one NMOS and one PMOS with the gate on A, the drain on Y and the source and bulk on the device's own rail, of one length, with the NMOS 0.30 to 0.86 um and the PMOS 0.30 to 1.20 um wide. Its ports are A, Y and the template's. The tap placer draws no devices, and its ports are D and the template's.
 
-Arrays and rows place slices that gen has drawn. They refuse a cell without CK1 to CK3, VDD and VSS, which abutment joins, and a slice whose schematic in `build/spice` is not the one its topology gives now, because the layout beside it was then drawn from another device list. A row also refuses a slice that does not carry the data track, as A to Y or as D.
+Arrays and rows place slices that gen has drawn. They refuse a cell without CK1 to CK3, VDD and VSS, which abutment joins, and a slice whose schematic in `build/spice` is not the one its topology gives now, because the layout beside it was then drawn from another device list. A row also refuses a slice that does not carry the data track, as A to Y or as D. Once an array or row of a Magic session places a slice, Magic cannot unload it, so gen refuses to draw that slice again in the same session rather than paint the new layout over the old one.
 
 ## Footed domino OR (`dom_or`)
 
@@ -56,7 +56,7 @@ The placer draws what the first library cell needs and refuses the rest with a o
 | foot | one to three fingers, each as wide as the strip, all on CK (or all on the first input, for the planted fault) |
 | pull-down | one finger per input, as wide as the strip (0.74 um) |
 | precharge | one finger, 0.30 um |
-| keeper | one finger, 0.30 to 0.60 um (K3 to K5) |
+| keeper | one finger, 0.30 to 0.60 um (K3 to K5) with its gate on Y, 0.30 to 0.45 um on a net of its own |
 | output NMOS | one finger, 0.30 to 0.69 um |
 | output PMOS | one or two fingers of one width, 0.30 to 1.20 um; below the keeper's height its Y bar is drawn up to the Y route |
 
@@ -118,7 +118,7 @@ The first layout fixed the width at 21 + 9N/8 columns, three columns more than t
 | output NMOS | one finger, 0.30 to 0.62 um |
 | output PMOS | one or two fingers of one width, 0.315 to 1.20 um |
 
-The keeper, the output inverter and the second delay inverter's PMOS have narrower ranges than in the domino OR, and the NAND NMOS a higher floor, because past these limits the DOE stage breaks Magic's DRC (M1.b beside the keeper pad and the output NMOS, M1.d on short output and delay PMOS bars, Gat.c where the delayed clock's poly crosses a short NAND NMOS). Each limit was found with the other devices at their committed sizes, and each has a gen case at the limit, which is drawn and matched by `signoff extract`, and one a grid step past it, which is refused. Other combinations of widths were not tried, and Magic's DRC still refuses any that breaks a rule before the cell is saved.
+The keeper, the output inverter and the second delay inverter's PMOS have narrower ranges than in the domino OR, and the NAND NMOS a higher floor, because past these limits the DOE stage breaks Magic's DRC (M1.b beside the keeper pad and the output NMOS, M1.d on short output and delay PMOS bars, Gat.c where the delayed clock's poly crosses a short NAND NMOS). Each limit was found with the other devices at their committed sizes, and each has a gen case at the limit, which is drawn and matched by `signoff extract`, and one a grid step past it, which is refused. A probe of this change then drew every limit at its maximum, every limit at its minimum and several pairs of them, at fan-in 2 to 5, and `signoff extract` matched each. Other combinations were not tried, and Magic's DRC still refuses any that breaks a rule before the cell is saved.
 
 The DOE gate adds places for its own devices, again by drain, and its inputs may not take their net names either. The feedback inverter drives `feedback` from `dynamic`, the delay pair drives `ck_inverted` from CK and `ck_delayed` from `ck_inverted`, and the output inverter drives Y from `nand`. The keeper's gate must be `feedback`. The NAND's PMOS pull `nand` up from VDD, one on `dynamic` and one on `ck_delayed`. Its two NMOS form one stack through `nand_stack` from VSS to `nand`, one on each of those gates, in either order, at the width of the one on `dynamic` (the swapped order is the planted fault `doe_nand_swap`). Since the islands are symmetric, a stack device may name either end as its drain.
 
