@@ -118,7 +118,7 @@ proc ::lineslice::place::doe_stage {topology layout width context} {
     set cell [dict get $topology cell]
     set devices [dict get $topology devices]
     set roles [dict get $layout roles]
-    set nand [doe_devices $topology $roles]
+    set nand [dict get $layout nand]
     set pitch $::lineslice::template::stack_gate_pitch
     set half_gate [expr {$::lineslice::place::domino_gate_length / 2.0}]
     set pb $domino_pmos_bottom

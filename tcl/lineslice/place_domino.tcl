@@ -148,8 +148,9 @@ proc ::lineslice::place::domino_devices {topology} {
         error "$cell: device $keeper gate is $keeper_gate; the domino placer draws it on Y or on a net of its own"
     }
 
+    set nand {}
     if {$doe} {
-        doe_devices $topology $roles
+        set nand [doe_devices $topology $roles]
     }
 
     # widths: the strip holds the foot and the pull-down, the islands the rest
@@ -202,7 +203,7 @@ proc ::lineslice::place::domino_devices {topology} {
             error "$cell: device $name gate is [dict get $devices $name gate]; the domino placer draws every foot finger on $first_foot's [dict get $devices $first_foot gate]"
         }
     }
-    return [dict create path $path roles $roles fingers $fingers]
+    return [dict create path $path roles $roles fingers $fingers nand $nand]
 }
 
 proc ::lineslice::place::lambda_width {topology} {
