@@ -3,12 +3,15 @@ export PDK_ROOT
 TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech
 MAGIC := magic -dnull -noconsole -T $(TECH) -rcfile lineslice.tcl
 TCLSH := tclsh
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+JOBS ?= $(shell nproc)
 
 SLICES := inv_1 tap_end dom_or4_k3 doe_nor4_k3
 TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3 row_tap_doe
 CELLS := $(SLICES) $(TILED)
 
-.PHONY: all library char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross state-check state-check-negative setup-check pending test clean
+.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross state-check state-check-negative setup-check pending test clean
 
 # Only make (all) writes the committed views. Every other build writes its own under
 # build/views, which sign-off compares with the committed ones.
@@ -16,12 +19,37 @@ VIEWS ?= $(CURDIR)/build/views
 
 all:
 	$(MAKE) views VIEWS=$(CURDIR)/views
-	$(MAKE) docs datasheets
+	$(MAKE) docs datasheets rules-doc
 
 library:
 	mkdir -p build
 	$(MAGIC) < scripts/build_library.tcl > build/library.log 2>&1 || { tail -20 build/library.log; exit 1; }
 	grep -q '^build: done' build/library.log
+
+# the rules table must be what a fresh dump of the kit's tech file gives
+rules-table:
+	mkdir -p build/rules
+	echo 'source tcl/lineslice/lineslice.tcl; lineslice rules -dump build/rules/rules_ihp_sg13g2.tcl' | $(TCLSH)
+	cmp build/rules/rules_ihp_sg13g2.tcl tcl/lineslice/rules_ihp_sg13g2.tcl \
+		|| { echo "tcl/lineslice/rules_ihp_sg13g2.tcl is stale: run lineslice rules -dump" >&2; exit 1; }
+
+# the probes at each rule and one grid step below, one run of the kit's deck on them,
+# and the study's report, which must match the committed one
+RULES_OUT ?= build/rules/rules.md
+
+rules-probes:
+	mkdir -p build/rules
+	$(MAGIC) < scripts/rules_probes.tcl > build/rules/probes.log 2>&1 || { tail -20 build/rules/probes.log; exit 1; }
+	grep -q '^rules: probes [0-9]' build/rules/probes.log || { grep '^rules:' build/rules/probes.log; exit 1; }
+
+rules: rules-table rules-probes
+	$(TCLSH) scripts/rules_study.tcl -probes build/rules/probes.tcl -gds build/rules/probes.gds -work build/rules \
+		-pending signoff/pending -out $(RULES_OUT) -jobs $(JOBS)
+	cmp $(RULES_OUT) doc/rules.md || { echo "doc/rules.md differs from the study's report: run make rules-doc" >&2; exit 1; }
+
+rules-doc: rules-table rules-probes
+	$(TCLSH) scripts/rules_study.tcl -probes build/rules/probes.tcl -gds build/rules/probes.gds -work build/rules \
+		-pending signoff/pending -out doc/rules.md -jobs $(JOBS)
 
 # every cell at every corner, on the netlists of signoff extract
 char: library
@@ -98,12 +126,12 @@ pending:
 
 # pending is printed whether or not sign-off passed
 test:
-	status=0; $(MAKE) unit docs-current datasheets-current magic-tests views check signoff cross state-check state-check-negative setup-check || status=$$?; \
+	status=0; $(MAKE) unit docs-current datasheets-current rules magic-tests views check signoff cross state-check state-check-negative setup-check || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build
 
 magic-tests:
-	$(MAGIC) < tests/magic/test_gen.tcl 2>&1 | grep -v '^Mask-hint property' | tee build/magic_tests.log | grep -E '^(ok|FAIL) |passed, '
+	$(MAGIC) < tests/magic/test_gen.tcl 2>&1 | grep -v '^Mask-hint property' | tee build/magic_tests.log | grep -E '^(ok|FAIL|miss) |passed, '
 	grep -q '^[0-9]* passed, 0 failed$$' build/magic_tests.log

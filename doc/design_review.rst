@@ -136,3 +136,33 @@ After the first three dynamic slices landed, the plan gained a contract for the 
      - high
      - The planted faults' device lists are among those the placers draw exactly, so each fault's build is LVS-clean and reaches its bench or check.
      - the drawn cases ``fault_foot_gate_on_data``, ``fault_keeper_feedback_cut`` and ``fault_doe_nand_swap`` of ``tests/cases/gen``, each matched by ``signoff extract`` in ``tests/magic/test_gen.tcl``; ``tests/test_gen_cases.tcl``, which applies each patch of ``tests/faults`` to a copy of ``cells/`` and requires its case to have exactly the patched device list; the ``[[fault]]`` entries of ``signoff/lineslice.toml``
+
+Review of the rules study
+-------------------------
+
+Later changes to the plan (the Rules section, the state model of dynamic gates, the joint sizing of a domino and DOE pair and the first-release chains) went to one reviewer with the requirements and the whole plan. The reviewer drew contact and via probes in Magic and ran them through the kit's deck. The three rows below belong to the rules study, which is built. T1 and T3 belong to the sizing search and the chain study and are pending with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - ref
+     - case
+     - severity
+     - fix
+     - covered by
+   * - T2
+     - Contact and via probes below the rule hold no cut. Magic's GDS output wrote a Cont cut only into the 0.16 um ndc area and a Via1 only into the 0.20 um via area, so the deck flagged neither a 0.155 nor a 0.195 um probe, and every one would be a false "Magic stricter" finding. Names also repeat (Cnt.a on 12 statements, PWB.f with two values), and some are expressions (``V1.b - 2 * M2.c``) or misspelt (``Cnd.d`` for the deck's Cnt.d), so a dump keyed by name drops statements and never matches the deck.
+     - medium
+     - The dump lists statements, not names, and a committed map turns message names into deck rules with offsets. Contact and via sizes are probed at the rule only and listed with that reason. The types that get no probe below the rule are read from the tech file's GDS output style (every layer it fills with squares), so TopVia1, TopVia2 and the MiM contact are among them.
+     - ``tests/test_rules.tcl`` (a name on two values asks for the layers, an expression name gives its deck rule with the offset, a misspelt name gives the right deck rule, the committed table holds Cnt.a on 12 statements and PWB.f with 0.24 and 0.62 um, and a fresh dump of the kit's tech file is the committed table), ``tests/test_probe.tcl`` (contact and via sizes get no probe below the rule), the rules study in ``make test``, whose report ``doc/rules.md`` lists the 18 contact and via sizes probed at the rule only
+   * - T4
+     - A probe of a corrected value can never pass. One step below a corrected (stricter than Magic) value is still at or above Magic's value, so Magic leaves it clean and the probe counts as broken forever.
+     - low
+     - A corrected probe is judged by the deck alone (clean at the value, flagged one step below), and Magic flagging it is only noted.
+     - ``tests/test_study.tcl`` (corrected probes pass when the deck alone is clean at the value and flags one step below, fail when the deck flags the value or passes one step below, and a looser finding keeps its row while its corrected probes fail). The study of the kit found no value of Magic's below the deck's, so ``tcl/lineslice/rules_corrected.tcl`` holds no correction and no corrected probe is drawn in the real run.
+   * - T5
+     - Raising Cnt.f cannot show both outcomes in one test. 0.13 + 2 Cnt.f + 0.16 stays within 0.54 um up to Cnt.f = 0.125 um. A raise that fails the load-time check stops ``gen``, and one that moves the contacts passes it.
+     - low
+     - Two cases: Cnt.f at 0.125 um loads and moves the contacts, and 0.13 um fails to load.
+     - ``tests/magic/test_gen.tcl``: "T5: with Cnt.f at 0.13 um the table fails to load" passes. The 0.125 um case is a listed miss, because every diffusion contact of the library sits 0.125 um from its gate, which the stack gate pitch sets, and none at Cnt.f, so no contact moves. It is pending as ``project:template:cnt_f_moves``.

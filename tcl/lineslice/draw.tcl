@@ -2,6 +2,10 @@
 
 namespace eval ::lineslice::draw {
     variable hints {}
+    # Magic's via1 to via3 types hold the 0.19 um cut and a 0.005 um enclosure around it
+    # (M2.c for Via1), so a single via is 0.20 um square. The rules table has no rule of
+    # that size, because its name map folds the enclosure into an offset.
+    variable via_size 0.20
 }
 namespace eval ::lineslice {
     variable last_hints {}
@@ -24,9 +28,9 @@ proc ::lineslice::draw::erase_rect {layer x1 y1 x2 y2} {
     erase $layer
 }
 
-# Magic's via types include the 0.005 um Metal2 enclosure, so a single cut is 0.20 um square
 proc ::lineslice::draw::via {type x y} {
-    set half 0.10
+    variable via_size
+    set half [expr {$via_size / 2.0}]
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 

@@ -2,6 +2,7 @@
 
 namespace eval ::lineslice::frame {
     namespace path {::lineslice::draw ::lineslice::template}
+    namespace import ::lineslice::rule
 }
 
 proc ::lineslice::frame::rails {width} {
@@ -61,22 +62,31 @@ proc ::lineslice::frame::psd_band {width holes} {
     }
 }
 
-# One well tie pair between x1 and x2: p+ substrate diffusion under VSS and n+ well diffusion under VDD, each with a
-# Metal1 tab from its rail. The p+ tie sits 0.105 um in from the bottom edge, so mirrored
-# neighbours keep Act.b, and its pSD runs out to the edge to merge with theirs.
+# One well tie pair between x1 and x2: p+ substrate diffusion under VSS and n+ well
+# diffusion under VDD, each one contact tall with a Metal1 tab from its rail. The p+ tie
+# sits half of Act.b in from the bottom edge, so mirrored neighbours keep Act.b, and its
+# pSD runs out to the edge to merge with theirs. The n+ tie keeps NW.e to the top edge,
+# where the slice's NWell ends when it stands alone.
 proc ::lineslice::frame::ties {x1 x2} {
     variable ::lineslice::template::height
-    set cx1 [expr {$x1 + 0.07}]
-    set cx2 [expr {$x2 - 0.07}]
+    set contact [rule Cnt.a]
+    set margin [rule Cnt.c]
+    set metal_end [rule M1.c1]
+    set tie [expr {$contact + 2 * $margin}]
+    set cx1 [expr {$x1 + $margin}]
+    set cx2 [expr {$x2 - $margin}]
 
-    rect psd $x1 0.105 $x2 0.405
-    rect psc $cx1 0.175 $cx2 0.335
-    rect metal1 [expr {$cx1 - 0.05}] 0 [expr {$cx2 + 0.05}] 0.385
-    hint PSD [expr {$x1 - 0.03}] 0 [expr {$x2 + 0.03}] 0.435
+    set bottom [expr {[rule Act.b] / 2.0}]
+    set top [expr {$bottom + $tie}]
+    rect psd $x1 $bottom $x2 $top
+    rect psc $cx1 [expr {$bottom + $margin}] $cx2 [expr {$top - $margin}]
+    rect metal1 [expr {$cx1 - $metal_end}] 0 [expr {$cx2 + $metal_end}] [expr {$top - $margin + $metal_end}]
+    hint PSD [expr {$x1 - 0.03}] 0 [expr {$x2 + 0.03}] [expr {$top + 0.03}]
 
-    set top [expr {$height - 0.24}]
-    rect nsd $x1 [expr {$top - 0.30}] $x2 $top
-    rect nsc $cx1 [expr {$top - 0.23}] $cx2 [expr {$top - 0.07}]
-    rect metal1 [expr {$cx1 - 0.05}] [expr {$top - 0.28}] [expr {$cx2 + 0.05}] $height
-    return [list [expr {$x1 - 0.09}] [expr {$top - 0.39}] [expr {$x2 + 0.09}] $height]
+    set top [expr {$height - [rule NW.e]}]
+    set bottom [expr {$top - $tie}]
+    rect nsd $x1 $bottom $x2 $top
+    rect nsc $cx1 [expr {$bottom + $margin}] $cx2 [expr {$top - $margin}]
+    rect metal1 [expr {$cx1 - $metal_end}] [expr {$bottom + $margin - $metal_end}] [expr {$cx2 + $metal_end}] $height
+    return [list [expr {$x1 - 0.09}] [expr {$bottom - 0.09}] [expr {$x2 + 0.09}] $height]
 }

@@ -4,13 +4,15 @@ namespace eval ::lineslice {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable build [file join $root build]
     variable subcommands {rules gen chain char views check array row datasheet}
-    variable pending_subcommands {rules chain}
+    variable pending_subcommands {chain}
     namespace eval cells {}
 }
 
-foreach part {template draw frame euler place place_domino place_doe netlist gen liberty char views array check} {
+foreach part {template rules draw frame euler place place_domino place_doe netlist gen liberty char views array check probe} {
     source [file join $::lineslice::root tcl lineslice $part.tcl]
 }
+::lineslice::rules::load [file join $::lineslice::root tcl lineslice rules_ihp_sg13g2.tcl] \
+    [file join $::lineslice::root tcl lineslice rules_corrected.tcl]
 foreach topology [lsort [glob -directory [file join $::lineslice::root cells] *.tcl]] {
     source $topology
 }
@@ -95,4 +97,34 @@ proc ::lineslice::datasheet {args} {
         fail "datasheet: $output"
     }
     return $output
+}
+
+# rules -dump FILE writes the rules table from the kit's tech file; rules -probes DIR
+# draws the study's probes (in Magic)
+proc ::lineslice::rules {args} {
+    set options [parse_options rules {dump value probes value tech value} $args]
+    if {[dict size [dict remove $options tech]] != 1} {
+        fail "rules: usage: rules -dump FILE | -probes DIR ?-tech FILE?"
+    }
+    if {[dict exists $options probes] && [info commands ::magic::paint] eq ""} {
+        fail "rules -probes runs in Magic"
+    }
+    if {[dict exists $options tech]} {
+        set tech [dict get $options tech]
+    } elseif {[info exists ::env(PDK_ROOT)]} {
+        set tech [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.tech]
+    } else {
+        fail "rules: PDK_ROOT is not set and no -tech was given"
+    }
+    set names [file join $::lineslice::root tcl lineslice rules_names.tcl]
+    if {[dict exists $options dump]} {
+        if {[catch {rules::write_dump $tech $names [dict get $options dump]} count]} {
+            fail $count
+        }
+        return $count
+    }
+    if {[catch {probe::draw_all $tech $names [dict get $options probes]} count]} {
+        fail $count
+    }
+    return $count
 }

@@ -2,12 +2,39 @@
 
 namespace eval ::lineslice::place {
     namespace path {::lineslice::draw ::lineslice::frame ::lineslice::template}
+    namespace import ::lineslice::rule
 }
 
 namespace eval ::lineslice::place {
     # the keys of a device, all written to the schematic and all drawn
     variable device_keys {type drain gate source bulk w l}
     variable rails {nmos VSS pmos VDD}
+
+    # the pair's NMOS and PMOS bottoms, and its gate pad between them: the pad's centre
+    # and the Metal1 over it
+    variable pair_nmos_bottom 0.44
+    variable pair_pmos_bottom 2.20
+    variable pair_gate_y 1.65
+    variable pair_pad_metal {1.46 1.82}
+}
+
+# Lengths summed from rule values, on the layout grid
+proc ::lineslice::place::on_grid {value} {
+    set grid $::lineslice::template::grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# The narrowest diffusion that holds a contact
+proc ::lineslice::place::contacted_width {} {
+    return [on_grid [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]]
+}
+
+# The highest top of a PMOS under the VDD rail. Its drain bar ends M1.c1 past the last
+# contact, inside the diffusion, and must keep M1.b to the rail.
+proc ::lineslice::place::pmos_ceiling {} {
+    variable ::lineslice::template::height
+    variable ::lineslice::template::rail_width
+    return [on_grid [expr {$height - $rail_width - [rule M1.b] + [rule Cnt.c] - [rule M1.c1]}]]
 }
 
 # A device's keys, type and bulk, and each terminal that expected names: one of a list
@@ -116,10 +143,18 @@ proc ::lineslice::place::pair_devices {topology} {
     }
     set n [dict get $by_type nmos]
     set p [dict get $by_type pmos]
-    # contacts need 0.30 um; the NMOS and PMOS rows hold 0.86 and 1.20 um
-    foreach {name widest} [list $n 0.86 $p 1.20] {
+
+    # The NMOS source bar keeps M1.b under the gate pad's Metal1, and the PMOS drain bar
+    # keeps it to the VDD rail.
+    variable pair_nmos_bottom
+    variable pair_pmos_bottom
+    variable pair_pad_metal
+    set inset [expr {[rule Cnt.c] - [rule M1.c1]}]
+    set nmos_widest [on_grid [expr {[lindex $pair_pad_metal 0] - [rule M1.b] + $inset - $pair_nmos_bottom}]]
+    set pmos_widest [on_grid [expr {[pmos_ceiling] - $pair_pmos_bottom}]]
+    foreach {name widest} [list $n $nmos_widest $p $pmos_widest] {
         confirm $topology pair $name [list gate A drain Y source [dict get $rails [dict get $topology devices $name type]] \
-            w [list 0.30 $widest] l {}]
+            w [list [contacted_width] $widest] l {}]
     }
     set nmos [dict get $topology devices $n]
     set pmos [dict get $topology devices $p]
@@ -146,61 +181,79 @@ proc ::lineslice::place::pair {topology width} {
     variable ::lineslice::template::column_pitch
     variable ::lineslice::template::first_input_column
     variable ::lineslice::template::data_y
+    variable ::lineslice::template::stack_gate_pitch
+    variable pair_nmos_bottom
+    variable pair_pmos_bottom
+    variable pair_gate_y
+    variable pair_pad_metal
 
     lassign [pair_devices $topology] nmos pmos
     set wn [dict get $nmos w]
     set wp [dict get $pmos w]
     set length [dict get $nmos l]
 
+    set contact [rule Cnt.a]
+    set half_contact [expr {$contact / 2.0}]
+    set margin [rule Cnt.c]
+    set poly_margin [rule Cnt.d]
+    set endcap [rule Gat.c]
+    set metal_end [rule M1.c1]
+    set inset [expr {$margin - $metal_end}]
+    set via_metal [expr {[rule V1.a] / 2.0 + [rule V1.c]}]
+    # the contacts sit as far from the gate as in a stack of the shortest gates
+    set gap [expr {($stack_gate_pitch - [rule Gat.a] - $contact) / 2.0}]
+
     set in_x [expr {$first_input_column * $column_pitch + $column_pitch / 2.0}]
     set out_x [expr {$width - $column_pitch / 2.0}]
     set source_left [expr {$in_x - 0.095}]
-    set source_right [expr {$source_left + 0.16}]
-    set gate_left [expr {$source_right + 0.125}]
+    set source_right [expr {$source_left + $contact}]
+    set gate_left [expr {$source_right + $gap}]
     set gate_right [expr {$gate_left + $length}]
-    set drain_left [expr {$gate_right + 0.125}]
-    set drain_right [expr {$drain_left + 0.16}]
-    set diff_left [expr {$source_left - 0.07}]
-    set diff_right [expr {$drain_right + 0.07}]
+    set drain_left [expr {$gate_right + $gap}]
+    set drain_right [expr {$drain_left + $contact}]
+    set diff_left [expr {$source_left - $margin}]
+    set diff_right [expr {$drain_right + $margin}]
 
     # NMOS
-    set n_bottom 0.44
+    set n_bottom $pair_nmos_bottom
     set n_top [expr {$n_bottom + $wn}]
     rect ndiff $diff_left $n_bottom $diff_right $n_top
     rect nmos $gate_left $n_bottom $gate_right $n_top
-    rect ndc $source_left [expr {$n_bottom + 0.07}] $source_right [expr {$n_top - 0.07}]
-    rect ndc $drain_left [expr {$n_bottom + 0.07}] $drain_right [expr {$n_top - 0.07}]
-    rect metal1 $source_left 0 $source_right [expr {$n_top - 0.02}]
+    rect ndc $source_left [expr {$n_bottom + $margin}] $source_right [expr {$n_top - $margin}]
+    rect ndc $drain_left [expr {$n_bottom + $margin}] $drain_right [expr {$n_top - $margin}]
+    rect metal1 $source_left 0 $source_right [expr {$n_top - $inset}]
 
     # PMOS
-    set p_bottom 2.20
+    set p_bottom $pair_pmos_bottom
     set p_top [expr {$p_bottom + $wp}]
     rect pdiff $diff_left $p_bottom $diff_right $p_top
     rect pmos $gate_left $p_bottom $gate_right $p_top
-    rect pdc $source_left [expr {$p_bottom + 0.07}] $source_right [expr {$p_top - 0.07}]
-    rect pdc $drain_left [expr {$p_bottom + 0.07}] $drain_right [expr {$p_top - 0.07}]
-    rect metal1 $source_left [expr {$p_bottom + 0.02}] $source_right $height
-    rect metal1 $drain_left [expr {$n_bottom + 0.02}] $drain_right [expr {$p_top - 0.02}]
+    rect pdc $source_left [expr {$p_bottom + $margin}] $source_right [expr {$p_top - $margin}]
+    rect pdc $drain_left [expr {$p_bottom + $margin}] $drain_right [expr {$p_top - $margin}]
+    rect metal1 $source_left [expr {$p_bottom + $inset}] $source_right $height
+    rect metal1 $drain_left [expr {$n_bottom + $inset}] $drain_right [expr {$p_top - $inset}]
 
     # straight gate, contact pad to the left between the wells
-    rect poly $gate_left [expr {$n_bottom - 0.18}] $gate_right $n_bottom
+    set pad_half [expr {$half_contact + $poly_margin}]
+    rect poly $gate_left [expr {$n_bottom - $endcap}] $gate_right $n_bottom
     rect poly $gate_left $n_top $gate_right $p_bottom
-    rect poly $gate_left $p_top $gate_right [expr {$p_top + 0.18}]
-    rect poly $diff_left 1.50 $gate_right 1.80
-    rect pc $source_left 1.57 $source_right 1.73
+    rect poly $gate_left $p_top $gate_right [expr {$p_top + $endcap}]
+    rect poly [expr {$source_left - $poly_margin}] [expr {$pair_gate_y - $pad_half}] $gate_right [expr {$pair_gate_y + $pad_half}]
+    rect pc $source_left [expr {$pair_gate_y - $half_contact}] $source_right [expr {$pair_gate_y + $half_contact}]
 
     # input: data track, Via2 and Via1 on the input column, Metal1 pad over the gate contact
-    rect metal1 [expr {$source_left - 0.05}] 1.46 [expr {$in_x + 0.15}] 1.82
-    via via1 $in_x 1.65
-    rect metal2 [expr {$in_x - 0.105}] 1.50 [expr {$in_x + 0.105}] [expr {$data_y + 0.15}]
+    lassign $pair_pad_metal pad_low pad_high
+    rect metal1 [expr {$source_left - $metal_end}] $pad_low [expr {$in_x + 0.15}] $pad_high
+    via via1 $in_x $pair_gate_y
+    rect metal2 [expr {$in_x - 0.105}] [expr {$pair_gate_y - 0.15}] [expr {$in_x + 0.105}] [expr {$data_y + 0.15}]
     via via2 $in_x $data_y
     data_track 0 [expr {$in_x + 0.15}]
     rect metal3 [expr {$in_x - 0.15}] [expr {$data_y - 0.105}] [expr {$in_x + 0.15}] [expr {$data_y + 0.105}]
 
     # output: drain jog to the last column, up to the data track
-    rect metal1 $drain_left 1.50 [expr {$out_x + 0.105}] 1.80
-    via via1 $out_x 1.65
-    rect metal2 [expr {$out_x - 0.105}] 1.50 [expr {$out_x + 0.105}] [expr {$data_y + 0.15}]
+    rect metal1 $drain_left [expr {$pair_gate_y - 0.15}] [expr {$out_x + $via_metal}] [expr {$pair_gate_y + 0.15}]
+    via via1 $out_x $pair_gate_y
+    rect metal2 [expr {$out_x - 0.105}] [expr {$pair_gate_y - 0.15}] [expr {$out_x + 0.105}] [expr {$data_y + 0.15}]
     via via2 $out_x $data_y
     data_track [expr {$out_x - 0.54}] $width
     rect metal3 [expr {$out_x - 0.15}] [expr {$data_y - 0.105}] $width [expr {$data_y + 0.105}]

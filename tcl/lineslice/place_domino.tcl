@@ -3,10 +3,8 @@
 # the output inverter at its right end
 
 namespace eval ::lineslice::place {
-    # the leftmost first gate, clear of the ties, and the farthest a gate may sit from
-    # its pin column before its poly pad breaks Gat.b against the next gate
+    # the leftmost first gate, clear of the ties
     variable domino_first_gate 1.84
-    variable domino_pin_offset 0.145
     variable domino_max_fanin 5
     variable domino_max_foot 3
     variable domino_gate_length 0.13
@@ -160,12 +158,14 @@ proc ::lineslice::place::domino_devices {topology} {
     }
     # A keeper pad that Y does not reach, and the DOE stage's output inverter, leave less
     # room for Metal1 (M1.b).
-    confirm $topology domino [dict get $roles precharge] {w 0.30}
-    confirm $topology domino $keeper [list w [list 0.30 [expr {$keeper_gate eq "Y" ? 0.60 : 0.45}]]]
-    confirm $topology domino [dict get $roles output_nmos] [list w [list 0.30 [expr {$doe ? 0.62 : 0.69}]]]
+    set least [contacted_width]
+    confirm $topology domino [dict get $roles precharge] [list w $least]
+    confirm $topology domino $keeper [list w [list $least [expr {$keeper_gate eq "Y" ? 0.60 : 0.45}]]]
+    confirm $topology domino [dict get $roles output_nmos] [list w [list $least [expr {$doe ? 0.62 : 0.69}]]]
     set output_p [lindex [dict get $roles output_pmos] 0]
+    set tallest [on_grid [expr {[pmos_ceiling] - $::lineslice::place::domino_pmos_bottom}]]
     foreach name [dict get $roles output_pmos] {
-        confirm $topology domino $name [list w [list [expr {$doe ? 0.315 : 0.30}] 1.20]]
+        confirm $topology domino $name [list w [list [expr {$doe ? 0.315 : $least}] $tallest]]
         if {[dict get $devices $name w] != [dict get $devices $output_p w]} {
             error "$cell: device $name w is [dict get $devices $name w]; the domino placer draws the output PMOS fingers at $output_p's [dict get $devices $output_p w] um"
         }
@@ -214,9 +214,13 @@ proc ::lineslice::place::domino {topology width} {
     variable ::lineslice::template::height
     variable ::lineslice::template::column_pitch
     variable ::lineslice::template::data_y
+    variable ::lineslice::template::data_width
+    variable ::lineslice::template::pin_width
+    variable ::lineslice::template::pin_end_inset
     variable ::lineslice::template::phase_stub_y
+    variable ::lineslice::template::via1_landing
+    variable ::lineslice::template::keepout
     variable domino_first_gate
-    variable domino_pin_offset
     variable domino_strip_bottom
     variable domino_strip_top
     variable domino_pad_y
@@ -239,13 +243,34 @@ proc ::lineslice::place::domino {topology width} {
     set pb $domino_pmos_bottom
     lassign $domino_bus_y bus_low bus_high
     set bus_mid [expr {($bus_low + $bus_high) / 2.0}]
+    set half_data [expr {$data_width / 2.0}]
+    set half_pin [expr {$pin_width / 2.0}]
     set pins [dict create]
 
+    # Contacts and their margins. A Metal1 bar ends M1.c1 past its last contact, which
+    # leaves it inset from the diffusion edge.
+    set contact [rule Cnt.a]
+    set half_contact [expr {$contact / 2.0}]
+    set cut_pitch [expr {$contact + [rule Cnt.b]}]
+    set margin [rule Cnt.c]
+    set diffusion_end [expr {$half_contact + $margin}]
+    set pad_half [expr {$half_contact + [rule Cnt.d]}]
+    set metal_end [rule M1.c1]
+    set metal_reach [expr {$half_contact + $metal_end}]
+    set inset [expr {$margin - $metal_end}]
+    set metal_space [rule M1.b]
+    set landing_end [expr {[rule V1.a] / 2.0 + [rule M2.c1]}]
+    set endcap [rule Gat.c]
+    set poly_width [rule Gat.a]
+    set diffusion_space [rule Act.b]
+
     # The first input gate sits 0.12 um left of a column, so the offsets of the inputs
-    # after it fall by 0.06 um a gate and stay within the limit for five inputs.
+    # after it fall by 0.06 um a gate. The offset must stay small enough that the pad on
+    # the pin column keeps Gat.b to the next gate, which holds for five inputs.
     set need [expr {$domino_first_gate + 0.12 + $fingers * $pitch}]
     set column [expr {int(ceil($need / $column_pitch - 0.5 - 1e-9))}]
     set x0 [expr {($column + 0.5) * $column_pitch - 0.12 - $fingers * $pitch}]
+    set pin_offset [on_grid [expr {$pitch - $half_gate - [rule Gat.b] - $pad_half}]]
 
     # NMOS strip: contact k sits half a pitch left of gate k
     set gates [expr {([llength $path] - 1) / 2}]
@@ -253,8 +278,8 @@ proc ::lineslice::place::domino {topology width} {
     for {set k 0} {$k <= $gates} {incr k} {
         lappend contact_x [expr {$x0 - $pitch / 2.0 + $k * $pitch}]
     }
-    set strip_left [expr {[lindex $contact_x 0] - 0.15}]
-    set strip_right [expr {[lindex $contact_x end] + 0.15}]
+    set strip_left [expr {[lindex $contact_x 0] - $diffusion_end}]
+    set strip_right [expr {[lindex $contact_x end] + $diffusion_end}]
     rect ndiff $strip_left $nb $strip_right $nt
     for {set k 0} {$k < $gates} {incr k} {
         set x [expr {$x0 + $k * $pitch}]
@@ -263,6 +288,9 @@ proc ::lineslice::place::domino {topology width} {
 
     # diffusion contacts: drains low onto the dynamic bus, sources of the pull-down high
     # onto the foot bus, VSS down to the rail, in full only at the strip's left end
+    set low_cut [expr {$nb + $margin}]
+    set high_cut [expr {$nt - $margin - $contact}]
+    lassign [dynamic_bus] dynamic_low dynamic_high
     set dynamic_x {}
     set foot_x {}
     for {set k 0} {$k <= $gates} {incr k} {
@@ -270,21 +298,20 @@ proc ::lineslice::place::domino {topology width} {
         set x [lindex $contact_x $k]
         switch -- $net {
             VSS {
-                set cuts [expr {$k == 0 ? {0.54 0.88} : {0.54}}]
+                set cuts [expr {$k == 0 ? [list $low_cut [expr {$low_cut + $cut_pitch}]] : [list $low_cut]}]
                 foreach y $cuts {
-                    rect ndc [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$y + 0.16}]
+                    rect ndc [expr {$x - $half_contact}] $y [expr {$x + $half_contact}] [expr {$y + $contact}]
                 }
-                rect metal1 [expr {$x - 0.08}] 0 [expr {$x + 0.08}] [expr {[lindex $cuts end] + 0.21}]
+                rect metal1 [expr {$x - $half_contact}] 0 [expr {$x + $half_contact}] [expr {[lindex $cuts end] + $contact + $metal_end}]
             }
             dynamic {
-                rect ndc [expr {$x - 0.08}] 0.54 [expr {$x + 0.08}] 0.70
-                rect metal1 [expr {$x - 0.08}] 0.49 [expr {$x + 0.08}] 0.75
+                rect ndc [expr {$x - $half_contact}] $low_cut [expr {$x + $half_contact}] [expr {$low_cut + $contact}]
+                rect metal1 [expr {$x - $half_contact}] $dynamic_low [expr {$x + $half_contact}] [expr {$low_cut + $contact + $metal_end}]
                 lappend dynamic_x $x
             }
             foot {
-                set y [expr {$nt - 0.07 - 0.16}]
-                rect ndc [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$y + 0.16}]
-                rect metal1 [expr {$x - 0.08}] [expr {$y - 0.05}] [expr {$x + 0.08}] [expr {$y + 0.21}]
+                rect ndc [expr {$x - $half_contact}] $high_cut [expr {$x + $half_contact}] [expr {$high_cut + $contact}]
+                rect metal1 [expr {$x - $half_contact}] [expr {$high_cut - $metal_end}] [expr {$x + $half_contact}] [expr {$high_cut + $contact + $metal_end}]
                 lappend foot_x $x
             }
             default {
@@ -292,42 +319,42 @@ proc ::lineslice::place::domino {topology width} {
             }
         }
     }
-    set foot_top [expr {$nt - 0.02}]
-    rect metal1 [expr {[lindex $foot_x 0] - 0.08}] [expr {$foot_top - 0.16}] [expr {[lindex $foot_x end] + 0.08}] $foot_top
+    set foot_top [expr {$nt - $inset}]
+    rect metal1 [expr {[lindex $foot_x 0] - $half_contact}] [expr {$foot_top - [rule M1.a]}] [expr {[lindex $foot_x end] + $half_contact}] $foot_top
 
     # gates of the pull-down: a pad on the pin column, one Via1 on the pad
-    set poly_bottom [expr {$nb - 0.18}]
+    set poly_bottom [expr {$nb - $endcap}]
     set input_index 0
     for {set k $fingers} {$k < $gates} {incr k} {
         set x [expr {$x0 + $k * $pitch}]
         set gate [dict get $devices [lindex $path [expr {2 * $k + 1}]] gate]
         set column [expr {round(($x - $column_pitch / 2.0) / $column_pitch)}]
         set pin_x [expr {($column + 0.5) * $column_pitch}]
-        if {abs($pin_x - $x) > $domino_pin_offset} {
+        if {abs($pin_x - $x) > $pin_offset + 1e-9} {
             error "$cell: gate $gate at $x is [format %.3f [expr {$pin_x - $x}]] um from its pin column"
         }
-        rect poly [expr {$x - $half_gate}] $poly_bottom [expr {$x + $half_gate}] [expr {$domino_pad_y + 0.15}]
+        rect poly [expr {$x - $half_gate}] $poly_bottom [expr {$x + $half_gate}] [expr {$domino_pad_y + $pad_half}]
         pad_contact $pin_x $domino_pad_y
         via via1 $pin_x $domino_pad_y
         if {$input_index == 0} {
             # A comes down from the data track
-            rect metal2 [expr {$pin_x - 0.10}] [expr {$domino_pad_y - 0.145}] [expr {$pin_x + 0.10}] [expr {$data_y + 0.15}]
+            rect metal2 [expr {$pin_x - $half_pin}] [expr {$domino_pad_y - $landing_end}] [expr {$pin_x + $half_pin}] [expr {$data_y + 0.15}]
             via via2 $pin_x $data_y
-            rect metal3 0 [expr {$data_y - 0.10}] [expr {$pin_x + 0.15}] [expr {$data_y + 0.10}]
-            dict set pins A [list metal3 0 [expr {$data_y - 0.10}] 0.20 [expr {$data_y + 0.10}]]
+            rect metal3 0 [expr {$data_y - $half_data}] [expr {$pin_x + 0.15}] [expr {$data_y + $half_data}]
+            dict set pins A [list metal3 0 [expr {$data_y - $half_data}] 0.20 [expr {$data_y + $half_data}]]
         } else {
-            # the pin ends 0.105 um inside the bottom edge, over a tab of the VSS rail
-            set pin_top [expr {$domino_pad_y + 0.145}]
-            rect metal2 [expr {$pin_x - 0.10}] 0.105 [expr {$pin_x + 0.10}] $pin_top
+            # the pin ends inside the bottom edge, over a tab of the VSS rail
+            set pin_top [expr {$domino_pad_y + $landing_end}]
+            rect metal2 [expr {$pin_x - $half_pin}] $pin_end_inset [expr {$pin_x + $half_pin}] $pin_top
             rect metal1 [expr {$pin_x - 0.15}] 0 [expr {$pin_x + 0.15}] $domino_tab_top
-            dict set pins $gate [list metal2 [expr {$pin_x - 0.10}] 0.105 [expr {$pin_x + 0.10}] $pin_top]
+            dict set pins $gate [list metal2 [expr {$pin_x - $half_pin}] $pin_end_inset [expr {$pin_x + $half_pin}] $pin_top]
         }
         incr input_index
         set last_pin_x $pin_x
     }
 
-    # foot gates: on CK their poly runs up into the jog that carries CK to the stub; tied
-    # to the first input, a poly bridge under the strip joins them to its gate
+    # Foot gates: on CK their poly runs up into the jog that carries CK to the stub. Tied
+    # to the first input, a poly bridge Gat.d under the strip joins them to its gate.
     set jog_low [expr {$nt + 0.36}]
     set foot_gate [dict get $devices [lindex $path 1] gate]
     set last_foot [expr {$x0 + ($fingers - 1) * $pitch}]
@@ -338,59 +365,64 @@ proc ::lineslice::place::domino {topology width} {
         }
         set jog_right [expr {$last_foot + $half_gate}]
     } else {
-        set bridge_low [expr {$poly_bottom - 0.02}]
+        set bridge_low [expr {$nb - [rule Gat.d] - $poly_width}]
         for {set k 0} {$k < $fingers} {incr k} {
             set x [expr {$x0 + $k * $pitch}]
-            rect poly [expr {$x - $half_gate}] $bridge_low [expr {$x + $half_gate}] [expr {$nt + 0.18}]
+            rect poly [expr {$x - $half_gate}] $bridge_low [expr {$x + $half_gate}] [expr {$nt + $endcap}]
         }
-        rect poly [expr {$x0 - $half_gate}] $bridge_low [expr {$x0 + $fingers * $pitch + $half_gate}] [expr {$bridge_low + 0.13}]
+        rect poly [expr {$x0 - $half_gate}] $bridge_low [expr {$x0 + $fingers * $pitch + $half_gate}] [expr {$bridge_low + $poly_width}]
         set jog_right [expr {$x0 + $half_gate}]
     }
 
     # CK: stub under the three tracks, to a pad on the jog left of the strip
     set ck_x [expr {$strip_left - 0.06}]
+    set ck_y [expr {$jog_low + $pad_half}]
     set stub_right [expr {$strip_left + 0.09}]
-    rect poly [expr {$ck_x - 0.15}] $jog_low [expr {$ck_x + 0.15}] [expr {$jog_low + 0.30}]
-    rect poly $ck_x $jog_low $jog_right [expr {$jog_low + 0.13}]
-    rect pc [expr {$ck_x - 0.08}] [expr {$jog_low + 0.07}] [expr {$ck_x + 0.08}] [expr {$jog_low + 0.23}]
-    set stub [list 0.10 [expr {$phase_stub_y - 0.145}] $stub_right [expr {$phase_stub_y + 0.145}]]
+    rect poly [expr {$ck_x - $pad_half}] $jog_low [expr {$ck_x + $pad_half}] [expr {$ck_y + $pad_half}]
+    rect poly $ck_x $jog_low $jog_right [expr {$jog_low + $poly_width}]
+    rect pc [expr {$ck_x - $half_contact}] [expr {$ck_y - $half_contact}] [expr {$ck_x + $half_contact}] [expr {$ck_y + $half_contact}]
+    set stub_half [expr {[lindex $via1_landing 1] / 2.0}]
+    set stub [list [dict get $keepout metal1] [expr {$phase_stub_y - $stub_half}] $stub_right [expr {$phase_stub_y + $stub_half}]]
     rect metal1 {*}$stub
     dict set pins CK [list metal1 {*}$stub]
 
-    # precharge VDD | CK | dynamic over the first foot gate, its poly straight down to the jog
-    set p_top [expr {$pb + 0.30}]
+    # precharge VDD | CK | dynamic over the first foot gate, one contact tall, its poly
+    # straight down to the jog
+    set p_top [expr {$pb + [contacted_width]}]
     set vdd_x [lindex $contact_x 0]
     set pre_dynamic_x [lindex $contact_x 1]
-    rect pdiff [expr {$vdd_x - 0.15}] $pb [expr {$pre_dynamic_x + 0.15}] $p_top
+    rect pdiff [expr {$vdd_x - $diffusion_end}] $pb [expr {$pre_dynamic_x + $diffusion_end}] $p_top
     rect pmos [expr {$x0 - $half_gate}] $pb [expr {$x0 + $half_gate}] $p_top
-    rect poly [expr {$x0 - $half_gate}] $jog_low [expr {$x0 + $half_gate}] [expr {$p_top + 0.18}]
+    rect poly [expr {$x0 - $half_gate}] $jog_low [expr {$x0 + $half_gate}] [expr {$p_top + $endcap}]
 
-    # keeper VDD | gate | dynamic, its gate pad above it, right of its VDD bar
-    set keeper_vdd [expr {$pre_dynamic_x + 0.15 + 0.21 + 0.15}]
+    # keeper VDD | gate | dynamic on an island of its own, its gate pad above it, M1.b
+    # right of its VDD bar
+    set keeper_vdd [expr {$pre_dynamic_x + 2 * $diffusion_end + $diffusion_space}]
     set keeper_x [expr {$keeper_vdd + $pitch / 2.0}]
     set keeper_dynamic [expr {$keeper_vdd + $pitch}]
     set keeper_device [dict get $roles keeper]
     set keeper_top [expr {$pb + [dict get $devices $keeper_device w]}]
-    rect pdiff [expr {$keeper_vdd - 0.15}] $pb [expr {$keeper_dynamic + 0.15}] $keeper_top
+    rect pdiff [expr {$keeper_vdd - $diffusion_end}] $pb [expr {$keeper_dynamic + $diffusion_end}] $keeper_top
     rect pmos [expr {$keeper_x - $half_gate}] $pb [expr {$keeper_x + $half_gate}] $keeper_top
+    set cut [expr {$pb + $margin}]
     foreach x [list $vdd_x $pre_dynamic_x $keeper_vdd $keeper_dynamic] {
-        rect pdc [expr {$x - 0.08}] [expr {$pb + 0.07}] [expr {$x + 0.08}] [expr {$pb + 0.23}]
+        rect pdc [expr {$x - $half_contact}] $cut [expr {$x + $half_contact}] [expr {$cut + $contact}]
     }
     foreach x [list $vdd_x $keeper_vdd] {
-        rect metal1 [expr {$x - 0.08}] [expr {$pb + 0.02}] [expr {$x + 0.08}] $height
+        rect metal1 [expr {$x - $half_contact}] [expr {$pb + $inset}] [expr {$x + $half_contact}] $height
     }
     foreach x [list $pre_dynamic_x $keeper_dynamic] {
-        rect metal1 [expr {$x - 0.08}] $bus_low [expr {$x + 0.08}] [expr {$pb + 0.28}]
+        rect metal1 [expr {$x - $half_contact}] $bus_low [expr {$x + $half_contact}] [expr {$cut + $contact + $metal_end}]
     }
-    set keeper_pad_x [expr {$keeper_vdd + 0.08 + 0.18 + 0.08}]
+    set keeper_pad_x [expr {$keeper_vdd + 2 * $half_contact + $metal_space}]
     set keeper_pad_y [expr {$keeper_top + 0.29}]
-    rect poly [expr {$keeper_x - $half_gate}] [expr {$pb - 0.18}] [expr {$keeper_x + $half_gate}] [expr {$keeper_pad_y + 0.15}]
-    rect poly [expr {$keeper_pad_x - 0.15}] [expr {$keeper_pad_y - 0.15}] [expr {$keeper_pad_x + 0.15}] [expr {$keeper_pad_y + 0.15}]
-    rect pc [expr {$keeper_pad_x - 0.08}] [expr {$keeper_pad_y - 0.08}] [expr {$keeper_pad_x + 0.08}] [expr {$keeper_pad_y + 0.08}]
+    rect poly [expr {$keeper_x - $half_gate}] [expr {$pb - $endcap}] [expr {$keeper_x + $half_gate}] [expr {$keeper_pad_y + $pad_half}]
+    rect poly [expr {$keeper_pad_x - $pad_half}] [expr {$keeper_pad_y - $pad_half}] [expr {$keeper_pad_x + $pad_half}] [expr {$keeper_pad_y + $pad_half}]
+    rect pc [expr {$keeper_pad_x - $half_contact}] [expr {$keeper_pad_y - $half_contact}] [expr {$keeper_pad_x + $half_contact}] [expr {$keeper_pad_y + $half_contact}]
     set keeper_on_y [expr {[dict get $devices $keeper_device gate] eq "Y"}]
     if {!$keeper_on_y} {
         # a gate on a net of its own keeps a pad tall enough for M1.d
-        rect metal1 [expr {$keeper_pad_x - 0.08}] [expr {$keeper_pad_y - 0.13}] [expr {$keeper_pad_x + 0.08}] [expr {$keeper_pad_y + 0.44}]
+        rect metal1 [expr {$keeper_pad_x - $half_contact}] [expr {$keeper_pad_y - $metal_reach}] [expr {$keeper_pad_x + $half_contact}] [expr {$keeper_pad_y + 0.44}]
     }
 
     if {[dict get $topology family] eq "doe_nor"} {
@@ -401,76 +433,75 @@ proc ::lineslice::place::domino {topology width} {
     } else {
         # output inverter Y | gate | rail, past the strip and the last input's pad: a contact
         # under its NMOS takes the dynamic bus, a pad on a jog left of its Y bar the gap bus
-        set out_y [expr {max($strip_right + 0.21 + 0.05 + 0.15, $last_pin_x + 0.87)}]
+        set out_y [expr {max($strip_right + $diffusion_space + 0.05 + $diffusion_end, $last_pin_x + 0.87)}]
         set out_gate [expr {$out_y + $pitch / 2.0}]
         set out_rail [expr {$out_y + $pitch}]
         set wn [dict get $devices [dict get $roles output_nmos] w]
         set p_fingers [llength [dict get $roles output_pmos]]
         set wp [dict get $devices [lindex [dict get $roles output_pmos] 0] w]
         set ob $domino_output_bottom
-        rect ndiff [expr {$out_y - 0.15}] $ob [expr {$out_rail + 0.15}] [expr {$ob + $wn}]
+        rect ndiff [expr {$out_y - $diffusion_end}] $ob [expr {$out_rail + $diffusion_end}] [expr {$ob + $wn}]
         rect nmos [expr {$out_gate - $half_gate}] $ob [expr {$out_gate + $half_gate}] [expr {$ob + $wn}]
-        contact_column ndc $out_y [expr {$ob + 0.07}] [expr {$ob + $wn - 0.07}]
-        contact_column ndc $out_rail [expr {$ob + 0.07}] [expr {$ob + $wn - 0.07}]
+        contact_column ndc $out_y [expr {$ob + $margin}] [expr {$ob + $wn - $margin}]
+        contact_column ndc $out_rail [expr {$ob + $margin}] [expr {$ob + $wn - $margin}]
         # The Y bar runs up to the route at the keeper pad's height even where the output
         # PMOS is shorter than that, or a narrow output stage would leave Y open.
-        set y_bar_top [expr {max($pb + $wp - 0.02, $keeper_pad_y + 0.13)}]
-        rect metal1 [expr {$out_y - 0.08}] [expr {$ob + 0.02}] [expr {$out_y + 0.08}] $y_bar_top
-        rect metal1 [expr {$out_rail - 0.08}] 0 [expr {$out_rail + 0.08}] [expr {$ob + $wn - 0.02}]
-        rect poly [expr {$out_gate - $half_gate}] [expr {$ob - 0.23}] [expr {$out_gate + $half_gate}] [expr {$pb + $wp + 0.18}]
+        set y_bar_top [expr {max($pb + $wp - $inset, $keeper_pad_y + $metal_reach)}]
+        rect metal1 [expr {$out_y - $half_contact}] [expr {$ob + $inset}] [expr {$out_y + $half_contact}] $y_bar_top
+        rect metal1 [expr {$out_rail - $half_contact}] 0 [expr {$out_rail + $half_contact}] [expr {$ob + $wn - $inset}]
+        rect poly [expr {$out_gate - $half_gate}] [expr {$ob - 0.23}] [expr {$out_gate + $half_gate}] [expr {$pb + $wp + $endcap}]
 
         # PMOS Y | gate | VDD, and with a second finger | gate | Y, whose Y joins the first
         # by a strap in the gap
         set p_right [expr {$out_y + $p_fingers * $pitch}]
-        rect pdiff [expr {$out_y - 0.15}] $pb [expr {$p_right + 0.15}] [expr {$pb + $wp}]
+        rect pdiff [expr {$out_y - $diffusion_end}] $pb [expr {$p_right + $diffusion_end}] [expr {$pb + $wp}]
         for {set i 0} {$i < $p_fingers} {incr i} {
             set x [expr {$out_gate + $i * $pitch}]
             rect pmos [expr {$x - $half_gate}] $pb [expr {$x + $half_gate}] [expr {$pb + $wp}]
-            rect poly [expr {$x - $half_gate}] [expr {$bus_mid - 0.15}] [expr {$x + $half_gate}] [expr {$pb + $wp + 0.18}]
+            rect poly [expr {$x - $half_gate}] [expr {$bus_mid - $pad_half}] [expr {$x + $half_gate}] [expr {$pb + $wp + $endcap}]
         }
         for {set i 0} {$i <= $p_fingers} {incr i} {
-            contact_column pdc [expr {$out_y + $i * $pitch}] [expr {$pb + 0.07}] [expr {$pb + $wp - 0.07}]
+            contact_column pdc [expr {$out_y + $i * $pitch}] [expr {$pb + $margin}] [expr {$pb + $wp - $margin}]
         }
-        rect metal1 [expr {$out_rail - 0.08}] [expr {$pb + 0.02}] [expr {$out_rail + 0.08}] $height
+        rect metal1 [expr {$out_rail - $half_contact}] [expr {$pb + $inset}] [expr {$out_rail + $half_contact}] $height
         if {$p_fingers == 2} {
-            rect metal1 [expr {$p_right - 0.08}] $bus_low [expr {$p_right + 0.08}] [expr {$pb + $wp - 0.02}]
-            rect metal1 [expr {$out_y - 0.08}] $bus_low [expr {$p_right + 0.08}] $bus_high
+            rect metal1 [expr {$p_right - $half_contact}] $bus_low [expr {$p_right + $half_contact}] [expr {$pb + $wp - $inset}]
+            rect metal1 [expr {$out_y - $half_contact}] $bus_low [expr {$p_right + $half_contact}] $bus_high
         }
-        set out_right [expr {$p_right + 0.15}]
+        set out_right [expr {$p_right + $diffusion_end}]
         set low_pc [expr {$out_gate - 0.12}]
-        rect poly [expr {$low_pc - 0.15}] 0.42 [expr {$out_gate + $half_gate}] 0.72
-        rect pc [expr {$low_pc - 0.08}] 0.49 [expr {$low_pc + 0.08}] 0.65
-        set out_pad_x [expr {$out_y - 0.08 - 0.18 - 0.13}]
-        rect poly [expr {$out_pad_x - 0.15}] [expr {$bus_mid - 0.15}] [expr {$out_gate + ($p_fingers - 1) * $pitch + $half_gate}] [expr {$bus_mid + 0.15}]
-        rect pc [expr {$out_pad_x - 0.08}] [expr {$bus_mid - 0.08}] [expr {$out_pad_x + 0.08}] [expr {$bus_mid + 0.08}]
-        rect metal1 [expr {$out_pad_x - 0.13}] [expr {$bus_mid - 0.08}] [expr {$out_pad_x + 0.13}] [expr {$bus_mid + 0.08}]
+        low_pad $low_pc [expr {$out_gate + $half_gate}]
+        set out_pad_x [expr {$out_y - $half_contact - $metal_space - $metal_reach}]
+        rect poly [expr {$out_pad_x - $pad_half}] [expr {$bus_mid - $pad_half}] [expr {$out_gate + ($p_fingers - 1) * $pitch + $half_gate}] [expr {$bus_mid + $pad_half}]
+        rect pc [expr {$out_pad_x - $half_contact}] [expr {$bus_mid - $half_contact}] [expr {$out_pad_x + $half_contact}] [expr {$bus_mid + $half_contact}]
+        rect metal1 [expr {$out_pad_x - $metal_reach}] [expr {$bus_mid - $half_contact}] [expr {$out_pad_x + $metal_reach}] [expr {$bus_mid + $half_contact}]
 
         # dynamic buses: under the strip to the inverter's low contact, and in the gap from
         # the precharge drain to its pad; the label lets benches probe the node
-        rect metal1 [expr {[lindex $dynamic_x 0] - 0.08}] 0.49 [expr {$low_pc + 0.13}] 0.65
+        rect metal1 [expr {[lindex $dynamic_x 0] - $half_contact}] $dynamic_low [expr {$low_pc + $metal_reach}] $dynamic_high
         if {[lindex $path end] eq "dynamic"} {
             # an odd fan-in ends the strip on a drain, whose bar the bus takes in
-            rect metal1 [expr {[lindex $dynamic_x end] - 0.08}] 0.49 [expr {[lindex $dynamic_x end] + 0.08}] 0.75
+            rect metal1 [expr {[lindex $dynamic_x end] - $half_contact}] $dynamic_low [expr {[lindex $dynamic_x end] + $half_contact}] [expr {$low_cut + $contact + $metal_end}]
         }
-        rect metal1 [expr {$low_pc - 0.13}] 0.49 [expr {$low_pc + 0.13}] 0.65
-        rect metal1 [expr {$pre_dynamic_x - 0.08}] $bus_low [expr {$out_pad_x + 0.13}] $bus_high
-        net_label metal1 [expr {$pre_dynamic_x - 0.08}] $bus_low [expr {$pre_dynamic_x + 0.08}] $bus_high dynamic
+        rect metal1 [expr {$low_pc - $metal_reach}] $dynamic_low [expr {$low_pc + $metal_reach}] $dynamic_high
+        rect metal1 [expr {$pre_dynamic_x - $half_contact}] $bus_low [expr {$out_pad_x + $metal_reach}] $bus_high
+        net_label metal1 [expr {$pre_dynamic_x - $half_contact}] $bus_low [expr {$pre_dynamic_x + $half_contact}] $bus_high dynamic
 
         # Y: route from the Y bar to the keeper pad, and a stack up to the data track
-        set y_low [expr {$keeper_pad_y - 0.13}]
-        set y_high [expr {$keeper_pad_y + 0.13}]
+        set y_low [expr {$keeper_pad_y - $metal_reach}]
+        set y_high [expr {$keeper_pad_y + $metal_reach}]
         set stack_x [expr {$out_y - 0.50}]
-        set route_left [expr {$keeper_on_y ? $keeper_pad_x - 0.08 : $stack_x - 0.15}]
-        rect metal1 $route_left $y_low [expr {$out_y + 0.08}] $y_high
+        set route_left [expr {$keeper_on_y ? $keeper_pad_x - $half_contact : $stack_x - 0.15}]
+        rect metal1 $route_left $y_low [expr {$out_y + $half_contact}] $y_high
         set y_mid [expr {($y_low + $y_high) / 2.0}]
         via via1 $stack_x $y_mid
         set stack_low [expr {min($y_mid, $data_y) - 0.15}]
         set stack_high [expr {max(max($y_mid, $data_y) + 0.15, $stack_low + 0.50)}]
         rect metal2 [expr {$stack_x - 0.15}] $stack_low [expr {$stack_x + 0.15}] $stack_high
         via via2 $stack_x $data_y
-        rect metal3 [expr {$stack_x - 0.15}] [expr {$data_y - 0.10}] $width [expr {$data_y + 0.10}]
-        dict set pins Y [list metal3 [expr {$width - 0.20}] [expr {$data_y - 0.10}] $width [expr {$data_y + 0.10}]]
-        if {$out_right > $width - [dict get $::lineslice::template::keepout diffusion]} {
+        rect metal3 [expr {$stack_x - 0.15}] [expr {$data_y - $half_data}] $width [expr {$data_y + $half_data}]
+        dict set pins Y [list metal3 [expr {$width - 0.20}] [expr {$data_y - $half_data}] $width [expr {$data_y + $half_data}]]
+        if {$out_right > $width - [dict get $keepout diffusion]} {
             error "$cell: the output inverter ends at [format %.3f $out_right], past the keep-out of a slice [format %.2f $width] um wide"
         }
 
@@ -482,21 +513,46 @@ proc ::lineslice::place::domino {topology width} {
     return $pins
 }
 
-# Poly pad with its contact and a Metal1 pad big enough for M1.d on its own
+# The Metal1 bus under the strip that joins its drains, level with the bottom ends of
+# their bars
+proc ::lineslice::place::dynamic_bus {} {
+    variable domino_strip_bottom
+    set low [expr {$domino_strip_bottom + [rule Cnt.c] - [rule M1.c1]}]
+    return [list $low [expr {$low + [rule M1.a]}]]
+}
+
+# A gate contact on the dynamic bus: its poly pad reaches right to the gate at x_right
+proc ::lineslice::place::low_pad {x x_right} {
+    lassign [dynamic_bus] low high
+    set half_contact [expr {[rule Cnt.a] / 2.0}]
+    set poly_margin [rule Cnt.d]
+    set y [expr {($low + $high) / 2.0}]
+    rect poly [expr {$x - $half_contact - $poly_margin}] [expr {$y - $half_contact - $poly_margin}] $x_right [expr {$y + $half_contact + $poly_margin}]
+    rect pc [expr {$x - $half_contact}] [expr {$y - $half_contact}] [expr {$x + $half_contact}] [expr {$y + $half_contact}]
+}
+
+# Poly pad with its contact, and a Metal1 pad that holds M1.d on its own and lands a Via1
 proc ::lineslice::place::pad_contact {x y} {
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    set grid $::lineslice::template::grid
+    set half_contact [expr {[rule Cnt.a] / 2.0}]
+    set poly [expr {$half_contact + [rule Cnt.d]}]
+    set side [expr {ceil(sqrt([rule M1.d]) / $grid - 1e-6) * $grid}]
+    set metal [expr {max($side, [rule V1.a] + 2 * [rule V1.c1]) / 2.0}]
+    rect poly [expr {$x - $poly}] [expr {$y - $poly}] [expr {$x + $poly}] [expr {$y + $poly}]
+    rect pc [expr {$x - $half_contact}] [expr {$y - $half_contact}] [expr {$x + $half_contact}] [expr {$y + $half_contact}]
+    rect metal1 [expr {$x - $metal}] [expr {$y - $metal}] [expr {$x + $metal}] [expr {$y + $metal}]
 }
 
 # As many contacts as fit between y1 and y2 at Cnt.b, and the Metal1 over them
 proc ::lineslice::place::contact_column {type x y1 y2} {
-    set count [expr {int(floor(($y2 - $y1 + 0.18) / 0.34 + 1e-9))}]
+    set contact [rule Cnt.a]
+    set space [rule Cnt.b]
+    set count [expr {int(floor(($y2 - $y1 + $space) / ($contact + $space) + 1e-9))}]
     if {$count < 1} {
         error "no room for a $type contact between $y1 and $y2"
     }
     for {set i 0} {$i < $count} {incr i} {
-        set y [expr {$y1 + $i * 0.34}]
-        rect $type [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$y + 0.16}]
+        set y [expr {$y1 + $i * ($contact + $space)}]
+        rect $type [expr {$x - $contact / 2.0}] $y [expr {$x + $contact / 2.0}] [expr {$y + $contact}]
     }
 }

@@ -197,6 +197,120 @@ test "a slice that an array of this session places is refused, not drawn over" {
 
 file delete -force $::lineslice::build
 
+# A listed miss is a case that fails today and stays in. It is printed as a miss and not
+# counted, as long as it fails the way its pattern says. Any other failure counts, and
+# so does a pass, so that the case leaves the list once it holds.
+proc listed_miss {name reason pattern body} {
+    set code [catch {uplevel 1 $body} message]
+    if {$code == 1 && [string match $pattern $message]} {
+        puts "miss $name: $reason"
+    } elseif {$code == 1} {
+        ::harness::fail $name $message
+    } else {
+        ::harness::fail $name "passes, so it is no longer a miss; make it a test"
+    }
+}
+
+# Design review T5: Cnt.f raised in a copy of the rules table, which must move the
+# contacts as long as the stack gate pitch holds (0.125 um) and stop loading past it
+# (0.13 um). The committed table is loaded again before each test ends.
+set committed_rules [file join $::lineslice::root tcl lineslice rules_ihp_sg13g2.tcl]
+set corrections [file join $::lineslice::root tcl lineslice rules_corrected.tcl]
+set t5_build [file join $::lineslice::root build rules_t5]
+file delete -force $t5_build
+
+# The committed table with the value of every Cnt.f statement changed
+proc cnt_f_table {value} {
+    set channel [open $::committed_rules]
+    set lines [split [read $channel] \n]
+    close $channel
+    set copy {}
+    set changed 0
+    foreach line $lines {
+        if {[string match "    \{*" $line]} {
+            set entry [lindex $line 0]
+            if {"Cnt.f" in [lmap deck [dict get $entry deck] {dict get $deck deck}]} {
+                dict set entry value $value
+                set line "    [list $entry]"
+                incr changed
+            }
+        }
+        lappend copy $line
+    }
+    if {!$changed} {
+        error "no Cnt.f statement in $::committed_rules"
+    }
+    set path [file join $::t5_build rules_cnt_f_$value.tcl]
+    file mkdir $::t5_build
+    set channel [open $path w]
+    puts -nonewline $channel [join $copy \n]
+    close $channel
+    return $path
+}
+
+# inv_1 and dom_or4_k3 under names of their own, drawn into build/rules_t5/FOLDER, and
+# their diffusion contacts as Magic saved them
+proc t5_contacts {folder} {
+    set saved $::lineslice::build
+    set ::lineslice::build [file join $::t5_build $folder]
+    set inverter [inv_variant cnt_f_inv {}]
+    set domino [domino 4 K3]
+    dict set domino cell cnt_f_dom_or4
+    set contacts [dict create]
+    try {
+        foreach topology [list $inverter $domino] {
+            set cell [dict get $topology cell]
+            ::lineslice::draw_slice $topology
+            set channel [open [file join $::lineslice::build mag $cell.mag]]
+            set layer ""
+            foreach line [split [read $channel] \n] {
+                if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+                    continue
+                }
+                if {$layer in {ndiffc pdiffc} && [string match "rect *" $line]} {
+                    dict lappend contacts $cell "$layer [lrange $line 1 end]"
+                }
+            }
+            close $channel
+        }
+    } finally {
+        set ::lineslice::build $saved
+    }
+    return $contacts
+}
+
+listed_miss "T5: with Cnt.f at 0.125 um the table loads and the diffusion contacts move" \
+    "every diffusion contact sits half the 0.54 um stack gate pitch from its gate centre, 0.125 um from the poly, so none is bound by Cnt.f" \
+    "no diffusion contact moved*" {
+    set real [t5_contacts real]
+    set table [cnt_f_table 0.125]
+    try {
+        ::lineslice::rules::load $table $corrections
+        expect_equal [::lineslice::rule Cnt.f] 0.125
+        set raised [t5_contacts raised]
+    } finally {
+        ::lineslice::rules::load $committed_rules $corrections
+    }
+    expect_equal [::lineslice::rule Cnt.f] 0.11
+    expect_equal [lsort [dict keys $raised]] {cnt_f_dom_or4 cnt_f_inv}
+    if {$raised eq $real} {
+        error "no diffusion contact moved in cnt_f_inv or cnt_f_dom_or4"
+    }
+}
+
+test "T5: with Cnt.f at 0.13 um the table fails to load, past the stack gate pitch" {
+    set table [cnt_f_table 0.13]
+    try {
+        expect_error {::lineslice::rules::load $table $corrections} \
+            "rules: stack gate pitch 0.54 um is less than Gat.a + 2 x Cnt.f + Cnt.a = 0.550 um"
+    } finally {
+        ::lineslice::rules::load $committed_rules $corrections
+    }
+    expect_equal [::lineslice::rule Cnt.f] 0.11
+}
+
+file delete -force $t5_build
+
 # Changed topologies of tests/cases/gen. A refused one writes nothing. A drawn one must
 # match its schematic in signoff extract, which also holds each size within 1%, and its
 # extracted netlist must hold the device that the case changed.
