@@ -465,21 +465,21 @@ test "a probe list with a bad box, level or field, or a command in it, fails" {
 # run_drc.py's log
 
 test "a finished run with violations gives KLayout's version and the violated rules" {
-    set run [::lineslice::study::read_run_log [::lineslice::study::read_text [study_case run_violations.log] log]]
+    set run [::lineslice::study::read_run_log [::lineslice::study::read_text [study_case run_violations.txt] log]]
     expect_equal $run {version 0.30.8 verdict violations violated {M1.a M1.b}}
 }
 
 test "a finished clean run names no rule" {
-    set run [::lineslice::study::read_run_log [::lineslice::study::read_text [study_case run_passed.log] log]]
+    set run [::lineslice::study::read_run_log [::lineslice::study::read_text [study_case run_passed.txt] log]]
     expect_equal $run {version 0.30.8 verdict passed violated {}}
 }
 
 test "a run with a table that threw, an unfinished run and a crash fail" {
-    expect_error {::lineslice::study::read_run_log [::lineslice::study::read_text [study_case run_exception.log] log]} \
+    expect_error {::lineslice::study::read_run_log [::lineslice::study::read_text [study_case run_exception.txt] log]} \
         "rules study: run_drc.py reports an error: metal1 generated an exception*"
-    expect_error {::lineslice::study::read_run_log [::lineslice::study::read_text [study_case run_unfinished.log] log]} \
+    expect_error {::lineslice::study::read_run_log [::lineslice::study::read_text [study_case run_unfinished.txt] log]} \
         "rules study: run_drc.py did not finish its run"
-    set text "[::lineslice::study::read_text [study_case run_passed.log] log]Traceback (most recent call last):\n"
+    set text "[::lineslice::study::read_text [study_case run_passed.txt] log]Traceback (most recent call last):\n"
     expect_error {::lineslice::study::read_run_log $text} "rules study: run_drc.py crashed*"
     expect_error {::lineslice::study::read_run_log ""} "rules study: run_drc.py names no KLayout version"
 }

@@ -9,7 +9,7 @@ namespace eval ::lineslice::probe {
     variable row_width 400.0
     variable top lineslice_probes
 
-    # cut types: Magic writes a cut only where the whole cut fits
+    # contact and via types
     variable cuts {
         ndc pdc nsc psc pc ndic pdic sdic hvndc hvpdc hvnsc hvpsc ptapc ntapc hvptapc hvntapc
         via1 via2 via3 via4 via5 via6 mimcc varc pbc nec gec hvnec sealc
@@ -48,21 +48,8 @@ proc ::lineslice::probe::read_types {main} {
     variable aliases
     set types [dict create]
     set aliases [dict create]
-    set channel [open $main]
-    set section ""
-    foreach line [split [read $channel] \n] {
-        set words [regexp -all -inline {\S+} [regsub {#.*} $line {}]]
-        if {![llength $words]} {
-            continue
-        }
-        if {$section eq ""} {
-            set section [lindex $words 0]
-            continue
-        }
-        if {[lindex $words 0] eq "end"} {
-            set section ""
-            continue
-        }
+    foreach entry [::lineslice::rules::tech_sections $main] {
+        lassign $entry - section words
         if {$section eq "types" && [llength $words] == 2} {
             set names [split [lindex $words 1] ,]
             foreach name $names {
@@ -72,7 +59,9 @@ proc ::lineslice::probe::read_types {main} {
             dict set aliases [lindex $words 0] [split [lindex $words 1] ,]
         }
     }
-    close $channel
+    if {![dict size $types] || ![dict size $aliases]} {
+        error "probe: $main has no types or no aliases section"
+    }
     canonical_tables
     read_squares $main
 }
@@ -80,57 +69,37 @@ proc ::lineslice::probe::read_types {main} {
 # The types of every GDS layer that the first cifoutput style fills with squares
 proc ::lineslice::probe::read_squares {main} {
     variable squares
+    variable types
+    variable aliases
     set squares {}
-    set folder [file dirname $main]
-    set files [list $main]
-    set channel [open $main]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^\s*include\s+(\S+)} $line -> name]} {
-            lappend files [expr {[file exists [file join $folder $name]] ? [file join $folder $name] : [file join $folder $name.tech]}]
-        }
-    }
-    close $channel
+    set styles 0
     set found 0
-    foreach path $files {
-        set channel [open $path]
-        set section ""
-        set styles 0
-        set layer_types {}
-        foreach line [split [read $channel] \n] {
-            set words [regexp -all -inline {\S+} [regsub {#.*} $line {}]]
-            if {![llength $words]} {
-                continue
-            }
-            set keyword [lindex $words 0]
-            if {$section eq ""} {
-                if {$keyword ne "include"} {
-                    set section $keyword
+    set layer_types {}
+    foreach entry [::lineslice::rules::tech_sections $main] {
+        lassign $entry - section words
+        if {$section ne "cifoutput"} {
+            continue
+        }
+        set keyword [lindex $words 0]
+        if {$keyword eq "style"} {
+            incr styles
+        } elseif {$styles == 1 && $keyword eq "layer"} {
+            # a layer may start from a temporary CIF layer rather than from types
+            set layer_types {}
+            foreach word [split [lindex $words 2] ,] {
+                set bare [string trimleft [regsub {/[a-z0-9]+$} [string map {( "" ) ""} $word] {}] *]
+                if {[dict exists $types $bare] || [dict exists $aliases $bare]} {
+                    lappend layer_types {*}[expand $word]
                 }
-                continue
             }
-            if {$keyword eq "end"} {
-                set section ""
-            } elseif {$section eq "cifoutput" && $keyword eq "style"} {
-                incr styles
-            } elseif {$section eq "cifoutput" && $styles == 1 && $keyword eq "layer"} {
-                # a layer may start from a temporary CIF layer rather than from types
-                set layer_types {}
-                foreach word [split [lindex $words 2] ,] {
-                    set bare [string trimleft [regsub {/[a-z0-9]+$} [string map {( "" ) ""} $word] {}] *]
-                    if {[dict exists $::lineslice::probe::types $bare] || [dict exists $::lineslice::probe::aliases $bare]} {
-                        lappend layer_types {*}[expand $word]
-                    }
-                }
-            } elseif {$section eq "cifoutput" && $styles == 1 && $keyword in {squares squares-grid}} {
-                set found 1
-                foreach type $layer_types {
-                    if {$type ni $squares} {
-                        lappend squares $type
-                    }
+        } elseif {$styles == 1 && $keyword in {squares squares-grid}} {
+            set found 1
+            foreach type $layer_types {
+                if {$type ni $squares} {
+                    lappend squares $type
                 }
             }
         }
-        close $channel
     }
     if {!$found} {
         error "probe: the tech file's GDS output style fills no layer with squares"

@@ -22,60 +22,60 @@ namespace eval ::lineslice::rules {
     variable names {}
 }
 
-# The DRC file that a main tech file includes, and the size of Magic's internal unit in
-# um, from the first cifoutput style's scale factor
-proc ::lineslice::rules::tech_files {main} {
+# Every line inside a section of a main tech file and the files it includes, in the
+# order Magic reads them, as {path section words}
+proc ::lineslice::rules::tech_sections {main} {
     if {![file readable $main]} {
         error "rules: cannot read tech file $main"
     }
-    set folder [file dirname $main]
-    set files [list $main]
+    set result {}
     set channel [open $main]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^\s*include\s+(\S+)} $line -> name]} {
-            set path [file join $folder $name]
+    set text [read $channel]
+    close $channel
+    set section ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [regsub {#.*} $line {}]]
+        if {![llength $words]} {
+            continue
+        }
+        set keyword [lindex $words 0]
+        if {$section eq "" && $keyword eq "include"} {
+            set path [file join [file dirname $main] [lindex $words 1]]
             if {![file exists $path]} {
                 set path $path.tech
             }
             if {![file readable $path]} {
-                error "rules: $main includes $name, which cannot be read"
+                error "rules: $main includes [lindex $words 1], which cannot be read"
             }
-            lappend files $path
+            lappend result {*}[tech_sections $path]
+        } elseif {$section eq ""} {
+            set section $keyword
+            lappend result [list $main $section $words]
+        } elseif {$keyword eq "end"} {
+            set section ""
+        } else {
+            lappend result [list $main $section $words]
         }
     }
-    close $channel
+    return $result
+}
 
+# The DRC file that a main tech file includes, and the size of Magic's internal unit in
+# um, from the first cifoutput style's scale factor
+proc ::lineslice::rules::tech_files {main} {
     set drc ""
     set unit ""
-    foreach path $files {
-        set channel [open $path]
-        set section ""
-        foreach line [split [read $channel] \n] {
-            set words [regexp -all -inline {\S+} [regsub {#.*} $line {}]]
-            if {![llength $words]} {
-                continue
+    foreach entry [tech_sections $main] {
+        lassign $entry path section words
+        if {$section eq "drc" && $drc eq ""} {
+            set drc $path
+        } elseif {$section eq "cifoutput" && $unit eq "" && [lindex $words 0] eq "scalefactor"} {
+            lassign $words - factor scale
+            if {![string is integer -strict $factor] || $scale ni {nanometers angstroms}} {
+                error "rules: $path has a cifoutput scalefactor '[lrange $words 1 end]' that is not a count of nanometers or angstroms"
             }
-            if {$section eq "" && [lindex $words 0] eq "include"} {
-                continue
-            }
-            if {$section eq ""} {
-                set section [lindex $words 0]
-                if {$section eq "drc" && $drc eq ""} {
-                    set drc $path
-                }
-                continue
-            }
-            if {[lindex $words 0] eq "end"} {
-                set section ""
-            } elseif {$section eq "cifoutput" && $unit eq "" && [lindex $words 0] eq "scalefactor"} {
-                lassign $words - factor scale
-                if {![string is integer -strict $factor] || $scale ni {nanometers angstroms}} {
-                    error "rules: $path has a cifoutput scalefactor '[lrange $words 1 end]' that is not a count of nanometers or angstroms"
-                }
-                set unit [expr {$factor * ($scale eq "nanometers" ? 0.001 : 0.0001)}]
-            }
+            set unit [expr {$factor * ($scale eq "nanometers" ? 0.001 : 0.0001)}]
         }
-        close $channel
     }
     if {$drc eq ""} {
         error "rules: no drc section in $main or the files it includes"
