@@ -18,7 +18,12 @@ CI must finish within 60 minutes on the machine that runs it, and we hold `make 
 | 316be03 | `.ci/run` on a clean clone, the same build and checks, with the placers' device-list checks and 52 gen tests in batch Magic, four of them matched by `signoff extract` | 584.5 s | not run |
 | de26c5b | `.ci/run` on a clean clone, with 76 gen tests, twelve of them matched by `signoff extract` | not run | 1595.6 s |
 | de26c5b | of which char alone | not run | 1044.9 s |
+| a87e35a | `.ci/run` on a clean clone, now with the rules table against a fresh dump and the rules study | not run | 1641.7 s |
+| a87e35a | of which char alone | not run | 1036.1 s |
+| a87e35a | `make rules` alone: the dump against the table, 452 probes drawn and checked in batch Magic, one run of the kit's `run_drc.py` on them, and the study | 41.1 s | 76.3 s |
 
 Of the sign-off run at ca006b2 on 8 cores, arcs takes 249 s and logic 78 s, the liberty check 23 s, the planted faults 20 s, the kit's KLayout DRC 18 s and the specification benches 11 s, and the remaining checks 2 to 8 s each. On two cores at 5e7fb9d, arcs took 762 s and logic 162 s, and the run stayed 8 minutes inside the 50 that we hold. On two cores at de26c5b, arcs took 394 s and logic 100 s. That run built, characterised and signed off the same twelve cells as the one at 5e7fb9d, and we have not found why it took 912 s less, so we plan on the slower figure. The gen tests at f6e86ea (89 of them, fifteen matched by `signoff extract`) took 22.8 s alone under `taskset -c 0,1`. After sign-off, the state checks, the setup check and the cross-checks take about 2 minutes on 8 cores, most of it ngspice on one core at a time.
+
+The rules study adds about a minute and a quarter on two cores, most of it the deck's run, which splits into as many parts as there are cores. At a87e35a a second `.ci/run` on six cores (`taskset -c 2-7`), running beside the two-core one, passed in 778.6 s.
 
 The dynamic cells dominate char. The CK arc of each domino bit is screened over its 15 side states, and then the whole grid runs for the slowest. Runs are split into decks of about 15 s, so that no one cell sets the wall time, and the pool starts the largest decks first. The DOE slice adds 36 setup bisections of 15 trials at each corner. On the tree before ca006b2, with every array characterised in full, char of the twelve cells took 1092.7 s on 8 cores, and its decks together ran 6604 s (the sum of each deck's own wall time, eight at a time), 57% of it in the two dynamic arrays. That tree was never committed, so it has no row. Since ca006b2 a three-bit array takes its slices' tables and simulates only the standard point, its capacitances and its leakage (`doc/spec.md`, Characterisation), and in the build whose views ca006b2 committed the decks together ran 2984 s, 45% of it in `row_tap_doe`. The chains and the study are not built yet. The plan's estimate for the whole library, with characterisation, is 47 minutes on two cores, and each later issue adds its own line here.

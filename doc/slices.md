@@ -10,6 +10,8 @@ dom_or4_k3: device MKEEP gate is dynamic; the domino placer draws it on Y or on 
 
 and nothing is written. The gen tests try every case in `tests/cases/gen` on the placers. A refused case must give its message, and a drawn case must match its schematic in `signoff extract`.
 
+The placers take every distance that a design rule defines from the rules table, by the deck's rule name (`rule Cnt.c` for a contact's diffusion margin, `rule Gat.c` for a poly endcap), and keep as numbers only the template's and their own layout choices, such as row heights and pad positions. `tests/test_place_rules.tcl` lists each number in the placer files that equals a rule value, with its reason, and fails on one that is not listed. Every diffusion contact sits 0.125 um from its gate, half the 0.54 um stack gate pitch less half a contact and half a gate, so the contacts of a single device line up with those of a stack. That distance is above Cnt.f (0.11 um), and it does not depend on Cnt.f.
+
 ## Inverter and tap slice (`inv`, `tap_end`)
 
 The pair placer of `inv_1` draws one NMOS under one PMOS on a straight gate. It accepts exactly one NMOS and one PMOS with the gate on A, the drain on Y and the source and bulk on the device's own rail, of one length, with the NMOS 0.30 to 0.86 um and the PMOS 0.30 to 1.20 um wide. Its ports are A, Y and the template's. The tap placer draws no devices, and its ports are D and the template's.
