@@ -8,7 +8,7 @@ source [file join $study_tests .. tcl lineslice study.tcl]
 set study_cases [file join $study_tests cases rules study]
 set study_script [file join $study_tests .. scripts rules_study.tcl]
 set study_converter [file join $study_tests .. scripts rdb_markers.py]
-set study_python [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+set study_python [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
 set study_work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lineslice_study_[pid]]
 file delete -force $study_work
 file mkdir $study_work
