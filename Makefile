@@ -11,7 +11,7 @@ SLICES := inv_1 tap_end dom_or4_k3 doe_nor4_k3
 TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3 row_tap_doe
 CELLS := $(SLICES) $(TILED)
 
-.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross state-check state-check-negative setup-check pending test clean
+.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit lef-read lef-read-negative magic-tests check signoff cross state-check state-check-negative setup-check pending test clean
 
 # Only make (all) writes the committed views. Every other build writes its own under
 # build/views, which sign-off compares with the committed ones.
@@ -126,11 +126,24 @@ pending:
 
 # pending is printed whether or not sign-off passed
 test:
-	status=0; $(MAKE) unit docs-current datasheets-current rules magic-tests views check signoff cross state-check state-check-negative setup-check || status=$$?; \
+	status=0; $(MAKE) unit lef-read lef-read-negative docs-current datasheets-current rules magic-tests views check signoff cross state-check state-check-negative setup-check || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build
+
+# every committed LEF through OpenROAD's reader after the kit's tech LEF, with no warning
+lef-read:
+	$(TCLSH) scripts/lef_read.tcl
+
+# a LEF with the obsolete NOWIREEXTENSIONATPIN statement must fail that read
+lef-read-negative:
+	mkdir -p build
+	status=0; $(TCLSH) scripts/lef_read.tcl -work build/lef_read_negative tests/cases/lef/read_nowireextension.lef \
+		> build/lef_read_negative.log 2>&1 || status=$$?; \
+	cat build/lef_read_negative.log; \
+	if [ $$status -ne 1 ] || ! grep -q 'NOWIREEXTENSIONATPIN.*read_nowireextension.lef' build/lef_read_negative.log; then \
+		echo "lef-read: the NOWIREEXTENSIONATPIN case was not caught (status $$status)" >&2; exit 1; fi
 
 magic-tests:
 	$(MAGIC) < tests/magic/test_gen.tcl 2>&1 | grep -v '^Mask-hint property' | tee build/magic_tests.log | grep -E '^(ok|FAIL|miss) |passed, '

@@ -145,9 +145,13 @@ proc ::lineslice::write_lef {cell leffile} {
     property LEFsite [dict get $template::site name]
     property LEFsymmetry X
     lef write $leffile
-    set channel [open $leffile r]
-    set text [read $channel]
-    close $channel
+    if {[catch {
+        set routing [lef::routing_layers [lef::kit_tech_lef]]
+        set text [lef::clean [lef::read_text $leffile] $routing]
+    } message]} {
+        file delete $leffile
+        fail "views $cell: $message"
+    }
     set text "# $cell abstract, written by lineslice views from its layout\n$text"
     netlist::write_file $leffile [add_track_obstructions $cell $text]
 }

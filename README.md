@@ -6,7 +6,7 @@ The library holds the footed domino OR4 `dom_or4_k3`, the DOE NOR4 `doe_nor4_k3`
 
 ## Set-up
 
-The machine needs Magic 8.3, ngspice, netgen, KLayout, Icarus Verilog, Yosys, OpenSTA, tclsh and the kit under `$PDK_ROOT` (default `/opt/pdk`). Sign-off is the command `signoff`, installed on the machine, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The machine needs Magic 8.3, ngspice, netgen, KLayout, Icarus Verilog, Yosys, OpenSTA, OpenROAD, tclsh and the kit under `$PDK_ROOT` (default `/opt/pdk`). Sign-off is the command `signoff`, installed on the machine, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
 make          # build and characterise every cell into build/ and views/, and regenerate doc/template.md and the datasheets
@@ -15,7 +15,7 @@ make test     # what CI runs
 
 `make` runs gen in batch Magic, then `signoff extract` and char (ngspice, three corners) in tclsh, then views in batch Magic again, because the Verilog takes its delays from the typ Liberty.
 
-`make test` runs the unit tests under tclsh, the rules table against a fresh dump and the rules study (below), and the gen tests in batch Magic (among them the changed topologies of `tests/cases/gen`, which a placer must refuse with the case's message or draw so that `signoff extract` matches the layout with its schematic), confirms that `doc/template.md` and the datasheets are current, builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole (with the specification's benches in `benches/` and the planted faults of `tests/faults/`, each applied to a copy), checks the tap slice's load figures against the extracted capacitance, and compares the datasheet's energy per transition with a second simulation. It then simulates the Verilog of each dynamic slice in Icarus and its extracted netlist in ngspice through the same sequence, with inputs that fall while CK is high, and expects the committed combinational models in `tests/cases/state/` to be caught by the same check (`scripts/state_check.tcl`). Last, it finds the latest arrival of `doe_nor4_k3`'s input A before CK at each corner and checks the Liberty setup value against it (`scripts/setup_check.tcl`), because sign-off simulates no constraint of a cell with `vectors`. It prints `signoff/pending` at the end and fails when any step fails.
+`make test` runs the unit tests under tclsh, the OpenROAD read of every committed LEF (below), the rules table against a fresh dump and the rules study (below), and the gen tests in batch Magic (among them the changed topologies of `tests/cases/gen`, which a placer must refuse with the case's message or draw so that `signoff extract` matches the layout with its schematic), confirms that `doc/template.md` and the datasheets are current, builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole (with the specification's benches in `benches/` and the planted faults of `tests/faults/`, each applied to a copy), checks the tap slice's load figures against the extracted capacitance, and compares the datasheet's energy per transition with a second simulation. It then simulates the Verilog of each dynamic slice in Icarus and its extracted netlist in ngspice through the same sequence, with inputs that fall while CK is high, and expects the committed combinational models in `tests/cases/state/` to be caught by the same check (`scripts/state_check.tcl`). Last, it finds the latest arrival of `doe_nor4_k3`'s input A before CK at each corner and checks the Liberty setup value against it (`scripts/setup_check.tcl`), because sign-off simulates no constraint of a cell with `vectors`. It prints `signoff/pending` at the end and fails when any step fails.
 
 ## Using it by hand
 
@@ -48,6 +48,8 @@ lineslice datasheet inv_1
 `char` runs in tclsh (`tcl/lineslice/char_cli.tcl`), so it can wait on its ngspice jobs; inside Magic the subcommand calls it. `chain` is named in the plan and answers that it is not built yet. Unknown subcommands, families and options give a one-line error naming what is allowed. A placer draws its device list exactly or refuses it with a one-line error that names the device and the terminal, before anything is written (`doc/slices.md`).
 
 The placers take every distance that a design rule defines from the rules table, `tcl/lineslice/rules_ihp_sg13g2.tcl`, which `rules -dump` writes from the kit's tech file and CI holds current. A lookup goes by the deck's rule name (`rule Cnt.a`, or `rule PWB.f -layers {psd}` where one name has two values). The map in `tcl/lineslice/rules_names.tcl` turns the names of Magic's messages into deck rules, with the offset where a message is an expression (`V1.b - 2 * M2.c`) and the right name where it is misspelt (`Cnd.d`), and `tcl/lineslice/rules_corrected.tcl` would carry the deck's value of any rule that Magic holds looser. The package refuses to load when the 0.54 um stack gate pitch is less than Gat.a + 2 x Cnt.f + Cnt.a or the 0.42 um track pitch less than M1.a + M1.b.
+
+The LEF of a cell is what Magic's `lef write` gives, with two changes made in `tcl/lineslice/lef.tcl`. The obsolete NOWIREEXTENSIONATPIN statement is dropped, and so is every port shape on a layer that is not a routing layer of the kit's tech LEF (`sg13g2_tech.lef`). Magic puts the gate poly of an input into that input's port, but no via of the kit reaches GatPoly, so a router can neither use that poly nor be blocked by it. We drop it rather than move it to OBS. OBS keeps exactly what Magic writes, which includes the poly of inner nets. A pin that has no routing-layer shape left cannot be reached, and `views` refuses it. The Metal3 tracks between the clock straps are then added to OBS. `make lef-read` reads the kit's tech LEF, the site LEF and every `views/*/*.lef` into OpenROAD (`openroad -exit -no_init`) and fails on any warning or error, on a file that OpenROAD does not report, or when OpenROAD does not run. `make lef-read-negative` expects the same read to fail on `tests/cases/lef/read_nowireextension.lef`.
 
 `make rules` (part of `make test`) runs the rules study. Magic draws every statement at its value and one grid step (0.005 um) below in a cell of its own, the kit's `run_drc.py` checks the one GDS without density rules, and `scripts/rules_study.tcl` credits each marker to its probe by position, judges each statement and writes `doc/rules.md`, which must match the committed report. A statement passes when both tools leave the probe at the rule clean and flag the one below it with that rule. The study fails when a finding or a broken probe is missing from `signoff/pending` (rows `project:rules:RULE` and `project:rules:probe:RULE`) or a listed one no longer occurs. `make rules-doc` writes the report again after a change. The study needs `$PYTHON_EXE` to be a Python with the `klayout` module.
 
