@@ -150,8 +150,9 @@ proc ::lineslice::place::doe_stage {topology layout width context} {
     set dynamic_mid [expr {($dynamic_low + $dynamic_high) / 2.0}]
 
     # dynamic: the gap bus rises from the bus under the strip on a Metal2 riser right of
-    # the last input's pin, so the feedback inverter's Y bar can cross the gap
-    set riser_x [expr {$last_pin_x + 0.41}]
+    # the last input's pin, so the feedback inverter's Y bar can cross the gap. At 0.42 um
+    # from the pin its landing keeps M2.b to the Metal2 bar with which chain ties the pin.
+    set riser_x [expr {$last_pin_x + 0.42}]
     set riser_top [expr {($bus_low + $bus_high) / 2.0}]
     via_landing $riser_x $dynamic_mid
     via_landing $riser_x $riser_top

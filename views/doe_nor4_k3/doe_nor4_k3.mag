@@ -415,15 +415,15 @@ rect 512 444 544 454
 rect 620 486 652 496
 rect 620 404 652 454
 rect 1160 486 1192 532
-rect 1069 408 1111 417
-rect 1069 404 1070 408
-rect 410 372 1070 404
-rect 1069 368 1070 372
-rect 1110 368 1111 408
+rect 1071 408 1113 417
+rect 1071 404 1072 408
+rect 410 372 1072 404
+rect 1071 368 1072 372
+rect 1112 368 1113 408
 rect 20 360 345 365
 rect 20 328 260 360
 rect 292 356 345 360
-rect 1069 359 1111 368
+rect 1071 359 1113 368
 rect 292 328 304 356
 rect 20 316 304 328
 rect 344 316 345 356
@@ -493,16 +493,16 @@ rect 518 44 550 108
 rect 734 140 766 150
 rect 950 140 982 150
 rect 766 108 950 130
-rect 1069 134 1111 143
-rect 1069 130 1070 134
-rect 982 108 1070 130
-rect 734 98 1070 108
-rect 1069 94 1070 98
-rect 1110 130 1111 134
-rect 1110 98 1190 130
+rect 1071 134 1113 143
+rect 1071 130 1072 134
+rect 982 108 1072 130
+rect 734 98 1072 108
+rect 1071 94 1072 98
+rect 1112 130 1113 134
+rect 1112 98 1190 130
 rect 1222 98 1232 130
-rect 1110 94 1111 98
-rect 1069 85 1111 94
+rect 1112 94 1113 98
+rect 1071 85 1113 94
 rect 786 44 846 62
 rect 882 44 942 62
 rect 978 44 1038 62
@@ -579,7 +579,7 @@ rect 2216 44 2248 104
 rect 210 35 2496 44
 rect 0 0 2496 35
 << via1 >>
-rect 1070 368 1110 408
+rect 1072 368 1112 408
 rect 304 316 344 356
 rect 700 320 740 324
 rect 700 288 704 320
@@ -606,7 +606,7 @@ rect 1684 554 1724 581
 rect 1684 541 1688 554
 rect 1688 541 1720 554
 rect 1720 541 1724 554
-rect 1070 94 1110 134
+rect 1072 94 1112 134
 rect 1582 204 1622 220
 rect 1582 180 1586 204
 rect 1586 180 1618 204
@@ -657,7 +657,7 @@ rect 2310 548 2370 568
 rect 2310 508 2320 548
 rect 2360 508 2370 548
 rect 2310 498 2370 508
-rect 1070 408 1110 417
+rect 1072 408 1112 417
 rect 700 275 740 284
 rect 796 324 836 333
 rect 796 21 836 284
@@ -665,12 +665,12 @@ rect 892 324 932 333
 rect 892 21 932 284
 rect 988 324 1028 333
 rect 988 21 1028 284
-rect 1070 134 1110 368
+rect 1072 134 1112 368
 rect 2182 300 2222 309
 rect 2182 220 2222 260
 rect 1573 180 1582 220
 rect 1622 180 2222 220
-rect 1070 85 1110 94
+rect 1072 85 1112 94
 << via2 >>
 rect 220 400 260 440
 rect 124 232 164 272

@@ -99,7 +99,7 @@ Left of x = 5.5 um the slice is the domino OR's dynamic stage, drawn by the same
 | first delay inverter | ck_inverted, VSS | ck_inverted, VDD | CK, pad above the PMOS |
 | output inverter | Y, VSS | Y, VDD, Y | nand, pad in the gap |
 
-The islands have devices of different widths, and a contact shared between two widths would bring a gate within 0.07 um of the wider diffusion, so each island has its own diffusion. The feedback inverter's output rises to the route at the keeper pad's height, which the domino OR uses for Y, so the keeper is fed from the right without crossing a VDD bar. The gap bus from the precharge drain therefore cannot reach the feedback inverter, and it joins the bus under the strip by a Metal2 riser right of the last input's pin instead.
+The islands have devices of different widths, and a contact shared between two widths would bring a gate within 0.07 um of the wider diffusion, so each island has its own diffusion. The feedback inverter's output rises to the route at the keeper pad's height, which the domino OR uses for Y, so the keeper is fed from the right without crossing a VDD bar. The gap bus from the precharge drain therefore cannot reach the feedback inverter, and it joins the bus under the strip by a Metal2 riser right of the last input's pin instead. The riser stands 0.42 um right of that pin, so that its lower landing keeps M2.b to the Metal2 bar with which `chain` ties the pin low (Chains, Ties).
 
 Three nets use Metal2. CK rises from the stub past the clock tracks, runs over the stage at y = 3.40 um (the one height at which Metal2 clears A's Metal2 column) and drops onto the first delay inverter's pad. The delayed clock runs at y = 2.805 um to the NAND's pad, and the NAND output at y = 1.00 um to the output inverter. The layout labels `dynamic` and `ck_delayed`, which the benches probe.
 
