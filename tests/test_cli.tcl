@@ -22,8 +22,10 @@ test "unknown subcommand names what is allowed" {
     expect_error {lineslice draw inv} "lineslice: unknown subcommand 'draw'; allowed: rules, gen, chain, char, views, check, array, row, datasheet"
 }
 
-test "planned subcommands say they are not built" {
-    expect_error {lineslice chain -style doe -fanin 16 -stages 10 -phases 3} "lineslice: chain is not built yet"
+test "chain is dispatched, and asks for the slices it places" {
+    expect_error {lineslice chain -style doe -fanin 16 -stages 10 -phases 3} \
+        "lineslice: chain chain_doe16_k3: tap_end is not built; run gen first"
+    expect_equal [build_is_empty] 1
 }
 
 test "rules takes exactly one of -dump and -probes" {

@@ -258,51 +258,11 @@ proc ::lineslice::slice_pin_shapes {slice port width} {
     error "no template shape for port $port"
 }
 
-# Places the subcells, paints a copy of each labelled pin shape in the top cell so the
-# label sits on metal of its own, and writes the schematic from the instance list.
+# Draws the tiled cell and writes its schematic from the instance list
 proc ::lineslice::build_tiled {name placements ports instances labels width height} {
     variable arrays
-    set magfile [build_path mag $name.mag]
-    file delete -force $magfile
-    foreach placement $placements {
-        open_cell [lindex $placement 0]
-    }
-    new_cell $name
-    foreach placement $placements {
-        lassign $placement cell x y orientation
-        box values [draw::um $x] [draw::um $y] [draw::um $x] [draw::um $y]
-        getcell $cell
-        if {$orientation eq "MX"} {
-            upsidedown
-        }
-        select clear
-    }
-
-    set index 0
-    foreach port [dict keys $ports] {
-        incr index
-        set info [dict get $ports $port]
-        foreach label $labels {
-            lassign $label net layer x1 y1 x2 y2
-            if {$net ne $port} {
-                continue
-            }
-            draw::rect $layer $x1 $y1 $x2 $y2
-            draw::port_label $layer $x1 $y1 $x2 $y2 $port $index [dict get $info class] [dict get $info use]
-        }
-    }
-    property FIXED_BBOX "0 0 $width $height"
-    check_drc $name
-    set ::lineslice::last_hints {}
-    save_cell $name $magfile
-
-    set lines [list "* $name schematic, written by lineslice from its placement" ".subckt $name [join [dict keys $ports]]"]
-    foreach instance $instances {
-        lassign $instance inst cell connections
-        lappend lines "$inst [join $connections] $cell"
-    }
-    lappend lines ".ends $name" ""
-    netlist::write_file [build_path spice $name.spice] [join $lines \n]
+    draw_tiled $name $placements $ports $labels $width $height
+    netlist::write_file [build_path spice $name.spice] [tiled_schematic $name $ports $instances]
     set pins [dict create]
     foreach label $labels {
         lassign $label net layer x1 y1 x2 y2
@@ -320,6 +280,63 @@ proc ::lineslice::build_tiled {name placements ports instances labels width heig
     }
     netlist::write_file [build_path cells $name.tcl] [netlist::description [dict get $arrays $name] $width $height]
     return $name
+}
+
+# Places the subcells, paints the extra shapes ({layer x1 y1 x2 y2}) and a copy of each
+# labelled pin shape in the top cell so the label sits on metal of its own. Inner nets
+# get labels that are not ports.
+proc ::lineslice::draw_tiled {name placements ports labels width height {shapes {}} {nets {}}} {
+    set magfile [build_path mag $name.mag]
+    file delete -force $magfile
+    foreach placement $placements {
+        open_cell [lindex $placement 0]
+    }
+    new_cell $name
+    foreach placement $placements {
+        lassign $placement cell x y orientation
+        box values [draw::um $x] [draw::um $y] [draw::um $x] [draw::um $y]
+        getcell $cell
+        if {$orientation eq "MX"} {
+            upsidedown
+        }
+        select clear
+    }
+    foreach shape $shapes {
+        draw::rect {*}$shape
+    }
+
+    set index 0
+    foreach port [dict keys $ports] {
+        incr index
+        set info [dict get $ports $port]
+        foreach label $labels {
+            lassign $label net layer x1 y1 x2 y2
+            if {$net ne $port} {
+                continue
+            }
+            draw::rect $layer $x1 $y1 $x2 $y2
+            draw::port_label $layer $x1 $y1 $x2 $y2 $port $index [dict get $info class] [dict get $info use]
+        }
+    }
+    foreach label $nets {
+        lassign $label net layer x1 y1 x2 y2
+        draw::rect $layer $x1 $y1 $x2 $y2
+        draw::net_label $layer $x1 $y1 $x2 $y2 $net
+    }
+    property FIXED_BBOX "0 0 $width $height"
+    check_drc $name
+    set ::lineslice::last_hints {}
+    save_cell $name $magfile
+}
+
+proc ::lineslice::tiled_schematic {name ports instances} {
+    set lines [list "* $name schematic, written by lineslice from its placement" ".subckt $name [join [dict keys $ports]]"]
+    foreach instance $instances {
+        lassign $instance inst cell connections
+        lappend lines "$inst [join $connections] $cell"
+    }
+    lappend lines ".ends $name" ""
+    return [join $lines \n]
 }
 
 # The precharging clocks of a tiled cell, one !CLOCK term for each slice's clock net as

@@ -4,11 +4,11 @@ namespace eval ::lineslice {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable build [file join $root build]
     variable subcommands {rules gen chain char views check array row datasheet}
-    variable pending_subcommands {chain}
+    variable pending_subcommands {}
     namespace eval cells {}
 }
 
-foreach part {template rules draw frame euler place place_domino place_doe netlist gen liberty char views array check probe} {
+foreach part {template rules draw frame euler place place_domino place_doe netlist gen liberty char views array chain check probe} {
     source [file join $::lineslice::root tcl lineslice $part.tcl]
 }
 ::lineslice::rules::load [file join $::lineslice::root tcl lineslice rules_ihp_sg13g2.tcl] \

@@ -27,7 +27,11 @@ proc ::lineslice::views {args} {
     set leffile [build_path lef $cell.lef]
     write_lef $cell $leffile
     set vfile [build_path verilog $cell.v]
-    netlist::write_file $vfile [netlist::verilog $topology [specify_delays $topology]]
+    if {[dict get $topology family] eq "chain"} {
+        netlist::write_file $vfile [chain_verilog $topology [tiled_slices $topology]]
+    } else {
+        netlist::write_file $vfile [netlist::verilog $topology [specify_delays $topology]]
+    }
 
     set folder [file join $::lineslice::views $cell]
     file mkdir $folder
