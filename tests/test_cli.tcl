@@ -41,7 +41,7 @@ test "char refuses an unknown corner, option or cell" {
 }
 
 test "unknown family names the built ones" {
-    expect_error {lineslice gen nand} "lineslice: gen: unknown family 'nand'; allowed: inv, tap_end, dom_or, doe_nor"
+    expect_error {lineslice gen nand} "lineslice: gen: unknown family 'nand'; allowed: inv, tap_end, clkdrv3, dom_or, doe_nor"
 }
 
 test "planned family says it is not built" {
@@ -65,6 +65,8 @@ test "fan-in just outside its range on both sides" {
 test "static slices take no fan-in or keeper" {
     expect_error {lineslice gen inv -fanin 4} "lineslice: gen inv: takes no -fanin"
     expect_error {lineslice gen tap_end -keeper K3} "lineslice: gen tap_end: takes no -keeper"
+    expect_error {lineslice gen clkdrv3 -fanin 3} "lineslice: gen clkdrv3: takes no -fanin"
+    expect_error {lineslice gen clkdrv3 -keeper K3} "lineslice: gen clkdrv3: takes no -keeper"
 }
 
 test "dom_or fan-in and keeper just outside their ranges, in one line each" {

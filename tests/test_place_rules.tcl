@@ -15,17 +15,20 @@ if {[info commands ::lineslice::rules::load] eq ""} {
 # The placers take their rule values from the table. A decimal in their code that equals
 # the value of a rule they look up, of Cnt.f or of half a contact is either a layout
 # choice, listed here with its count and reason, or a rule value that has escaped.
-set place_rules_files {place.tcl place_domino.tcl place_doe.tcl frame.tcl draw.tcl}
+set place_rules_files {place.tcl place_domino.tcl place_doe.tcl place_driver.tcl frame.tcl draw.tcl}
 set place_rules_left {
     place.tcl        0.20 2 {length of the A and Y pin shapes at the slice edges}
     place_domino.tcl 0.13 1 {domino_gate_length, the device length the placer accepts from the sizing}
     place_domino.tcl 0.20 2 {length of the A and Y pin shapes at the slice edges}
     place_domino.tcl 0.09 1 {the CK stub's end past the strip's left edge}
     place_domino.tcl 0.05 1 {room between the strip and the output inverter beyond Act.b}
+    place_domino.tcl 0.31 1 {domino_tab_top, the top of an input pin's tab, which equals NW.d only by chance}
     place_doe.tcl    0.09 1 {the CK riser's centre past the stub's end}
     place_doe.tcl    0.01 1 {overlap of the CK riser's Metal1 onto the stub}
     place_doe.tcl    0.18 1 {the output gate pad's Metal1 above the NMOS, more than M1.b to the rail bars}
     place_doe.tcl    0.20 1 {length of the Y pin shape at the right edge}
+    place_doe.tcl    0.31 1 {height of the first delay inverter's CK pad over its PMOS, which equals NW.d only by chance}
+    place_driver.tcl 0.13 1 {driver_gate_length, the device length the placer accepts from the sizing}
     frame.tcl        0.09 3 {the pSD band's hole around the n+ tie; the table has no pSD rule}
     draw.tcl         0.20 1 {Magic's via size, a cut and its enclosure, which the table holds only as an offset}
 }

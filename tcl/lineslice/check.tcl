@@ -482,12 +482,10 @@ proc ::lineslice::checker::labels_named {frame text} {
     return [lsearch -all -inline -index 0 -exact [dict get $frame labels] $text]
 }
 
-# x offsets of the tap slices in a frame, whose supply stacks own their pads
+# x offsets of the supply stack pairs of a slice (the tap slice's, the driver's), whose
+# pads own their part of the empty tracks
 proc ::lineslice::checker::supply_pad {cell width} {
-    if {$cell eq [value supply_pad_family]} {
-        return [list 0]
-    }
-    return {}
+    return [lmap x [::lineslice::template::supply_stack_offsets $cell] {to_grid $x}]
 }
 
 # The pad rectangle of one supply's stack in a tap slice at offset x0
@@ -926,8 +924,8 @@ proc ::lineslice::checker::check_row {layout} {
             lappend junctions $offset
         }
         set x [expr {$offset + $bx2}]
-        if {$cell eq [value supply_pad_family]} {
-            lappend pads $offset
+        foreach pad [supply_pad $cell $bx2] {
+            lappend pads [expr {$offset + $pad}]
         }
     }
     confirm row [expr {$x == $width}] "slices end at x = [um $x], the box at [um $width]"

@@ -50,7 +50,7 @@ proc ::lineslice::docgen::template_md {path} {
         clocks clocks track_layer track_layer track_width track_width track_x track_x \
         strap_layer strap_layer strap_width strap_width strap_y strap_y \
         empty_track_y empty_track_y phase_stub_y phase_stub_y via1_landing via1_landing \
-        supply_pad_y supply_pad_y supply_pad_family supply_pad_family \
+        supply_pad_y supply_pad_y supply_stacks supply_stacks \
         supply_stack_x supply_stack_x supply_pad_length supply_pad_length \
         supply_stripe_width supply_stripe_width supply_rail_cuts_x supply_rail_cuts_x \
         supply_rail_cut_y supply_rail_cut_y supply_pad_cuts_dx supply_pad_cuts_dx \
@@ -129,12 +129,21 @@ proc ::lineslice::docgen::template_md {path} {
     set empty_list [series [lmap y $empty_track_y {um $y}]]
     lappend lines "The [layer $strap_layer] tracks at y = $empty_list stay empty between the straps (OBS in the LEF) to avoid coupling between neighbouring phases."
     set pads [series [lmap {net y} $supply_pad_y {string cat "$net at y = " [um $y]}]]
-    lappend lines "The one exception is `$supply_pad_family`, which lands the [layer $strap_layer] pads of its supply stacks on two of them ($pads).\
+    set owners [series [lmap family [dict keys $supply_stacks] {string cat "`" $family "`"}]]
+    lappend lines "The exceptions are $owners, which land the [layer $strap_layer] pads of their supply stacks on two of them ($pads).\
         A supply between two phases shields rather than couples."
     lappend lines ""
 
-    # tap supply stacks
-    lappend lines "## Supply stacks of the tap slice"
+    # supply stacks
+    lappend lines "## Supply stacks"
+    lappend lines ""
+    lappend lines "A pair of supply stacks starts at a column x0 of the slice, which is 0 in the tap slice.\
+        The clock driver has a pair over each phase's input inverter. The positions in the second table are measured from x0."
+    lappend lines ""
+    lappend lines {*}[header family "x0, columns"]
+    dict for {family starts} $supply_stacks {
+        lappend lines [row "`$family`" [join $starts ", "]]
+    }
     lappend lines ""
     lappend lines {*}[header net "stack centre x" "pad centre y" "Via1 cuts on the rail, x" "Via1 centre, from the slice edge"]
     foreach net {VSS VDD} {

@@ -2,8 +2,8 @@
 
 namespace eval ::lineslice {
     # families whose topology exists, and those the plan names that are still to come
-    variable families {inv tap_end dom_or doe_nor}
-    variable planned_families {dom_and2 dom_or_footless clkdrv3}
+    variable families {inv tap_end clkdrv3 dom_or doe_nor}
+    variable planned_families {dom_and2 dom_or_footless}
     variable keepers {K1 K2 K3 K4 K5}
 }
 
@@ -27,7 +27,7 @@ proc ::lineslice::gen {args} {
         if {![string is integer -strict $fanin] || $fanin < 1 || $fanin > 16} {
             fail "gen $family: fan-in '$fanin' out of range; allowed: 1 to 16"
         }
-        if {$family in {inv tap_end}} {
+        if {$family in {inv tap_end clkdrv3}} {
             fail "gen $family: takes no -fanin"
         }
     }
@@ -36,7 +36,7 @@ proc ::lineslice::gen {args} {
         if {$keeper ni $keepers} {
             fail "gen $family: unknown keeper '$keeper'; allowed: [join $keepers {, }]"
         }
-        if {$family in {inv tap_end}} {
+        if {$family in {inv tap_end clkdrv3}} {
             fail "gen $family: takes no -keeper"
         }
     }

@@ -8,7 +8,7 @@ namespace eval ::lineslice {
     namespace eval cells {}
 }
 
-foreach part {template rules draw frame euler place place_domino place_doe netlist gen liberty char views array check probe} {
+foreach part {template rules draw frame euler place place_domino place_doe place_driver netlist gen liberty char views array check probe} {
     source [file join $::lineslice::root tcl lineslice $part.tcl]
 }
 ::lineslice::rules::load [file join $::lineslice::root tcl lineslice rules_ihp_sg13g2.tcl] \

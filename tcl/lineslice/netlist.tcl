@@ -199,7 +199,7 @@ proc ::lineslice::netlist::description {topology width height} {
     set lines [list "# $cell description, written by lineslice from its topology" \
         [list cell $cell] [list width $width] [list height $height] [list ports $ports] \
         [list functions [functions $topology]]]
-    foreach key {peer precharge setup pins} {
+    foreach key {peer precharge setup pins loads} {
         if {[dict exists $topology $key]} {
             lappend lines [list $key [dict get $topology $key]]
         }
@@ -213,6 +213,10 @@ proc ::lineslice::netlist::description {topology width height} {
 
 proc ::lineslice::netlist::functions {topology} {
     if {![dict exists $topology instances]} {
+        # a slice with several outputs lists them, output and expression
+        if {[dict exists $topology functions]} {
+            return [dict get $topology functions]
+        }
         set function [dict get $topology function]
         if {$function eq ""} {
             return {}

@@ -267,34 +267,46 @@ proc ::lineslice::place::pair {topology width} {
         Y [list metal3 [expr {$width - 0.20}] [expr {$data_y - $half}] $width [expr {$data_y + $half}]]]
 }
 
-# Supply stacks from the rails to Metal4 stripes, VSS and VDD in their own columns. Each
-# level has several cuts (four Via1 along the rail tab, two Via2 and two Via3 under the
-# pad), because one cut a level put about 27 ohm in series with every stage the tap feeds.
+# The tap slice: ties across its width, the data track and one pair of supply stacks
 proc ::lineslice::place::tap {topology width} {
-    variable ::lineslice::template::height
     variable ::lineslice::template::data_y
-    namespace upvar ::lineslice::template supply_pad_y pad_y supply_stack_x stack_x \
-        supply_pad_length pad_length supply_stripe_width stripe_width \
-        supply_rail_cuts_x rail_cuts supply_rail_cut_y rail_cut_y supply_pad_cuts_dx pad_cuts
 
     data_track 0 $width
     set hole [ties 0.48 [expr {$width - 0.48}]]
     psd_band $width [list $hole]
+    foreach x0 [::lineslice::template::supply_stack_offsets [dict get $topology family]] {
+        supply_stacks $x0
+    }
+
+    set half [expr {$::lineslice::template::data_width / 2.0}]
+    return [dict create D [list metal3 0 [expr {$data_y - $half}] $width [expr {$data_y + $half}]]]
+}
+
+# Supply stacks from the rails to Metal4 stripes, VSS and VDD in their own columns, for
+# a pair that starts at x0. Each level has several cuts (four Via1 along the rail tab,
+# two Via2 and two Via3 under the pad), because one cut a level put about 27 ohm in
+# series with every stage the tap feeds. The rail cuts need Metal1 over them beyond the
+# rail, which the caller draws (the tap slice's ties, the driver's tabs).
+proc ::lineslice::place::supply_stacks {x0} {
+    variable ::lineslice::template::height
+    namespace upvar ::lineslice::template supply_pad_y pad_y supply_stack_x stack_x \
+        supply_pad_length pad_length supply_stripe_width stripe_width \
+        supply_rail_cuts_x rail_cuts supply_rail_cut_y rail_cut_y supply_pad_cuts_dx pad_cuts
 
     # rail vias 0.115 um in from the edge keep V1.b to the mirrored bit's, and the Metal2
     # runs on to the edge so mirrored stacks merge
     set rail_via [dict create VSS $rail_cut_y VDD [expr {$height - $rail_cut_y}]]
     set half_stripe [expr {$stripe_width / 2.0}]
     foreach net {VSS VDD} {
-        set x [dict get $stack_x $net]
+        set x [expr {$x0 + [dict get $stack_x $net]}]
         set y_pad [dict get $pad_y $net]
         set y_rail [dict get $rail_via $net]
 
         foreach cut $rail_cuts {
-            via via1 $cut $y_rail
+            via via1 [expr {$x0 + $cut}] $y_rail
         }
-        set bar_left [expr {[lindex $rail_cuts 0] - 0.105}]
-        set bar_right [expr {[lindex $rail_cuts end] + 0.105}]
+        set bar_left [expr {$x0 + [lindex $rail_cuts 0] - 0.105}]
+        set bar_right [expr {$x0 + [lindex $rail_cuts end] + 0.105}]
         if {$net eq "VSS"} {
             rect metal2 $bar_left 0 $bar_right [expr {$y_rail + 0.15}]
             rect metal2 [expr {$x - $half_stripe}] 0 [expr {$x + $half_stripe}] [expr {$y_pad + 0.15}]
@@ -310,7 +322,4 @@ proc ::lineslice::place::tap {topology width} {
         }
         rect metal4 [expr {$x - $half_stripe}] 0 [expr {$x + $half_stripe}] $height
     }
-
-    set half [expr {$::lineslice::template::data_width / 2.0}]
-    return [dict create D [list metal3 0 [expr {$data_y - $half}] $width [expr {$data_y + $half}]]]
 }

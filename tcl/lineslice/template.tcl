@@ -27,8 +27,10 @@ namespace eval ::lineslice::template {
     variable empty_track_y {0.84 1.68 2.52}
 
     # the tap slice stacks each supply from its rail to a Metal4 stripe; the Metal3 pads
-    # land on two empty tracks, where a supply shields rather than couples
-    variable supply_pad_family tap_end
+    # land on two empty tracks, where a supply shields rather than couples. The clock
+    # driver carries the same pair of stacks over each phase's input inverter. Each
+    # family lists the columns at which its pairs start, the tap slice's pair at 0.
+    variable supply_stacks {tap_end {0} clkdrv3 {12 46 80}}
     variable supply_pad_y {VSS 0.84 VDD 2.52}
     variable supply_stack_x {VSS 2.16 VDD 3.12}
     variable supply_pad_length 0.72
@@ -70,7 +72,7 @@ namespace eval ::lineslice::template {
     variable columns {
         inv       {6}
         tap_end   {8}
-        clkdrv3   {32}
+        clkdrv3   {103}
         dom_or    {11 + 9*N/8.0}
         dom_and2  {12}
         doe_nor   {21 + 9*N/8.0}
@@ -89,4 +91,14 @@ proc ::lineslice::template::columns_of {family {fanin 0}} {
 proc ::lineslice::template::width_of {family {fanin 0}} {
     variable column_pitch
     return [expr {[columns_of $family $fanin] * $column_pitch}]
+}
+
+# Left edges, um, of the supply stack pairs of a family's slice, or nothing
+proc ::lineslice::template::supply_stack_offsets {family} {
+    variable supply_stacks
+    variable column_pitch
+    if {![dict exists $supply_stacks $family]} {
+        return {}
+    }
+    return [lmap column [dict get $supply_stacks $family] {expr {$column * $column_pitch}}]
 }

@@ -46,9 +46,16 @@ The rails are drawn inside the slice. Bit n+1 is flipped about x (MX), and the t
 Tracks are 0.20 wide and run the full slice height, so they join by abutment between bits. Straps are 0.20 wide and run the full slice width, so they join by abutment between stages. Each strap is joined to its own track by one Via2.
 
 The Metal3 tracks at y = 0.84, 1.68 and 2.52 stay empty between the straps (OBS in the LEF) to avoid coupling between neighbouring phases.
-The one exception is `tap_end`, which lands the Metal3 pads of its supply stacks on two of them (VSS at y = 0.84 and VDD at y = 2.52). A supply between two phases shields rather than couples.
+The exceptions are `tap_end` and `clkdrv3`, which land the Metal3 pads of their supply stacks on two of them (VSS at y = 0.84 and VDD at y = 2.52). A supply between two phases shields rather than couples.
 
-## Supply stacks of the tap slice
+## Supply stacks
+
+A pair of supply stacks starts at a column x0 of the slice, which is 0 in the tap slice. The clock driver has a pair over each phase's input inverter. The positions in the second table are measured from x0.
+
+| family | x0, columns |
+| --- | --- |
+| `tap_end` | 0 |
+| `clkdrv3` | 12, 46, 80 |
 
 | net | stack centre x | pad centre y | Via1 cuts on the rail, x | Via1 centre, from the slice edge |
 | --- | --- | --- | --- | --- |
@@ -114,7 +121,7 @@ Widths are in columns of 0.48, with the width in um in parentheses.
 | --- | --- |
 | `inv` | 6 (2.88) |
 | `tap_end` | 8 (3.84) |
-| `clkdrv3` | 32 (15.36) |
+| `clkdrv3` | 103 (49.44) |
 | `dom_and2` | 12 (5.76) |
 
 The gate families grow with the fan-in N and are rounded up to whole columns.
