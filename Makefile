@@ -11,7 +11,7 @@ SLICES := inv_1 tap_end dom_or4_k3 doe_nor4_k3
 TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3 row_tap_doe
 CELLS := $(SLICES) $(TILED)
 
-.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross state-check state-check-negative setup-check pending test clean
+.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit magic-tests check signoff signoff-chains cross state-check state-check-negative setup-check pending test clean
 
 # Only make (all) writes the committed views. Every other build writes its own under
 # build/views, which sign-off compares with the committed ones.
@@ -92,6 +92,11 @@ check: views
 signoff: views
 	signoff run signoff/lineslice.toml
 
+# The chains' benches, which stand in for logic and arcs, are not written yet, so only
+# the drawn checks of the chains run, and the run ends PARTIAL when they pass.
+signoff-chains: views
+	signoff run signoff/chains.toml --only drc,lvs,pex,lef,original
+
 # the tap bench's load figures against the capacitors of the extracted netlist, and the
 # datasheet's energy per transition against a second simulation
 cross: signoff
@@ -126,7 +131,7 @@ pending:
 
 # pending is printed whether or not sign-off passed
 test:
-	status=0; $(MAKE) unit docs-current datasheets-current rules magic-tests views check signoff cross state-check state-check-negative setup-check || status=$$?; \
+	status=0; $(MAKE) unit docs-current datasheets-current rules magic-tests views check signoff signoff-chains cross state-check state-check-negative setup-check || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
@@ -135,3 +140,5 @@ clean:
 magic-tests:
 	$(MAGIC) < tests/magic/test_gen.tcl 2>&1 | grep -v '^Mask-hint property' | tee build/magic_tests.log | grep -E '^(ok|FAIL|miss) |passed, '
 	grep -q '^[0-9]* passed, 0 failed$$' build/magic_tests.log
+	$(MAGIC) < tests/magic/test_chain.tcl 2>&1 | grep -v '^Mask-hint property' | tee build/magic_chain_tests.log | grep -E '^(ok|FAIL|miss) |passed, '
+	grep -q '^[0-9]* passed, 0 failed$$' build/magic_chain_tests.log

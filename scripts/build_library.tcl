@@ -3,6 +3,7 @@
 set steps {
     {lineslice gen inv}
     {lineslice gen tap_end}
+    {lineslice gen clkdrv3}
     {lineslice gen dom_or -fanin 4 -keeper K3}
     {lineslice gen doe_nor -fanin 4 -keeper K3}
     {lineslice array inv_1 -bits 3}
@@ -13,6 +14,9 @@ set steps {
     {lineslice row row_tap_dom tap_end dom_or4_k3 inv_1 tap_end}
     {lineslice array doe_nor4_k3 -bits 3}
     {lineslice row row_tap_doe tap_end dom_or4_k3 doe_nor4_k3 inv_1 tap_end}
+    {lineslice chain -style dom -fanin 4 -stages 10 -phases 3}
+    {lineslice chain -style doe -fanin 4 -stages 10 -phases 3}
+    {lineslice chain -style doe -fanin 4 -stages 16 -phases 3}
 }
 foreach step $steps {
     puts "build: $step"

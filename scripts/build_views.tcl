@@ -13,6 +13,9 @@ set steps {
     {lineslice views doe_nor4_k3}
     {lineslice views doe_nor4_k3_x3}
     {lineslice views row_tap_doe}
+    {lineslice views chain_dom4_k3}
+    {lineslice views chain_doe4_k3}
+    {lineslice views chain_doe4_k3_s16}
 }
 foreach step $steps {
     puts "views: $step"

@@ -11,7 +11,8 @@ set ::lineslice::build [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TM
 file delete -force $::lineslice::build
 
 # The slices as gen describes them, with their input pins and CK stub where the domino
-# placer draws them. clkdrv3 is a stand-in with the ports and pins the chain reads.
+# placer draws them. clkdrv3 is a stand-in with the ports and pins the chain reads, at
+# a width of its own so that the expected positions do not follow the driver's sizing.
 proc chain_stage_pins {} {
     return {
         B {{metal2 3.98 0.105 4.18 1.665}}
@@ -23,7 +24,7 @@ proc chain_stage_pins {} {
 
 proc chain_fake_slices {style} {
     set tap [::lineslice::cells::tap_end {}]
-    set driver [dict create cell clkdrv3 family clkdrv3 devices {} function {} ports {
+    set driver [dict create cell clkdrv3 family clkdrv3 width 15.36 devices {} function {} ports {
         D {class input use signal}
         PH1 {class input use clock} PH2 {class input use clock} PH3 {class input use clock}
         CK1 {class output use clock} CK2 {class output use clock} CK3 {class output use clock}

@@ -2,7 +2,7 @@
 
 lineslice draws pitch-matched dynamic-logic slices (domino and Delayed Output Evaluation) for gate-level pipelines in IHP SG13G2 at 1.2 V. It runs inside Magic 8.3 with the kit's tech file, generates every slice from a transistor topology in `cells/`, and tiles slices by abutment. Each slice is a LEF block with its own views: Magic layout, SPICE schematic, LEF, Verilog and Liberty at three corners.
 
-The library holds the footed domino OR4 `dom_or4_k3`, the DOE NOR4 `doe_nor4_k3`, the static output inverter `inv_1` and the tap and row-end slice `tap_end`, with three-bit arrays of each (R0, MX, R0), and the rows `tap_end inv_1 inv_1 tap_end` (`row_tap_inv`, with a three-bit array of its own), `tap_end dom_or4_k3 inv_1 tap_end` (`row_tap_dom`) and `tap_end dom_or4_k3 doe_nor4_k3 inv_1 tap_end` (`row_tap_doe`). Everything else the plan names is listed in `signoff/pending`, one row each.
+The library holds the footed domino OR4 `dom_or4_k3`, the DOE NOR4 `doe_nor4_k3`, the static output inverter `inv_1` and the tap and row-end slice `tap_end`, with three-bit arrays of each (R0, MX, R0), and the rows `tap_end inv_1 inv_1 tap_end` (`row_tap_inv`, with a three-bit array of its own), `tap_end dom_or4_k3 inv_1 tap_end` (`row_tap_dom`) and `tap_end dom_or4_k3 doe_nor4_k3 inv_1 tap_end` (`row_tap_doe`). The chains `chain_dom4_k3` and `chain_doe4_k3` place ten stages of the domino or DOE slice behind the clock driver `clkdrv3`, and `chain_doe4_k3_s16` sixteen. Everything else the plan names is listed in `signoff/pending`, one row each.
 
 ## Set-up
 
@@ -15,7 +15,7 @@ make test     # what CI runs
 
 `make` runs gen in batch Magic, then `signoff extract` and char (ngspice, three corners) in tclsh, then views in batch Magic again, because the Verilog takes its delays from the typ Liberty.
 
-`make test` runs the unit tests under tclsh, the rules table against a fresh dump and the rules study (below), and the gen tests in batch Magic (among them the changed topologies of `tests/cases/gen`, which a placer must refuse with the case's message or draw so that `signoff extract` matches the layout with its schematic), confirms that `doc/template.md` and the datasheets are current, builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole (with the specification's benches in `benches/` and the planted faults of `tests/faults/`, each applied to a copy), checks the tap slice's load figures against the extracted capacitance, and compares the datasheet's energy per transition with a second simulation. It then simulates the Verilog of each dynamic slice in Icarus and its extracted netlist in ngspice through the same sequence, with inputs that fall while CK is high, and expects the committed combinational models in `tests/cases/state/` to be caught by the same check (`scripts/state_check.tcl`). Last, it finds the latest arrival of `doe_nor4_k3`'s input A before CK at each corner and checks the Liberty setup value against it (`scripts/setup_check.tcl`), because sign-off simulates no constraint of a cell with `vectors`. It prints `signoff/pending` at the end and fails when any step fails.
+`make test` runs the unit tests under tclsh, the rules table against a fresh dump and the rules study (below), and the gen and chain tests in batch Magic (among them the changed topologies of `tests/cases/gen`, which a placer must refuse with the case's message or draw so that `signoff extract` matches the layout with its schematic), confirms that `doc/template.md` and the datasheets are current, builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole (with the specification's benches in `benches/` and the planted faults of `tests/faults/`, each applied to a copy), runs only the drawn checks of `signoff/chains.toml` (drc, lvs, pex, lef and original), because the chain benches that stand in for logic and arcs are not written yet, checks the tap slice's load figures against the extracted capacitance, and compares the datasheet's energy per transition with a second simulation. It then simulates the Verilog of each dynamic slice in Icarus and its extracted netlist in ngspice through the same sequence, with inputs that fall while CK is high, and expects the committed combinational models in `tests/cases/state/` to be caught by the same check (`scripts/state_check.tcl`). Last, it finds the latest arrival of `doe_nor4_k3`'s input A before CK at each corner and checks the Liberty setup value against it (`scripts/setup_check.tcl`), because sign-off simulates no constraint of a cell with `vectors`. It prints `signoff/pending` at the end and fails when any step fails.
 
 ## Using it by hand
 
@@ -27,6 +27,7 @@ lineslice gen dom_or -fanin 4 -keeper K3
 lineslice gen doe_nor -fanin 4 -keeper K3
 lineslice array inv_1 -bits 3
 lineslice row row_tap_inv tap_end inv_1 inv_1 tap_end
+lineslice chain -style dom -fanin 4 -stages 10 -phases 3
 lineslice char inv_1 -corner typ
 lineslice views inv_1
 lineslice check inv_1
@@ -38,14 +39,15 @@ lineslice datasheet inv_1
 | `gen FAMILY ?-fanin N? ?-keeper Kn?` | `build/mag/CELL.mag`, `build/spice/CELL.spice` (the schematic, from the topology), `build/cells/CELL.tcl` (the description char and views read) |
 | `array CELL -bits N` | `CELL_xN`, bits alternating R0 and MX so neighbours share a rail |
 | `row NAME CELL ...` | a row of slices side by side, data track running through |
+| `chain -style dom\|doe -fanin N -stages S -phases 3 ?-keeper Kn?` | `chain_domN_kn` or `chain_doeN_kn` (`_sS` appended unless S is 10): taps, `clkdrv3`, S stages and a load, each stage's phase and ties chosen by Via1 in the top cell, with its schematic and description from the placement list (`doc/chains.md`) |
 | `char CELL -corner typ\|slow\|fast\|all` | runs `signoff extract`, then ngspice in `build/char/CORNER/CELL/`, and writes `build/lib/lineslice_CORNER.lib` from every cell characterised at that corner |
-| `views CELL` | `build/lef/CELL.lef`, `build/verilog/CELL.v` (with specify delays from the typ Liberty), and copies of the four views in `views/CELL/` and of the three libraries in `views/lib/` |
+| `views CELL` | `build/lef/CELL.lef`, `build/verilog/CELL.v` (with specify delays from the typ Liberty, or for a chain one instance a slice), and copies of the four views in `views/CELL/` and of the three libraries in `views/lib/` |
 | `rules -dump FILE` | the rules table: every statement of the DRC section of the kit's Magic tech file (style drc, variant full), with its kind, layers, value in um, line and the deck rules its message names |
 | `rules -probes DIR` | `DIR/probes.gds` and `DIR/probes.tcl`, the rules study's probes (in Magic) |
 | `check CELL` | nothing; confirms the template numbers on the built layout and LEF |
 | `datasheet CELL` | `doc/datasheets/CELL.md`, the cell beside its nearest kit gate, from the committed Liberty |
 
-`char` runs in tclsh (`tcl/lineslice/char_cli.tcl`), so it can wait on its ngspice jobs; inside Magic the subcommand calls it. `chain` is named in the plan and answers that it is not built yet. Unknown subcommands, families and options give a one-line error naming what is allowed. A placer draws its device list exactly or refuses it with a one-line error that names the device and the terminal, before anything is written (`doc/slices.md`).
+`char` runs in tclsh (`tcl/lineslice/char_cli.tcl`), so it can wait on its ngspice jobs; inside Magic the subcommand calls it. Unknown subcommands, families and options give a one-line error naming what is allowed. A placer draws its device list exactly or refuses it with a one-line error that names the device and the terminal, before anything is written (`doc/slices.md`).
 
 The placers take every distance that a design rule defines from the rules table, `tcl/lineslice/rules_ihp_sg13g2.tcl`, which `rules -dump` writes from the kit's tech file and CI holds current. A lookup goes by the deck's rule name (`rule Cnt.a`, or `rule PWB.f -layers {psd}` where one name has two values). The map in `tcl/lineslice/rules_names.tcl` turns the names of Magic's messages into deck rules, with the offset where a message is an expression (`V1.b - 2 * M2.c`) and the right name where it is misspelt (`Cnd.d`), and `tcl/lineslice/rules_corrected.tcl` would carry the deck's value of any rule that Magic holds looser. The package refuses to load when the 0.54 um stack gate pitch is less than Gat.a + 2 x Cnt.f + Cnt.a or the 0.42 um track pitch less than M1.a + M1.b.
 
