@@ -26,11 +26,11 @@ module doe_nor4_k3 (A, B, C, D, CK, Y, CK1, CK2, CK3);
     assign Y = CK & dynamic;
 
     specify
-        (A => Y) = (0.2601, 0.2601);
+        (A => Y) = (0.2600, 0.2600);
         (B => Y) = (0.2600, 0.2600);
         (C => Y) = (0.2600, 0.2600);
         (CK => Y) = (0.1037, 0.3077);
-        (D => Y) = (0.2611, 0.2611);
+        (D => Y) = (0.2610, 0.2610);
     endspecify
 endmodule
 `endif

@@ -27,6 +27,7 @@ lineslice gen dom_or -fanin 4 -keeper K3
 lineslice gen doe_nor -fanin 4 -keeper K3
 lineslice array inv_1 -bits 3
 lineslice row row_tap_inv tap_end inv_1 inv_1 tap_end
+lineslice gen clkdrv3
 lineslice chain -style dom -fanin 4 -stages 10 -phases 3
 lineslice char inv_1 -corner typ
 lineslice views inv_1

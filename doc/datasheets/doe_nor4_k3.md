@@ -12,10 +12,10 @@ An input that is high when CK rises must discharge the dynamic node before the d
 
 | input | unit | Typical corner | Slow corner | Fast corner |
 | --- | --- | --- | --- | --- |
-| A | ps | -29.87 | -50.73 | -14.32 |
-| B | ps | -29.94 | -50.92 | -14.39 |
-| C | ps | -29.94 | -50.92 | -14.39 |
-| D | ps | -28.74 | -48.82 | -13.58 |
+| A | ps | -29.90 | -50.81 | -14.35 |
+| B | ps | -30.01 | -50.96 | -14.39 |
+| C | ps | -30.01 | -50.96 | -14.39 |
+| D | ps | -28.81 | -48.97 | -13.65 |
 
 Our figures for the data inputs are taken in evaluation, with CK already high, while the peer's are those of a static gate. CK has no counterpart at the peer, so its rows show a dash for the peer and for the ratio.
 
@@ -45,18 +45,18 @@ On such an arc the input rises and the output falls, and the load draws nothing 
 
 | figure | unit | `doe_nor4_k3` | `sg13g2_nor4_1` | ratio |
 | --- | --- | --- | --- | --- |
-| A to Y delay, Y falling | ps | 260.1 | 62.40 | 4.17 |
-| A to Y transition, Y falling | ps | 73.36 | 53.98 | 1.36 |
-| A to Y energy per falling transition | fJ | 16.92 | 3.082 | 5.49 |
+| A to Y delay, Y falling | ps | 260.0 | 62.40 | 4.17 |
+| A to Y transition, Y falling | ps | 73.37 | 53.98 | 1.36 |
+| A to Y energy per falling transition | fJ | 16.93 | 3.082 | 5.49 |
 | B to Y delay, Y falling | ps | 260.0 | 62.14 | 4.18 |
 | B to Y transition, Y falling | ps | 73.37 | 51.72 | 1.42 |
-| B to Y energy per falling transition | fJ | 17.05 | 2.895 | 5.89 |
-| C to Y delay, Y falling | ps | 260.0 | 59.97 | 4.34 |
+| B to Y energy per falling transition | fJ | 17.06 | 2.895 | 5.89 |
+| C to Y delay, Y falling | ps | 260.0 | 59.97 | 4.33 |
 | C to Y transition, Y falling | ps | 73.37 | 48.51 | 1.51 |
-| C to Y energy per falling transition | fJ | 17.05 | 2.555 | 6.67 |
-| D to Y delay, Y falling | ps | 261.1 | 55.43 | 4.71 |
+| C to Y energy per falling transition | fJ | 17.06 | 2.555 | 6.68 |
+| D to Y delay, Y falling | ps | 261.0 | 55.43 | 4.71 |
 | D to Y transition, Y falling | ps | 73.38 | 44.97 | 1.63 |
-| D to Y energy per falling transition | fJ | 16.92 | 2.177 | 7.77 |
+| D to Y energy per falling transition | fJ | 16.94 | 2.177 | 7.78 |
 | CK to Y delay, Y rising (evaluation) | ps | 103.7 | — | — |
 | CK to Y delay, Y falling (precharge) | ps | 307.7 | — | — |
 | CK to Y transition, Y rising (evaluation) | ps | 29.83 | — | — |
@@ -65,7 +65,7 @@ On such an arc the input rises and the output falls, and the load draws nothing 
 | A input capacitance | fF | 2.482 | 2.987 | 0.831 |
 | B input capacitance | fF | 2.221 | 3.003 | 0.740 |
 | C input capacitance | fF | 2.374 | 2.972 | 0.799 |
-| D input capacitance | fF | 2.629 | 2.833 | 0.928 |
+| D input capacitance | fF | 2.599 | 2.833 | 0.918 |
 | CK input capacitance | fF | 7.890 | — | — |
 | leakage | pW | 394.0 | 99.76 | 3.95 |
 
@@ -75,25 +75,25 @@ On such an arc the input rises and the output falls, and the load draws nothing 
 | --- | --- | --- | --- | --- |
 | A to Y delay, Y falling | ps | 415.7 | 91.07 | 4.56 |
 | A to Y transition, Y falling | ps | 120.1 | 84.31 | 1.42 |
-| A to Y energy per falling transition | fJ | 14.03 | 2.726 | 5.15 |
-| B to Y delay, Y falling | ps | 415.7 | 90.60 | 4.59 |
+| A to Y energy per falling transition | fJ | 14.04 | 2.726 | 5.15 |
+| B to Y delay, Y falling | ps | 415.6 | 90.60 | 4.59 |
 | B to Y transition, Y falling | ps | 120.1 | 80.76 | 1.49 |
-| B to Y energy per falling transition | fJ | 14.13 | 2.519 | 5.61 |
-| C to Y delay, Y falling | ps | 415.7 | 87.26 | 4.76 |
+| B to Y energy per falling transition | fJ | 14.14 | 2.519 | 5.61 |
+| C to Y delay, Y falling | ps | 415.6 | 87.26 | 4.76 |
 | C to Y transition, Y falling | ps | 120.1 | 75.87 | 1.58 |
-| C to Y energy per falling transition | fJ | 14.13 | 2.170 | 6.51 |
-| D to Y delay, Y falling | ps | 417.5 | 80.65 | 5.18 |
+| C to Y energy per falling transition | fJ | 14.14 | 2.170 | 6.52 |
+| D to Y delay, Y falling | ps | 417.4 | 80.65 | 5.18 |
 | D to Y transition, Y falling | ps | 120.1 | 70.25 | 1.71 |
-| D to Y energy per falling transition | fJ | 14.04 | 1.777 | 7.90 |
+| D to Y energy per falling transition | fJ | 14.06 | 1.777 | 7.91 |
 | CK to Y delay, Y rising (evaluation) | ps | 157.5 | — | — |
 | CK to Y delay, Y falling (precharge) | ps | 496.5 | — | — |
 | CK to Y transition, Y rising (evaluation) | ps | 46.41 | — | — |
 | CK to Y transition, Y falling (precharge) | ps | 117.8 | — | — |
 | CK to Y energy per transition (evaluation and precharge) | fJ | 18.38 | — | — |
-| A input capacitance | fF | 2.432 | 2.784 | 0.873 |
+| A input capacitance | fF | 2.431 | 2.784 | 0.873 |
 | B input capacitance | fF | 2.169 | 2.808 | 0.772 |
 | C input capacitance | fF | 2.322 | 2.784 | 0.834 |
-| D input capacitance | fF | 2.582 | 2.677 | 0.965 |
+| D input capacitance | fF | 2.553 | 2.677 | 0.954 |
 | CK input capacitance | fF | 7.622 | — | — |
 | leakage | pW | 1983 | 448.0 | 4.43 |
 
@@ -101,27 +101,27 @@ On such an arc the input rises and the output falls, and the load draws nothing 
 
 | figure | unit | `doe_nor4_k3` | `sg13g2_nor4_1` | ratio |
 | --- | --- | --- | --- | --- |
-| A to Y delay, Y falling | ps | 174.1 | 46.41 | 3.75 |
+| A to Y delay, Y falling | ps | 174.0 | 46.41 | 3.75 |
 | A to Y transition, Y falling | ps | 48.77 | 40.18 | 1.21 |
-| A to Y energy per falling transition | fJ | 20.88 | 3.550 | 5.88 |
-| B to Y delay, Y falling | ps | 174.1 | 46.11 | 3.77 |
+| A to Y energy per falling transition | fJ | 20.90 | 3.550 | 5.89 |
+| B to Y delay, Y falling | ps | 174.0 | 46.11 | 3.77 |
 | B to Y transition, Y falling | ps | 48.77 | 38.41 | 1.27 |
-| B to Y energy per falling transition | fJ | 21.05 | 3.402 | 6.19 |
+| B to Y energy per falling transition | fJ | 21.06 | 3.402 | 6.19 |
 | C to Y delay, Y falling | ps | 174.0 | 44.35 | 3.92 |
 | C to Y transition, Y falling | ps | 48.77 | 35.91 | 1.36 |
-| C to Y energy per falling transition | fJ | 21.05 | 3.040 | 6.92 |
+| C to Y energy per falling transition | fJ | 21.06 | 3.040 | 6.93 |
 | D to Y delay, Y falling | ps | 174.7 | 40.80 | 4.28 |
-| D to Y transition, Y falling | ps | 48.73 | 33.11 | 1.47 |
-| D to Y energy per falling transition | fJ | 20.86 | 2.635 | 7.92 |
+| D to Y transition, Y falling | ps | 48.74 | 33.11 | 1.47 |
+| D to Y energy per falling transition | fJ | 20.89 | 2.635 | 7.93 |
 | CK to Y delay, Y rising (evaluation) | ps | 71.41 | — | — |
 | CK to Y delay, Y falling (precharge) | ps | 199.7 | — | — |
 | CK to Y transition, Y rising (evaluation) | ps | 19.96 | — | — |
 | CK to Y transition, Y falling (precharge) | ps | 47.65 | — | — |
 | CK to Y energy per transition (evaluation and precharge) | fJ | 27.65 | — | — |
 | A input capacitance | fF | 2.527 | 3.223 | 0.784 |
-| B input capacitance | fF | 2.267 | 3.230 | 0.702 |
+| B input capacitance | fF | 2.266 | 3.230 | 0.702 |
 | C input capacitance | fF | 2.419 | 3.189 | 0.759 |
-| D input capacitance | fF | 2.666 | 3.010 | 0.886 |
+| D input capacitance | fF | 2.637 | 3.010 | 0.876 |
 | CK input capacitance | fF | 8.172 | — | — |
 | leakage | pW | 819.5 | 330.2 | 2.48 |
 
