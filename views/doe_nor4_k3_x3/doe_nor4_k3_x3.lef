@@ -512,9 +512,9 @@ MACRO doe_nor4_k3_x3
         RECT 8.415 10.220 8.625 10.510 ;
         RECT 2.050 9.580 2.210 10.040 ;
         RECT 3.100 9.580 3.260 10.040 ;
-        RECT 5.345 9.580 5.555 9.645 ;
-        RECT 2.050 9.420 5.555 9.580 ;
-        RECT 5.345 9.355 5.555 9.420 ;
+        RECT 5.355 9.580 5.565 9.645 ;
+        RECT 2.050 9.420 5.565 9.580 ;
+        RECT 5.355 9.355 5.565 9.420 ;
         RECT 2.050 8.590 5.450 8.750 ;
         RECT 2.050 8.490 2.210 8.590 ;
         RECT 3.130 8.490 3.290 8.590 ;
@@ -527,30 +527,30 @@ MACRO doe_nor4_k3_x3
         RECT 7.905 8.415 8.115 8.705 ;
         RECT 3.670 8.210 3.830 8.310 ;
         RECT 4.750 8.210 4.910 8.310 ;
-        RECT 5.345 8.210 5.555 8.275 ;
+        RECT 5.355 8.210 5.565 8.275 ;
         RECT 3.670 8.050 6.160 8.210 ;
-        RECT 5.345 7.985 5.555 8.050 ;
+        RECT 5.355 7.985 5.565 8.050 ;
         RECT 7.930 8.030 8.090 8.415 ;
         RECT 8.440 8.030 8.600 10.220 ;
         RECT 9.490 9.165 9.650 10.040 ;
         RECT 8.780 8.905 9.650 9.165 ;
         RECT 9.490 8.030 9.650 8.905 ;
         RECT 10.905 8.790 11.115 9.220 ;
-        RECT 5.345 7.070 5.555 7.135 ;
+        RECT 5.355 7.070 5.565 7.135 ;
         RECT 3.670 6.910 6.160 7.070 ;
         RECT 3.670 6.810 3.830 6.910 ;
         RECT 4.750 6.810 4.910 6.910 ;
-        RECT 5.345 6.845 5.555 6.910 ;
+        RECT 5.355 6.845 5.565 6.910 ;
         RECT 2.050 6.530 2.210 6.630 ;
         RECT 3.130 6.530 3.290 6.630 ;
         RECT 4.210 6.530 4.370 6.630 ;
         RECT 5.290 6.530 5.450 6.630 ;
         RECT 2.050 6.370 5.450 6.530 ;
-        RECT 5.345 5.700 5.555 5.765 ;
-        RECT 2.050 5.540 5.555 5.700 ;
+        RECT 5.355 5.700 5.565 5.765 ;
+        RECT 2.050 5.540 5.565 5.700 ;
         RECT 2.050 5.080 2.210 5.540 ;
         RECT 3.100 5.080 3.260 5.540 ;
-        RECT 5.345 5.475 5.555 5.540 ;
+        RECT 5.355 5.475 5.565 5.540 ;
         RECT 5.800 4.900 5.960 6.730 ;
         RECT 7.930 6.705 8.090 7.090 ;
         RECT 7.905 6.415 8.115 6.705 ;
@@ -574,9 +574,9 @@ MACRO doe_nor4_k3_x3
         RECT 8.415 2.660 8.625 2.950 ;
         RECT 2.050 2.020 2.210 2.480 ;
         RECT 3.100 2.020 3.260 2.480 ;
-        RECT 5.345 2.020 5.555 2.085 ;
-        RECT 2.050 1.860 5.555 2.020 ;
-        RECT 5.345 1.795 5.555 1.860 ;
+        RECT 5.355 2.020 5.565 2.085 ;
+        RECT 2.050 1.860 5.565 2.020 ;
+        RECT 5.355 1.795 5.565 1.860 ;
         RECT 2.050 1.030 5.450 1.190 ;
         RECT 2.050 0.930 2.210 1.030 ;
         RECT 3.130 0.930 3.290 1.030 ;
@@ -589,9 +589,9 @@ MACRO doe_nor4_k3_x3
         RECT 7.905 0.855 8.115 1.145 ;
         RECT 3.670 0.650 3.830 0.750 ;
         RECT 4.750 0.650 4.910 0.750 ;
-        RECT 5.345 0.650 5.555 0.715 ;
+        RECT 5.355 0.650 5.565 0.715 ;
         RECT 3.670 0.490 6.160 0.650 ;
-        RECT 5.345 0.425 5.555 0.490 ;
+        RECT 5.355 0.425 5.565 0.490 ;
         RECT 7.930 0.470 8.090 0.855 ;
         RECT 8.440 0.470 8.600 2.660 ;
         RECT 9.490 1.605 9.650 2.480 ;
@@ -600,15 +600,15 @@ MACRO doe_nor4_k3_x3
         RECT 10.905 1.230 11.115 1.660 ;
       LAYER Metal2 ;
         RECT 7.495 10.265 8.665 10.465 ;
-        RECT 5.350 7.985 5.550 9.645 ;
+        RECT 5.360 7.985 5.560 9.645 ;
         RECT 10.910 8.660 11.110 9.105 ;
         RECT 7.865 8.460 11.110 8.660 ;
-        RECT 5.350 5.475 5.550 7.135 ;
+        RECT 5.360 5.475 5.560 7.135 ;
         RECT 7.865 6.460 11.110 6.660 ;
         RECT 10.910 6.015 11.110 6.460 ;
         RECT 7.495 4.655 8.665 4.855 ;
         RECT 7.495 2.705 8.665 2.905 ;
-        RECT 5.350 0.425 5.550 2.085 ;
+        RECT 5.360 0.425 5.560 2.085 ;
         RECT 10.910 1.100 11.110 1.545 ;
         RECT 7.865 0.900 11.110 1.100 ;
   END

@@ -401,10 +401,10 @@ MACRO row_tap_doe
         RECT 6.940 2.020 7.100 2.480 ;
         RECT 13.570 2.020 13.730 2.480 ;
         RECT 14.620 2.020 14.780 2.480 ;
-        RECT 16.865 2.020 17.075 2.085 ;
+        RECT 16.875 2.020 17.085 2.085 ;
         RECT 5.890 1.860 9.510 2.020 ;
-        RECT 13.570 1.860 17.075 2.020 ;
-        RECT 16.865 1.795 17.075 1.860 ;
+        RECT 13.570 1.860 17.085 2.020 ;
+        RECT 16.875 1.795 17.085 1.860 ;
         RECT 5.890 1.030 9.290 1.190 ;
         RECT 5.890 0.930 6.050 1.030 ;
         RECT 6.970 0.930 7.130 1.030 ;
@@ -424,10 +424,10 @@ MACRO row_tap_doe
         RECT 8.590 0.650 8.750 0.750 ;
         RECT 15.190 0.650 15.350 0.750 ;
         RECT 16.270 0.650 16.430 0.750 ;
-        RECT 16.865 0.650 17.075 0.715 ;
+        RECT 16.875 0.650 17.085 0.715 ;
         RECT 7.510 0.490 10.050 0.650 ;
         RECT 15.190 0.490 17.680 0.650 ;
-        RECT 16.865 0.425 17.075 0.490 ;
+        RECT 16.875 0.425 17.085 0.490 ;
         RECT 19.450 0.470 19.610 0.855 ;
         RECT 19.960 0.470 20.120 2.660 ;
         RECT 21.010 1.605 21.170 2.480 ;
@@ -436,7 +436,7 @@ MACRO row_tap_doe
         RECT 22.425 1.230 22.635 1.660 ;
       LAYER Metal2 ;
         RECT 19.015 2.705 20.185 2.905 ;
-        RECT 16.870 0.425 17.070 2.085 ;
+        RECT 16.880 0.425 17.080 2.085 ;
         RECT 22.430 1.100 22.630 1.545 ;
         RECT 19.385 0.900 22.630 1.100 ;
   END
