@@ -11,7 +11,7 @@ SLICES := inv_1 tap_end dom_or4_k3 doe_nor4_k3
 TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3 row_tap_doe
 CELLS := $(SLICES) $(TILED)
 
-.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross state-check state-check-negative setup-check pending test clean
+.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross state-check state-check-negative setup-check chain-decks chain-decks-current chain-verilog-check chain-verilog-negative pending test clean
 
 # Only make (all) writes the committed views. Every other build writes its own under
 # build/views, which sign-off compares with the committed ones.
@@ -120,13 +120,41 @@ state-check-negative: char
 setup-check: char
 	$(TCLSH) scripts/setup_check.tcl -corner all doe_nor4_k3
 
+# the chain bench: ngspice decks for signoff, and the chains' Verilog in Icarus, both
+# from tcl/lineslice/chain_bench.tcl
+CHAIN_BENCHES := chain_dom4_k3 chain_doe4_k3
+
+chain-decks:
+	$(TCLSH) scripts/chain_deck.tcl $(CHAIN_BENCHES)
+
+chain-decks-current:
+	mkdir -p build/chain_decks
+	$(TCLSH) scripts/chain_deck.tcl -out build/chain_decks $(CHAIN_BENCHES)
+	for chain in $(CHAIN_BENCHES); do cmp build/chain_decks/$$chain.sp benches/$$chain.sp \
+		|| { echo "benches/$$chain.sp is stale: run make chain-decks" >&2; exit 1; }; done
+
+chain-verilog-check: views
+	$(TCLSH) scripts/chain_verilog_check.tcl $(CHAIN_BENCHES)
+
+# Built with the combinational model of its stages, each chain must fail, because every
+# stage's input falls while its CK is still high.
+chain-verilog-negative: views
+	for chain in $(CHAIN_BENCHES); do \
+		case $$chain in chain_dom*) cell=dom_or4_k3 ;; chain_doe*) cell=doe_nor4_k3 ;; esac; \
+		status=0; $(TCLSH) scripts/chain_verilog_check.tcl -work build/chain_check_negative \
+			-model tests/cases/state/$${cell}_combinational.v $$chain > build/chain_check_$$chain.log 2>&1 || status=$$?; \
+		cat build/chain_check_$$chain.log; \
+		if [ $$status -ne 1 ] || ! grep -q "^chain check: $$chain differs at " build/chain_check_$$chain.log; then \
+			echo "chain check: the combinational model of $$cell was not caught in $$chain (status $$status)" >&2; exit 1; fi; \
+	done
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # pending is printed whether or not sign-off passed
 test:
-	status=0; $(MAKE) unit docs-current datasheets-current rules magic-tests views check signoff cross state-check state-check-negative setup-check || status=$$?; \
+	status=0; $(MAKE) unit docs-current datasheets-current rules magic-tests views check signoff cross state-check state-check-negative setup-check chain-decks-current chain-verilog-check chain-verilog-negative || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
