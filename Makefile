@@ -11,7 +11,7 @@ SLICES := inv_1 tap_end dom_or4_k3 doe_nor4_k3
 TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3 row_tap_doe
 CELLS := $(SLICES) $(TILED)
 
-.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross state-check state-check-negative setup-check pending test clean
+.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross state-check state-check-negative setup-check rail-drop pending test clean
 
 # Only make (all) writes the committed views. Every other build writes its own under
 # build/views, which sign-off compares with the committed ones.
@@ -119,6 +119,16 @@ state-check-negative: char
 # setup of A to CK of doe_nor4_k3, simulated at each corner against the Liberty of char
 setup-check: char
 	$(TCLSH) scripts/setup_check.tcl -corner all doe_nor4_k3
+
+# supply drop between tap slices of the chain at typ and 1 GHz, on the slices' own
+# netlists joined by the rails' and stacks' resistance, which signoff does not extract
+RAIL_CHAIN := chain_dom4_k3
+RAIL_SLICES := tap_end clkdrv3 dom_or4_k3
+
+rail-drop: library
+	signoff extract signoff/lineslice.toml $(RAIL_SLICES)
+	signoff extract signoff/chains.toml $(RAIL_CHAIN)
+	$(TCLSH) scripts/rail_drop.tcl -netlist build/extracted/$(RAIL_CHAIN).spice $(RAIL_CHAIN)
 
 pending:
 	@echo "== signoff/pending"

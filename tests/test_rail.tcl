@@ -1,0 +1,306 @@
+# Rail drop bench: network, placement, logs, worst drop and the script's refusals
+
+set rail_tests [file dirname [file normalize [info script]]]
+if {![info exists ::harness::in_runner]} {
+    source [file join $rail_tests harness.tcl]
+}
+source [file join $rail_tests .. tcl lineslice rail.tcl]
+set rail_cases [file join $rail_tests cases rail]
+set rail_script [file join $rail_tests .. scripts rail_drop.tcl]
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+
+proc rail_text {name} {
+    set channel [open [file join $::rail_cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc rail_run {args} {
+    set command [list [info nameofexecutable] $::rail_script {*}$args]
+    set code [catch {exec {*}$command 2>@1} output]
+    return [list $code $output]
+}
+
+# The hand-worked case: a tap slice T (0 to 4 um) and a stage S (4 to 8 um) on a rail of
+# 0.5 ohm/um (0.11 ohm/sq, 0.22 um). T's VDD stack has one Via1 at 1 um, a column of two
+# squares (0.2 ohm) and two pad cuts (Via2 4 ohm, Via3 6 ohm); its VSS stack has Via1 at
+# 0.5 and 1.5 um on a bar of 0.1 ohm each side of the column at 1 um, a column of one
+# square (0.1 ohm) and one pad cut.
+set rail_values {metal1 0.11 metal2 0.1 via1 10 via2 4 via3 6}
+set rail_pair [list \
+    [dict create name T cell tap_end left 0.0 width 4.0 mirror 0 nets {} stacks [list \
+        [dict create net VDD cuts {1.0} cut_y 3.6 bar_width 0.4 column 1.0 column_width 0.5 pad_y 2.6 pad_cuts 2] \
+        [dict create net VSS cuts {0.5 1.5} cut_y 0.2 bar_width 0.5 column 1.0 column_width 0.5 pad_y 0.7 pad_cuts 1]]] \
+    [dict create name S cell dom_or4_k3 left 4.0 width 4.0 mirror 0 nets {} stacks {}]]
+
+proc rail_ohm {network net slice} {
+    return [::lineslice::rail::resistance $network $net [dict get $network nodes $slice $net]]
+}
+
+# network
+
+# VDD: stack 10 + 0.2 + 4/2 + 6/2 = 15.2 ohm; T's centre is 0.5 ohm from the cut and S's
+# 2 ohm further. VSS: from the column joint 0.1 + 4 + 6 = 10.1 ohm to the stripe; the cut at
+# 1.5 um reaches the joint through 10.1 ohm, or through the rail (0.5) and the other cut
+# for 10.6, so T's centre 0.25 ohm beyond it sees 0.25 + 10.1 || 10.6 + 10.1 ohm.
+test "two slices: the resistance of each to its stripe is the hand-worked one" {
+    set network [::lineslice::rail::network $rail_pair $rail_values 0.22]
+    set parallel [expr {10.1 * 10.6 / (10.1 + 10.6)}]
+    foreach {net slice expected} [list VDD T 15.7 VDD S 17.7 \
+            VSS T [expr {0.25 + $parallel + 10.1}] VSS S [expr {2.25 + $parallel + 10.1}]] {
+        set ohm [rail_ohm $network $net $slice]
+        if {abs($ohm - $expected) > 1e-9} {
+            error "$net of $slice: $ohm ohm, expected $expected"
+        }
+    }
+}
+
+test "two slices: the network holds each rail piece, cut and column once" {
+    set network [::lineslice::rail::network $rail_pair $rail_values 0.22]
+    set resistors [dict get $network resistors]
+    expect_equal [llength [lsearch -all -glob -index 0 $resistors rvdd_*]] 8
+    expect_equal [llength [lsearch -all -glob -index 0 $resistors rvss_*]] 10
+    set rail [lsearch -inline -exact -index 0 $resistors rvdd_rail_1]
+    expect_equal [lrange $rail 1 2] {vdd_rail_1 vdd_rail_2}
+    expect_equal [format %.6f [lindex $rail 3]] 2.000000
+    expect_equal [llength [lsearch -all -glob -index 0 $resistors rvss_T_0_via1_*]] 2
+    expect_equal [llength [lsearch -all -glob -index 0 $resistors rvdd_T_0_via3_*]] 2
+}
+
+test "ngspice finds the hand-worked drop of 1 mA drawn at S: 17.7 mV on VDD" {
+    set network [::lineslice::rail::network $rail_pair $rail_values 0.22]
+    set folder [file join $::rail_tests .. build rail_tests hand]
+    file mkdir $folder
+    set lines [list "* hand-worked rail" ".param vdd=1.2" {*}[::lineslice::rail::network_lines $network]]
+    lappend lines "Isink [dict get $network nodes S VDD] 0 1m" ".control" "set num_threads=1" "op" \
+        "print v(vdd_stripe)-v([dict get $network nodes S VDD])" ".endc" ".end"
+    set channel [open [file join $folder hand.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set output [exec sh -c {cd "$1" && ngspice -b hand.sp 2>&1} sh $folder]
+    if {![regexp {=\s*([-0-9.e+]+)} [lindex [regexp -all -inline -line {^v\(vdd_stripe\).*$} $output] end] -> drop]} {
+        error "no drop in ngspice's output: $output"
+    }
+    if {abs($drop - 0.0177) > 1e-9} {
+        error "drop $drop V, expected 0.0177 V"
+    }
+}
+
+test "a mirrored tap slice has its cuts from its right edge" {
+    set mirrored [lreplace $rail_pair 0 0 [dict replace [lindex $rail_pair 0] mirror 1]]
+    set network [::lineslice::rail::network $mirrored $rail_values 0.22]
+    # the VDD cut now sits at 3 um, 1 um from T's centre and 3 um from S's
+    expect_equal [format %.6f [rail_ohm $network VDD T]] 15.700000
+    expect_equal [format %.6f [rail_ohm $network VDD S]] 16.700000
+}
+
+test "a net without a stack fails" {
+    set pair [lreplace $rail_pair 0 0 [dict replace [lindex $rail_pair 0] stacks \
+        [lrange [dict get [lindex $rail_pair 0] stacks] 0 0]]]
+    expect_error {::lineslice::rail::network $pair $rail_values 0.22} "*no supply stack on VSS"
+}
+
+# values
+
+test "a missing value fails" {
+    expect_error {::lineslice::rail::network $rail_pair {metal1 0.11 metal2 0.1 via1 10 via3 6} 0.22} \
+        "*no value for via2"
+}
+
+test "a garbled, zero or negative value fails" {
+    foreach bad {9x 0 -4} {
+        expect_error {::lineslice::rail::network $rail_pair [dict replace $rail_values via2 $bad] 0.22} \
+            "*value of via2 is '$bad', not a positive number"
+    }
+    expect_error {::lineslice::rail::network $rail_pair $rail_values 0} "*rail width '0'*"
+}
+
+test "an unknown value set fails, the kit's two sets hold every value" {
+    expect_error {::lineslice::rail::values nominal} "*unknown value set 'nominal'; known: typ, most"
+    expect_equal [dict get [::lineslice::rail::values typ] via1] 9.0
+    expect_equal [dict get [::lineslice::rail::values most] via3] 20.0
+}
+
+# stacks
+
+test "the tap slice's stacks come from the template: four Via1, two pad cuts, columns apart" {
+    set stacks [::lineslice::rail::stacks tap_end]
+    expect_equal [lmap stack $stacks {dict get $stack net}] {VSS VDD}
+    foreach stack $stacks {
+        expect_equal [llength [dict get $stack cuts]] 4
+        expect_equal [dict get $stack pad_cuts] 2
+    }
+    expect_equal [lmap stack $stacks {dict get $stack column}] {2.16 3.12}
+    expect_equal [format %.3f [dict get [lindex $stacks 1] cut_y]] 3.565
+}
+
+test "a driver without a stack description fails, a stage has no stacks" {
+    expect_error {::lineslice::rail::stacks clkdrv3} "*clkdrv3 carries supply stacks, but their places are not known"
+    expect_equal [::lineslice::rail::stacks dom_or4_k3] {}
+}
+
+# placement
+
+test "placement reads the slices left to right with their edges" {
+    set placement [::lineslice::rail::placement [rail_text chain/mag/short.mag] short.mag]
+    expect_equal [lmap slice $placement {dict get $slice cell}] {tap_end dom_or4_k3 tap_end}
+    expect_equal [lmap slice $placement {format %.2f [dict get $slice left]}] {0.00 3.84 11.52}
+    expect_equal [format %.2f [dict get [lindex $placement 1] width]] 7.68
+}
+
+test "a slice flipped about x or off the row, a gap, or another cell in a place fails" {
+    set text [rail_text chain/mag/short.mag]
+    set flipped [string map {"transform 1 0 768 0 1 0" "transform 1 0 768 0 -1 756"} $text]
+    expect_error {::lineslice::rail::placement $flipped short.mag} "*dom_or4_k3_0 is rotated, flipped about x or moved off the row*"
+    set raised [string map {"transform 1 0 768 0 1 0" "transform 1 0 768 0 1 20"} $text]
+    expect_error {::lineslice::rail::placement $raised short.mag} "*dom_or4_k3_0 is rotated, flipped about x or moved off the row*"
+    set chain [::lineslice::rail::subcircuit [rail_text chain/spice/short.spice] short short.spice]
+    set gap [string map {"transform 1 0 2304 0 1 0" "transform 1 0 2400 0 1 0"} $text]
+    expect_error {::lineslice::rail::slices [::lineslice::rail::placement $gap short.mag] [dict get $chain instances]} \
+        "*X2 starts at 12.0 um, not at the previous slice's edge 11.52 um"
+    set swapped [string map {"use dom_or4_k3  dom_or4_k3_0" "use inv_1  inv_1_0"} $text]
+    expect_error {::lineslice::rail::slices [::lineslice::rail::placement $swapped short.mag] [dict get $chain instances]} \
+        "*X1 is dom_or4_k3 in the schematic, but inv_1 stands in its place in the layout"
+    expect_error {::lineslice::rail::placement [string map {"magscale 1 2" "magscale 1 1"} $text] short.mag} \
+        "*not a layout at magscale 1 2"
+}
+
+test "the head runs from the first slice to the second tap slice" {
+    set slices {}
+    foreach cell {tap_end clkdrv3 dom_or4_k3 dom_or4_k3 dom_or4_k3 tap_end dom_or4_k3 tap_end} {
+        lappend slices [dict create name X[llength $slices] cell $cell]
+    }
+    expect_equal [llength [::lineslice::rail::head $slices]] 6
+    expect_error {::lineslice::rail::head [lrange $slices 0 4]} "*fewer than two tap slices*"
+}
+
+# deck
+
+test "the deck puts every slice on its own rail nodes, ties unused inputs there and clocks CK2 a third late" {
+    set chain [::lineslice::rail::subcircuit [rail_text chain/spice/short.spice] short short.spice]
+    dict set chain cell short
+    set slices [::lineslice::rail::slices \
+        [::lineslice::rail::placement [rail_text chain/mag/short.mag] short.mag] [dict get $chain instances]]
+    set ports [dict create tap_end {D CK1 CK2 CK3 VDD VSS} dom_or4_k3 {A B C D CK Y CK1 CK2 CK3 VDD VSS}]
+    set network [::lineslice::rail::network $slices typ 0.22]
+    set deck [::lineslice::rail::deck title {.param vdd=1.2} $chain $slices $ports {} $network]
+    set vdd [dict get $network nodes X1 VDD]
+    set vss [dict get $network nodes X1 VSS]
+    expect_equal [regexp -line "^X1 IN $vss $vss $vss CK2 OUT CK1 CK2 CK3 $vdd $vss dom_or4_k3\$" $deck] 1
+    expect_equal [regexp -line {^VCK2 CK2 0 PULSE\(0 \{vdd\} 0\.333333n 0\.02n 0\.02n 0\.48n 1n\)$} $deck] 1
+    # CK2 evaluates X1, so IN follows CK1 by 100 ps in even cycles
+    expect_equal [regexp -line {^VIN IN 0 PWL\(0n 0 0\.1n 0 0\.12n \{vdd\} 0\.6n \{vdd\} 0\.62n 0 2\.1n 0 } $deck] 1
+    expect_equal [regexp -line {^set num_threads=1$} $deck] 1
+    expect_equal [llength [regexp -all -line -inline {^meas tran low[0-9]+ min } $deck]] 3
+}
+
+test "IN follows CK3 where the first stage runs on CK1" {
+    set timing [::lineslice::rail::timing 3 1]
+    expect_equal [format %.4f [lindex [dict get $timing input] 2]] 0.7667
+    expect_equal [lmap time [lrange [dict get $timing samples] 0 1] {format %.2f $time}] {4.50 5.50}
+}
+
+test "a port the bench cannot drive fails" {
+    set chain [dict create cell short ports {IN OUT CK1 CK2 CK3 SEL VDD VSS}]
+    set instances [dict get [::lineslice::rail::subcircuit [rail_text chain/spice/short.spice] short short.spice] instances]
+    set slices [::lineslice::rail::slices \
+        [::lineslice::rail::placement [rail_text chain/mag/short.mag] short.mag] $instances]
+    set ports [dict create tap_end {D CK1 CK2 CK3 VDD VSS} dom_or4_k3 {A B C D CK Y CK1 CK2 CK3 VDD VSS}]
+    set network [::lineslice::rail::network $slices typ 0.22]
+    expect_error {::lineslice::rail::deck title {} $chain $slices $ports {} $network} "*no drive for port SEL of short"
+}
+
+# logs
+
+test "a whole log gives each slice's drop from the stripe" {
+    set result [::lineslice::rail::parse_log [rail_text logs/whole.log] {X0 X1 X2} 8 whole.log]
+    set drops [::lineslice::rail::drops $result {X0 X1 X2}]
+    expect_equal [lmap entry $drops {format "%s %.4f %.4f" {*}$entry}] \
+        {{X0 0.0020 0.0030} {X1 0.0120 0.0050} {X2 0.0010 0.0008}}
+    expect_equal [::lineslice::rail::runs $result] ""
+}
+
+test "a missing slice, a garbled number, a short or unended log fails" {
+    foreach {name pattern} {
+        no_slice.log "*no measurement of X1"
+        garbled.log "*'1.19x' is not a number*"
+        short_out.log "*7 samples of OUT, expected 8"
+        unended.log "*ngspice stopped before the end of the deck"
+        doubled.log "*X1 printed twice"
+    } {
+        expect_error {::lineslice::rail::parse_log [rail_text logs/$name] {X0 X1 X2} 8 $name} $pattern
+    }
+}
+
+test "OUT stuck high or at VDD/2 means the chain did not run" {
+    set result [::lineslice::rail::parse_log [rail_text logs/whole.log] {X0 X1 X2} 8 whole.log]
+    dict set result out {1.2 0.0 1.2 1.2 0.0 1.2 0.0 1.2}
+    expect_error {error [::lineslice::rail::runs $result]} "OUT does not alternate: observed cycles 2 and 3 both read 1"
+    dict set result out {1.2 0.0 0.6 0.0 1.2 0.0 1.2 0.0}
+    expect_error {error [::lineslice::rail::runs $result]} "OUT is at VDD/2 in observed cycle 2"
+}
+
+# worst and limit
+
+test "the worst drop is found whichever slice and net come first" {
+    set drops {{X0 0.010 0.004} {X1 0.003 0.017} {X2 0.012 0.001}}
+    expect_equal [::lineslice::rail::worst $drops] {X1 VSS 0.017}
+    expect_equal [::lineslice::rail::worst [lreverse $drops]] {X1 VSS 0.017}
+    set drops {{X0 0.010 0.004} {X1 0.017 0.003} {X2 0.012 0.001}}
+    expect_equal [::lineslice::rail::worst $drops] {X1 VDD 0.017}
+    expect_equal [::lineslice::rail::worst [lreverse $drops]] {X1 VDD 0.017}
+}
+
+test "the head's worst leaves out the slices past it, in either order" {
+    set drops {{X0 0.010 0.004} {X1 0.003 0.009} {X2 0.020 0.001}}
+    expect_equal [::lineslice::rail::worst $drops {X0 X1}] {X0 VDD 0.010}
+    expect_equal [::lineslice::rail::worst [lreverse $drops] {X0 X1}] {X0 VDD 0.010}
+    expect_error {::lineslice::rail::worst $drops {X7}} "*no slice to judge"
+}
+
+test "23.999 mV passes, 24 mV and 24.001 mV miss" {
+    expect_equal [::lineslice::rail::passes 0.023999] 1
+    expect_equal [::lineslice::rail::passes 0.024] 0
+    expect_equal [::lineslice::rail::passes 0.024001] 0
+}
+
+# the script
+
+test "the script runs the short chain, prints both figures and passes" {
+    lassign [rail_run -build [file join $rail_cases chain] -extracted [file join $rail_cases chain extracted] \
+        -netlist [file join $rail_cases short_flat.spice] \
+        -work [file join $rail_tests .. build rail_tests short] short] code output
+    expect_equal $code 0
+    expect_equal [regexp -line {^rail_drop_mv = [0-9]+\.[0-9]{3}$} $output] 1
+    expect_equal [regexp -line {^rail_drop_head_most_mv = [0-9]+\.[0-9]{3}$} $output] 1
+    expect_equal [regexp -line {^passes head \(X0 to X2\), most resistances} $output] 1
+}
+
+test "the script fails on a missing netlist of a slice" {
+    lassign [rail_run -build [file join $rail_cases chain] -extracted [file join $rail_cases tap_only] \
+        -work [file join $rail_tests .. build rail_tests missing] short] code output
+    expect_equal $code 1
+    expect_equal [string match "*no extracted netlist of dom_or4_k3 *dom_or4_k3.spice*" $output] 1
+}
+
+test "the script fails where the chain's netlist holds other devices than its slices" {
+    lassign [rail_run -build [file join $rail_cases chain] -extracted [file join $rail_cases chain extracted] \
+        -netlist [file join $rail_cases short_flat_other_keeper.spice] \
+        -work [file join $rail_tests .. build rail_tests other] short] code output
+    expect_equal $code 1
+    expect_equal [string match "*short_flat_other_keeper.spice differ from those of the slices' netlists*" $output] 1
+}
+
+test "the script fails on a missing layout" {
+    lassign [rail_run -build [file join $rail_cases chain] -work [file join $rail_tests .. build rail_tests none] \
+        chain_dom4_k3] code output
+    expect_equal $code 1
+    expect_equal [string match "*no layout *chain_dom4_k3.mag*" $output] 1
+}
+
+if {!$::harness::in_runner} {
+    summary
+}
