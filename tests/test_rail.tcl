@@ -216,27 +216,27 @@ test "a port the bench cannot drive fails" {
 # logs
 
 test "a whole log gives each slice's drop from the stripe" {
-    set result [::lineslice::rail::parse_log [rail_text logs/whole.log] {X0 X1 X2} 8 whole.log]
+    set result [::lineslice::rail::parse_log [rail_text logs/whole.txt] {X0 X1 X2} 8 whole.txt]
     set drops [::lineslice::rail::drops $result {X0 X1 X2}]
     expect_equal [lmap entry $drops {format "%s %.4f %.4f" {*}$entry}] \
         {{X0 0.0020 0.0030} {X1 0.0120 0.0050} {X2 0.0010 0.0008}}
     expect_equal [::lineslice::rail::runs $result] ""
 }
 
-test "a missing slice, a garbled number, a short or unended log fails" {
+test "a missing slice, a garbled number, a short or unended.txt fails" {
     foreach {name pattern} {
-        no_slice.log "*no measurement of X1"
-        garbled.log "*'1.19x' is not a number*"
-        short_out.log "*7 samples of OUT, expected 8"
-        unended.log "*ngspice stopped before the end of the deck"
-        doubled.log "*X1 printed twice"
+        no_slice.txt "*no measurement of X1"
+        garbled.txt "*'1.19x' is not a number*"
+        short_out.txt "*7 samples of OUT, expected 8"
+        unended.txt "*ngspice stopped before the end of the deck"
+        doubled.txt "*X1 printed twice"
     } {
         expect_error {::lineslice::rail::parse_log [rail_text logs/$name] {X0 X1 X2} 8 $name} $pattern
     }
 }
 
 test "OUT stuck high or at VDD/2 means the chain did not run" {
-    set result [::lineslice::rail::parse_log [rail_text logs/whole.log] {X0 X1 X2} 8 whole.log]
+    set result [::lineslice::rail::parse_log [rail_text logs/whole.txt] {X0 X1 X2} 8 whole.txt]
     dict set result out {1.2 0.0 1.2 1.2 0.0 1.2 0.0 1.2}
     expect_error {error [::lineslice::rail::runs $result]} "OUT does not alternate: observed cycles 2 and 3 both read 1"
     dict set result out {1.2 0.0 0.6 0.0 1.2 0.0 1.2 0.0}
