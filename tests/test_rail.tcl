@@ -223,7 +223,7 @@ test "a whole log gives each slice's drop from the stripe" {
     expect_equal [::lineslice::rail::runs $result] ""
 }
 
-test "a missing slice, a garbled number, a short or unended.txt fails" {
+test "a missing or doubled slice, a garbled number, a short or unended log fails" {
     foreach {name pattern} {
         no_slice.txt "*no measurement of X1"
         garbled.txt "*'1.19x' is not a number*"
