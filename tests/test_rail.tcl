@@ -137,8 +137,13 @@ test "the tap slice's stacks come from the template: four Via1, two pad cuts, co
     expect_equal [format %.3f [dict get [lindex $stacks 1] cut_y]] 3.565
 }
 
-test "a driver without a stack description fails, a stage has no stacks" {
-    expect_error {::lineslice::rail::stacks clkdrv3} "*clkdrv3 carries supply stacks, but their places are not known"
+test "the driver has a pair of stacks at each of its template columns, a stage has none" {
+    set stacks [::lineslice::rail::stacks clkdrv3]
+    set columns [dict get $::lineslice::template::supply_stacks clkdrv3]
+    expect_equal [llength $stacks] [expr {2 * [llength $columns]}]
+    set first [expr {[lindex $columns 0] * $::lineslice::template::column_pitch}]
+    expect_equal [format %.3f [lindex [dict get [lindex $stacks 0] cuts] 0]] [format %.3f [expr {$first + 1.715}]]
+    expect_equal [format %.3f [dict get [lindex $stacks 1] column]] [format %.3f [expr {$first + 3.12}]]
     expect_equal [::lineslice::rail::stacks dom_or4_k3] {}
 }
 

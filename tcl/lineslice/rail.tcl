@@ -15,8 +15,8 @@ namespace eval ::lineslice::rail {
     }
     variable value_names {metal1 metal2 via1 via2 via3}
 
-    # slices that carry supply stacks; every one of them must have a description
-    variable stacked {tap_end clkdrv3}
+    # the head of a chain ends at its second tap slice
+    variable tap_cell tap_end
 
     # 2 % of the 1.2 V supply, in V; a drop must stay below it
     variable limit 0.024
@@ -77,30 +77,26 @@ proc ::lineslice::rail::values {name_or_dict} {
 
 # Supply stacks of a slice in its own coordinates, um: for each, the net, the x of its
 # Via1 cuts and their y on the rail, the width of the Metal2 bar over them, the column
-# and its width, the y of the pad and its cuts (Via2 under Via3) at each level
+# and its width, the y of the pad and its cuts (Via2 under Via3) at each level. A family
+# that the template gives no stacks has none.
 proc ::lineslice::rail::stacks {cell} {
-    variable stacked
     variable bar_reach
-    namespace upvar ::lineslice::template supply_pad_family family supply_pad_y pad_y \
+    namespace upvar ::lineslice::template supply_pad_y pad_y \
         supply_stack_x stack_x supply_stripe_width column_width \
         supply_rail_cuts_x rail_cuts supply_rail_cut_y rail_cut_y supply_pad_cuts_dx pad_cuts \
         height height
 
-    if {$cell eq $family} {
-        set stacks {}
+    set stacks {}
+    foreach x0 [::lineslice::template::supply_stack_offsets $cell] {
         foreach net {VSS VDD} {
             set cut_y [expr {$net eq "VSS" ? $rail_cut_y : $height - $rail_cut_y}]
-            lappend stacks [dict create net $net cuts $rail_cuts cut_y $cut_y \
+            lappend stacks [dict create net $net cuts [lmap x $rail_cuts {expr {$x0 + $x}}] cut_y $cut_y \
                 bar_width [expr {$rail_cut_y + $bar_reach}] \
-                column [dict get $stack_x $net] column_width $column_width \
+                column [expr {$x0 + [dict get $stack_x $net]}] column_width $column_width \
                 pad_y [dict get $pad_y $net] pad_cuts [llength $pad_cuts]]
         }
-        return $stacks
     }
-    if {$cell in $stacked} {
-        fail "$cell carries supply stacks, but their places are not known"
-    }
-    return {}
+    return $stacks
 }
 
 # placement and connectivity
@@ -727,12 +723,12 @@ proc ::lineslice::rail::runs {result} {
 
 # The head of the chain: from the first slice to the second tap slice
 proc ::lineslice::rail::head {slices} {
-    set family $::lineslice::template::supply_pad_family
+    variable tap_cell
     set names {}
     set taps 0
     foreach slice $slices {
         lappend names [dict get $slice name]
-        if {[dict get $slice cell] eq $family && [incr taps] == 2} {
+        if {[dict get $slice cell] eq $tap_cell && [incr taps] == 2} {
             return $names
         }
     }
