@@ -68,9 +68,12 @@ if {[catch {
     dict set chain cell $cell
     set slices [::lineslice::rail::slices $placement [dict get $chain instances]]
 
+    file mkdir $work
     set ports [dict create]
+    set splits [dict create]
     set netlists {}
     set devices {}
+    set placed {}
     foreach slice $slices {
         set slice_cell [dict get $slice cell]
         set path [file join $extracted $slice_cell.spice]
@@ -78,12 +81,40 @@ if {[catch {
         if {![dict exists $ports $slice_cell]} {
             dict set ports $slice_cell [dict get [::lineslice::rail::subcircuit $text $slice_cell $path] ports]
             lappend netlists $path
+
+            # the driver's phases draw at their own PH pins
+            set split [::lineslice::rail::split_netlist $text $slice_cell $path]
+            if {[dict size $split]} {
+                set mag [file join $build mag $slice_cell.mag]
+                set pins [::lineslice::rail::pins [::lineslice::rail::read_text $mag layout] $mag]
+                set draws {}
+                foreach phase [dict get $split phases] {
+                    if {![dict exists $pins PH$phase]} {
+                        error "rail drop: $mag has no label PH$phase"
+                    }
+                    lappend draws PH$phase [dict get $pins PH$phase]
+                }
+                dict set split draws $draws
+                set split_path [file join $work [dict get $split cell].spice]
+                set channel [open $split_path w]
+                puts $channel [dict get $split text]
+                close $channel
+                lappend netlists $split_path
+                dict set splits $slice_cell $split
+            }
         }
         if {[llength [dict get $ports $slice_cell]] != [llength [dict get $slice nets]]} {
             error "rail drop: [dict get $slice name] joins [llength [dict get $slice nets]] nets, but $path has [llength [dict get $ports $slice_cell]] ports"
         }
+        if {[dict exists $splits $slice_cell]} {
+            set split [dict get $splits $slice_cell]
+            dict set slice draws [dict get $split draws]
+            dict set slice split [dict create cell [dict get $split cell] phases [dict get $split phases]]
+        }
+        lappend placed $slice
         lappend devices {*}[::lineslice::rail::devices $text]
     }
+    set slices $placed
 
     # the chain's own extraction must hold exactly the devices of its slices
     if {[dict get $options netlist] ne ""} {
@@ -107,12 +138,10 @@ if {[catch {
         set header_lines [list ".include [file normalize $header]"]
     }
 
-    set names [lmap slice $slices {dict get $slice name}]
     set head [::lineslice::rail::head $slices]
     set rail_width $::lineslice::template::rail_width
 
     # one run with typical resistances, one with every resistance at its most
-    file mkdir $work
     set spiceinit [::lineslice::char::spiceinit]
     set jobs {}
     set networks [dict create]
@@ -136,55 +165,68 @@ if {[catch {
         error "rail drop: [join [lmap job $failed {join $job {: }}] {; }]"
     }
 
+    set points [dict create]
+    foreach slice $slices {
+        dict set points [dict get $slice name] [dict keys [::lineslice::rail::draw_points $slice]]
+    }
     set results [dict create]
     foreach set_name {typ most} {
         set log [file join $work $set_name rail.log]
-        set result [::lineslice::rail::parse_log [::lineslice::rail::read_text $log "ngspice log"] $names \
-            [expr {$::lineslice::rail::observed_cycles}] $log]
+        set result [::lineslice::rail::parse_log [::lineslice::rail::read_text $log "ngspice log"] $points \
+            $::lineslice::rail::observed_cycles $log]
         set problem [::lineslice::rail::runs $result]
         if {$problem ne ""} {
             error "rail drop: $cell with $set_name resistances: $problem"
         }
-        dict set results $set_name [::lineslice::rail::drops $result $names]
+        dict set results $set_name [::lineslice::rail::drops $result]
     }
 } message]} {
     stop $message
 }
 
-# table of every slice
+proc place {name label} {
+    return [expr {$label eq "centre" ? $name : "$name $label"}]
+}
+
+# table of every slice, at its worst place
 set values_typ [::lineslice::rail::values typ]
 set values_most [::lineslice::rail::values most]
 puts "rail drop of $cell at typ, 1 GHz, over $::lineslice::rail::observed_cycles observed cycles"
 puts [format "resistances, typ and most: Metal1 %.3f and %.3f ohm/sq, Metal2 %.3f and %.3f ohm/sq, Via1 to Via3 %.0f and %.0f ohm/cut" \
     [dict get $values_typ metal1] [dict get $values_most metal1] [dict get $values_typ metal2] \
     [dict get $values_most metal2] [dict get $values_typ via1] [dict get $values_most via1]]
-puts [format "%-12s %-12s %8s %8s %9s %9s %9s %9s" slice cell "R VDD" "R VSS" "VDD typ" "VSS typ" "VDD most" "VSS most"]
-puts [format "%-12s %-12s %8s %8s %9s %9s %9s %9s" "" "" "ohm typ" "ohm typ" mV mV mV mV]
+puts [format "%-8s %-12s %8s %8s %9s %9s %9s %9s  %s" slice cell "R VDD" "R VSS" "VDD typ" "VSS typ" "VDD most" "VSS most" "worst at"]
+puts [format "%-8s %-12s %8s %8s %9s %9s %9s %9s" "" "" "ohm typ" "ohm typ" mV mV mV mV]
 set network [dict get $networks typ]
 foreach slice $slices entry_typ [dict get $results typ] entry_most [dict get $results most] {
     set name [dict get $slice name]
     set row [list $name [dict get $slice cell]]
     foreach net {VDD VSS} {
-        lappend row [::lineslice::rail::resistance $network $net [dict get $network nodes $name $net]]
+        lappend row [::lineslice::rail::resistance $network $net [dict get $network nodes $name centre $net]]
     }
+    set places {}
     foreach entry [list $entry_typ $entry_most] {
-        lappend row [expr {[lindex $entry 1] * 1e3}] [expr {[lindex $entry 2] * 1e3}]
+        lassign $entry - vdd vdd_place vss vss_place
+        lappend row [expr {$vdd * 1e3}] [expr {$vss * 1e3}]
+        lappend places $vdd_place $vss_place
     }
-    puts [format "%-12s %-12s %8.2f %8.2f %9.2f %9.2f %9.2f %9.2f" {*}$row]
+    set places [lsearch -all -inline -not -exact [lsort -unique $places] centre]
+    puts [format "%-8s %-12s %8.2f %8.2f %9.2f %9.2f %9.2f %9.2f  %s" {*}$row [join $places {, }]]
 }
 
 # the two figures
 set failed 0
-lassign [::lineslice::rail::worst [dict get $results typ]] name net drop
-set rows [list [list rail_drop_mv $name $net $drop "every slice, typ resistances"]]
-lassign [::lineslice::rail::worst [dict get $results most] $head] name net drop
-lappend rows [list rail_drop_head_most_mv $name $net $drop "head ([lindex $head 0] to [lindex $head end]), most resistances"]
+lassign [::lineslice::rail::worst [dict get $results typ]] name net drop label
+set rows [list [list rail_drop_mv [place $name $label] $net $drop "every slice, typ resistances"]]
+lassign [::lineslice::rail::worst [dict get $results most] $head] name net drop label
+lappend rows [list rail_drop_head_most_mv [place $name $label] $net $drop \
+    "head ([lindex $head 0] to [lindex $head end]), most resistances"]
 foreach row $rows {
-    lassign $row figure name net drop about
+    lassign $row figure where net drop about
     puts [format "%s = %.3f" $figure [expr {$drop * 1e3}]]
     if {!$figures_only} {
         set verdict [expr {[::lineslice::rail::passes $drop] ? "passes" : "miss"}]
-        puts [format "%s %s: worst %s at %s, %.3f mV against below %.1f mV" $verdict $about $net $name \
+        puts [format "%s %s: worst %s at %s, %.3f mV against below %.1f mV" $verdict $about $net $where \
             [expr {$drop * 1e3}] [expr {$::lineslice::rail::limit * 1e3}]]
         if {$verdict ne "passes"} {
             set failed 1

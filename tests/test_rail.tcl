@@ -31,13 +31,13 @@ proc rail_run {args} {
 # square (0.1 ohm) and one pad cut.
 set rail_values {metal1 0.11 metal2 0.1 via1 10 via2 4 via3 6}
 set rail_pair [list \
-    [dict create name T cell tap_end left 0.0 width 4.0 mirror 0 nets {} stacks [list \
+    [dict create name T cell tap_end left 0.0 width 4.0 mirror 0 nets {} draws {} stacks [list \
         [dict create net VDD cuts {1.0} cut_y 3.6 bar_width 0.4 column 1.0 column_width 0.5 pad_y 2.6 pad_cuts 2] \
         [dict create net VSS cuts {0.5 1.5} cut_y 0.2 bar_width 0.5 column 1.0 column_width 0.5 pad_y 0.7 pad_cuts 1]]] \
-    [dict create name S cell dom_or4_k3 left 4.0 width 4.0 mirror 0 nets {} stacks {}]]
+    [dict create name S cell dom_or4_k3 left 4.0 width 4.0 mirror 0 nets {} draws {} stacks {}]]
 
 proc rail_ohm {network net slice} {
-    return [::lineslice::rail::resistance $network $net [dict get $network nodes $slice $net]]
+    return [::lineslice::rail::resistance $network $net [dict get $network nodes $slice centre $net]]
 }
 
 # network
@@ -75,8 +75,9 @@ test "ngspice finds the hand-worked drop of 1 mA drawn at S: 17.7 mV on VDD" {
     set folder [file join $::rail_tests .. build rail_tests hand]
     file mkdir $folder
     set lines [list "* hand-worked rail" ".param vdd=1.2" {*}[::lineslice::rail::network_lines $network]]
-    lappend lines "Isink [dict get $network nodes S VDD] 0 1m" ".control" "set num_threads=1" "op" \
-        "print v(vdd_stripe)-v([dict get $network nodes S VDD])" ".endc" ".end"
+    set node [dict get $network nodes S centre VDD]
+    lappend lines "Isink $node 0 1m" ".control" "set num_threads=1" "op" \
+        "print v(vdd_stripe)-v($node)" ".endc" ".end"
     set channel [open [file join $folder hand.sp] w]
     puts $channel [join $lines \n]
     close $channel
@@ -192,8 +193,8 @@ test "the deck puts every slice on its own rail nodes, ties unused inputs there 
     set ports [dict create tap_end {D CK1 CK2 CK3 VDD VSS} dom_or4_k3 {A B C D CK Y CK1 CK2 CK3 VDD VSS}]
     set network [::lineslice::rail::network $slices typ 0.22]
     set deck [::lineslice::rail::deck title {.param vdd=1.2} $chain $slices $ports {} $network]
-    set vdd [dict get $network nodes X1 VDD]
-    set vss [dict get $network nodes X1 VSS]
+    set vdd [dict get $network nodes X1 centre VDD]
+    set vss [dict get $network nodes X1 centre VSS]
     expect_equal [regexp -line "^X1 IN $vss $vss $vss CK2 OUT CK1 CK2 CK3 $vdd $vss dom_or4_k3\$" $deck] 1
     expect_equal [regexp -line {^VCK2 CK2 0 PULSE\(0 \{vdd\} 0\.333333n 0\.02n 0\.02n 0\.48n 1n\)$} $deck] 1
     # CK2 evaluates X1, so IN follows CK1 by 100 ps in even cycles
@@ -218,30 +219,91 @@ test "a port the bench cannot drive fails" {
     expect_error {::lineslice::rail::deck title {} $chain $slices $ports {} $network} "*no drive for port SEL of short"
 }
 
+# a driver that draws each phase at its own pin
+
+test "the driver's devices and supply capacitors go to the phase they are reached from" {
+    set split [::lineslice::rail::split_netlist [rail_text chain/extracted/clkdrv3.spice] clkdrv3 clkdrv3.spice]
+    expect_equal [dict get $split cell] clkdrv3_phases
+    expect_equal [dict get $split phases] {1 2 3}
+    set text [dict get $split text]
+    expect_equal [regexp -line {^\.subckt clkdrv3_phases D PH1 PH2 PH3 CK1 CK2 CK3 VDD VSS VDD_PH1 VDD_PH2 VDD_PH3 VSS_PH1 VSS_PH2 VSS_PH3$} $text] 1
+    expect_equal [regexp -line {^X2 CK1 ph1_inverted VDD_PH1 VDD_PH1 sg13_lv_pmos } $text] 1
+    expect_equal [regexp -line {^X9 ph3_inverted PH3 VSS_PH3 VSS_PH3 sg13_lv_nmos } $text] 1
+    expect_equal [regexp -line {^C2 CK3 VDD_PH3 5f$} $text] 1
+    # D belongs to no phase, and a capacitor between two phases touches no supply
+    expect_equal [regexp -line {^C3 D VSS 1f$} $text] 1
+    expect_equal [regexp -line {^C4 CK1 CK2 1f$} $text] 1
+    expect_equal [regexp -line {^\.ends clkdrv3_phases$} $text] 1
+}
+
+test "a device between two phases, or a phase that draws nothing, fails; a stage is not split" {
+    set text [rail_text chain/extracted/clkdrv3.spice]
+    set joined [string map {"X11 CK3 ph3_inverted" "X11 CK3 ph2_inverted"} $text]
+    expect_error {::lineslice::rail::split_netlist $joined clkdrv3 joined.spice} "*X11 joins phases 2 and 3"
+    set idle [join [lsearch -all -inline -not -regexp [split $text \n] {^X(8|9|10|11) }] \n]
+    expect_error {::lineslice::rail::split_netlist $idle clkdrv3 idle.spice} "*no device of phase 3 draws from a supply"
+    expect_equal [::lineslice::rail::split_netlist [rail_text chain/extracted/dom_or4_k3.spice] dom_or4_k3 stage.spice] {}
+}
+
+test "the driver's PH pins are read from its layout" {
+    set pins [::lineslice::rail::pins [rail_text chain/mag/clkdrv3.mag] clkdrv3.mag]
+    expect_equal [lmap phase {1 2 3} {format %.2f [dict get $pins PH$phase]}] {6.96 23.28 39.60}
+}
+
+test "a place where a slice draws apart is a rail node of its own, the centre stays" {
+    set pair [lreplace $rail_pair 1 1 [dict replace [lindex $rail_pair 1] draws {PH1 1.0}]]
+    set network [::lineslice::rail::network $pair $rail_values 0.22]
+    expect_equal [dict keys [dict get $network nodes S]] {centre PH1}
+    # PH1 of S sits at 5 um, 4 um from the VDD cut: 2 + 15.2 ohm
+    set ohm [::lineslice::rail::resistance $network VDD [dict get $network nodes S PH1 VDD]]
+    expect_equal [format %.6f $ohm] 17.200000
+    expect_equal [format %.6f [rail_ohm $network VDD S]] 17.700000
+}
+
 # logs
 
+set rail_points {X0 centre X1 centre X2 centre}
+
 test "a whole log gives each slice's drop from the stripe" {
-    set result [::lineslice::rail::parse_log [rail_text logs/whole.txt] {X0 X1 X2} 8 whole.txt]
-    set drops [::lineslice::rail::drops $result {X0 X1 X2}]
-    expect_equal [lmap entry $drops {format "%s %.4f %.4f" {*}$entry}] \
-        {{X0 0.0020 0.0030} {X1 0.0120 0.0050} {X2 0.0010 0.0008}}
+    set result [::lineslice::rail::parse_log [rail_text logs/whole.txt] $rail_points 8 whole.txt]
+    set drops [::lineslice::rail::drops $result]
+    expect_equal [lmap entry $drops {format "%s %.4f %s %.4f %s" {*}$entry}] \
+        {{X0 0.0020 centre 0.0030 centre} {X1 0.0120 centre 0.0050 centre} {X2 0.0010 centre 0.0008 centre}}
     expect_equal [::lineslice::rail::runs $result] ""
+}
+
+test "a slice's drop is the worst of its places, whichever comes first" {
+    foreach order {{centre PH1} {PH1 centre}} {
+        set text "rail stripe 1.2\n"
+        foreach label $order {
+            append text [expr {$label eq "PH1" ? "rail slice X1 PH1 1.180 0.004\n" : "rail slice X1 centre 1.190 0.006\n"}]
+        }
+        foreach index {0 1 2 3 4 5 6 7} {
+            append text "rail out $index [expr {$index % 2 ? 0.0 : 1.2}]\n"
+        }
+        append text "rail end\n"
+        set drops [::lineslice::rail::drops [::lineslice::rail::parse_log $text {X1 {centre PH1}} 8 made.txt]]
+        lassign [lindex $drops 0] name vdd vdd_place vss vss_place
+        expect_equal [list $name [format %.3f $vdd] $vdd_place [format %.3f $vss] $vss_place] {X1 0.020 PH1 0.006 centre}
+    }
 }
 
 test "a missing or doubled slice, a garbled number, a short or unended log fails" {
     foreach {name pattern} {
-        no_slice.txt "*no measurement of X1"
+        no_slice.txt "*no measurement of X1 centre"
         garbled.txt "*'1.19x' is not a number*"
         short_out.txt "*7 samples of OUT, expected 8"
         unended.txt "*ngspice stopped before the end of the deck"
-        doubled.txt "*X1 printed twice"
+        doubled.txt "*X1 centre printed twice"
     } {
-        expect_error {::lineslice::rail::parse_log [rail_text logs/$name] {X0 X1 X2} 8 $name} $pattern
+        expect_error {::lineslice::rail::parse_log [rail_text logs/$name] $rail_points 8 $name} $pattern
     }
+    expect_error {::lineslice::rail::parse_log [rail_text logs/whole.txt] {X0 centre X1 {centre PH1} X2 centre} 8 whole.txt} \
+        "*no measurement of X1 PH1"
 }
 
 test "OUT stuck high or at VDD/2 means the chain did not run" {
-    set result [::lineslice::rail::parse_log [rail_text logs/whole.txt] {X0 X1 X2} 8 whole.txt]
+    set result [::lineslice::rail::parse_log [rail_text logs/whole.txt] $rail_points 8 whole.txt]
     dict set result out {1.2 0.0 1.2 1.2 0.0 1.2 0.0 1.2}
     expect_error {error [::lineslice::rail::runs $result]} "OUT does not alternate: observed cycles 2 and 3 both read 1"
     dict set result out {1.2 0.0 0.6 0.0 1.2 0.0 1.2 0.0}
@@ -251,18 +313,18 @@ test "OUT stuck high or at VDD/2 means the chain did not run" {
 # worst and limit
 
 test "the worst drop is found whichever slice and net come first" {
-    set drops {{X0 0.010 0.004} {X1 0.003 0.017} {X2 0.012 0.001}}
-    expect_equal [::lineslice::rail::worst $drops] {X1 VSS 0.017}
-    expect_equal [::lineslice::rail::worst [lreverse $drops]] {X1 VSS 0.017}
-    set drops {{X0 0.010 0.004} {X1 0.017 0.003} {X2 0.012 0.001}}
-    expect_equal [::lineslice::rail::worst $drops] {X1 VDD 0.017}
-    expect_equal [::lineslice::rail::worst [lreverse $drops]] {X1 VDD 0.017}
+    set drops {{X0 0.010 centre 0.004 centre} {X1 0.003 centre 0.017 PH2} {X2 0.012 centre 0.001 centre}}
+    expect_equal [::lineslice::rail::worst $drops] {X1 VSS 0.017 PH2}
+    expect_equal [::lineslice::rail::worst [lreverse $drops]] {X1 VSS 0.017 PH2}
+    set drops {{X0 0.010 centre 0.004 centre} {X1 0.017 centre 0.003 centre} {X2 0.012 centre 0.001 centre}}
+    expect_equal [::lineslice::rail::worst $drops] {X1 VDD 0.017 centre}
+    expect_equal [::lineslice::rail::worst [lreverse $drops]] {X1 VDD 0.017 centre}
 }
 
 test "the head's worst leaves out the slices past it, in either order" {
-    set drops {{X0 0.010 0.004} {X1 0.003 0.009} {X2 0.020 0.001}}
-    expect_equal [::lineslice::rail::worst $drops {X0 X1}] {X0 VDD 0.010}
-    expect_equal [::lineslice::rail::worst [lreverse $drops] {X0 X1}] {X0 VDD 0.010}
+    set drops {{X0 0.010 centre 0.004 centre} {X1 0.003 centre 0.009 centre} {X2 0.020 centre 0.001 centre}}
+    expect_equal [::lineslice::rail::worst $drops {X0 X1}] {X0 VDD 0.010 centre}
+    expect_equal [::lineslice::rail::worst [lreverse $drops] {X0 X1}] {X0 VDD 0.010 centre}
     expect_error {::lineslice::rail::worst $drops {X7}} "*no slice to judge"
 }
 
@@ -282,6 +344,14 @@ test "the script runs the short chain, prints both figures and passes" {
     expect_equal [regexp -line {^rail_drop_mv = [0-9]+\.[0-9]{3}$} $output] 1
     expect_equal [regexp -line {^rail_drop_head_most_mv = [0-9]+\.[0-9]{3}$} $output] 1
     expect_equal [regexp -line {^passes head \(X0 to X2\), most resistances} $output] 1
+}
+
+test "the script splits the driver by phase and names the place of the worst drop" {
+    lassign [rail_run -build [file join $rail_cases chain] -extracted [file join $rail_cases chain extracted] \
+        -work [file join $rail_tests .. build rail_tests driven] driven] code output
+    expect_equal $code 0
+    expect_equal [regexp -line {^X1 +clkdrv3 .* PH[123]} $output] 1
+    expect_equal [regexp -line {^passes head \(X0 to X3\), most resistances: worst (VDD|VSS) at X[0-3]( PH[123])?, } $output] 1
 }
 
 test "the script fails on a missing netlist of a slice" {

@@ -209,6 +209,139 @@ proc ::lineslice::rail::devices {text} {
     return [lsort $devices]
 }
 
+# Centre x (um) of each labelled port of a slice's .mag
+proc ::lineslice::rail::pins {text path} {
+    if {![regexp -line {^magscale 1 2$} $text]} {
+        fail "$path: not a layout at magscale 1 2"
+    }
+    set pins [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "rlabel" && [llength $words] == 8} {
+            lassign [lrange $words 2 4] x1 - x2
+            dict set pins [lindex $words 7] [expr {($x1 + $x2) * 0.005 / 2.0}]
+        }
+    }
+    return $pins
+}
+
+# A slice with clock inputs PH1 to PH3 (the driver) draws each phase's current where
+# that phase sits rather than at its centre. Every device reached from PHk or CKk
+# through nets other than the supplies belongs to phase k, and so does a capacitor from
+# one of its nets to a supply. Returns the netlist as CELL_phases, whose supplies of
+# phase k are the added ports VDD_PHk and VSS_PHk, and the phases; a slice without PH
+# ports gives nothing.
+proc ::lineslice::rail::split_netlist {text cell path} {
+    set ports [dict get [subcircuit $text $cell $path] ports]
+    set phases [lsort [lmap port $ports {
+        if {![regexp {^PH([0-9])$} $port -> phase]} continue
+        set phase
+    }]]
+    if {![llength $phases]} {
+        return {}
+    }
+
+    # elements and the nets they join, supplies left out
+    set lines [split [string map [list "\n+" " "] $text] \n]
+    set elements {}
+    set index 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set kind [string tolower [string index [lindex $words 0] 0]]
+        if {$kind in {x m}} {
+            lappend elements [list $index device [lrange $words 1 4]]
+        } elseif {$kind in {c r}} {
+            lappend elements [list $index [expr {$kind eq "c" ? "capacitor" : "device"}] [lrange $words 1 2]]
+        }
+        incr index
+    }
+
+    # phase of every net, grown from PHk and CKk along devices and resistors
+    set owner [dict create]
+    foreach phase $phases {
+        foreach net [list PH$phase CK$phase] {
+            if {$net in $ports} {
+                dict set owner $net $phase
+            }
+        }
+    }
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach element $elements {
+            lassign $element line kind nets
+            if {$kind ne "device"} {
+                continue
+            }
+            set found {}
+            foreach net $nets {
+                if {[dict exists $owner $net]} {
+                    lappend found [dict get $owner $net]
+                }
+            }
+            set found [lsort -unique $found]
+            if {[llength $found] > 1} {
+                fail "$path: [lindex [regexp -all -inline {\S+} [lindex $lines $line]] 0] joins phases [join $found { and }]"
+            }
+            if {![llength $found]} {
+                continue
+            }
+            foreach net $nets {
+                if {$net ni {VDD VSS} && ![dict exists $owner $net]} {
+                    dict set owner $net [lindex $found 0]
+                    set grown 1
+                }
+            }
+        }
+    }
+
+    # supplies of each phase's elements renamed
+    set drawn [dict create]
+    foreach element $elements {
+        lassign $element line kind nets
+        set phase ""
+        foreach net $nets {
+            if {[dict exists $owner $net]} {
+                set phase [dict get $owner $net]
+            }
+        }
+        if {$phase eq "" || ![llength [lsearch -all -inline -regexp $nets {^(VDD|VSS)$}]]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} [lindex $lines $line]]
+        set last [expr {[llength $nets]}]
+        for {set position 1} {$position <= $last} {incr position} {
+            if {[lindex $words $position] in {VDD VSS}} {
+                lset words $position [lindex $words $position]_PH$phase
+            }
+        }
+        lset lines $line [join $words]
+        if {$kind eq "device"} {
+            dict set drawn $phase 1
+        }
+    }
+    foreach phase $phases {
+        if {![dict exists $drawn $phase]} {
+            fail "$path: no device of phase $phase draws from a supply"
+        }
+    }
+
+    set name ${cell}_phases
+    set added [concat [lmap phase $phases {string cat VDD_PH $phase}] [lmap phase $phases {string cat VSS_PH $phase}]]
+    set result {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set line ".subckt $name [join [concat [lrange $words 2 end] $added]]"
+        } elseif {$first eq ".ends"} {
+            set line ".ends $name"
+        }
+        lappend result $line
+    }
+    return [dict create cell $name phases $phases text [join $result \n]]
+}
+
 # Joins the schematic's instances to the placement, which must list the same cells in
 # the same order and abut them with no gap
 proc ::lineslice::rail::slices {placement instances} {
@@ -226,17 +359,18 @@ proc ::lineslice::rail::slices {placement instances} {
             fail "$name starts at [dict get $placed left] um, not at the previous slice's edge $edge um"
         }
         set edge [expr {[dict get $placed left] + [dict get $placed width]}]
-        lappend slices [dict merge $placed [dict create name $name nets $nets stacks [stacks $cell]]]
+        lappend slices [dict merge $placed [dict create name $name nets $nets stacks [stacks $cell] draws {}]]
     }
     return $slices
 }
 
 # network
 
-# The resistors of both supply nets: each slice's supply on the Metal1 rail at its centre,
-# rail resistance between neighbouring points, and every stack from its rail cuts to an
-# ideal stripe. Returns resistors {{name a b ohm} ..}, nodes {SLICE {VDD node VSS node}}
-# and stripes {VDD node VSS node}.
+# The resistors of both supply nets: each slice's supply on the Metal1 rail at its centre
+# (and at each place where it draws apart), rail resistance between neighbouring points,
+# and every stack from its rail cuts to an ideal stripe. Returns resistors
+# {{name a b ohm} ..}, nodes {SLICE {centre {VDD node VSS node} PH1 {..} ..}} and
+# stripes {VDD node VSS node}.
 proc ::lineslice::rail::network {slices values rail_width} {
     set values [values $values]
     if {![string is double -strict $rail_width] || $rail_width <= 0} {
@@ -249,11 +383,12 @@ proc ::lineslice::rail::network {slices values rail_width} {
     foreach net {VDD VSS} {
         set prefix [string tolower $net]
 
-        # points on the rail, slice centres first
+        # points on the rail: slice centres, the places where a slice draws apart, cuts
         set points [dict create]
         foreach slice $slices {
-            set x [expr {[dict get $slice left] + [dict get $slice width] / 2.0}]
-            dict set points [format %.4f $x] 1
+            foreach {label x} [draw_points $slice] {
+                dict set points [format %.4f $x] 1
+            }
         }
         set stacks {}
         foreach slice $slices {
@@ -292,8 +427,9 @@ proc ::lineslice::rail::network {slices values rail_width} {
             incr number
         }
         foreach slice $slices {
-            set x [format %.4f [expr {[dict get $slice left] + [dict get $slice width] / 2.0}]]
-            dict set nodes [dict get $slice name] $net [dict get $rail $x]
+            foreach {label x} [draw_points $slice] {
+                dict set nodes [dict get $slice name] $label $net [dict get $rail [format %.4f $x]]
+            }
         }
 
         foreach stack $stacks {
@@ -336,6 +472,15 @@ proc ::lineslice::rail::network {slices values rail_width} {
         }
     }
     return [dict create resistors $resistors nodes $nodes stripes $stripes]
+}
+
+# Label and absolute x of every place where a slice draws its supply, centre first
+proc ::lineslice::rail::draw_points {slice} {
+    set points [list centre [expr {[dict get $slice left] + [dict get $slice width] / 2.0}]]
+    foreach {label x} [dict get $slice draws] {
+        lappend points $label [absolute $slice $x]
+    }
+    return $points
 }
 
 proc ::lineslice::rail::absolute {slice x} {
@@ -528,7 +673,6 @@ proc ::lineslice::rail::deck {title header chain slices ports netlists network} 
     variable period
     variable edge
     variable step
-    set timing_ports {}
     set lines [list "* $title" $header]
     foreach path $netlists {
         lappend lines ".include [file normalize $path]"
@@ -541,13 +685,22 @@ proc ::lineslice::rail::deck {title header chain slices ports netlists network} 
         set name [dict get $slice name]
         set nets {}
         foreach net [dict get $slice nets] {
-            switch -- $net {
-                VDD {lappend nets [dict get $network nodes $name VDD]}
-                VSS {lappend nets [dict get $network nodes $name VSS]}
-                default {lappend nets $net}
+            if {$net in {VDD VSS}} {
+                lappend nets [dict get $network nodes $name centre $net]
+            } else {
+                lappend nets $net
             }
         }
-        lappend lines "$name [join $nets] [dict get $slice cell]"
+        set cell [dict get $slice cell]
+        if {[dict exists $slice split]} {
+            set cell [dict get $slice split cell]
+            foreach net {VDD VSS} {
+                foreach phase [dict get $slice split phases] {
+                    lappend nets [dict get $network nodes $name PH$phase $net]
+                }
+            }
+        }
+        lappend lines "$name [join $nets] $cell"
     }
 
     # clocks and input
@@ -585,10 +738,12 @@ proc ::lineslice::rail::deck {title header chain slices ports netlists network} 
     set index 0
     foreach slice $slices {
         set name [dict get $slice name]
-        lappend lines [format "meas tran low%d min v(%s) from=%gn to=%gn" $index [dict get $network nodes $name VDD] $from $to]
-        lappend lines [format "meas tran high%d max v(%s) from=%gn to=%gn" $index [dict get $network nodes $name VSS] $from $to]
-        lappend lines "echo \"rail slice $name \$&low$index \$&high$index\""
-        incr index
+        dict for {label supply} [dict get $network nodes $name] {
+            lappend lines [format "meas tran low%d min v(%s) from=%gn to=%gn" $index [dict get $supply VDD] $from $to]
+            lappend lines [format "meas tran high%d max v(%s) from=%gn to=%gn" $index [dict get $supply VSS] $from $to]
+            lappend lines "echo \"rail slice $name $label \$&low$index \$&high$index\""
+            incr index
+        }
     }
     set index 0
     foreach time [dict get $timing samples] {
@@ -602,8 +757,9 @@ proc ::lineslice::rail::deck {title header chain slices ports netlists network} 
 
 # results
 
-# Stripe voltage, each slice's lowest VDD and highest VSS, and OUT's samples from a log
-proc ::lineslice::rail::parse_log {text names samples path} {
+# Stripe voltage, the lowest VDD and highest VSS at every place a slice draws from
+# (points gives each slice's labels), and OUT's samples, from a log
+proc ::lineslice::rail::parse_log {text points samples path} {
     set result [dict create slices [dict create] out {}]
     set ended 0
     foreach line [split $text \n] {
@@ -618,16 +774,16 @@ proc ::lineslice::rail::parse_log {text names samples path} {
                 dict set result stripe $value
             }
             slice {
-                lassign $words - - name low high
-                if {[llength $words] != 5 || $name ni $names} {
+                lassign $words - - name label low high
+                if {[llength $words] != 6 || ![dict exists $points $name] || $label ni [dict get $points $name]} {
                     fail "$path: unexpected line '$line'"
                 }
-                if {[dict exists $result slices $name]} {
-                    fail "$path: $name printed twice"
+                if {[dict exists $result slices $name $label]} {
+                    fail "$path: $name $label printed twice"
                 }
                 number $low $line $path
                 number $high $line $path
-                dict set result slices $name [list $low $high]
+                dict set result slices $name $label [list $low $high]
             }
             out {
                 lassign $words - - index value
@@ -645,9 +801,11 @@ proc ::lineslice::rail::parse_log {text names samples path} {
     if {![dict exists $result stripe]} {
         fail "$path: no stripe voltage"
     }
-    foreach name $names {
-        if {![dict exists $result slices $name]} {
-            fail "$path: no measurement of $name"
+    dict for {name labels} $points {
+        foreach label $labels {
+            if {![dict exists $result slices $name $label]} {
+                fail "$path: no measurement of $name $label"
+            }
         }
     }
     if {[llength [dict get $result out]] != $samples} {
@@ -665,28 +823,40 @@ proc ::lineslice::rail::number {value line path} {
     }
 }
 
-# Each slice's VDD drop and VSS rise, V, in slice order
-proc ::lineslice::rail::drops {result names} {
+# Each slice's VDD drop and VSS rise, V, in slice order, with the place each is worst:
+# {slice vdd place vss place}
+proc ::lineslice::rail::drops {result} {
     set stripe [dict get $result stripe]
     set drops {}
-    foreach name $names {
-        lassign [dict get $result slices $name] low high
-        lappend drops [list $name [expr {$stripe - $low}] $high]
+    dict for {name places} [dict get $result slices] {
+        set vdd {}
+        set vss {}
+        dict for {label values} $places {
+            lassign $values low high
+            set drop [expr {$stripe - $low}]
+            if {![llength $vdd] || $drop > [lindex $vdd 0]} {
+                set vdd [list $drop $label]
+            }
+            if {![llength $vss] || $high > [lindex $vss 0]} {
+                set vss [list $high $label]
+            }
+        }
+        lappend drops [list $name {*}$vdd {*}$vss]
     }
     return $drops
 }
 
-# The greatest drop of either net among the named slices: {slice net volts}
+# The greatest drop of either net among the named slices: {slice net volts place}
 proc ::lineslice::rail::worst {drops {names {}}} {
     set best {}
     foreach entry $drops {
-        lassign $entry name vdd vss
+        lassign $entry name vdd vdd_place vss vss_place
         if {[llength $names] && $name ni $names} {
             continue
         }
-        foreach net {VDD VSS} value [list $vdd $vss] {
+        foreach net {VDD VSS} value [list $vdd $vss] place [list $vdd_place $vss_place] {
             if {![llength $best] || $value > [lindex $best 2]} {
-                set best [list $name $net $value]
+                set best [list $name $net $value $place]
             }
         }
     }
