@@ -125,15 +125,18 @@ state-check-negative: char
 setup-check: char
 	$(TCLSH) scripts/setup_check.tcl -corner all doe_nor4_k3
 
-# supply drop between tap slices of the chain at typ and 1 GHz, on the slices' own
-# netlists joined by the rails' and stacks' resistance, which signoff does not extract
-RAIL_CHAIN := chain_dom4_k3
-RAIL_SLICES := tap_end clkdrv3 dom_or4_k3
+# supply drop between tap slices of every chain at typ and 1 GHz, on the slices' own
+# netlists joined by the rails' and stacks' resistance, which signoff does not extract;
+# every chain runs, and any miss fails the target
+RAIL_CHAINS := chain_dom4_k3 chain_doe4_k3 chain_doe4_k3_s16
+RAIL_SLICES := tap_end clkdrv3 dom_or4_k3 doe_nor4_k3
 
 rail-drop: library
 	signoff extract signoff/lineslice.toml $(RAIL_SLICES)
-	signoff extract signoff/chains.toml $(RAIL_CHAIN)
-	$(TCLSH) scripts/rail_drop.tcl -netlist build/extracted/$(RAIL_CHAIN).spice $(RAIL_CHAIN)
+	signoff extract signoff/chains.toml $(RAIL_CHAINS)
+	status=0; for chain in $(RAIL_CHAINS); do \
+		$(TCLSH) scripts/rail_drop.tcl -netlist build/extracted/$$chain.spice $$chain || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
