@@ -85,12 +85,12 @@ if {[catch {
             # the driver's phases draw at their own PH pins
             set split [::lineslice::rail::split_netlist $text $slice_cell $path]
             if {[dict size $split]} {
-                set mag [file join $build mag $slice_cell.mag]
-                set pins [::lineslice::rail::pins [::lineslice::rail::read_text $mag layout] $mag]
+                set slice_mag [file join $build mag $slice_cell.mag]
+                set pins [::lineslice::rail::pins [::lineslice::rail::read_text $slice_mag layout] $slice_mag]
                 set draws {}
                 foreach phase [dict get $split phases] {
                     if {![dict exists $pins PH$phase]} {
-                        error "rail drop: $mag has no label PH$phase"
+                        error "rail drop: $slice_mag has no label PH$phase"
                     }
                     lappend draws PH$phase [dict get $pins PH$phase]
                 }

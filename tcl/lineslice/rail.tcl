@@ -241,7 +241,7 @@ proc ::lineslice::rail::split_netlist {text cell path} {
         return {}
     }
 
-    # elements and the nets they join, supplies left out
+    # elements and the nets they join
     set lines [split [string map [list "\n+" " "] $text] \n]
     set elements {}
     set index 0
@@ -309,8 +309,7 @@ proc ::lineslice::rail::split_netlist {text cell path} {
             continue
         }
         set words [regexp -all -inline {\S+} [lindex $lines $line]]
-        set last [expr {[llength $nets]}]
-        for {set position 1} {$position <= $last} {incr position} {
+        for {set position 1} {$position <= [llength $nets]} {incr position} {
             if {[lindex $words $position] in {VDD VSS}} {
                 lset words $position [lindex $words $position]_PH$phase
             }

@@ -127,7 +127,7 @@ The frequency figures follow Section III of *Gate-level pipelines with domino an
 | F4 | the run is correct at ss, sf and fs with VDD at 1.08 V and at ff with VDD at 1.32 V, all at 25 C |
 | F5 | the run is correct in each of 30 runs whose clock edges each carry an independent Gaussian offset of 5 ps sigma, with seeds 1 to 30 |
 
-Each figure is the highest frequency below which every tested frequency passes. The search starts at 0.5 GHz, steps up by 0.25 GHz to the first failure, and then bisects to 1% of the frequency. The worst rail drop between tap slices in a chain must stay below 2% of VDD. In CI the K3 pair must be correct at its committed F3 and fail at 1.05 times it.
+Each figure is the highest frequency below which every tested frequency passes. The search starts at 0.5 GHz, steps up by 0.25 GHz to the first failure, and then bisects to 1% of the frequency. The worst rail drop between tap slices in a chain must stay below 2% of VDD. Its bench is described in `doc/rail_drop.md`. In CI the K3 pair must be correct at its committed F3 and fail at 1.05 times it.
 
 ## Energy
 
