@@ -11,7 +11,7 @@ SLICES := inv_1 tap_end dom_or4_k3 doe_nor4_k3
 TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3 row_tap_doe
 CELLS := $(SLICES) $(TILED)
 
-.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit lef-read lef-read-negative magic-tests check signoff signoff-chains cross state-check state-check-negative setup-check chain-decks chain-decks-current chain-verilog-check chain-verilog-negative pending test clean
+.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit lef-read lef-read-negative magic-tests check signoff signoff-chains cross state-check state-check-negative setup-check chain-decks chain-decks-current chain-verilog-check chain-verilog-negative rail-drop pending test clean
 
 # Only make (all) writes the committed views. Every other build writes its own under
 # build/views, which sign-off compares with the committed ones.
@@ -152,6 +152,19 @@ chain-verilog-negative: views
 		if [ $$status -ne 1 ] || ! grep -q "^chain check: $$chain differs at " build/chain_check_$$chain.log; then \
 			echo "chain check: the combinational model of $$cell was not caught in $$chain (status $$status)" >&2; exit 1; fi; \
 	done
+
+# supply drop between tap slices of every chain at typ and 1 GHz, on the slices' own
+# netlists joined by the rails' and stacks' resistance, which signoff does not extract;
+# every chain runs, and any miss fails the target
+RAIL_CHAINS := chain_dom4_k3 chain_doe4_k3 chain_doe4_k3_s16
+RAIL_SLICES := tap_end clkdrv3 dom_or4_k3 doe_nor4_k3
+
+rail-drop: library
+	signoff extract signoff/lineslice.toml $(RAIL_SLICES)
+	signoff extract signoff/chains.toml $(RAIL_CHAINS)
+	status=0; for chain in $(RAIL_CHAINS); do \
+		$(TCLSH) scripts/rail_drop.tcl -netlist build/extracted/$$chain.spice $$chain || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
