@@ -155,7 +155,7 @@ chain-verilog-negative: views
 
 # supply drop between tap slices of every chain at typ and 1 GHz, on the slices' own
 # netlists joined by the rails' and stacks' resistance, which signoff does not extract;
-# every chain runs, and any miss fails the target
+# every chain runs, and a miss fails the target unless signoff/pending lists it
 RAIL_CHAINS := chain_dom4_k3 chain_doe4_k3 chain_doe4_k3_s16
 RAIL_SLICES := tap_end clkdrv3 dom_or4_k3 doe_nor4_k3
 
@@ -163,7 +163,7 @@ rail-drop: library
 	signoff extract signoff/lineslice.toml $(RAIL_SLICES)
 	signoff extract signoff/chains.toml $(RAIL_CHAINS)
 	status=0; for chain in $(RAIL_CHAINS); do \
-		$(TCLSH) scripts/rail_drop.tcl -netlist build/extracted/$$chain.spice $$chain || status=1; \
+		$(TCLSH) scripts/rail_drop.tcl -netlist build/extracted/$$chain.spice -pending signoff/pending $$chain || status=1; \
 	done; exit $$status
 
 pending:
@@ -172,7 +172,7 @@ pending:
 
 # pending is printed whether or not sign-off passed
 test:
-	status=0; $(MAKE) unit lef-read lef-read-negative docs-current datasheets-current rules magic-tests views check signoff signoff-chains cross state-check state-check-negative setup-check chain-decks-current chain-verilog-check chain-verilog-negative || status=$$?; \
+	status=0; $(MAKE) unit lef-read lef-read-negative docs-current datasheets-current rules magic-tests views check signoff signoff-chains cross state-check state-check-negative setup-check chain-decks-current chain-verilog-check chain-verilog-negative rail-drop || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl lineslice rail.tcl]
 
 proc usage {} {
-    puts stderr "usage: rail_drop.tcl ?-build DIR? ?-extracted DIR? ?-work DIR? ?-header FILE? ?-netlist FILE? ?-figures-only? CELL"
+    puts stderr "usage: rail_drop.tcl ?-build DIR? ?-extracted DIR? ?-work DIR? ?-header FILE? ?-netlist FILE? ?-pending FILE? ?-figures-only? CELL"
     exit 2
 }
 
@@ -17,13 +17,13 @@ if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
 set build [file join $root build]
-set options [dict create extracted "" work "" header "" netlist ""]
+set options [dict create extracted "" work "" header "" netlist "" pending ""]
 set figures_only 0
 set cells {}
 while {[llength $argv]} {
     set argv [lassign $argv word]
     switch -- $word {
-        -build - -extracted - -work - -header - -netlist {
+        -build - -extracted - -work - -header - -netlist - -pending {
             if {![llength $argv]} {
                 usage
             }
@@ -214,23 +214,34 @@ foreach slice $slices entry_typ [dict get $results typ] entry_most [dict get $re
     puts [format "%-8s %-12s %8.2f %8.2f %9.2f %9.2f %9.2f %9.2f  %s" {*}$row [join $places {, }]]
 }
 
-# the two figures
-set failed 0
+# the two figures, against the pending list when one is given
 lassign [::lineslice::rail::worst [dict get $results typ]] name net drop label
 set rows [list [list rail_drop_mv [place $name $label] $net $drop "every slice, typ resistances"]]
 lassign [::lineslice::rail::worst [dict get $results most] $head] name net drop label
 lappend rows [list rail_drop_head_most_mv [place $name $label] $net $drop \
     "head ([lindex $head 0] to [lindex $head end]), most resistances"]
+set figures {}
 foreach row $rows {
     lassign $row figure where net drop about
     puts [format "%s = %.3f" $figure [expr {$drop * 1e3}]]
-    if {!$figures_only} {
-        set verdict [expr {[::lineslice::rail::passes $drop] ? "passes" : "miss"}]
-        puts [format "%s %s: worst %s at %s, %.3f mV against below %.1f mV" $verdict $about $net $where \
-            [expr {$drop * 1e3}] [expr {$::lineslice::rail::limit * 1e3}]]
-        if {$verdict ne "passes"} {
-            set failed 1
-        }
+    lappend figures $figure $drop
+}
+if {$figures_only} {
+    exit 0
+}
+set pending ""
+if {[dict get $options pending] ne ""} {
+    if {[catch {::lineslice::rail::read_text [dict get $options pending] "pending list"} pending]} {
+        stop $pending
     }
 }
-exit $failed
+lassign [::lineslice::rail::judge $cell $figures $pending] verdicts problems
+foreach row $rows {
+    lassign $row figure where net drop about
+    puts [format "%s %s: worst %s at %s, %.3f mV against below %.1f mV" [dict get $verdicts $figure] $about $net $where \
+        [expr {$drop * 1e3}] [expr {$::lineslice::rail::limit * 1e3}]]
+}
+foreach problem $problems {
+    puts "rail drop: $problem"
+}
+exit [expr {[llength $problems] > 0}]

@@ -334,6 +334,31 @@ test "23.999 mV passes, 24 mV and 24.001 mV miss" {
     expect_equal [::lineslice::rail::passes 0.024001] 0
 }
 
+test "a listed miss does not fail, an unlisted one does" {
+    set pending "project:spec:rail_drop:chain_x:rail_drop_head_most_mv   head at the most 24.33 mV\n"
+    lassign [::lineslice::rail::judge chain_x {rail_drop_mv 0.013 rail_drop_head_most_mv 0.02433} $pending] verdicts problems
+    expect_equal $verdicts {rail_drop_mv passes rail_drop_head_most_mv {listed miss}}
+    expect_equal $problems {}
+    lassign [::lineslice::rail::judge chain_x {rail_drop_mv 0.0241 rail_drop_head_most_mv 0.02433} $pending] verdicts problems
+    expect_equal [dict get $verdicts rail_drop_mv] miss
+    expect_equal [llength $problems] 1
+}
+
+test "a listed row whose figure passes, or names no figure, fails" {
+    set pending "project:spec:rail_drop:chain_x:rail_drop_head_most_mv   row\nproject:spec:rail_drop:chain_x:rail_drop_tail_mv   row\n"
+    lassign [::lineslice::rail::judge chain_x {rail_drop_mv 0.013 rail_drop_head_most_mv 0.023999} $pending] verdicts problems
+    expect_equal [llength $problems] 2
+    expect_equal [string match "*rail_drop_head_most_mv passes; remove the row" [lindex $problems 0]] 1
+    expect_equal [string match "*has no figure rail_drop_tail_mv" [lindex $problems 1]] 1
+}
+
+test "a row of another chain does not list this chain's miss" {
+    set pending "project:spec:rail_drop:chain_y:rail_drop_mv   row\nproject:spec:rail_drop:chain_x_s16:rail_drop_mv   row\n"
+    lassign [::lineslice::rail::judge chain_x {rail_drop_mv 0.03} $pending] verdicts problems
+    expect_equal $verdicts {rail_drop_mv miss}
+    expect_equal [llength $problems] 1
+}
+
 # the script
 
 test "the script runs the short chain, prints both figures and passes" {
@@ -367,6 +392,21 @@ test "the script fails where the chain's netlist holds other devices than its sl
         -work [file join $rail_tests .. build rail_tests other] short] code output
     expect_equal $code 1
     expect_equal [string match "*short_flat_other_keeper.spice differ from those of the slices' netlists*" $output] 1
+}
+
+test "the script fails on a missing pending list, and on a listed row that passes" {
+    set common [list -build [file join $rail_cases chain] -extracted [file join $rail_cases chain extracted] \
+        -netlist [file join $rail_cases short_flat.spice] -work [file join $rail_tests .. build rail_tests pending]]
+    lassign [rail_run {*}$common -pending [file join $rail_cases no_such_pending] short] code output
+    expect_equal $code 1
+    set listed [file join $rail_tests .. build rail_tests pending_listed]
+    file mkdir [file dirname $listed]
+    set channel [open $listed w]
+    puts $channel "project:spec:rail_drop:short:rail_drop_mv   a row of a figure that passes"
+    close $channel
+    lassign [rail_run {*}$common -pending $listed short] code output
+    expect_equal $code 1
+    expect_equal [regexp -line {^rail drop: project:spec:rail_drop:short:rail_drop_mv is listed in pending, but rail_drop_mv passes} $output] 1
 }
 
 test "the script fails on a missing layout" {

@@ -903,3 +903,36 @@ proc ::lineslice::rail::head {slices} {
     }
     fail "the chain has fewer than two tap slices, so it has no head"
 }
+
+# The verdicts against the pending list. A miss whose row
+# project:spec:rail_drop:CELL:FIGURE stands is listed and does not fail; an unlisted miss
+# fails, and so does a listed row whose figure now passes, since the row must go.
+proc ::lineslice::rail::judge {cell figures pending} {
+    set listed {}
+    foreach line [split $pending \n] {
+        if {[regexp "^project:spec:rail_drop:${cell}:(\\S+)\\s" "$line " -> figure]} {
+            lappend listed $figure
+        }
+    }
+    set verdicts {}
+    set problems {}
+    foreach {figure drop} $figures {
+        if {[passes $drop]} {
+            lappend verdicts $figure passes
+            if {$figure in $listed} {
+                lappend problems "project:spec:rail_drop:$cell:$figure is listed in pending, but $figure passes; remove the row"
+            }
+        } elseif {$figure in $listed} {
+            lappend verdicts $figure "listed miss"
+        } else {
+            lappend verdicts $figure miss
+            lappend problems "$figure misses and has no row project:spec:rail_drop:$cell:$figure in pending"
+        }
+    }
+    foreach figure $listed {
+        if {![dict exists $verdicts $figure]} {
+            lappend problems "project:spec:rail_drop:$cell:$figure is listed in pending, but the bench has no figure $figure"
+        }
+    }
+    return [list $verdicts $problems]
+}
