@@ -92,10 +92,8 @@ check: views
 signoff: views
 	signoff run signoff/lineslice.toml
 
-# The chains' benches, which stand in for logic and arcs, are not written yet, so only
-# the drawn checks of the chains run, and the run ends PARTIAL when they pass.
 signoff-chains: views
-	signoff run signoff/chains.toml --only drc,lvs,pex,lef,original
+	signoff run signoff/chains.toml
 
 # the tap bench's load figures against the capacitors of the extracted netlist, and the
 # datasheet's energy per transition against a second simulation

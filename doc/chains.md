@@ -83,9 +83,9 @@ The sixteen-stage chain is the clock-driver row of the specification, measured i
 
 ## Sign-off
 
-The chains are signed off in their own configuration, `signoff/chains.toml` (kind cells, kit ihp-sg13g2, corners typ and slow). Each chain is a block (`row = false`) with the same layout, LEF and Verilog paths as the library cells. The slices are not cells of that configuration, so the schematic of each chain is listed together with the slices' own.
+The chains are signed off in their own configuration, `signoff/chains.toml` (kind cells, kit ihp-sg13g2, corners typ and slow). Each chain is a block (`row = false`) with the same layout and LEF paths as the library cells. The slices are not cells of that configuration, so the schematic and the Verilog of each chain are listed together with the slices' own. Without the slices' models the logic check cannot compile the chain's structural Verilog.
 
-A chain has no Liberty. Its chain bench at 1 GHz stands in for logic and arcs, as a `[[bench]]` per chain and a `[[cell]]` entry that names it with a reason. Those benches are not written yet, so `make test` runs only the drawn checks of the chains (`signoff run signoff/chains.toml --only drc,lvs,pex,lef,original`), which end `SIGNOFF PARTIAL` when they pass.
+A chain has no Liberty. Its chain bench at 1 GHz (described in the specification, under Chains) stands in for logic and arcs, as a `[[bench]]` per chain and a `[[cell]]` entry that names it with a reason, and its rows hold the count of wrong OUT samples at 0 at typ and slow. `make test` runs `signoff run signoff/chains.toml` whole. The sixteen-stage chain lags IN by more whole cycles than the bench's 4 fill cycles, so it has no chain bench, and the logic check simulates its extracted netlist against its Verilog instead.
 
 ## Refusals
 

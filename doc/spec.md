@@ -135,9 +135,9 @@ One definition in `tcl/lineslice/chain_bench.tcl` drives both simulators. It wri
 
 The run starts with 100 ps of quiet. PH1 then starts to rise at the beginning of every cycle, PH2 a third of a period later and PH3 two thirds later. Each phase starts to fall half a period after it starts to rise, and every ramp lasts 20 ps. At 1 GHz, PH1 rises at 0.1 ns, PH2 at 0.433 ns and PH3 at 0.767 ns, and each falls 0.5 ns later. Cycle n carries the bit n mod 2, so the first cycle carries a 0.
 
-IN is a domino output of phase 1, which is the phase before stage 1. The deck builds it from the chain's own CK1 (`Bin IN 0 V = v(PATTERN) * v(xchain.CK1)`), where PATTERN carries the bit and changes a quarter period before PH1 rises, while CK1 is low. IN therefore rises and falls with CK1 in the cycles that carry a 1. We do not time IN from PH1, because CK reaches the stages through `clkdrv3`, and an IN that falls with PH1 falls early by the driver's delay. That cuts stage 1's overlap with its own clock. We tried both in plain ngspice on the stand-in chains of `tests/cases/chain/chain_standin.spice` (extracted slices and a driver of two inverters, about 100 ps slow at typ). Timed from PH1, the DOE chain at typ and the domino chain at slow lost every 1 at stage 1, and both passed at typ and slow once IN followed CK1. The testbench does the same with `assign IN = pattern & dut.CK1`.
+IN is a domino output of phase 1, which is the phase before stage 1. The deck builds it from the chain's own CK1 (`Bin IN 0 V = v(PATTERN) * v(xchain.CK1)`), where PATTERN carries the bit and changes a quarter period before PH1 rises, while CK1 is low. IN therefore rises and falls with CK1 in the cycles that carry a 1. We do not time IN from PH1, because CK reaches the stages through `clkdrv3`, and an IN that falls with PH1 falls early by the driver's delay. That cuts stage 1's overlap with its own clock. We ran both forms with `signoff sim` on the extracted chains at commit 2424430 (`clkdrv3` at its first layout). At slow, where CK2 lags PH2 by about 65 ps at half swing, an IN timed from PH1 crossed half swing on its fall only about 100 ps after CK2 had risen, stage 1's Y reached only 0.23 V, and both chains lost every 1. With IN on CK1, both chains passed at typ and slow. The testbench does the same with `assign IN = pattern & dut.CK1`.
 
-Stage s evaluates on phase (s mod 3) + 1, and it evaluates the bit of cycle n in the phase window that opens sT/3 after PH1 of cycle n. So OUT of an S-stage chain lags IN by S phases. For ten stages that is three cycles and one phase, and OUT in PH2 of cycle n + 3 carries IN of cycle n. A chain whose lag in whole cycles passes the 4 fill cycles is refused, because its first observed sample would carry no bit. That holds from 15 stages on.
+Stage s evaluates on phase (s mod 3) + 1, and it evaluates the bit of cycle n in the phase window that opens sT/3 after PH1 of cycle n. So OUT of an S-stage chain lags IN by S phases. For ten stages that is three cycles and one phase, and OUT in PH2 of cycle n + 3 carries IN of cycle n. A chain whose lag in whole cycles passes the 4 fill cycles is refused, because its first observed sample would carry no bit. That holds from 15 stages on, so `chain_doe4_k3_s16` has no chain bench.
 
 OUT is sampled 5 ps before the last stage's phase starts to fall at the bench's source. CK lags PH by the driver's delay, so the stage is still evaluating then. A domino OR stage passes its input and a DOE NOR stage inverts it, so a domino chain gives the bit back, and a DOE chain gives it back when S is even and inverted when S is odd. Both ten-stage chains therefore expect the same values.
 
@@ -153,6 +153,15 @@ OUT is sampled 5 ps before the last stage's phase starts to fall at the bench's 
 | 8 | 11 | 8 | 11.928 | 0 |
 
 The deck prints every sample (`out_01` to `out_08`, in V), the count of wrong samples (`wrong_samples`) and the worst margin of a sample from VDD/2 on its right side (`worst_margin_mv`). A sample that sits exactly on VDD/2 counts as wrong. The chains' rows in `signoff/chains.toml` hold `wrong_samples` at 0 at typ and slow, and this bench stands in for the chains' logic and arcs. A sample that ngspice cannot measure voids the run.
+
+| chain | corner | wrong samples | worst margin (mV) |
+|---|---|---|---|
+| `chain_dom4_k3` | typ | 0 | 597.0 |
+| `chain_dom4_k3` | slow | 0 | 534.2 |
+| `chain_doe4_k3` | typ | 0 | 597.6 |
+| `chain_doe4_k3` | slow | 0 | 535.6 |
+
+These figures come from `signoff sim signoff/chains.toml BENCH --corner CORNER` at commit 2424430, on the netlists that `signoff extract` wrote from the chains' layouts, with `clkdrv3` at its first layout.
 
 The Icarus check compiles the chain's structural Verilog with the Verilog views of its slices and fails unless every sample has the expected level. It runs without the specify delays, so it checks function and held state, not timing. `make chain-verilog-negative` runs it again with the combinational models of `tests/cases/state` in place of the slices' own, and each chain must fail there. In an overlapped chain every stage's input falls while the stage's CK is still high, because the stage before starts to precharge a third of a period before this stage's CK falls. A combinational model follows that fall. A domino stage's Y then drops back to 0 before the stage's window ends, so the next stage never sees the 1 and every OUT is 0. A DOE stage's Y rises to 1 once its input has fallen, so every OUT is 1. Either way half the samples are wrong, which is what the held dynamic node prevents.
 
