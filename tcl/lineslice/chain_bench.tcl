@@ -169,7 +169,7 @@ proc ::lineslice::chain_bench::samples {run} {
     variable phases
     set stages [dict get $run stages]
     set phase [stage_phase $stages]
-    set whole [expr {$stages / $phases}]
+    set whole [expr {[latency $run] / $phases}]
     set inverting [expr {[dict get $run style] eq "doe" && $stages % 2}]
     set bits [bits $run]
     set result {}
