@@ -1155,3 +1155,101 @@ test "a cell of bits fails on an arc, a sense or a value its own netlist lacks, 
     expect_error {::lineslice::char::slice_timing $description typ [bits_slice] [bits_own]} \
         "*X0 connects 5 nets to the 6 ports of doe"
 }
+
+# a load grid of a cell's own, as the clock driver carries
+proc char_driver {{loads {0.010 0.025 0.060 0.120 0.250}}} {
+    set description [char_inverter]
+    dict set description cell driver
+    dict set description loads $loads
+    return $description
+}
+
+test "a cell without a grid of its own takes the library's loads" {
+    expect_equal [::lineslice::char::loads_of [char_inverter]] $::lineslice::char::loads
+    expect_equal [::lineslice::char::screen_points_of [char_inverter]] $::lineslice::char::screen_points
+}
+
+test "a cell's own grid sets the loads of its plan and of its screen" {
+    set loads {}
+    foreach run [::lineslice::char::plan [char_driver] {A VDD VSS Y}] {
+        if {[dict get $run kind] eq "arc" && [dict get $run load] ni $loads} {
+            lappend loads [dict get $run load]
+        }
+    }
+    expect_equal $loads {0.010 0.025 0.060 0.120 0.250}
+    expect_equal [::lineslice::char::screen_points_of [char_driver]] {{0.010 0.010} {0.600 0.250} {0.040 0.010}}
+}
+
+test "an own grid short of a point or one past, falling, repeating, at 0 or not a number fails" {
+    foreach {loads message} {
+        {0.010 0.025 0.060 0.120} "*does not hold 5 loads"
+        {0.010 0.025 0.060 0.120 0.250 0.500} "*does not hold 5 loads"
+        {0.010 0.060 0.025 0.120 0.250} "*does not rise from above 0 pF"
+        {0.010 0.025 0.025 0.120 0.250} "*does not rise from above 0 pF"
+        {0 0.010 0.060 0.120 0.250} "*does not rise from above 0 pF"
+        {0.010 0.025 big 0.120 0.250} "*does not rise from above 0 pF"
+    } {
+        expect_error {::lineslice::char::loads_of [char_driver $loads]} "lineslice char: driver: load grid '$loads' $message"
+    }
+    set garbled "0.010 \{0.025"
+    expect_error {::lineslice::char::loads_of [char_driver $garbled]} "lineslice char: driver: load grid '$garbled' does not hold 5 loads"
+}
+
+test "an own grid without the standard load fails, one with it in either place passes" {
+    expect_error {::lineslice::char::loads_of [char_driver {0.005 0.025 0.060 0.120 0.250}]} \
+        "*load grid '0.005 0.025 0.060 0.120 0.250' lacks the standard load, 0.01 pF"
+    expect_equal [::lineslice::char::loads_of [char_driver {0.002 0.005 0.01 0.120 0.250}]] {0.002 0.005 0.01 0.120 0.250}
+}
+
+# every table of the inverter on the driver's grid, the delay 10 ps a slew index and
+# 1 ps a load index
+proc char_driver_results {{loads {0.010 0.025 0.060 0.120 0.250}}} {
+    set table {}
+    foreach slew $::lineslice::char::slews i {0 1 2 3 4} {
+        foreach load $loads j {0 1 2 3 4} {
+            dict set table $slew $load [expr {0.010 * $i + 0.001 * $j}]
+        }
+    }
+    set groups [dict create sense negative_unate edges {rise fall}]
+    foreach name {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} {
+        dict set groups $name $table
+    }
+    return [dict create leakage {{{A 0} 4e-10} {{A 1} 6e-10}} timing [dict create {Y A} $groups] \
+        capacitance {A {1.6e-15 1.7e-15} CK1 {1e-16 1e-16} CK2 {1e-16 1e-16} CK3 {1e-16 1e-16}} setup {}]
+}
+
+test "the Liberty of a cell with its own grid indexes its tables by that grid and caps its load there" {
+    set text [::lineslice::char::liberty_cell [char_driver] [char_driver_results]]
+    expect_equal [regexp -all {index_2 \("0.010, 0.025, 0.060, 0.120, 0.250"\);} $text] 6
+    expect_equal [regexp -all {index_2 } $text] 6
+    expect_equal [regexp -all {max_capacitance : 0.25;} $text] 1
+    expect_equal [string match {*cell_fall (delay_template_5x5) \{*"0.04, 0.041, 0.042, 0.043, 0.044" \\*} $text] 1
+    set plain [::lineslice::char::liberty_cell [char_inverter] [char_driver_results $::lineslice::char::loads]]
+    expect_equal [regexp -all {max_capacitance : 0.06;} $plain] 1
+    expect_equal [regexp -all {index_2 \("0.002, 0.005, 0.010, 0.025, 0.060"\);} $plain] 6
+}
+
+# a settling time of a cell's own
+test "a cell's own settling time shortens its windows, and the library's holds without one" {
+    set plain [::lineslice::char::schedule 0.040 0]
+    set short [::lineslice::char::schedule 0.040 0 0 0 0.5]
+    expect_equal [format %.4f [expr {[dict get $plain t1] - [dict get $short t1]}]] 1.0000
+    expect_equal [format %.4f [expr {[dict get $plain t2] - [dict get $short t2]}]] 2.0000
+    set description [char_driver]
+    expect_equal [::lineslice::char::settle_of $description] $::lineslice::char::settle
+    dict set description settle 0.5
+    expect_equal [::lineslice::char::settle_of $description] 0.5
+    set run [lindex [::lineslice::char::plan $description {A VDD VSS Y}] 0]
+    expect_equal [format %.4f [::lineslice::char::run_length $description $run]] [format %.4f [dict get [::lineslice::char::schedule [dict get $run slew] 0 0 0 0.5] t2]]
+    expect_equal $::lineslice::char::settle 1.5
+}
+
+test "an own settling time of 0, below it, past the library's or not a number fails" {
+    foreach settle {0 -0.5 1.505 soon} {
+        set description [char_driver]
+        dict set description settle $settle
+        expect_error {::lineslice::char::settle_of $description} "lineslice char: driver: settle '$settle' is not a time above 0 and at most the library's 1.5 ns"
+    }
+    dict set description settle 1.5
+    expect_equal [::lineslice::char::settle_of $description] 1.5
+}

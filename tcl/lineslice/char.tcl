@@ -95,6 +95,63 @@ proc ::lineslice::char::corner {name} {
     return [dict get $corners $name]
 }
 
+# The load grid of a cell, pF: the library's, or one of the cell's own, such as the clock
+# driver's, whose outputs carry a row's clock. Its own grid must hold as many points as
+# the library's, rising, and the standard load, where input capacitance is taken.
+proc ::lineslice::char::loads_of {description} {
+    variable loads
+    variable standard_load
+    if {![dict exists $description loads]} {
+        return $loads
+    }
+    set cell [dict get $description cell]
+    set own [dict get $description loads]
+    if {[catch {llength $own} count] || $count != [llength $loads]} {
+        fail "$cell: load grid '$own' does not hold [llength $loads] loads"
+    }
+    set previous 0
+    foreach load $own {
+        if {![string is double -strict $load] || $load <= $previous} {
+            fail "$cell: load grid '$own' does not rise from above 0 pF"
+        }
+        set previous $load
+    }
+    if {[lsearch -exact -real $own $standard_load] < 0} {
+        fail "$cell: load grid '$own' lacks the standard load, [number $standard_load] pF"
+    }
+    return $own
+}
+
+# The points at which side states are screened: the library's, or the corners of a
+# cell's own grid and the standard point
+proc ::lineslice::char::screen_points_of {description} {
+    variable screen_points
+    variable slews
+    variable standard_slew
+    variable standard_load
+    if {![dict exists $description loads]} {
+        return $screen_points
+    }
+    set loads [loads_of $description]
+    return [list [list [lindex $slews 0] [lindex $loads 0]] [list [lindex $slews end] [lindex $loads end]] \
+        [list $standard_slew $standard_load]]
+}
+
+# Time that follows each edge before a window ends, ns: the library's, or a shorter one
+# of a cell whose outputs settle sooner, such as the clock driver's. The outputs must
+# still be within settled of their rails at the end of each window.
+proc ::lineslice::char::settle_of {description} {
+    variable settle
+    if {![dict exists $description settle]} {
+        return $settle
+    }
+    set own [dict get $description settle]
+    if {![string is double -strict $own] || $own <= 0 || $own > $settle} {
+        fail "[dict get $description cell]: settle '$own' is not a time above 0 and at most the library's $settle ns"
+    }
+    return $own
+}
+
 # description
 
 proc ::lineslice::char::read_description {path} {
@@ -404,7 +461,7 @@ proc ::lineslice::char::held {description state} {
 # carrying the same load. A run in evaluation carries the clock and its evaluating level.
 proc ::lineslice::char::plan {description active} {
     variable slews
-    variable loads
+    set loads [loads_of $description]
     variable setup_slews
     variable setup_clock_slews
     set runs {}
@@ -708,8 +765,11 @@ proc ::lineslice::char::side_states {plan} {
 
 # The runs of a plan that screen side states: those of an input with several side
 # states, at the screened points
-proc ::lineslice::char::screen {plan} {
+proc ::lineslice::char::screen {plan {points {}}} {
     variable screen_points
+    if {![llength $points]} {
+        set points $screen_points
+    }
     set several [dict filter [side_states $plan] script {key states} {
         expr {[llength $states] > 1}
     }]
@@ -718,7 +778,7 @@ proc ::lineslice::char::screen {plan} {
         if {[dict get $run kind] ne "arc" || ![dict exists $several [list [dict get $run input] [run_clock $run]]]} {
             continue
         }
-        foreach point $screen_points {
+        foreach point $points {
             lassign $point slew load
             if {[dict get $run slew] == $slew && [dict get $run load] == $load} {
                 lappend result $run
@@ -989,7 +1049,6 @@ proc ::lineslice::char::setup_value {description run id values vdd} {
 # from offset
 proc ::lineslice::char::deck {description corner_name netlist active {runs {}} {offset 0}} {
     variable lead
-    variable settle
     variable leak_drift
     variable leak_follow
     variable step
@@ -1069,13 +1128,14 @@ proc ::lineslice::char::deck {description corner_name netlist active {runs {}} {
 
         # a run in evaluation starts in precharge and raises its clocks at the lead
         foreach clock $raised {
-            set times [schedule $standard_slew 1]
+            set times [schedule $standard_slew 1 0 0 [settle_of $description]]
             dict set held $clock 0
             set rise [dict get $times clock_rise]
             set ramp [dict get $times clock_ramp]
             set pwl [format "0 0 %.4fn 0 %.4fn %g" $rise [expr {$rise + $ramp}] $vdd]
             if {$moving ne ""} {
-                set times [schedule $slew 1 [precharge_tail $description $load] [evaluation_tail $description $load]]
+                set times [schedule $slew 1 [precharge_tail $description $load] [evaluation_tail $description $load] \
+                    [settle_of $description]]
                 set fall [dict get $times clock_fall]
                 append pwl [format " %.4fn %g %.4fn 0" $fall $vdd [expr {$fall + $ramp}]]
             }
@@ -1105,7 +1165,7 @@ proc ::lineslice::char::deck {description corner_name netlist active {runs {}} {
                 # precharge. The trapezoidal rule leaves its source currents ringing by
                 # tens of nanoamperes, so this transient alone runs with Gear's method,
                 # which gave the operating point's leakage to four digits.
-                set from [expr {$rise + $ramp + $settle}]
+                set from [expr {$rise + $ramp + [settle_of $description]}]
                 set to [expr {$from + $leak_average}]
                 set quarter [expr {$leak_average / 4.0}]
                 set tenth [expr {$leak_follow / 10.0}]
@@ -1141,7 +1201,7 @@ proc ::lineslice::char::deck {description corner_name netlist active {runs {}} {
         # the input rises at t0 and falls at back; each window ends one settle time
         # after its ramp, a precharging one later
         if {!$evaluation} {
-            set times [schedule $slew 0 [precharge_tail $description $load]]
+            set times [schedule $slew 0 [precharge_tail $description $load] 0 [settle_of $description]]
         }
         dict with times {}
         set pwl [format "0 0 %.4fn 0 %.4fn %g %.4fn %g %.4fn 0" $t0 [expr {$t0 + $ramp}] $vdd $back $vdd [expr {$back + $ramp}]]
@@ -1277,7 +1337,7 @@ proc ::lineslice::char::parse_log {path keys} {
 proc ::lineslice::char::tables {description corner_name plan values} {
     variable leak_drift
     variable slews
-    variable loads
+    set loads [loads_of $description]
     variable setup_slews
     variable setup_clock_slews
     variable standard_slew
@@ -1332,7 +1392,8 @@ proc ::lineslice::char::tables {description corner_name plan values} {
         }
 
         # the supplies charge the load of every output that rises in a window
-        set times [schedule $slew $evaluation [precharge_tail $description $load] [evaluation_tail $description $load]]
+        set times [schedule $slew $evaluation [precharge_tail $description $load] [evaluation_tail $description $load] \
+            [settle_of $description]]
         set before [leakage_of $leakage [dict merge $held [list $input 0]]]
         set after [leakage_of $leakage [dict merge $held [list $input 1]]]
         set window_ns [expr {[dict get $times t1] - [dict get $times t0]}]
@@ -1453,21 +1514,22 @@ proc ::lineslice::char::run_ids {plan} {
 # Times of a transient, ns: the input rises at t0 and falls at back, and the windows end
 # at t1 and t2, the second one tail later. In evaluation the clock rises first and falls
 # at t1, and the input falls once the clock is low again.
-proc ::lineslice::char::schedule {slew {evaluation 0} {tail 0} {first_tail 0}} {
+proc ::lineslice::char::schedule {slew {evaluation 0} {tail 0} {first_tail 0} {settle_time {}}} {
     variable lead
     variable settle
     variable clock_hold
     variable standard_slew
+    set after [expr {$settle_time eq "" ? $settle : $settle_time}]
     set ramp [expr {$slew / 0.6}]
     if {!$evaluation} {
-        set t1 [expr {$lead + $ramp + $settle}]
-        return [dict create t0 $lead t1 $t1 back $t1 t2 [expr {$t1 + $ramp + $settle + $tail}] ramp $ramp]
+        set t1 [expr {$lead + $ramp + $after}]
+        return [dict create t0 $lead t1 $t1 back $t1 t2 [expr {$t1 + $ramp + $after + $tail}] ramp $ramp]
     }
     set clock_ramp [expr {$standard_slew / 0.6}]
     set t0 [expr {$lead + $clock_ramp + $clock_hold + $first_tail}]
-    set t1 [expr {$t0 + $ramp + $settle + $first_tail}]
+    set t1 [expr {$t0 + $ramp + $after + $first_tail}]
     set back [expr {$t1 + $clock_ramp}]
-    return [dict create t0 $t0 t1 $t1 back $back t2 [expr {$back + $ramp + $settle + $tail}] ramp $ramp \
+    return [dict create t0 $t0 t1 $t1 back $back t2 [expr {$back + $ramp + $after + $tail}] ramp $ramp \
         clock_rise $lead clock_fall $t1 clock_ramp $clock_ramp]
 }
 
@@ -1548,7 +1610,7 @@ proc ::lineslice::char::number {value} {
 
 proc ::lineslice::char::liberty_cell {description results} {
     variable slews
-    variable loads
+    set loads [loads_of $description]
     variable setup_clock_slews
     set cell [dict get $description cell]
     set area [expr {[dict get $description width] * [dict get $description height]}]
@@ -1603,12 +1665,12 @@ proc ::lineslice::char::liberty_cell {description results} {
                     set edges [dict get $groups edges]
                     foreach edge $edges {
                         foreach table [list cell_$edge ${edge}_transition] {
-                            lappend lines {*}[table_lines $table delay_template_5x5 [dict get $groups $table]]
+                            lappend lines {*}[table_lines $table delay_template_5x5 [dict get $groups $table] $slews $loads]
                         }
                     }
                     lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$input\";"
                     foreach edge $edges {
-                        lappend lines {*}[table_lines ${edge}_power energy_template_5x5 [dict get $groups ${edge}_power]]
+                        lappend lines {*}[table_lines ${edge}_power energy_template_5x5 [dict get $groups ${edge}_power] $slews $loads]
                     }
                     lappend lines "      \}"
                 }
@@ -1871,7 +1933,7 @@ proc ::lineslice::char::run {cells corner_names build extracted {limit 0}} {
             file mkdir $folder
             write [file join $folder .spiceinit] [spiceinit]
             set plan [plan $description $active]
-            set runs [screen $plan]
+            set runs [screen $plan [screen_points_of $description]]
             if {[bitwise $description]} {
                 set plan [standard_point $plan]
                 set runs {}
@@ -2007,7 +2069,6 @@ proc ::lineslice::char::run_length {description run} {
     variable standard_slew
     variable standard_load
     variable lead
-    variable settle
     variable leak_average
     variable setup_steps
     switch -- [dict get $run kind] {
@@ -2015,12 +2076,12 @@ proc ::lineslice::char::run_length {description run} {
             if {[llength [lmap clock [precharge_of $description] {
                 if {[dict get $run state $clock]} {set clock} else continue
             }]]} {
-                return [expr {$lead + $standard_slew / 0.6 + $settle + $leak_average}]
+                return [expr {$lead + $standard_slew / 0.6 + [settle_of $description] + $leak_average}]
             }
             return 0.1
         }
         capacitance {
-            return [dict get [schedule $standard_slew 0 [precharge_tail $description $standard_load]] t2]
+            return [dict get [schedule $standard_slew 0 [precharge_tail $description $standard_load] 0 [settle_of $description]] t2]
         }
         setup {
             set bracket [setup_bracket [dict get $run slew] [dict get $run related_slew]]
@@ -2030,7 +2091,7 @@ proc ::lineslice::char::run_length {description run} {
     }
     set load [dict get $run load]
     set times [schedule [dict get $run slew] [dict exists $run clock] [precharge_tail $description $load] \
-        [evaluation_tail $description $load]]
+        [evaluation_tail $description $load] [settle_of $description]]
     return [dict get $times [expr {[returns $run] ? "t2" : "t1"}]]
 }
 

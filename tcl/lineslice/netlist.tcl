@@ -199,7 +199,7 @@ proc ::lineslice::netlist::description {topology width height} {
     set lines [list "# $cell description, written by lineslice from its topology" \
         [list cell $cell] [list width $width] [list height $height] [list ports $ports] \
         [list functions [functions $topology]]]
-    foreach key {peer precharge setup pins loads} {
+    foreach key {peer precharge setup pins loads settle} {
         if {[dict exists $topology $key]} {
             lappend lines [list $key [dict get $topology $key]]
         }

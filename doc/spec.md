@@ -44,7 +44,7 @@ The droop is predicted from Magic's extraction with the charge-sharing relation 
 | settling | each edge is followed by 1.5 ns, at the end of which every measured output must be within 2% of VDD of its rail; the edge on which a dynamic cell precharges gets 25 ps more per fF of load (3.0 ns at 60 fF), and so does a data input's rise in evaluation where a precharged output falls on it, as in a DOE gate |
 | internal step | at most 4 ps |
 
-Both standard-point values are on the grid, so the datasheet reads them without interpolation. The index values are those of `tcl/lineslice/char.tcl`, and every table of every cell uses them.
+Both standard-point values are on the grid, so the datasheet reads them without interpolation. The index values are those of `tcl/lineslice/char.tcl`, and every table uses them, except those of a cell that carries a load grid of its own. The clock driver and its array do, because their outputs carry a row's clock: 10, 25, 60, 120 and 250 fF. Such a grid must hold five loads, rising, and the standard load, and its tables and `max_capacitance` use it. A row that places the driver keeps the library's grid, because its other outputs could not settle at 250 fF. Side states are screened at the corners of the cell's own grid and at the standard point.
 
 The 4 ps step was checked against a 1 ps step on the typ deck of `row_tap_inv` at commit 33dce38. The 100 delays moved by at most 0.19 ps and the 100 transitions by at most 0.25 ps, well inside the 2 ps that sign-off allows, and the run took 2.5 s instead of 9.0 s.
 
