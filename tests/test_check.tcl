@@ -44,7 +44,7 @@ proc expect_failure_among {failures pattern} {
 }
 
 # built cells and the synthetic slice
-foreach cell {inv_1 tap_end dom_or4_k3 test_slice inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 row_tap_dom} {
+foreach cell {inv_1 tap_end clkdrv3 dom_or4_k3 test_slice inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 row_tap_dom} {
     test "$cell passes" {
         expect_equal [case_failures . $cell] {}
     }
@@ -204,6 +204,30 @@ test "a clock stub on an empty track of the tap slice fails" {
 
 test "a tap slice without its VSS Metal4 stripe fails" {
     expect_failures [case_failures tap_without_stripe tap_end] 1 "supply stacks: VSS Metal4 stripe does not cover*"
+}
+
+# the clock driver: its stack pairs over the phases, and the tracks it drives
+test "a driver without phase 2's VSS Metal4 stripe fails" {
+    expect_failures [case_failures driver_without_stripe clkdrv3] 1 "supply stacks: VSS Metal4 stripe does not cover 23.925 0.000 24.555 3.780"
+}
+
+test "the driver's layout under a name the template does not list fails on every pad and every track" {
+    set failures [case_failures driver_renamed nokit_driver]
+    expect_equal [llength [lsearch -all -glob $failures "empty tracks: Metal3 at * is within 0.100 of the empty track at y = 0.840"]] 21
+    expect_equal [llength [lsearch -all -glob $failures "empty tracks: Metal3 at * is within 0.100 of the empty track at y = 2.520"]] 21
+    foreach clock {CK1 CK2 CK3} {
+        expect_failure_among $failures "clock directions: PIN $clock DIRECTION is OUTPUT, expected INPUT"
+    }
+    expect_equal [llength $failures] 45
+}
+
+test "a driver whose CK2 is an input, or whose CK1 has no direction, fails" {
+    expect_failures [case_failures driver_ck2_input clkdrv3] 1 "clock directions: PIN CK2 DIRECTION is INPUT, expected OUTPUT"
+    expect_failures [case_failures driver_ck1_no_direction clkdrv3] 1 "clock directions: PIN CK1 DIRECTION is missing, expected OUTPUT"
+}
+
+test "an inverter that drives CK1 fails" {
+    expect_failures [case_failures inv_ck1_output inv_1] 1 "clock directions: PIN CK1 DIRECTION is OUTPUT, expected INPUT"
 }
 
 rename case_paths {}

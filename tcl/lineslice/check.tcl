@@ -403,7 +403,9 @@ proc ::lineslice::checker::read_lef {path} {
             } elseif {$line eq "END [dict get $pin name]"} {
                 dict set macro pins [dict get $pin name] $pin
                 set stack [lrange $stack 0 end-1]
-            } elseif {![regexp "^(DIRECTION (INPUT|OUTPUT|INOUT|FEEDTHRU)( TRISTATE)?|ANTENNA\[A-Z\]+ ${num}( LAYER \\S+)?|SHAPE \\S+) ;\$" $line]} {
+            } elseif {[regexp {^DIRECTION (INPUT|OUTPUT|INOUT|FEEDTHRU)( TRISTATE)? ;$} $line -> direction]} {
+                dict set pin direction $direction
+            } elseif {![regexp "^(ANTENNA\[A-Z\]+ ${num}( LAYER \\S+)?|SHAPE \\S+) ;\$" $line]} {
                 set bad 1
             }
         } else {
@@ -961,6 +963,26 @@ proc ::lineslice::checker::check_row {layout} {
     }
 }
 
+# Whether a cell is the clock driver or places it, at any depth
+proc ::lineslice::checker::places_driver {cell layout} {
+    if {$cell eq [value clock_driver]} {
+        return 1
+    }
+    foreach use [dict get $layout uses] {
+        if {[dict get $use cell] eq [value clock_driver]} {
+            return 1
+        }
+    }
+    if {[dict exists $layout tiled]} {
+        dict for {instance child} [dict get $layout tiled] {
+            if {[places_driver {} $child]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
 proc ::lineslice::checker::metal_of {pin layer} {
     set rects {}
     foreach shape [dict get $pin rects] {
@@ -1023,6 +1045,17 @@ proc ::lineslice::checker::check_lef {cell layout lef bits} {
             set band [list 0 $band_y $width [expr {$band_y + $rail}]]
             confirm lef [covers [metal_of $pin $rail_layer] $band] \
                 "PIN $net [string totitle $rail_layer] does not cover the rail [rect_text $band]"
+        }
+    }
+
+    # The tracks are outputs of the clock driver and of every cell that places it, and
+    # inputs of every other cell.
+    set expected [expr {[places_driver $cell $layout] ? "OUTPUT" : "INPUT"}]
+    foreach clock [value clocks] {
+        if {[dict exists $pins $clock]} {
+            set pin [dict get $pins $clock]
+            set actual [expr {[dict exists $pin direction] ? [dict get $pin direction] : "missing"}]
+            confirm "clock directions" [expr {$actual eq $expected}] "PIN $clock DIRECTION is $actual, expected $expected"
         }
     }
 

@@ -25,6 +25,8 @@ namespace eval ::lineslice::template {
     variable strap_width 0.20
     variable strap_y {0.42 1.26 2.10}
     variable empty_track_y {0.84 1.68 2.52}
+    # the one slice that drives the tracks; in every other slice they are inputs
+    variable clock_driver clkdrv3
 
     # the tap slice stacks each supply from its rail to a Metal4 stripe; the Metal3 pads
     # land on two empty tracks, where a supply shields rather than couples. The clock
