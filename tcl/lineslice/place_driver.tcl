@@ -125,16 +125,16 @@ proc ::lineslice::place::driver_devices {topology} {
         dict lappend parts $place $name
     }
 
+    # every terminal first, so that a refusal names the device; then the finger counts
     set widths [driver_widths]
+    set rails {nmos VSS pmos VDD}
     set result [dict create]
     foreach phase $driver_phases {
-        set rails {nmos VSS pmos VDD}
-        foreach {part gate} [list input PH$phase output ph${phase}_inverted] {
-            set counts {}
+        foreach {part gate} [list output ph${phase}_inverted input PH$phase] {
             foreach type {nmos pmos} {
                 set key [list $phase ${part}_$type]
                 if {![dict exists $parts $key]} {
-                    error "$cell: the driver placer finds no ${part} $type of phase $phase"
+                    error "$cell: the driver placer finds no $part $type of phase $phase"
                 }
                 set names [dict get $parts $key]
                 set first [lindex $names 0]
@@ -145,10 +145,14 @@ proc ::lineslice::place::driver_devices {topology} {
                         error "$cell: device $name w is [dict get $devices $name w]; the driver placer draws the phase $phase $part $type fingers at $first's [dict get $devices $first w] um"
                     }
                 }
-                lappend counts [llength $names]
                 dict set result $phase ${part}_$type $names
             }
-            lassign $counts nmos_count pmos_count
+        }
+    }
+    foreach phase $driver_phases {
+        foreach part {input output} {
+            set nmos_count [llength [dict get $result $phase ${part}_nmos]]
+            set pmos_count [llength [dict get $result $phase ${part}_pmos]]
             if {$nmos_count != $pmos_count} {
                 error "$cell: phase $phase has $nmos_count $part NMOS and $pmos_count $part PMOS fingers; the driver placer draws them in pairs on straight gates"
             }
@@ -220,15 +224,14 @@ proc ::lineslice::place::driver_floorplan {topology parts} {
         set left_edge [expr {$left_first - $diffusion_end}]
         set right_edge [expr {$right_last + $diffusion_end}]
 
-        set first_name [lindex [dict get $parts $phase output_nmos] 0]
         if {$previous_right eq ""} {
             if {$left_edge < $left_limit - 1e-9} {
-                error "$cell: the $left_count left output fingers of phase $phase ($first_name and on) reach x = [format %.3f $left_edge], into the left ties, which end [format %.2f $driver_tie_space] um before [format %.3f $left_limit]"
+                error "$cell: the $left_count left output fingers of phase $phase reach x = [format %.3f $left_edge], within [format %.2f $driver_tie_space] um of the left ties; the driver placer has no room for so many fingers"
             }
         } else {
             set room [expr {$left_edge - $previous_right}]
             if {$room < 2 * $driver_tie_space + $driver_tie_width - 1e-9} {
-                error "$cell: phase [expr {$phase - 1}] and phase $phase leave [format %.3f $room] um between their diffusions for a tie, less than [format %.2f [expr {2 * $driver_tie_space + $driver_tie_width}]] um; the driver placer has no room for their fingers ($first_name and on)"
+                error "$cell: phase [expr {$phase - 1}] and phase $phase leave [format %.3f $room] um between their diffusions for a tie, less than [format %.2f [expr {2 * $driver_tie_space + $driver_tie_width}]] um; the driver placer has no room for so many fingers"
             }
             # the tie widens into the room, up to the left ties' width
             set tie_width [expr {min($room - 2 * $driver_tie_space, [lindex $driver_left_tie 1] - [lindex $driver_left_tie 0])}]
@@ -244,8 +247,7 @@ proc ::lineslice::place::driver_floorplan {topology parts} {
     }
     set limit [expr {$width - [dict get $keepout diffusion]}]
     if {$previous_right > $limit + 1e-9} {
-        set last [lindex [dict get $parts [lindex $driver_phases end] output_nmos] end]
-        error "$cell: the right output fingers of phase [lindex $driver_phases end] (to $last) reach x = [format %.3f $previous_right], past the keep-out of a slice [format %.2f $width] um wide"
+        error "$cell: the right output fingers of phase [lindex $driver_phases end] reach x = [format %.3f $previous_right], past the keep-out of a slice [format %.2f $width] um wide; the driver placer has no room for so many fingers"
     }
     return $plan
 }

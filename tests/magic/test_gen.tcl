@@ -195,6 +195,59 @@ test "a slice that an array of this session places is refused, not drawn over" {
     close $channel
 }
 
+# the clock driver, drawn from the committed sizing
+test "clkdrv3 is drawn, passes Magic's DRC and keeps its pins, functions and load grid" {
+    expect_equal [lineslice gen clkdrv3] clkdrv3
+    expect_equal [saved clkdrv3] 1
+    set description [::lineslice::char::read_description [file join $::lineslice::build cells clkdrv3.tcl]]
+    expect_equal [dict get $description width] 49.44
+    expect_equal [dict get $description functions] {CK1 PH1 CK2 PH2 CK3 PH3}
+    expect_equal [dict get $description loads] {0.010 0.025 0.060 0.120 0.250}
+    expect_equal [lsort [dict keys [dict get $description pins]]] {PH1 PH2 PH3}
+    foreach phase {1 2 3} column {14 48 82} {
+        lassign [lindex [dict get $description pins PH$phase] 0] layer x1 y1 x2 y2
+        expect_equal $layer metal2
+        expect_equal [format %.3f [expr {($x1 + $x2) / 2.0}]] [format %.3f [expr {($column + 0.5) * 0.48}]]
+        expect_equal [format %.3f $y1] 0.105
+    }
+    set channel [open [file join $::lineslice::build spice clkdrv3.spice]]
+    set text [read $channel]
+    close $channel
+    expect_equal [regexp -line {^\.subckt clkdrv3 D PH1 PH2 PH3 CK1 CK2 CK3 VDD VSS$} $text] 1
+    expect_equal [regexp -all -line {^XMNOUT2_[0-9]+ CK2 ph2_inverted VSS VSS } $text] 18
+}
+
+test "the driver's three-bit array shares PH1 to PH3, labelled in every bit, and its load grid" {
+    expect_equal [lineslice array clkdrv3 -bits 3] clkdrv3_x3
+    set channel [open [file join $::lineslice::build spice clkdrv3_x3.spice]]
+    set text [read $channel]
+    close $channel
+    expect_equal [regexp -line {^\.subckt clkdrv3_x3 D0 D1 D2 PH1 PH2 PH3 CK1 CK2 CK3 VDD VSS$} $text] 1
+    expect_equal [regexp -line {^X1 D1 PH1 PH2 PH3 CK1 CK2 CK3 VDD VSS clkdrv3$} $text] 1
+    set description [::lineslice::char::read_description [file join $::lineslice::build cells clkdrv3_x3.tcl]]
+    expect_equal [llength [dict get $description pins PH2]] 3
+    expect_equal [llength [dict get $description pins CK2]] 1
+    expect_equal [dict get $description loads] {0.010 0.025 0.060 0.120 0.250}
+    expect_equal [dict get $description ports CK3 class] output
+}
+
+test "a row with the driver has CK1 to CK3 as its outputs, and the library's load grid" {
+    lineslice gen tap_end
+    expect_equal [lineslice row row_tap_clkdrv3 tap_end clkdrv3 inv_1 tap_end] row_tap_clkdrv3
+    set description [::lineslice::char::read_description [file join $::lineslice::build cells row_tap_clkdrv3.tcl]]
+    foreach clock {CK1 CK2 CK3} {
+        expect_equal [dict get $description ports $clock class] output
+    }
+    expect_equal [dict get $description functions] {OUT !IN CK1 PH1 CK2 PH2 CK3 PH3}
+    expect_equal [dict exists $description loads] 0
+}
+
+test "a row without the driver keeps CK1 to CK3 as inputs" {
+    expect_equal [lineslice row row_tap_inv tap_end inv_1 inv_1 tap_end] row_tap_inv
+    set description [::lineslice::char::read_description [file join $::lineslice::build cells row_tap_inv.tcl]]
+    expect_equal [dict get $description ports CK1 class] input
+}
+
 file delete -force $::lineslice::build
 
 # A listed miss is a case that fails today and stays in. It is printed as a miss and not

@@ -1,0 +1,4 @@
+# an output inverter of one finger, which has no second half
+family clkdrv3
+remove {MNOUT2_2 MPOUT2_2 MNOUT2_3 MPOUT2_3 MNOUT2_4 MPOUT2_4 MNOUT2_5 MPOUT2_5 MNOUT2_6 MPOUT2_6 MNOUT2_7 MPOUT2_7 MNOUT2_8 MPOUT2_8 MNOUT2_9 MPOUT2_9 MNOUT2_10 MPOUT2_10 MNOUT2_11 MPOUT2_11 MNOUT2_12 MPOUT2_12 MNOUT2_13 MPOUT2_13 MNOUT2_14 MPOUT2_14 MNOUT2_15 MPOUT2_15 MNOUT2_16 MPOUT2_16 MNOUT2_17 MPOUT2_17 MNOUT2_18 MPOUT2_18}
+refused {phase 2 has one output finger; the driver placer draws the output inverter in two halves}
