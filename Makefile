@@ -7,8 +7,8 @@ PYTHON_EXE ?= python3
 export PYTHON_EXE
 JOBS ?= $(shell nproc)
 
-SLICES := inv_1 tap_end dom_or4_k3 doe_nor4_k3
-TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3 row_tap_doe
+SLICES := inv_1 tap_end clkdrv3 dom_or4_k3 doe_nor4_k3
+TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 clkdrv3_x3 row_tap_clkdrv3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3 row_tap_doe
 CELLS := $(SLICES) $(TILED)
 
 .PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit magic-tests check signoff cross state-check state-check-negative setup-check pending test clean

@@ -2,12 +2,16 @@
 # the phase's clock strap and track
 
 namespace eval ::lineslice::cells {
-    # the driver's outputs see a row's clock load, far past the library's load grid (pF)
+    # The driver's outputs see a row's clock load, far past the library's load grid (pF).
+    # They settle within 0.5 ns of an input edge at every corner, where char's 1.5 ns
+    # would triple the cost of simulating 144 devices.
     variable driver_loads {0.010 0.025 0.060 0.120 0.250}
+    variable driver_settle 0.5
 }
 
 proc ::lineslice::cells::clkdrv3 {options} {
     variable driver_loads
+    variable driver_settle
     set sizing [sizing_record clkdrv3 [expr {[dict exists $options sizing] ? [dict get $options sizing] : ""}] \
         {input_n input_p output_n output_p} w]
     foreach part {input_n input_p output_n output_p} {
@@ -53,5 +57,7 @@ proc ::lineslice::cells::clkdrv3 {options} {
         devices $devices \
         functions $functions \
         function {} \
-        loads $driver_loads]
+        shared {PH1 PH2 PH3} \
+        loads $driver_loads \
+        settle $driver_settle]
 }

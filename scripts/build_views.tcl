@@ -7,6 +7,9 @@ set steps {
     {lineslice views tap_end_x3}
     {lineslice views row_tap_inv}
     {lineslice views row_tap_inv_x3}
+    {lineslice views clkdrv3}
+    {lineslice views clkdrv3_x3}
+    {lineslice views row_tap_clkdrv3}
     {lineslice views dom_or4_k3}
     {lineslice views dom_or4_k3_x3}
     {lineslice views row_tap_dom}

@@ -260,6 +260,15 @@ test "row refuses a slice that carries no data track" {
     set ::lineslice::arrays [dict remove $::lineslice::arrays nokit_nodata nokit_tapout]
 }
 
+test "array refuses a slice that shares a port it does not have" {
+    set topology [::lineslice::cells::clkdrv3 {}]
+    dict set topology cell nokit_sharing
+    dict set topology shared {PH1 PH4}
+    dict set ::lineslice::arrays nokit_sharing $topology
+    expect_error {lineslice array nokit_sharing -bits 3} "lineslice: array nokit_sharing: nokit_sharing shares port PH4 between its bits but has no such port"
+    dict unset ::lineslice::arrays nokit_sharing
+}
+
 file delete -force $::lineslice::build
 
 if {!$::harness::in_runner} {

@@ -16,6 +16,12 @@ proc ::lineslice::array {args} {
         fail "array $cell: bits '$bits' out of range; allowed: 2 to 16"
     }
     set slice [topology_of $cell]
+    set shared [expr {[dict exists $slice shared] ? [dict get $slice shared] : {}}]
+    foreach port $shared {
+        if {![dict exists $slice ports $port]} {
+            fail "array $cell: $cell shares port $port between its bits but has no such port"
+        }
+    }
     confirm_placed "array $cell" $cell $slice
     set height $template::height
     set width [cell_width $slice]
@@ -29,13 +35,15 @@ proc ::lineslice::array {args} {
         lappend placements [list $cell 0 [expr {$bit * $height}] [expr {$bit % 2 ? "MX" : "R0"}]]
     }
 
-    # per-bit signal ports, shared clocks and supplies
+    # per-bit signal ports; clocks, supplies and the ports that the slice's bits must
+    # share (the clock driver's phases, since its bits drive one set of tracks) are
+    # shared, and the level above joins a shared pin that each bit labels
     set ports [dict create]
     set instances {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         set connections {}
         dict for {port info} [dict get $slice ports] {
-            if {$port in {CK1 CK2 CK3 VDD VSS}} {
+            if {$port in [concat {CK1 CK2 CK3 VDD VSS} $shared]} {
                 lappend connections $port
             } else {
                 dict set ports [bit_net $port $bit] $info
@@ -44,7 +52,7 @@ proc ::lineslice::array {args} {
         }
         lappend instances [list X$bit $cell $connections]
     }
-    foreach port {CK1 CK2 CK3 VDD VSS} {
+    foreach port [concat $shared {CK1 CK2 CK3 VDD VSS}] {
         dict set ports $port [dict get $slice ports $port]
     }
 
@@ -58,7 +66,7 @@ proc ::lineslice::array {args} {
                 if {$flipped} {
                     lassign [list [expr {$height - $y2}] [expr {$height - $y1}]] y1 y2
                 }
-                set net [expr {$port in {CK1 CK2 CK3 VDD VSS} ? $port : [bit_net $port $bit]}]
+                set net [expr {$port in [concat {CK1 CK2 CK3 VDD VSS} $shared] ? $port : [bit_net $port $bit]}]
                 if {$port in {CK1 CK2 CK3} && $bit > 0} {
                     continue
                 }
@@ -66,7 +74,14 @@ proc ::lineslice::array {args} {
             }
         }
     }
-    build_tiled $name $placements $ports $instances $labels $width [expr {$bits * $height}]
+    # a grid and a settling time of the slice's own hold for its bits too
+    set extra {}
+    foreach key {loads settle} {
+        if {[dict exists $slice $key]} {
+            dict set extra $key [dict get $slice $key]
+        }
+    }
+    build_tiled $name $placements $ports $instances $labels $width [expr {$bits * $height}] $extra
     return $name
 }
 
@@ -155,8 +170,15 @@ proc ::lineslice::row {args} {
     # the last data net leaves at the right edge as OUT
     set ports [dict remove $ports $data_net]
     dict set ports OUT {class output use signal}
+    # a clock track is an output of the row where a slice drives it
     foreach port {CK1 CK2 CK3 VDD VSS} {
         dict set ports $port [dict get [lindex $slices 0 0] ports $port]
+        foreach entry $slices {
+            if {[dict get [lindex $entry 0] ports $port class] eq "output"} {
+                dict set ports $port [dict get [lindex $entry 0] ports $port]
+                break
+            }
+        }
     }
     set instances [lmap instance $instances {
         lassign $instance inst cell connections
@@ -260,7 +282,7 @@ proc ::lineslice::slice_pin_shapes {slice port width} {
 
 # Places the subcells, paints a copy of each labelled pin shape in the top cell so the
 # label sits on metal of its own, and writes the schematic from the instance list.
-proc ::lineslice::build_tiled {name placements ports instances labels width height} {
+proc ::lineslice::build_tiled {name placements ports instances labels width height {extra {}}} {
     variable arrays
     set magfile [build_path mag $name.mag]
     file delete -force $magfile
@@ -308,8 +330,8 @@ proc ::lineslice::build_tiled {name placements ports instances labels width heig
         lassign $label net layer x1 y1 x2 y2
         dict lappend pins $net [list $layer $x1 $y1 $x2 $y2]
     }
-    dict set arrays $name [dict create cell $name family array ports $ports devices {} function {} \
-        instances $instances width $width height $height pins $pins]
+    dict set arrays $name [dict merge [dict create cell $name family array ports $ports devices {} function {} \
+        instances $instances width $width height $height pins $pins] $extra]
     set precharge [tiled_precharge $instances]
     if {[llength $precharge]} {
         dict set arrays $name precharge $precharge

@@ -18,6 +18,70 @@ The pair placer of `inv_1` draws one NMOS under one PMOS on a straight gate. It 
 
 Arrays and rows place slices that gen has drawn. They refuse a cell without CK1 to CK3, VDD and VSS, which abutment joins, and a slice whose schematic in `build/spice` is not the one its topology gives now, because the layout beside it was then drawn from another device list. A row also refuses a slice that does not carry the data track, as A to Y or as D. Once an array or row of a Magic session places a slice, Magic cannot unload it, so gen refuses to draw that slice again in the same session rather than paint the new layout over the old one.
 
+## Clock driver (`clkdrv3`)
+
+`lineslice gen clkdrv3` builds the driver of the three clock phases. For each phase, a small input inverter on PHk drives `phk_inverted`, and a wide output inverter drives CKk, the phase's Metal2 track and Metal3 strap, which every other slice carries through. So the driver is non-inverting, and its Liberty functions are `CK1 = PH1`, `CK2 = PH2` and `CK3 = PH3`. It takes no fan-in and no keeper.
+
+| port | class | layer | place |
+|---|---|---|---|
+| D | input | Metal3 | data track, carried straight through, as in `tap_end` |
+| PH1, PH2, PH3 | input | Metal2 | columns 14, 48 and 82 (x = 6.96, 23.28 and 39.60 um), from 0.105 um above the bottom edge, over a Metal1 tab of VSS |
+| CK1, CK2, CK3 | output | Metal2, Metal3 | the template's tracks and straps |
+| VDD, VSS | | Metal1, Metal4 | rails, and a pair of supply stacks over each phase |
+
+### Floorplan
+
+The slice is 103 columns (49.44 um) wide. Ties sit at the left edge, under the clock tracks, and between two phases, so that no diffusion is more than 16 um from a tie (LU.a and LU.b allow 20 um). Each phase is built around its PH pin, from left to right:
+
+```
+left output half (9 fingers) | PH pin | input inverter (6 fingers) | right output half (9 fingers)
+```
+
+Every finger is an NMOS under a PMOS on one straight gate, at the 0.54 um stack gate pitch, NMOS from y = 0.38 um and PMOS from y = 2.20 um. The input inverter's gates join on a poly bar at y = 1.48 um, which starts at a pad with a Via1 on the PH pin. Its drains meet a Metal1 bar at y = 1.96 um, in the gap between the wells, and that bar runs on to one poly contact at the inner end of each output half. The gates of each half are joined by a poly bar at the same height, so each is fed from the middle of the phase and never carries more than 9 gates. Magic's extraction holds no poly resistance, so this layout choice is not visible in the benches.
+
+Each output drain is a Metal1 bar from the NMOS to the PMOS with a Via1, a short Metal2 stub and a Via2 onto the phase's own strap. No stub crosses another phase's strap. CK2 and CK3 take their Via1 on the drain bar at the strap's height. CK1's strap lies too close to the VSS rail for that, so its Via1 sits just above the end of the drain bar (y = 0.545 um), and the NMOS drain contacts of phase 1 start above it. The empty Metal3 tracks stay empty, apart from the supply pads below.
+
+The driver draws the largest current peaks of a chain, so it carries supply stacks of its own, built as in the tap slice: four Via1 cuts on a Metal2 bar along the rail, a Metal3 pad on an empty track with two Via2 and two Via3, and a Metal4 stripe 0.63 um wide over the full height, VSS and VDD in different columns. One pair sits over each phase's input inverter, starting at columns 12, 46 and 80 (the template's `supply_stacks`), where no Metal2 of the phase runs, so a block can drop its VDD and VSS stripes on the driver as well. The rail cuts need Metal1 beyond the 0.22 um rail, so a tab of each rail runs under them, and the input inverter's drain contacts keep M1.b clear of the tabs (NMOS from y = 0.555 um, PMOS up to y = 3.225 um).
+
+### Limits of the placer
+
+| item | range |
+|---|---|
+| input inverter | one or more pairs of fingers, every NMOS 0.405 to 0.93 um, every PMOS 0.30 to 1.20 um |
+| output inverter | two or more pairs of fingers, split into two halves, every NMOS 0.495 to 1.20 um, every PMOS 0.30 to 1.20 um |
+| gate length | 0.13 um |
+
+The placer finds each device's phase and part by its drain: `phk_inverted` for the input inverter and CKk for the output inverter. An input finger's gate must be PHk, an output finger's `phk_inverted`, and every source and bulk is on the device's own rail. The fingers of one part of one phase share one width, and each NMOS has its PMOS. So an output finger on another phase's inverted net, an input inverter that drives a port, a finger taller than its row or a device with its bulk on the wrong rail is refused. The finger counts are limited by the room around each pin. With the committed sizing every phase is full: a 19th output finger leaves no room for the tie between two phases, or runs past the right keep-out in phase 3. The least NMOS widths come from the drain contacts. An input NMOS needs one contact above the rail tab, and an output NMOS of phase 1 one above its Via1.
+
+### Sizing
+
+`sizing/clkdrv3.tcl` holds a first sizing, which was not searched. The three phases are sized alike.
+
+| device | fingers | width per finger (um) |
+|---|---|---|
+| input NMOS, PMOS | 6, 6 | 0.90, 1.20 |
+| output NMOS, PMOS | 18, 18 | 0.85, 1.20 |
+
+We sized each phase for its share of a 16-stage row of `doe_nor4_k3`, the widest first-release dynamic slice, with a tap slice after every third stage and a load stage. From the Liberty pin capacitances at typ, the worst phase is CK2, which carries six CK pins (7.89 fF each) and the strap and track of 17 DOE slices (3.27 fF each) and of 7 tap slices (2.11 fF each), 117.7 fF in all. CK1 carries 88.9 fF and CK3 108.4 fF. The output inverter was then widened until a lumped 120 fF on each phase gave edges within the specification's 40 ps at typ, with some room for coupling.
+
+The bench `benches/clkdrv3_edges.sp` drives each PH with 20 ps edges (20% to 80%) on the extracted driver and loads each phase with a lumped capacitor. It reports the slowest edge (20% to 80%) of the three phases. The output's rising edge, through the PMOS, is the slower one.
+
+| load per phase (fF) | 60 | 100 | 120 | 150 |
+|---|---|---|---|---|
+| slowest edge, typ (ps) | 25.0 | 32.8 | 36.8 | 42.8 |
+
+The specification's row (a row of `dom_or16_k3` with its extracted straps) is not measured here. It stays pending until that slice exists, and the rail drop of a chain's head is measured by the rail-drop bench.
+
+The driver is 186.9 um^2. Three `sg13g2_buf_16` (45.4 um^2 each, an output stage of 11.84 um NMOS and 17.92 um PMOS) would take 136.1 um^2, and three `sg13g2_buf_8` 70.8 um^2. Each phase of the driver has an output stage of 15.3 um NMOS and 21.6 um PMOS, and the slice carries the template's tracks, straps, ties and three pairs of supply stacks.
+
+### Characterisation
+
+The driver's outputs drive a row's clock, far past the library's load grid, so the driver and its array carry a grid of their own: 10, 25, 60, 120 and 250 fF. It covers the row's worst phase twice over and keeps the standard load, at which input capacitances are taken. A row that places the driver, such as `row_tap_clkdrv3`, keeps the library's grid, because its inverter's output could not settle at 250 fF.
+
+### Array and row
+
+In `clkdrv3_x3` (R0, MX, R0) the three drivers of each phase drive one shared track, so PH1 to PH3 are shared ports of the array, not ports of each bit. Each bit labels its own PH pins, and the level above joins them (`joined` in sign-off). D is a port of each bit. The stacks' Metal4 stripes line up through the bits and join their rails. In `row_tap_clkdrv3` (`tap_end`, `clkdrv3`, `inv_1`, `tap_end`) the driver drives the tracks of the whole row, so CK1 to CK3 are outputs of the row.
+
 ## Footed domino OR (`dom_or`)
 
 `lineslice gen dom_or -fanin N -keeper Kn` builds `dom_orN_kn`. The gate is a precharge PMOS on CK, N parallel pull-down NMOS, a foot NMOS on CK in series with them, a keeper PMOS from VDD to the dynamic node, and an output inverter that also drives the keeper's gate. Its Liberty function is `Y = CK & (A|B|...)`, and in sign-off it carries `precharge = "!CK"`, so the logic check moves the inputs only upward while CK is high.
