@@ -210,9 +210,9 @@ MACRO doe_nor4_k3
         RECT 8.415 2.660 8.625 2.950 ;
         RECT 2.050 2.020 2.210 2.480 ;
         RECT 3.100 2.020 3.260 2.480 ;
-        RECT 5.345 2.020 5.555 2.085 ;
-        RECT 2.050 1.860 5.555 2.020 ;
-        RECT 5.345 1.795 5.555 1.860 ;
+        RECT 5.355 2.020 5.565 2.085 ;
+        RECT 2.050 1.860 5.565 2.020 ;
+        RECT 5.355 1.795 5.565 1.860 ;
         RECT 2.050 1.030 5.450 1.190 ;
         RECT 2.050 0.930 2.210 1.030 ;
         RECT 3.130 0.930 3.290 1.030 ;
@@ -225,9 +225,9 @@ MACRO doe_nor4_k3
         RECT 7.905 0.855 8.115 1.145 ;
         RECT 3.670 0.650 3.830 0.750 ;
         RECT 4.750 0.650 4.910 0.750 ;
-        RECT 5.345 0.650 5.555 0.715 ;
+        RECT 5.355 0.650 5.565 0.715 ;
         RECT 3.670 0.490 6.160 0.650 ;
-        RECT 5.345 0.425 5.555 0.490 ;
+        RECT 5.355 0.425 5.565 0.490 ;
         RECT 7.930 0.470 8.090 0.855 ;
         RECT 8.440 0.470 8.600 2.660 ;
         RECT 9.490 1.605 9.650 2.480 ;
@@ -236,7 +236,7 @@ MACRO doe_nor4_k3
         RECT 10.905 1.230 11.115 1.660 ;
       LAYER Metal2 ;
         RECT 7.495 2.705 8.665 2.905 ;
-        RECT 5.350 0.425 5.550 2.085 ;
+        RECT 5.360 0.425 5.560 2.085 ;
         RECT 10.910 1.100 11.110 1.545 ;
         RECT 7.865 0.900 11.110 1.100 ;
   END
