@@ -11,7 +11,7 @@ SLICES := inv_1 tap_end dom_or4_k3 doe_nor4_k3
 TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3 row_tap_doe
 CELLS := $(SLICES) $(TILED)
 
-.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit lef-read lef-read-negative magic-tests check signoff signoff-chains cross state-check state-check-negative setup-check chain-decks chain-decks-current chain-verilog-check chain-verilog-negative pending test clean
+.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit lef-read lef-read-negative magic-tests check signoff signoff-chains cross state-check state-check-negative setup-check chain-decks chain-decks-current chain-verilog-check chain-verilog-negative clock-row clock-row-record pending test clean
 
 # Only make (all) writes the committed views. Every other build writes its own under
 # build/views, which sign-off compares with the committed ones.
@@ -93,9 +93,26 @@ signoff: views
 	signoff run signoff/lineslice.toml
 
 # The chains' benches, which stand in for logic and arcs, are not written yet, so only
-# the drawn checks of the chains run, and the run ends PARTIAL when they pass.
+# the drawn checks and the specification's rows of the chains run, and the run ends
+# PARTIAL when they pass.
 signoff-chains: views
-	signoff run signoff/chains.toml --only drc,lvs,pex,lef,original
+	signoff run signoff/chains.toml --only drc,lvs,pex,lef,original,spec
+
+# The clock-driver row's edges from that run against the driver's Liberty at each phase's
+# load, the strap's RC at the far end, and the load that the clkdrv3 datasheet is given
+CLOCK_ROW_EXTRACT = signoff extract signoff/chains.toml chain_doe4_k3_s16 \
+	&& signoff extract signoff/lineslice.toml doe_nor4_k3 clkdrv3
+
+clock-row: signoff-chains
+	$(CLOCK_ROW_EXTRACT)
+	$(TCLSH) scripts/clock_row.tcl
+
+clock-row-record: library
+	$(CLOCK_ROW_EXTRACT)
+	signoff sim signoff/chains.toml clock_driver_row --corner typ > build/clock_driver_row.txt 2>&1 \
+		|| { cat build/clock_driver_row.txt; exit 1; }
+	$(TCLSH) scripts/clock_row.tcl -values build/signoff/chains.sim.clock_driver_row/spec/values.csv \
+		-lef views/chain_doe4_k3_s16/chain_doe4_k3_s16.lef -write
 
 # the tap bench's load figures against the capacitors of the extracted netlist, and the
 # datasheet's energy per transition against a second simulation

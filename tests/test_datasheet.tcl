@@ -640,6 +640,97 @@ test "a missing library writes nothing for the cell" {
     expect_equal $written 0
 }
 
+set datasheet_driver_views [file join $datasheet_tests cases clock_row views]
+
+proc datasheet_driver_record {dir load} {
+    file mkdir $dir
+    set lines [list "# test record" "chain chain_doe4_k3_s16" "sources {build/extracted/chain_doe4_k3_s16.spice build/extracted/clkdrv3.spice}" \
+        "phase CK2" "load $load" "CK1 {wiring 60 driver 10 stages 5 devices 25 load 75}" \
+        "CK2 {wiring 80 driver 12 stages 6 devices 30 load $load}" "CK3 {wiring 70 driver 11 stages 6 devices 30 load 89}"]
+    set channel [open [file join $dir clkdrv3_row.tcl] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+test "a driver's figures at a load off the grid against a hand calculation" {
+    set ours [::lineslice::datasheet::library [::lineslice::datasheet::our_library_path $datasheet_driver_views typ_1p20V_25C]]
+    set kit [datasheet_kit typ_1p20V_25C]
+    set rows [::lineslice::datasheet::driver_figures $ours $kit clkdrv3 sg13g2_buf_16 0.09]
+
+    # ours: cell_rise 0.010 + 0.25 x 0.04 + 0.20 x 0.09 ns, and 1 ps more on CK2
+    lassign [datasheet_row $rows "PH1 to CK1 delay, CK1 rising"] label unit mine theirs
+    datasheet_near $mine 38.0 1e-9
+    set kit_cell [::lineslice::liberty::cell $kit sg13g2_buf_16]
+    set kit_timing [::lineslice::liberty::timing [::lineslice::liberty::pin $kit_cell X] A]
+    datasheet_near $theirs [expr {1e3 * [::lineslice::liberty::lookup [::lineslice::liberty::table $kit_timing cell_rise] 0.04 0.09]}] 1e-9
+    lassign [datasheet_row $rows "PH2 to CK2 transition, CK2 falling"] label unit mine
+    datasheet_near $mine [expr {1e3 * (0.003 + 0.001 + 0.05 * 0.04 + 0.22 * 0.09)}] 1e-9
+
+    # (0.0317 + 0.0297 + 0.09 pF x 1.2 V^2) / 2 = 0.0955 pJ; at the standard load it would be 36.3 fJ
+    lassign [datasheet_row $rows "PH3 to CK3 energy per transition"] label unit mine theirs
+    datasheet_near $mine 95.5 1e-9
+    datasheet_near $theirs [::lineslice::datasheet::energy $kit $kit_cell X A 0 {rise fall} 0.09] 1e-12
+
+    # three phases beside three buffers
+    lassign [datasheet_row $rows "leakage, whole driver"] label unit mine theirs
+    datasheet_near $mine 900.0 1e-9
+    datasheet_near $theirs [expr {3 * [::lineslice::liberty::cell_leakage_power $kit_cell]}] 1e-9
+    lassign [datasheet_row $rows "PH2 input capacitance"] label unit mine theirs
+    datasheet_near $mine 7.0 1e-9
+    datasheet_near $theirs [expr {1e3 * [::lineslice::liberty::capacitance [::lineslice::liberty::pin $kit_cell A]]}] 1e-9
+    expect_equal [llength $rows] 19
+
+    expect_error {::lineslice::datasheet::driver_figures $ours $kit clkdrv3 sg13g2_buf_16 0.3} "liberty: load (total_output_net_capacitance) 0.3 is outside the table at *"
+    expect_error {::lineslice::datasheet::driver_figures $ours $kit clkdrv3 sg13g2_nand2_1 0.09} "datasheet: * is not a buffer with one input and one output"
+}
+
+test "the datasheet of a driver: its load, the buffer it meets 40 ps with, and its rows" {
+    file delete -force $datasheet_scratch
+    datasheet_driver_record [file join $datasheet_scratch records] 90
+    set code [catch {exec [info nameofexecutable] [file join $datasheet_root scripts datasheet.tcl] -views $datasheet_driver_views \
+        -records [file join $datasheet_scratch records] -out $datasheet_scratch clkdrv3 2>@1} output]
+    expect_equal $code 0
+    set text [datasheet_read [file join $datasheet_scratch clkdrv3.md]]
+    set lines [split $text \n]
+    foreach expected {
+        "| CK2 | 80.00 | 12.00 | 6 | 30.00 | 90.00 |"
+        "| `sg13g2_buf_8` | 23.59 | 58.07 | 49.20 |"
+        "| area | um2 | 186.9 | 136.1 | 1.37 |"
+        "| PH1 to CK1 delay, CK1 rising | ps | 38.00 | 84.01 | 0.452 |"
+        "| PH3 to CK3 energy per transition | fJ | 95.50 | 138.4 | 0.690 |"
+    } {
+        if {$expected ni $lines} {
+            error "no line '$expected' in the datasheet"
+        }
+    }
+    expect_equal [string match "*That is `sg13g2_buf_16`.*" $text] 1
+    expect_equal [string match "*an input slew of 0.040 ns and the row's load of 0.0900 pF*" $text] 1
+    expect_equal [string match "*`make clock-row-record` writes from `build/extracted/chain_doe4_k3_s16.spice` and `build/extracted/clkdrv3.spice`*" $text] 1
+
+    # past buf_16's 40 ps no buffer meets it, and the quickest stands in
+    datasheet_driver_record [file join $datasheet_scratch records] 117.7
+    set code [catch {exec [info nameofexecutable] [file join $datasheet_root scripts datasheet.tcl] -views $datasheet_driver_views \
+        -records [file join $datasheet_scratch records] -out $datasheet_scratch clkdrv3 2>@1} output]
+    expect_equal $code 0
+    set text [datasheet_read [file join $datasheet_scratch clkdrv3.md]]
+    file delete -force $datasheet_scratch
+    expect_equal [string match "*None of them does at this load, so we set `clkdrv3` beside the one whose slower edge is quickest, `sg13g2_buf_16`, which misses 40 ps.*" $text] 1
+}
+
+test "a driver without its record has no peer, and a garbled record fails" {
+    file delete -force $datasheet_scratch
+    expect_error {::lineslice::datasheet::write clkdrv3 $datasheet_scratch $datasheet_driver_views $datasheet_pdk_root $datasheet_cells $datasheet_scratch} \
+        "datasheet: topology of cell clkdrv3 names no peer kit gate"
+    file mkdir $datasheet_scratch
+    set channel [open [file join $datasheet_scratch clkdrv3_row.tcl] w]
+    puts $channel "chain chain_doe4_k3_s16\nphase CK2\nload 90"
+    close $channel
+    expect_error {::lineslice::datasheet::write clkdrv3 $datasheet_scratch $datasheet_driver_views $datasheet_pdk_root $datasheet_cells $datasheet_scratch} \
+        "clock row: *clkdrv3_row.tcl has no sources"
+    expect_equal [file exists [file join $datasheet_scratch clkdrv3.md]] 0
+    file delete -force $datasheet_scratch
+}
+
 if {!$::harness::in_runner} {
     summary
 }

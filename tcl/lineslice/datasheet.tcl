@@ -2,6 +2,7 @@
 
 # corners and the standard point are char's
 source [file join [file dirname [file normalize [info script]]] char.tcl]
+source [file join [file dirname [file normalize [info script]]] clock_row.tcl]
 
 namespace eval ::lineslice::datasheet {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -194,17 +195,20 @@ proc ::lineslice::datasheet::ratio {ours kit what} {
 
 # figures
 
-proc ::lineslice::datasheet::standard_point {library} {
+# The standard slew and, unless LOAD (pF) is given, the standard load, in the library's units
+proc ::lineslice::datasheet::standard_point {library {load ""}} {
     variable slew
-    variable load
+    if {$load eq ""} {
+        set load [set [namespace current]::load]
+    }
     set units [::lineslice::liberty::units $library]
     return [list [expr {$slew / [dict get $units time]}] [expr {$load / [dict get $units capacitance]}]]
 }
 
 # Our tables must hold the standard point on their grid, so our figures are simulated
-# ones. The kit's are interpolated.
-proc ::lineslice::datasheet::at_standard_point {library table on_grid} {
-    lassign [standard_point $library] slew load
+# ones. The kit's are interpolated, and so are ours at any other load.
+proc ::lineslice::datasheet::at_standard_point {library table on_grid {load ""}} {
+    lassign [standard_point $library $load] slew load
     if {$on_grid} {
         set axis 0
         foreach variable [dict get $table variables] {
@@ -224,9 +228,12 @@ proc ::lineslice::datasheet::at_standard_point {library table on_grid} {
 
 # Energy in fJ of one arc at the standard point, per transition averaged over both edges
 # or, for an arc with tables of one edge only, per transition of that edge. The load
-# draws C VDD^2 from the supply as the output rises and nothing as it falls.
-proc ::lineslice::datasheet::energy {library cell output related on_grid {edges {rise fall}}} {
-    variable load
+# draws C VDD^2 from the supply as the output rises and nothing as it falls. LOAD (pF)
+# takes the place of the standard load.
+proc ::lineslice::datasheet::energy {library cell output related on_grid {edges {rise fall}} {load ""}} {
+    if {$load eq ""} {
+        set load [set [namespace current]::load]
+    }
     if {$edges ni {{rise fall} rise fall}} {
         error "datasheet: energy of edges '$edges'; allowed: {rise fall}, rise, fall"
     }
@@ -235,7 +242,7 @@ proc ::lineslice::datasheet::energy {library cell output related on_grid {edges 
     set vdd [expr {[::lineslice::liberty::number $library nom_voltage] * [dict get $units voltage]}]
     set internal 0.0
     foreach edge $edges {
-        set internal [expr {$internal + [at_standard_point $library [::lineslice::liberty::table $power ${edge}_power] $on_grid]}]
+        set internal [expr {$internal + [at_standard_point $library [::lineslice::liberty::table $power ${edge}_power] $on_grid $load]}]
     }
     set picojoules [expr {$internal * [dict get $units energy] + ("rise" in $edges ? $load * $vdd ** 2 : 0.0)}]
     return [expr {$picojoules * 1e3 / [llength $edges]}]
@@ -432,7 +439,7 @@ proc ::lineslice::datasheet::peer_pin {pins pin kit_cell} {
 # Rows of label, unit, our figure, the kit's and a dict of what the row holds, for one
 # library of each. PINS maps our pin names to the peer's. CLOCK is the precharge clock,
 # which has no counterpart at the peer, so the kit's figure of its rows is empty.
-proc ::lineslice::datasheet::corner_figures {ours kit cell peer {pins {}} {clock {}}} {
+proc ::lineslice::datasheet::comparable {ours kit} {
     variable shared_attributes
     foreach attribute $shared_attributes {
         set mine [::lineslice::liberty::number $ours $attribute]
@@ -441,6 +448,10 @@ proc ::lineslice::datasheet::corner_figures {ours kit cell peer {pins {}} {clock
             error "datasheet: $attribute is $mine in [dict get $ours file] and $theirs in [dict get $kit file], so their figures cannot be compared"
         }
     }
+}
+
+proc ::lineslice::datasheet::corner_figures {ours kit cell peer {pins {}} {clock {}}} {
+    comparable $ours $kit
     set our_cell [::lineslice::liberty::cell $ours $cell]
     set kit_cell [::lineslice::liberty::cell $kit $peer]
     set our_units [::lineslice::liberty::units $ours]
@@ -868,10 +879,253 @@ proc ::lineslice::datasheet::markdown {topology peer thresholds area_rows corner
     return "[join $lines \n]\n"
 }
 
-# Reads every library, builds the whole text and only then writes OUT/CELL.md
-proc ::lineslice::datasheet::write {cell out views pdk_root cells_dir} {
+# clock driver
+
+# The row record that gives a driver's load, by cell
+proc ::lineslice::datasheet::row_record_path {records cell} {
+    return [file join $records ${cell}_row.tcl]
+}
+
+# Rows of one corner for a driver at LOAD pF: each of its arcs beside the buffer's one
+# arc, its inputs beside the buffer's input, and its leakage beside that of as many
+# buffers as it has arcs
+proc ::lineslice::datasheet::driver_figures {ours kit cell buffer load} {
+    comparable $ours $kit
+    set our_cell [::lineslice::liberty::cell $ours $cell]
+    set kit_cell [::lineslice::liberty::cell $kit $buffer]
+    set our_units [::lineslice::liberty::units $ours]
+    set kit_units [::lineslice::liberty::units $kit]
+    set kit_outputs [::lineslice::liberty::pins $kit_cell output]
+    set kit_inputs [::lineslice::liberty::pins $kit_cell input]
+    if {[llength $kit_outputs] != 1 || [llength $kit_inputs] != 1} {
+        error "datasheet: [::lineslice::liberty::describe $kit_cell] is not a buffer with one input and one output"
+    }
+    set kit_timing [::lineslice::liberty::timing [::lineslice::liberty::pin $kit_cell $kit_outputs] $kit_inputs]
+    set kit_sense [::lineslice::liberty::attribute $kit_timing timing_sense]
+
+    set rows {}
+    set inputs {}
+    set arcs [arcs $our_cell]
+    foreach arc $arcs {
+        lassign $arc related output
+        lappend inputs $related
+        set edges [arc_edges $our_cell $output $related]
+        if {$edges ne {rise fall}} {
+            error "datasheet: arc $related to $output of [::lineslice::liberty::describe $our_cell] has tables of one edge, and a driver's arc needs both"
+        }
+        set our_timing [::lineslice::liberty::timing [::lineslice::liberty::pin $our_cell $output] $related]
+        set our_sense [::lineslice::liberty::attribute $our_timing timing_sense]
+        if {$our_sense ne $kit_sense} {
+            error "datasheet: arc $related to $output of [::lineslice::liberty::describe $our_cell] is $our_sense, but the buffer's is $kit_sense"
+        }
+        foreach {quantity kind edge} {
+            delay cell_rise rise  delay cell_fall fall
+            transition rise_transition rise  transition fall_transition fall
+        } {
+            set mine [at_standard_point $ours [::lineslice::liberty::table $our_timing $kind] 0 $load]
+            set theirs [at_standard_point $kit [::lineslice::liberty::table $kit_timing $kind] 0 $load]
+            lappend rows [list "$related to $output $quantity, $output [dict get {rise rising fall falling} $edge]" ps \
+                [expr {$mine * [dict get $our_units time] * 1e3}] [expr {$theirs * [dict get $kit_units time] * 1e3}] \
+                [dict create kind $quantity edge $edge input $related output $output]]
+        }
+        lappend rows [list "$related to $output energy per transition" fJ \
+            [energy $ours $our_cell $output $related 0 {rise fall} $load] \
+            [energy $kit $kit_cell $kit_outputs $kit_inputs 0 {rise fall} $load] \
+            [dict create kind energy edge {rise fall} input $related output $output]]
+    }
+    set kit_input [expr {[::lineslice::liberty::capacitance [::lineslice::liberty::pin $kit_cell $kit_inputs]] * [dict get $kit_units capacitance] * 1e3}]
+    foreach input [lsort -unique $inputs] {
+        lappend rows [list "$input input capacitance" fF \
+            [expr {[::lineslice::liberty::capacitance [::lineslice::liberty::pin $our_cell $input]] * [dict get $our_units capacitance] * 1e3}] \
+            $kit_input [dict create kind capacitance input $input]]
+    }
+    lappend rows [list "leakage, whole driver" pW \
+        [expr {[::lineslice::liberty::cell_leakage_power $our_cell] * [dict get $our_units leakage_power]}] \
+        [expr {[llength $arcs] * [::lineslice::liberty::cell_leakage_power $kit_cell] * [dict get $kit_units leakage_power]}] \
+        [dict create kind leakage]]
+    return $rows
+}
+
+# The page of a driver. CHOICE is the buffer's pick from clock_row::buffer, CANDIDATES
+# every buffer's row of name, area, rise and fall, RECORD the row record.
+proc ::lineslice::datasheet::driver_markdown {topology record record_path choice candidates thresholds area_rows corner_rows sources} {
     variable corners
+    variable digits
+    variable ratio_digits
+    variable slew
+    set cell [dict get $topology cell]
+    set buffer [dict get $choice name]
+    set load [dict get $record load]
+    set limit [format %g $::lineslice::clock_row::limit]
+    set count [expr {[llength [dict get $topology functions]] / 2}]
+    set phase_count [expr {$count <= 9 ? [lindex {zero one two three four five six seven eight nine} $count] : $count}]
+    set lines {}
+
+    lappend lines "<!-- Generated by scripts/datasheet.tcl from the libraries and the row load listed under Sources; make datasheets overwrites any edit. -->"
+    lappend lines ""
+    lappend lines "# $cell"
+    lappend lines ""
+    set functions [lmap {output input} [dict get $topology functions] {string cat "$output = $input"}]
+    lappend lines "`$cell` is the lineslice clock driver ([join $functions {, }]).\
+        Each phase drives its own clock track and strap along the whole row, so we give its figures at the load that one phase of the row `[dict get $record chain]` puts on it,\
+        beside those of `$buffer`, a buffer of the IHP SG13G2 standard cell library, at the same load.\
+        The ratio is ours over the kit's."
+    lappend lines ""
+
+    lappend lines "## Load"
+    lappend lines ""
+    lappend lines "We take the load of the heaviest phase, [dict get $record phase], which is [figure $load] fF.\
+        A phase's load is its wiring in the extracted netlist of `[dict get $record chain]`, less the wiring inside `$cell`, which the driver's own tables already hold,\
+        plus the devices of the stages on that phase.\
+        Each stage adds the capacitance of its clock pin in our typical library, less the wiring of its clock stub, because the row's extraction counts that stub on the phase already."
+    lappend lines ""
+    lappend lines [row phase "wiring in the row (fF)" "of it in `$cell` (fF)" stages "stage devices (fF)" "load (fF)"]
+    lappend lines [row --- --- --- --- --- ---]
+    foreach phase $::lineslice::clock_row::phases {
+        set entry [dict get $record $phase]
+        lappend lines [row $phase [figure [dict get $entry wiring]] [figure [dict get $entry driver]] [dict get $entry stages] \
+            [figure [dict get $entry devices]] [figure [dict get $entry load]]]
+    }
+    lappend lines ""
+
+    lappend lines "## Peer"
+    lappend lines ""
+    set rule "The peer is the smallest of the kit's `$::lineslice::clock_row::buffer_pattern` cells whose rising and falling transitions,\
+        at [format %g [expr {$slew * 1e3}]] ps on the input and [figure $load] fF on the output, both stay within $limit ps in the kit's typical library."
+    if {[dict get $choice meets]} {
+        append rule " That is `$buffer`."
+    } else {
+        append rule " None of them does at this load, so we set `$cell` beside the one whose slower edge is quickest, `$buffer`, which misses $limit ps."
+    }
+    lappend lines $rule
+    lappend lines ""
+    lappend lines [row buffer "area (um2)" "rise transition (ps)" "fall transition (ps)"]
+    lappend lines [row --- --- --- ---]
+    foreach candidate $candidates {
+        lappend lines [row "`[dict get $candidate name]`" [figure [dict get $candidate area]] \
+            [figure [dict get $candidate rise]] [figure [dict get $candidate fall]]]
+    }
+    lappend lines ""
+
+    lappend lines "## Definitions"
+    lappend lines ""
+    lappend lines "Delays, transitions and energies are taken at an input slew of [format %.3f $slew] ns and the row's load of [format %.4f [expr {$load * 1e-3}]] pF on the output.\
+        Neither our tables nor the kit's hold that load on their grid, so both are interpolated bilinearly, and a point outside a table fails.\
+        Delays run from [percent [dict get $thresholds delay]] of the input swing to [percent [dict get $thresholds delay]] of the output swing and transitions from [percent [dict get $thresholds lower]] to [percent [dict get $thresholds upper]], as in the kit.\
+        Input capacitance is the pin's `capacitance` attribute."
+    lappend lines ""
+    lappend lines "The energy per transition is the supply energy drawn for one output transition, averaged over the rising and the falling edge:"
+    lappend lines ""
+    lappend lines "    E = (rise_power + fall_power + C_load * VDD^2) / 2"
+    lappend lines ""
+    lappend lines "Here rise_power and fall_power are the arc's internal energies at that point, C_load is the row's load and VDD is the nominal voltage of the corner's library."
+    lappend lines ""
+    lappend lines "One `$cell` serves $phase_count phases, so its area and its leakage (`cell_leakage_power`) are set beside those of $phase_count buffers.\
+        Figures are given to $digits significant digits and ratios to $ratio_digits."
+    lappend lines ""
+
+    lappend lines "## Area"
+    lappend lines ""
+    lappend lines {*}[figure_table $cell "$count x $buffer" $area_rows]
+    lappend lines ""
+    foreach {corner rows} $corner_rows {
+        set voltage [format %.2f [dict get $corners $corner voltage]]
+        lappend lines "## [dict get $corners $corner title] ($voltage V, [dict get $corners $corner temperature] C)"
+        lappend lines ""
+        lappend lines {*}[figure_table $cell $buffer $rows]
+        lappend lines ""
+    }
+
+    lappend lines "## Sources"
+    lappend lines ""
+    lappend lines "The figures are made by `make datasheets` from the libraries below.\
+        The kit's libraries are in `\$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`, and the run that wrote each of ours is given by its `comment` attribute.\
+        The load comes from `[shown_path $record_path]`, which `make clock-row-record` writes from [names [lmap path [dict get $record sources] {string cat "`$path`"}]],\
+        and which `make clock-row` holds to what the build gives."
+    lappend lines ""
+    lappend lines [row corner "our library" "written by" "kit library"]
+    lappend lines [row --- --- --- ---]
+    foreach {corner source} $sources {
+        lassign $source our_file comment kit_file
+        lappend lines [row $corner "`$our_file`" $comment "`$kit_file`"]
+    }
+    return "[join $lines \n]\n"
+}
+
+# The page of a driver whose load comes from RECORD_PATH
+proc ::lineslice::datasheet::driver_text {topology record_path views pdk_root} {
+    variable corners
+    variable slew
+    set cell [dict get $topology cell]
+    set record [::lineslice::clock_row::read_record $record_path]
+    set load [dict get $record load]
+    set pf [expr {$load * 1e-3}]
+
+    # the peer is picked once, in the typical library
+    set typical [lindex [dict keys $corners] 0]
+    set kit_typical [library [kit_library_path $pdk_root $typical]]
+    set limit $::lineslice::clock_row::limit
+    set choice [::lineslice::clock_row::buffer $kit_typical [expr {$slew * 1e3}] $load $limit]
+    set by_area [lsort -real -index 0 [lmap candidate \
+        [::lineslice::clock_row::candidates $kit_typical [expr {$slew * 1e3}] $load $limit] {
+            list [dict get $candidate area] $candidate
+        }]]
+    set candidates [lmap entry $by_area {lindex $entry 1}]
+    set buffer [dict get $choice name]
+
+    set ours_all {}
+    set kits_all {}
+    set corner_rows {}
+    set sources {}
+    foreach corner [dict keys $corners] {
+        set ours [library [our_library_path $views $corner]]
+        set kit [library [kit_library_path $pdk_root $corner]]
+        check_corner $ours $corner
+        check_corner $kit $corner
+        lappend ours_all $ours
+        lappend kits_all $kit
+        lappend corner_rows $corner [driver_figures $ours $kit $cell $buffer $pf]
+        lappend sources $corner [list [shown_path [dict get $ours file]] \
+            [::lineslice::liberty::attribute $ours comment] [file tail [dict get $kit file]]]
+    }
+    set arcs [llength [arcs [::lineslice::liberty::cell [lindex $ours_all 0] $cell]]]
+    set area_rows [list [list area um2 [area $ours_all $cell] [expr {$arcs * [area $kits_all $buffer]}]]]
+    set shared [lsort -unique [lmap library $ours_all {thresholds $library}]]
+    if {[llength $shared] != 1} {
+        error "datasheet: our libraries differ in their thresholds, and the datasheet states one set"
+    }
+    return [driver_markdown $topology $record $record_path $choice $candidates [lindex $shared 0] \
+        $area_rows $corner_rows $sources]
+}
+
+proc ::lineslice::datasheet::save {out cell text} {
+    if {![file isdirectory $out]} {
+        file mkdir $out
+    }
+    set path [file join $out $cell.md]
+    set partial $path.partial
+    set channel [open $partial w]
+    fconfigure $channel -translation lf -encoding utf-8
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $path
+    return $path
+}
+
+# Reads every library, builds the whole text and only then writes OUT/CELL.md
+proc ::lineslice::datasheet::write {cell out views pdk_root cells_dir {records ""}} {
+    variable corners
+    variable root
+    if {$records eq ""} {
+        set records [file join $root doc datasheets]
+    }
     set topology [topology $cell $cells_dir]
+
+    # a cell without a peer gate of its own is a driver, compared in its row
+    set record_path [row_record_path $records $cell]
+    if {![dict exists $topology peer] && [file exists $record_path]} {
+        return [save $out $cell [driver_text $topology $record_path $views $pdk_root]]
+    }
     set peer [peer $topology]
     set pins [peer_pins $topology]
     set clock [precharge_clock $topology]
@@ -904,17 +1158,5 @@ proc ::lineslice::datasheet::write {cell out views pdk_root cells_dir} {
     if {[llength $shared] != 1} {
         error "datasheet: our libraries differ in their thresholds, and the datasheet states one set"
     }
-    set text [markdown $topology $peer [lindex $shared 0] $area_rows $corner_rows $sources $checks]
-
-    if {![file isdirectory $out]} {
-        file mkdir $out
-    }
-    set path [file join $out $cell.md]
-    set partial $path.partial
-    set channel [open $partial w]
-    fconfigure $channel -translation lf -encoding utf-8
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $path
-    return $path
+    return [save $out $cell [markdown $topology $peer [lindex $shared 0] $area_rows $corner_rows $sources $checks]]
 }
