@@ -56,7 +56,7 @@ if {[catch {
     set stage_ports [::lineslice::clock_row::ports [text_of stage-schematic] $stage [dict get $paths stage-schematic]]
     set counts [::lineslice::clock_row::stages [text_of schematic] $stage_ports [dict get $paths schematic]]
     set length [::lineslice::clock_row::macro_width [text_of lef] $chain [dict get $paths lef]]
-    set layer $::lineslice::template::strap_layer
+    set layer [string totitle $::lineslice::template::strap_layer]
     set sheet [::lineslice::clock_row::sheet_resistance [text_of tech-lef] $layer [dict get $paths tech-lef]]
     set library [::lineslice::liberty::read [project_path [dict get $paths library]]]
     set stage_load [::lineslice::clock_row::stage_devices $library $stage_caps [dict get $paths stage]]
@@ -96,7 +96,7 @@ foreach phase [dict keys $loads] {
         }
         puts [format "%s %s: bench %.2f ps; far end %.2f ps in quadrature (%s), %.2f ps added linearly; %s Liberty %.2f ps, ratio %.3f: %s" \
             $phase [dict get $check edge] $simulated $quadrature \
-            [expr {$quadrature <= $limit ? "within $limit ps" : "past $limit ps"}] $linear \
+            [expr {$quadrature <= $limit ? "within [format %g $limit] ps" : "past [format %g $limit] ps"}] $linear \
             $driver [dict get $check liberty] [dict get $check ratio] $verdict]
     }
 }

@@ -272,7 +272,7 @@ test "the script: agreeing edges pass, a doubled edge differs, a stale record fa
     expect_equal $code 0
     expect_equal [string match "*CK2: wiring 80.000 fF, 12.000 fF of it in clkdrv3; 3 stages, 15.000 fF; whole 95.000 fF, load of clkdrv3 83.000 fF*" $output] 1
     expect_equal [string match "*CK2 strap: 50.0 ohm, RC 4.75 ps, far end 20%-80% 2.69 ps after a step*" $output] 1
-    expect_equal [string match "*CK2 rise: bench 28.84 ps; far end 28.96 ps in quadrature (within 40.0 ps), 31.53 ps added linearly;*ratio 1.000: agrees*" $output] 1
+    expect_equal [string match "*CK2 rise: bench 28.84 ps; far end 28.96 ps in quadrature (within 40 ps), 31.53 ps added linearly;*ratio 1.000: agrees*" $output] 1
     lassign [row_run -values $values -record $record] code output
     expect_equal $code 0
 

@@ -98,6 +98,7 @@ Sign-off simulates our delays, slews, pin capacitances, leakage states and energ
 | CK rising to Y delay and slew of a domino OR4, typ, standard point | a separate ngspice deck with Gear integration and a 0.5 ps step: 140.30 ps and 62.43 ps against 140.29 ps and 62.52 ps from char on the same netlist, within 0.15% | `tests/cases/char/dom_or4_k3_ck_delay.sp`, run once with `ngspice -b` on `tests/cases/char/dom_or4_k3.spice`, the schematic of an earlier trial sizing (one foot finger, a 0.50 and 1.00 um output stage); not run in CI |
 | energy of one falling transition of a fall-only arc (a DOE data input), formula | a hand calculation on a trimmed DOE library and a made-up peer, which would show a halved energy, an added C VDD^2 or the rising edge | `tests/test_datasheet.tcl` |
 | setup of A to CK of `doe_nor4_k3`, standard point, every corner | a second simulation with its own bisection and a 1 ps step: the Liberty's latest arrival must hold Y low when simulated and lie within 10% or 2 ps of the bisected one | `make setup-check` (`scripts/setup_check.tcl`, tested in `tests/test_setup_check.tcl`) |
+| CK1 to CK3 edges of the clock-driver row, typ | `clkdrv3`'s Liberty transition at each phase's lumped load from the extracted netlists; within 25% | `make clock-row` (`scripts/clock_row.tcl`, tested in `tests/test_clock_row.tcl`) |
 
 ## Datasheets
 
@@ -106,6 +107,8 @@ Sign-off simulates our delays, slews, pin capacitances, leakage states and energ
 A dynamic cell's datasheet opens with a short section on how the cell is clocked. Its data-input arcs have rising tables only, so their rows give the energy of one rising output transition, rise_power + C VDD^2, beside the same figure of the peer's arc. The clock has no counterpart at the peer, so its rows show a dash for the peer and the ratio. Where the peer names a pin differently, the topology maps it (`peer_pins {Y X}` sets the peer's X beside our Y of `dom_or4_k3`).
 
 The data arcs of a DOE gate have falling tables only. Their rows give fall_power alone as the energy of one falling output transition, because the load draws nothing from the supply as Y falls, and set it beside the peer's fall_power for the same input rising. A data arc with one edge must be timed on the input's rise, and every compared arc must have the peer's `timing_sense`, so that an output edge stands for the same input edge on both sides. The Operation section of a DOE gate also gives CK's `max_transition` and the setup of each input to CK rising at each corner, interpolated bilinearly from the `rise_constraint` table at 40 ps on both pins. A setup group that is missing, doubled, or not over the two slews fails, and so does any other timing group on an input.
+
+The clock driver `clkdrv3` has no peer gate in its topology. Its datasheet gives its figures at the load of the heaviest phase of the clock-driver row, read from `doc/datasheets/clkdrv3_row.tcl`, and at the standard 40 ps input slew, interpolated in our tables and the kit's alike. The peer is the smallest of the kit's `sg13g2_buf_*` cells whose rising and falling transitions at that slew and load are both within 40 ps in the kit's typical library, with equal areas left in file order. Where none is, the page says so and sets the driver beside the buffer whose slower edge is quickest. At the row's 117.7 fF that is the case, since `sg13g2_buf_16` rises in 43.6 ps. One driver serves three phases, so its area and leakage stand beside those of three buffers.
 
 ## Sizing and models of dynamic gates
 
@@ -155,6 +158,25 @@ OUT is sampled 5 ps before the last stage's phase starts to fall at the bench's 
 The deck prints every sample (`out_01` to `out_08`, in V), the count of wrong samples (`wrong_samples`) and the worst margin of a sample from VDD/2 on its right side (`worst_margin_mv`). A sample that sits exactly on VDD/2 counts as wrong. The chains' rows in `signoff/chains.toml` hold `wrong_samples` at 0 at typ and slow, and this bench stands in for the chains' logic and arcs. A sample that ngspice cannot measure voids the run.
 
 The Icarus check compiles the chain's structural Verilog with the Verilog views of its slices and fails unless every sample has the expected level. It runs without the specify delays, so it checks function and held state, not timing. `make chain-verilog-negative` runs it again with the combinational models of `tests/cases/state` in place of the slices' own, and each chain must fail there. In an overlapped chain every stage's input falls while the stage's CK is still high, because the stage before starts to precharge a third of a period before this stage's CK falls. A combinational model follows that fall. A domino stage's Y then drops back to 0 before the stage's window ends, so the next stage never sees the 1 and every OUT is 0. A DOE stage's Y rises to 1 once its input has fallen, so every OUT is 1. Either way half the samples are wrong, which is what the held dynamic node prevents.
+
+### The clock-driver row
+
+The specification's clock-driver row is written for sixteen stages of `dom_or16_k3`, which is not built yet. Until it is, the bench `benches/clock_driver_row.sp` runs `clkdrv3` into `chain_doe4_k3_s16`, which holds sixteen stages of `doe_nor4_k3` (the widest first-release slice) with their taps and a load stage, and the specification's own row stays pending. PH1 to PH3 carry the chain bench's clock at 1 GHz. IN stays low, which leaves every stage clocking, because a stage's clock load hardly depends on its data. The deck measures the third rising and falling edge of each phase from 20% to 80%, probed on the chain's inner nets CK1 to CK3, and six rows of `signoff/chains.toml` hold each edge to 40 ps at typ, the one corner the row names. Against a run with a 0.25 ps step, the deck's 1 ps step moved no edge by more than 0.011 ps.
+
+signoff extracts capacitance only, so each phase is one node in the bench and the resistance of its Metal3 strap is left out. We estimate it by hand. The strap is 0.20 um wide and runs the row's whole length, 288.48 um, and the kit's tech LEF gives Metal3 0.103 ohm per square, which makes 148.6 ohm. The phase's whole capacitance is taken as spread evenly along it: its wiring in the row's extracted netlist and the devices of the stages on it. A stage's devices are its CK pin capacitance in our typical library less the wiring of its CK stub, 7.890 - 2.838 = 5.052 fF for `doe_nor4_k3`, because the row's extraction already counts the stub. The far end of an open uniform RC line crosses 20% and 80% of a step 0.565 RC apart. We add that to the bench's edge in quadrature, as for a ramp into an RC line, and give the plain sum as a bound.
+
+| phase | stages | capacitance (fF) | RC (ps) | line's edge (ps) | edge | bench (ps) | far end, quadrature (ps) | far end, sum (ps) |
+|---|---|---|---|---|---|---|---|---|
+| CK1 | 5 | 103.4 | 15.36 | 8.69 | rise | 31.18 | 32.36 | 39.86 |
+| | | | | | fall | 28.02 | 29.34 | 36.71 |
+| CK2 | 6 | 132.8 | 19.73 | 11.15 | rise | 38.19 | 39.78 | 49.34 |
+| | | | | | fall | 32.00 | 33.89 | 43.16 |
+| CK3 | 6 | 117.2 | 17.41 | 9.84 | rise | 34.26 | 35.65 | 44.10 |
+| | | | | | fall | 29.99 | 31.57 | 39.84 |
+
+The bench's figures are those of `signoff run signoff/chains.toml --only spec` at commit COMMIT. By the estimate, CK2's rising edge reaches 39.8 ps at the far end, 0.2 ps inside the limit, and the sum puts it at 49.3 ps. A run with Magic's resistance extraction settles it the other way. `tests/cases/clock_row/rc_row.tcl` extracts the row with `parasitics = "rc"` in a configuration of its own and measures every piece of the three phases with the bench's sources. Its slowest pieces rise in 35.46, 45.70 and 41.92 ps on CK1, CK2 and CK3, and fall in 31.67, 37.99 and 36.64 ps. With the straps' resistance the row therefore misses 40 ps on CK2 and CK3 rising. The script was run once by hand at commit COMMIT and is not part of CI. The rows of `signoff/chains.toml` judge the C-only netlist that sign-off simulates and stay at 40 ps, and the miss is a finding against `clkdrv3` and its strap.
+
+`make clock-row` checks the bench once against a second calculation. It takes each phase's load without the wiring inside `clkdrv3`, which the driver's own tables hold, and looks up `clkdrv3`'s Liberty transition at that load and at the bench's input edge, 12 ps from 20% to 80% (the chain bench's 20 ps ramp runs from rail to rail). Every edge of the bench must lie within 25% of its lookup, so that a factor of 2 shows. The same run prints the strap estimate above and holds `doc/datasheets/clkdrv3_row.tcl`, the load of the `clkdrv3` datasheet, to what the build gives (`make clock-row-record` writes it again).
 
 ## Energy
 
