@@ -298,6 +298,23 @@ test "the script fails on a missing input or an unknown option" {
     expect_equal [string match "clock row: unknown option '-corner'*" $output] 1
 }
 
+test "the bench drives PH1 to PH3 with the chain bench's clock" {
+    source [file join $row_tests .. tcl lineslice chain_bench.tcl]
+    set run [::lineslice::chain_bench::definition doe 16 -fill 6]
+    set deck [::lineslice::clock_row::read_text [file join $row_tests .. benches clock_driver_row.sp]]
+    foreach phase {1 2 3} {
+        if {![regexp -line "^Vph$phase PH$phase 0 PULSE\\(0 \\{vdd\\} (\\S+)p (\\S+)p (\\S+)p (\\S+)p (\\S+)p\\)\$" $deck -> delay rise fall width period]} {
+            error "no PULSE source of PH$phase in the bench"
+        }
+        set start [::lineslice::chain_bench::rise_start $run $phase 0]
+        row_near $delay $start 0.001
+        row_near $rise [dict get $run edge] 1e-9
+        row_near $fall [dict get $run edge] 1e-9
+        row_near [expr {$delay + $rise + $width}] [::lineslice::chain_bench::fall_start $run $phase 0] 0.001
+        row_near $period [dict get $run period] 1e-9
+    }
+}
+
 file delete -force $row_scratch
 
 if {!$::harness::in_runner} {

@@ -15,7 +15,7 @@ make test     # what CI runs
 
 `make` runs gen in batch Magic, then `signoff extract` and char (ngspice, three corners) in tclsh, then views in batch Magic again, because the Verilog takes its delays from the typ Liberty.
 
-`make test` runs the unit tests under tclsh, the OpenROAD read of every committed LEF (below), the rules table against a fresh dump and the rules study (below), and the gen and chain tests in batch Magic (among them the changed topologies of `tests/cases/gen`, which a placer must refuse with the case's message or draw so that `signoff extract` matches the layout with its schematic), confirms that `doc/template.md` and the datasheets are current, builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole (with the specification's benches in `benches/` and the planted faults of `tests/faults/`, each applied to a copy), runs only the drawn checks of `signoff/chains.toml` (drc, lvs, pex, lef and original), because the chain benches that stand in for logic and arcs are not written yet, checks the tap slice's load figures against the extracted capacitance, and compares the datasheet's energy per transition with a second simulation. It then simulates the Verilog of each dynamic slice in Icarus and its extracted netlist in ngspice through the same sequence, with inputs that fall while CK is high, and expects the committed combinational models in `tests/cases/state/` to be caught by the same check (`scripts/state_check.tcl`). Last, it finds the latest arrival of `doe_nor4_k3`'s input A before CK at each corner and checks the Liberty setup value against it (`scripts/setup_check.tcl`), because sign-off simulates no constraint of a cell with `vectors`. The chains' benches come from one definition of their clock and input pattern (`tcl/lineslice/chain_bench.tcl`, described in `doc/spec.md`): `make test` confirms that the ngspice decks `benches/chain_*.sp` are the ones it writes (`make chain-decks` writes them again), runs each chain's structural Verilog in Icarus with its slices' models and the expected OUT (`scripts/chain_verilog_check.tcl`), and expects the combinational models to fail there. It prints `signoff/pending` at the end and fails when any step fails.
+`make test` runs the unit tests under tclsh, the OpenROAD read of every committed LEF (below), the rules table against a fresh dump and the rules study (below), and the gen and chain tests in batch Magic (among them the changed topologies of `tests/cases/gen`, which a placer must refuse with the case's message or draw so that `signoff extract` matches the layout with its schematic), confirms that `doc/template.md` and the datasheets are current, builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole (with the specification's benches in `benches/` and the planted faults of `tests/faults/`, each applied to a copy), runs the drawn checks and the specification's rows of `signoff/chains.toml` (drc, lvs, pex, lef, original and spec), checks the clock-driver row's edges from that run against `clkdrv3`'s Liberty at each phase's load and holds the load of the `clkdrv3` datasheet to the build (`make clock-row`, described in `doc/spec.md`), checks the tap slice's load figures against the extracted capacitance, and compares the datasheet's energy per transition with a second simulation. It then simulates the Verilog of each dynamic slice in Icarus and its extracted netlist in ngspice through the same sequence, with inputs that fall while CK is high, and expects the committed combinational models in `tests/cases/state/` to be caught by the same check (`scripts/state_check.tcl`). Last, it finds the latest arrival of `doe_nor4_k3`'s input A before CK at each corner and checks the Liberty setup value against it (`scripts/setup_check.tcl`), because sign-off simulates no constraint of a cell with `vectors`. The chains' benches come from one definition of their clock and input pattern (`tcl/lineslice/chain_bench.tcl`, described in `doc/spec.md`): `make test` confirms that the ngspice decks `benches/chain_*.sp` are the ones it writes (`make chain-decks` writes them again), runs each chain's structural Verilog in Icarus with its slices' models and the expected OUT (`scripts/chain_verilog_check.tcl`), and expects the combinational models to fail there. It prints `signoff/pending` at the end and fails when any step fails.
 
 ## Using it by hand
 
