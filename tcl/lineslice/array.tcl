@@ -280,7 +280,8 @@ proc ::lineslice::slice_pin_shapes {slice port width} {
     error "no template shape for port $port"
 }
 
-# Draws the tiled cell and writes its schematic from the instance list
+# Draws the tiled cell and writes its schematic from the instance list; EXTRA adds to
+# its description
 proc ::lineslice::build_tiled {name placements ports instances labels width height {extra {}}} {
     variable arrays
     draw_tiled $name $placements $ports $labels $width $height
