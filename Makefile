@@ -141,7 +141,7 @@ setup-check: char
 
 # the chain bench: ngspice decks for signoff, and the chains' Verilog in Icarus, both
 # from tcl/lineslice/chain_bench.tcl
-CHAIN_BENCHES := chain_dom4_k3 chain_doe4_k3
+CHAIN_BENCHES := chain_dom4_k3 chain_doe4_k3 chain_doe4_k3_s16
 
 chain-decks:
 	$(TCLSH) scripts/chain_deck.tcl $(CHAIN_BENCHES)

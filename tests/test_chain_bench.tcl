@@ -103,6 +103,13 @@ test "a guard that reaches back past the rising edge is refused, one just short 
     expect_equal [lindex [bench_times $run] 0] 4453.334
 }
 
+test "a chain named longer than four cycles of lag fills for as many cycles as it lags" {
+    expect_equal [dict get [::lineslice::chain_bench::from_name chain_doe4_k3_s14] fill] 4
+    expect_equal [dict get [::lineslice::chain_bench::from_name chain_doe4_k3_s15] fill] 5
+    expect_equal [dict get [::lineslice::chain_bench::from_name chain_doe4_k3_s16] fill] 5
+    expect_equal [dict get [::lineslice::chain_bench::from_name chain_doe4_k3_s16] observed] 8
+}
+
 test "a chain longer than the fill can cover is refused" {
     expect_equal [llength [::lineslice::chain_bench::samples [::lineslice::chain_bench::definition dom 14]]] 8
     expect_error {::lineslice::chain_bench::definition dom 15} "*15 stages lag IN by 5 whole cycles, more than the 4 fill cycles"

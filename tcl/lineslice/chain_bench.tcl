@@ -86,6 +86,15 @@ proc ::lineslice::chain_bench::from_name {chain} {
     if {$stages eq ""} {
         set stages 10
     }
+
+    # A chain longer than the plan's ten stages lags IN by more whole cycles than the
+    # four fill cycles cover, so it fills for as many cycles as it lags.
+    variable fill
+    variable phases
+    set lag [expr {$stages / $phases}]
+    if {$lag > $fill} {
+        return [definition $style $stages -fill $lag]
+    }
     return [definition $style $stages]
 }
 
