@@ -38,12 +38,12 @@ Most rows belong to parts that are not built yet. Those are covered by a row of 
      - A ``clkdrv3`` of 10 columns cannot make 40 ps edges. One phase of a 16-stage OR16 row is about 38 fF without coupling and 80 to 125 fF with straps 0.22 um apart, while the kit's inv_8 reaches 40 ps only up to about 65 fF and is already 10 sites wide.
      - high
      - Clock straps on every other Metal3 track with empty tracks between them, and a driver sized against the clock-driver row load of the specification (32 columns as a first estimate).
-     - pending ``project:build:clkdrv3`` and ``project:spec:clock_driver``
+     - ``clkdrv3`` (103 columns, ``doc/slices.md``), sized against 100 fF a phase with its own bench ``benches/clkdrv3_edges.sp``; the rows ``clock_driver_ck1_rise`` to ``clock_driver_ck3_fall`` of ``signoff/chains.toml`` on ``chain_doe4_k3_s16``, a 16-stage row of ``doe_nor4_k3`` that stands in for ``dom_or16_k3``, checked against the driver's Liberty by ``make clock-row``. The specification's own row stays pending as ``project:spec:clock_driver``, and the straps' resistance, which sign-off's extraction leaves out, is finding C3 below.
    * - R6
      - A ``tap_end`` between stages had no data track and cut the data path. Its via stacks broke M3.b against the CK1 strap and shared the one free Metal2 column.
      - high
      - The tap slice carries the data track, clock tracks and straps through. Its VDD and VSS via stacks to Metal4 sit in different columns, on the empty Metal3 tracks at y = 0.84 um and 2.52 um, away from the straps.
-     - ``lineslice check tap_end``, signoff drc and lvs on ``tap_end``, ``tap_end_x3``, the row ``row_tap_inv`` and its three-bit array ``row_tap_inv_x3``
+     - ``lineslice check tap_end``, signoff drc and lvs on ``tap_end``, ``tap_end_x3``, the row ``row_tap_inv`` and its three-bit array ``row_tap_inv_x3``, and on the chains ``chain_dom4_k3``, ``chain_doe4_k3`` and ``chain_doe4_k3_s16`` of ``signoff/chains.toml``, whose data run through a tap slice after every third stage and which their chain benches find correct at 1 GHz
    * - R7
      - Under ``precharge = "!CK"`` the logic check may hold an input high while CK is low. The footless OR4 then fights itself, with the dynamic node at 0.20 V and 102 uA drawn from VDD.
      - high
@@ -166,3 +166,44 @@ Later changes to the plan (the Rules section, the state model of dynamic gates, 
      - low
      - Two cases: Cnt.f at 0.125 um loads and moves the contacts, and 0.13 um fails to load.
      - ``tests/magic/test_gen.tcl``: "T5: with Cnt.f at 0.13 um the table fails to load" passes. The 0.125 um case is a listed miss, because every diffusion contact of the library sits 0.125 um from its gate, which the stack gate pitch sets, and none at Cnt.f, so no contact moves. It is pending as ``project:template:cnt_f_moves``.
+
+Findings of the first chains
+----------------------------
+
+The rows below were not found by a reviewer. They came out of building ``clkdrv3`` and the first chains and running their benches, and each was fixed or is listed where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - ref
+     - case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - One Via1 on a tied input's tab fails Metal2's end enclosure (M2.c1). The pin is only as wide as Magic's Via1 and cannot reach lower than 0.105 um above the edge, or flipped bits sharing VSS lose M2.b between their pin ends. Every chain failed Magic's DRC at every stage.
+     - high
+     - The chain draws a Metal2 bar 0.20 um tall along the pin ends of the tied inputs, which joins only nets that are VSS already. The DOE placer puts its dynamic riser 0.42 um right of the last input's pin (it was 0.41 um), so the bar keeps M2.b to it.
+     - ``tests/magic/test_chain.tcl`` (the cut and the bar read back from each built chain), signoff drc and lvs on the three chains
+   * - C2
+     - IN timed from the PH1 source falls a clock driver's delay before CK1 does, and cuts the overlap of stage 1 with its own clock. At slow both chains lost every 1 at stage 1, whose Y reached 0.23 V.
+     - medium
+     - IN is a domino output of phase 1, so the bench makes it the pattern times the chain's own CK1, in ngspice and in Icarus alike.
+     - the chain benches of ``signoff/chains.toml`` at typ and slow, ``tests/test_chain_bench.tcl``
+   * - C3
+     - The straps' resistance is not in sign-off's extraction. The strap of a 16-stage row is 288.48 um of 0.20 um Metal3, about 149 ohm. With Magic's resistance extraction the far ends of CK2 and CK3 rise in 45.7 and 41.9 ps, past 40 ps, while the C-only netlist gives 38.2 and 34.3 ps.
+     - medium
+     - None yet. The rows of ``signoff/chains.toml`` judge the netlist that sign-off simulates, and the miss is listed with its figures.
+     - ``make clock-row`` (the strap's RC by hand beside the bench), ``tests/cases/clock_row/rc_row.tcl`` run by hand, pending ``project:spec:clock_driver:strap_rc``
+   * - C4
+     - The head of a DOE chain (the first tap, ``clkdrv3``, three stages and the second tap) drops VDD by more than 24 mV at the driver's PH1 pin when every sheet and via of the kit is at its most, although ``clkdrv3`` carries a pair of supply stacks over each phase.
+     - medium
+     - None yet. The bench judges every resistance at its most together, which is stricter than L1, which asked for the vias alone.
+     - ``make rail-drop`` (``scripts/rail_drop.tcl``, ``doc/rail_drop.md``), pending ``project:spec:rail_drop:chain_doe4_k3:rail_drop_head_most_mv`` and ``project:spec:rail_drop:chain_doe4_k3_s16:rail_drop_head_most_mv``
+   * - C5
+     - Sign-off's logic check of ``chain_doe4_k3_s16`` against its structural Verilog took 594 s on two cores, a fifth of the CI budget, because the chain bench refused a chain that lags IN by more than its four fill cycles.
+     - medium
+     - A chain that lags by more whole cycles than four fills for as many cycles as it lags, so the 16-stage chain has a chain bench of its own, which stands in for its logic and arcs.
+     - ``tests/test_chain_bench.tcl``, the rows ``chain_doe4_s16_correct`` and ``chain_doe4_s16_margin`` of ``signoff/chains.toml``
+
