@@ -2,7 +2,7 @@
 
 lineslice draws pitch-matched dynamic-logic slices (domino and Delayed Output Evaluation) for gate-level pipelines in IHP SG13G2 at 1.2 V. It runs inside Magic 8.3 with the kit's tech file, generates every slice from a transistor topology in `cells/`, and tiles slices by abutment. Each slice is a LEF block with its own views: Magic layout, SPICE schematic, LEF, Verilog and Liberty at three corners.
 
-The library holds the footed domino OR4 `dom_or4_k3`, the DOE NOR4 `doe_nor4_k3`, the static output inverter `inv_1` and the tap and row-end slice `tap_end`, with three-bit arrays of each (R0, MX, R0), and the rows `tap_end inv_1 inv_1 tap_end` (`row_tap_inv`, with a three-bit array of its own), `tap_end dom_or4_k3 inv_1 tap_end` (`row_tap_dom`) and `tap_end dom_or4_k3 doe_nor4_k3 inv_1 tap_end` (`row_tap_doe`). The chains `chain_dom4_k3` and `chain_doe4_k3` place ten stages of the domino or DOE slice behind the clock driver `clkdrv3`, and `chain_doe4_k3_s16` sixteen. Everything else the plan names is listed in `signoff/pending`, one row each.
+The library holds the footed domino OR4 `dom_or4_k3`, the DOE NOR4 `doe_nor4_k3`, the static output inverter `inv_1`, the three-phase clock driver `clkdrv3` and the tap and row-end slice `tap_end`, with three-bit arrays of each (R0, MX, R0), and the rows `tap_end inv_1 inv_1 tap_end` (`row_tap_inv`, with a three-bit array of its own), `tap_end dom_or4_k3 inv_1 tap_end` (`row_tap_dom`) `tap_end dom_or4_k3 doe_nor4_k3 inv_1 tap_end` (`row_tap_doe`) and `tap_end clkdrv3 inv_1 tap_end` (`row_tap_clkdrv3`). The chains `chain_dom4_k3` and `chain_doe4_k3` place ten stages of the domino or DOE slice behind the clock driver `clkdrv3`, and `chain_doe4_k3_s16` sixteen. Everything else the plan names is listed in `signoff/pending`, one row each.
 
 ## Set-up
 
@@ -15,7 +15,21 @@ make test     # what CI runs
 
 `make` runs gen in batch Magic, then `signoff extract` and char (ngspice, three corners) in tclsh, then views in batch Magic again, because the Verilog takes its delays from the typ Liberty.
 
-`make test` runs the unit tests under tclsh, the OpenROAD read of every committed LEF (below), the rules table against a fresh dump and the rules study (below), and the gen and chain tests in batch Magic (among them the changed topologies of `tests/cases/gen`, which a placer must refuse with the case's message or draw so that `signoff extract` matches the layout with its schematic), confirms that `doc/template.md` and the datasheets are current, builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten), runs the template check on every slice and tiled cell, runs `signoff run signoff/lineslice.toml` whole (with the specification's benches in `benches/` and the planted faults of `tests/faults/`, each applied to a copy), runs `signoff run signoff/chains.toml` whole, where the chain benches stand in for the logic and arcs of `chain_dom4_k3` and `chain_doe4_k3` and the clock-driver row's bench for those of `chain_doe4_k3_s16`, checks the clock-driver row's edges from that run against `clkdrv3`'s Liberty at each phase's load and holds the load of the `clkdrv3` datasheet to the build (`make clock-row`, described in `doc/spec.md`), checks the tap slice's load figures against the extracted capacitance, and compares the datasheet's energy per transition with a second simulation. It then simulates the Verilog of each dynamic slice in Icarus and its extracted netlist in ngspice through the same sequence, with inputs that fall while CK is high, and expects the committed combinational models in `tests/cases/state/` to be caught by the same check (`scripts/state_check.tcl`). Last, it finds the latest arrival of `doe_nor4_k3`'s input A before CK at each corner and checks the Liberty setup value against it (`scripts/setup_check.tcl`), because sign-off simulates no constraint of a cell with `vectors`. The chains' benches come from one definition of their clock and input pattern (`tcl/lineslice/chain_bench.tcl`, described in `doc/spec.md`): `make test` confirms that the ngspice decks `benches/chain_*.sp` are the ones it writes (`make chain-decks` writes them again), runs each chain's structural Verilog in Icarus with its slices' models and the expected OUT (`scripts/chain_verilog_check.tcl`), and expects the combinational models to fail there. Last, it measures the supply drop between tap slices of each chain on the slices' own netlists joined by the rails' and stacks' resistance (`make rail-drop`, `doc/rail_drop.md`), where a miss that `signoff/pending` lists is printed and does not fail. It prints `signoff/pending` at the end and fails when any step fails.
+`make test` is what CI runs. It:
+
+1. runs the unit tests under tclsh, and reads the kit's tech LEF, the site LEF and every committed LEF into OpenROAD (below);
+2. checks the rules table against a fresh dump and runs the rules study (below);
+3. runs the gen and chain tests in batch Magic, among them the changed topologies of `tests/cases/gen`, which a placer must refuse with the case's message or draw so that `signoff extract` matches the layout with its schematic;
+4. confirms that `doc/template.md`, the datasheets and the chain decks `benches/chain_*.sp` are the ones their generators write now;
+5. builds and characterises the library into `build/` (its views go to `build/views`, so the committed ones in `views/` are compared with them rather than overwritten) and runs the template check on every slice and tiled cell;
+6. runs `signoff run signoff/lineslice.toml` whole, with the specification's benches in `benches/` and the planted faults of `tests/faults/`, each applied to a copy, and `signoff run signoff/chains.toml` whole, where each chain's bench at 1 GHz stands in for its logic and arcs;
+7. checks the tap slice's load figures against the extracted capacitance, the datasheet's energy per transition against a second simulation, and the clock-driver row's edges against `clkdrv3`'s Liberty at each phase's load (`make clock-row`, described in `doc/spec.md`);
+8. simulates the Verilog of each dynamic slice in Icarus and its extracted netlist in ngspice through one sequence, with inputs that fall while CK is high, and expects the committed combinational models in `tests/cases/state/` to be caught there (`scripts/state_check.tcl`);
+9. finds the latest arrival of `doe_nor4_k3`'s input A before CK at each corner and checks the Liberty setup value against it (`scripts/setup_check.tcl`), because sign-off simulates no constraint of a cell with `vectors`;
+10. runs each chain's structural Verilog in Icarus with its slices' models against the expected OUT of the chain bench (`scripts/chain_verilog_check.tcl`), and expects the chains built from the combinational models to fail there;
+11. measures the supply drop between tap slices of each chain on the slices' own netlists joined by the rails' and stacks' resistance (`make rail-drop`, `doc/rail_drop.md`), where a miss that `signoff/pending` lists is printed and does not fail.
+
+It prints `signoff/pending` at the end and fails when any step fails.
 
 ## Using it by hand
 
