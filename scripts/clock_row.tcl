@@ -104,6 +104,7 @@ foreach phase [dict keys $loads] {
 # the datasheet's load must be the one this run gives
 set record_path [project_path [dict get $paths record]]
 if {$write} {
+    file mkdir [file dirname $record_path]
     set channel [open $record_path w]
     puts -nonewline $channel $record
     close $channel
