@@ -49,7 +49,7 @@ proc ::lineslice::docgen::template_md {path} {
         rail_width rail_width rail_layer rail_layer rails rails \
         clocks clocks track_layer track_layer track_width track_width track_x track_x \
         strap_layer strap_layer strap_width strap_width strap_y strap_y \
-        empty_track_y empty_track_y phase_stub_y phase_stub_y via1_landing via1_landing \
+        empty_track_y empty_track_y clock_driver clock_driver phase_stub_y phase_stub_y via1_landing via1_landing \
         supply_pad_y supply_pad_y supply_stacks supply_stacks \
         supply_stack_x supply_stack_x supply_pad_length supply_pad_length \
         supply_stripe_width supply_stripe_width supply_rail_cuts_x supply_rail_cuts_x \
@@ -124,7 +124,8 @@ proc ::lineslice::docgen::template_md {path} {
     lappend lines ""
     lappend lines "Tracks are [um $track_width] wide and run the full slice height, so they join by abutment between bits.\
         Straps are [um $strap_width] wide and run the full slice width, so they join by abutment between stages.\
-        Each strap is joined to its own track by one Via2."
+        Each strap is joined to its own track by one Via2.\
+        The tracks are inputs of every slice but `$clock_driver`, which drives them, so they are outputs of `$clock_driver` and of every cell that places it."
     lappend lines ""
     set empty_list [series [lmap y $empty_track_y {um $y}]]
     lappend lines "The [layer $strap_layer] tracks at y = $empty_list stay empty between the straps (OBS in the LEF) to avoid coupling between neighbouring phases."

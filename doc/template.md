@@ -43,7 +43,7 @@ The rails are drawn inside the slice. Bit n+1 is flipped about x (MX), and the t
 | CK2 | 0.72 | 1.26 |
 | CK3 | 1.20 | 2.10 |
 
-Tracks are 0.20 wide and run the full slice height, so they join by abutment between bits. Straps are 0.20 wide and run the full slice width, so they join by abutment between stages. Each strap is joined to its own track by one Via2.
+Tracks are 0.20 wide and run the full slice height, so they join by abutment between bits. Straps are 0.20 wide and run the full slice width, so they join by abutment between stages. Each strap is joined to its own track by one Via2. The tracks are inputs of every slice but `clkdrv3`, which drives them, so they are outputs of `clkdrv3` and of every cell that places it.
 
 The Metal3 tracks at y = 0.84, 1.68 and 2.52 stay empty between the straps (OBS in the LEF) to avoid coupling between neighbouring phases.
 The exceptions are `tap_end` and `clkdrv3`, which land the Metal3 pads of their supply stacks on two of them (VSS at y = 0.84 and VDD at y = 2.52). A supply between two phases shields rather than couples.
