@@ -37,6 +37,7 @@ It prints `signoff/pending` at the end and fails when any step fails.
 magic -dnull -noconsole -T $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech -rcfile lineslice.tcl
 lineslice gen inv
 lineslice gen tap_end
+lineslice gen clkdrv3
 lineslice gen dom_or -fanin 4 -keeper K3
 lineslice gen doe_nor -fanin 4 -keeper K3
 lineslice array inv_1 -bits 3
