@@ -92,11 +92,8 @@ check: views
 signoff: views
 	signoff run signoff/lineslice.toml
 
-# The chains' benches, which stand in for logic and arcs, are not written yet, so only
-# the drawn checks and the specification's rows of the chains run, and the run ends
-# PARTIAL when they pass.
 signoff-chains: views
-	signoff run signoff/chains.toml --only drc,lvs,pex,lef,original,spec
+	signoff run signoff/chains.toml
 
 # The clock-driver row's edges from that run against the driver's Liberty at each phase's
 # load, the strap's RC at the far end, and the load that the clkdrv3 datasheet is given
