@@ -11,7 +11,7 @@ SLICES := inv_1 tap_end clkdrv3 dom_or4_k3 doe_nor4_k3
 TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 clkdrv3_x3 row_tap_clkdrv3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3 row_tap_doe
 CELLS := $(SLICES) $(TILED)
 
-.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit lef-read lef-read-negative magic-tests check signoff signoff-chains cross state-check state-check-negative setup-check chain-decks chain-decks-current chain-verilog-check chain-verilog-negative clock-row clock-row-record pending test clean
+.PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit lef-read lef-read-negative magic-tests check signoff signoff-chains clock-row cross state-check state-check-negative setup-check chain-decks chain-decks-current chain-verilog-check chain-verilog-negative clock-row clock-row-record pending test clean
 
 # Only make (all) writes the committed views. Every other build writes its own under
 # build/views, which sign-off compares with the committed ones.
@@ -72,7 +72,7 @@ docs-current:
 	cmp build/template.md doc/template.md || { echo "doc/template.md is stale: run make docs" >&2; exit 1; }
 
 # datasheets from the committed Liberty files, beside the kit's gates
-DATASHEETS := inv_1 dom_or4_k3 doe_nor4_k3
+DATASHEETS := inv_1 dom_or4_k3 doe_nor4_k3 clkdrv3
 
 datasheets:
 	$(TCLSH) scripts/datasheet.tcl $(DATASHEETS)
@@ -173,7 +173,7 @@ pending:
 
 # pending is printed whether or not sign-off passed
 test:
-	status=0; $(MAKE) unit lef-read lef-read-negative docs-current datasheets-current rules magic-tests views check signoff signoff-chains cross state-check state-check-negative setup-check chain-decks-current chain-verilog-check chain-verilog-negative || status=$$?; \
+	status=0; $(MAKE) unit lef-read lef-read-negative docs-current datasheets-current rules magic-tests views check signoff signoff-chains clock-row cross state-check state-check-negative setup-check chain-decks-current chain-verilog-check chain-verilog-negative || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
