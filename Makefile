@@ -72,7 +72,7 @@ docs-current:
 	cmp build/template.md doc/template.md || { echo "doc/template.md is stale: run make docs" >&2; exit 1; }
 
 # datasheets from the committed Liberty files, beside the kit's gates
-DATASHEETS := inv_1 dom_or4_k3 doe_nor4_k3
+DATASHEETS := inv_1 dom_or4_k3 doe_nor4_k3 clkdrv3
 
 datasheets:
 	$(TCLSH) scripts/datasheet.tcl $(DATASHEETS)
@@ -186,7 +186,7 @@ pending:
 
 # pending is printed whether or not sign-off passed
 test:
-	status=0; $(MAKE) unit lef-read lef-read-negative docs-current datasheets-current rules magic-tests views check signoff signoff-chains cross state-check state-check-negative setup-check chain-decks-current chain-verilog-check chain-verilog-negative rail-drop clock-row || status=$$?; \
+	status=0; $(MAKE) unit lef-read lef-read-negative docs-current datasheets-current rules magic-tests views check signoff signoff-chains clock-row cross state-check state-check-negative setup-check chain-decks-current chain-verilog-check chain-verilog-negative rail-drop || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
