@@ -44,7 +44,7 @@ proc expect_failure_among {failures pattern} {
 }
 
 # built cells and the synthetic slice
-foreach cell {inv_1 tap_end clkdrv3 dom_or4_k3 test_slice inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 row_tap_dom} {
+foreach cell {inv_1 tap_end clkdrv3 dom_or4_k3 test_slice inv_1_x3 tap_end_x3 clkdrv3_x3 row_tap_inv row_tap_inv_x3 row_tap_clkdrv3 row_tap_dom} {
     test "$cell passes" {
         expect_equal [case_failures . $cell] {}
     }
@@ -224,6 +224,10 @@ test "the driver's layout under a name the template does not list fails on every
 test "a driver whose CK2 is an input, or whose CK1 has no direction, fails" {
     expect_failures [case_failures driver_ck2_input clkdrv3] 1 "clock directions: PIN CK2 DIRECTION is INPUT, expected OUTPUT"
     expect_failures [case_failures driver_ck1_no_direction clkdrv3] 1 "clock directions: PIN CK1 DIRECTION is missing, expected OUTPUT"
+}
+
+test "a row that places the driver with CK3 as an input fails" {
+    expect_failures [case_failures row_driver_ck3_input row_tap_clkdrv3] 1 "clock directions: PIN CK3 DIRECTION is INPUT, expected OUTPUT"
 }
 
 test "an inverter that drives CK1 fails" {
