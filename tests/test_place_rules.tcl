@@ -29,6 +29,7 @@ set place_rules_left {
     place_doe.tcl    0.20 1 {length of the Y pin shape at the right edge}
     place_doe.tcl    0.31 1 {height of the first delay inverter's CK pad over its PMOS, which equals NW.d only by chance}
     place_driver.tcl 0.13 1 {driver_gate_length, the device length the placer accepts from the sizing}
+    place_driver.tcl 0.20 1 {driver_input_bar, the height of the poly bar that joins the input gates}
     frame.tcl        0.09 3 {the pSD band's hole around the n+ tie; the table has no pSD rule}
     draw.tcl         0.20 1 {Magic's via size, a cut and its enclosure, which the table holds only as an offset}
 }

@@ -8,9 +8,10 @@ namespace eval ::lineslice::place {
     variable driver_gate_length 0.13
     variable driver_phases {1 2 3}
 
-    # NMOS rows start M1.b over the VSS rail (the drain bars' ends), the PMOS rows at the
-    # NWell's margin, as in the other placers
+    # PMOS rows start at the NWell's margin, as in the other placers, and NMOS rows where
+    # their drain bars keep M1.b to the VSS rail; the input gates join on a poly bar
     variable driver_pmos_bottom 2.20
+    variable driver_input_bar 0.20
 
     # the left ties' ends, and the room that a tie between two phases takes: its width
     # and its distance from the diffusion on either side
@@ -23,6 +24,7 @@ namespace eval ::lineslice::place {
 # inverted phase, the rail tabs under the stacks' Via1 cuts and the limits they set
 proc ::lineslice::place::driver_heights {} {
     variable driver_pmos_bottom
+    variable driver_input_bar
     variable ::lineslice::template::rail_width
     variable ::lineslice::template::nwell_bottom
     variable ::lineslice::template::height
@@ -40,7 +42,7 @@ proc ::lineslice::place::driver_heights {} {
         $pmos_bottom - [rule Gat.d] - $pad_half)}]]
     # the input pads keep Gat.b under the bar's poly pads
     set input_y [on_grid [expr {$bar_y - 2 * $pad_half - [rule Gat.b]}]]
-    set input_bar_half [expr {$via_size / 2.0}]
+    set input_bar_half [expr {$driver_input_bar / 2.0}]
     set tab_top [expr {$supply_rail_cut_y + $via_size / 2.0 + [rule V1.c]}]
     # the output NMOS keeps NW.d to the NWell and Gat.d under the bar's poly
     set output_nmos_top [on_grid [expr {min($nwell_bottom - [rule NW.d], $bar_y - $pad_half - [rule Gat.d])}]]
@@ -252,6 +254,7 @@ proc ::lineslice::place::driver_floorplan {topology parts} {
     return $plan
 }
 
+# Draws the driver and returns its PH pins and the data track
 proc ::lineslice::place::driver {topology width} {
     variable ::lineslice::template::height
     variable ::lineslice::template::data_y
@@ -271,15 +274,12 @@ proc ::lineslice::place::driver {topology width} {
     dict with heights {}
     set pitch $::lineslice::template::stack_gate_pitch
     set half_gate [expr {$driver_gate_length / 2.0}]
-    set contact [rule Cnt.a]
-    set half_contact [expr {$contact / 2.0}]
+    set half_contact [expr {[rule Cnt.a] / 2.0}]
     set margin [rule Cnt.c]
-    set diffusion_end [expr {$half_contact + $margin}]
     set pad_half [expr {$half_contact + [rule Cnt.d]}]
     set metal_end [rule M1.c1]
     set metal_reach [expr {$half_contact + $metal_end}]
     set inset [expr {$margin - $metal_end}]
-    set endcap [rule Gat.c]
     set via_metal [expr {[rule V1.a] / 2.0 + [rule V1.c]}]
     set landing_end [expr {[rule V1.a] / 2.0 + [rule M2.c1]}]
     set stub_least [expr {[rule M2.d] / (2 * $via_metal)}]
