@@ -183,9 +183,9 @@ signoff extracts capacitance only, so each phase is one node in the bench and th
 | CK3 | 6 | 117.2 | 17.41 | 9.84 | rise | 34.26 | 35.65 | 44.10 |
 | | | | | | fall | 29.99 | 31.57 | 39.84 |
 
-The bench's figures are those of `signoff run signoff/chains.toml --only spec` at commit 3402d54. By the estimate, CK2's rising edge reaches 39.8 ps at the far end, 0.2 ps inside the limit, and the sum puts it at 49.3 ps.
+The bench's figures are those of `signoff run signoff/chains.toml --only spec` at commit f883a4a. By the estimate, CK2's rising edge reaches 39.8 ps at the far end, 0.2 ps inside the limit, and the sum puts it at 49.3 ps.
 
-A run with Magic's resistance extraction shows that the margin is not there. `tests/cases/clock_row/rc_row.tcl` extracts the row with `parasitics = "rc"` in a configuration of its own and measures every piece of the three phases with the bench's sources. Its slowest pieces rise in 35.48, 45.70 and 41.92 ps on CK1, CK2 and CK3, and fall in 31.65, 37.99 and 36.64 ps. With the straps' resistance the row therefore misses 40 ps on CK2 and CK3 rising. The script was run once by hand at commit 3402d54 and is not part of CI. The rows of `signoff/chains.toml` judge the C-only netlist that sign-off simulates and stay at 40 ps, and the miss is a finding against `clkdrv3` and its strap.
+A run with Magic's resistance extraction shows that the margin is not there. `tests/cases/clock_row/rc_row.tcl` extracts the row with `parasitics = "rc"` in a configuration of its own and measures every piece of the three phases with the bench's sources. Its slowest pieces rise in 35.48, 45.70 and 41.92 ps on CK1, CK2 and CK3, and fall in 31.65, 37.99 and 36.64 ps. With the straps' resistance the row therefore misses 40 ps on CK2 and CK3 rising. The script was run once by hand at commit f883a4a and is not part of CI. The rows of `signoff/chains.toml` judge the C-only netlist that sign-off simulates and stay at 40 ps, and the miss is a finding against `clkdrv3` and its strap.
 
 `make clock-row` checks the bench once against a second calculation. It takes each phase's load without the wiring inside `clkdrv3`, which the driver's own tables hold, and looks up `clkdrv3`'s Liberty transition at that load and at the bench's input edge, 12 ps from 20% to 80% (the chain bench's 20 ps ramp runs from rail to rail). Every edge of the bench must lie within 25% of its lookup, so that a factor of 2 shows. The same run prints the strap estimate above and holds `doc/datasheets/clkdrv3_row.tcl`, the load of the `clkdrv3` datasheet, to what the build gives (`make clock-row-record` writes it again).
 
