@@ -38,7 +38,7 @@ Most rows belong to parts that are not built yet. Those are covered by a row of 
      - A ``clkdrv3`` of 10 columns cannot make 40 ps edges. One phase of a 16-stage OR16 row is about 38 fF without coupling and 80 to 125 fF with straps 0.22 um apart, while the kit's inv_8 reaches 40 ps only up to about 65 fF and is already 10 sites wide.
      - high
      - Clock straps on every other Metal3 track with empty tracks between them, and a driver sized against the clock-driver row load of the specification (32 columns as a first estimate).
-     - ``clkdrv3`` (103 columns, ``doc/slices.md``), sized against 100 fF a phase with its own bench ``benches/clkdrv3_edges.sp``; the rows ``clock_driver_ck1_rise`` to ``clock_driver_ck3_fall`` of ``signoff/chains.toml`` on ``chain_doe4_k3_s16``, a 16-stage row of ``doe_nor4_k3`` that stands in for ``dom_or16_k3``, checked against the driver's Liberty by ``make clock-row``. The specification's own row stays pending as ``project:spec:clock_driver``, and the straps' resistance, which sign-off's extraction leaves out, is finding C3 below.
+     - ``clkdrv3`` (103 columns, ``doc/slices.md``), sized against 120 fF a phase with its own bench ``benches/clkdrv3_edges.sp``; the rows ``clock_driver_ck1_rise`` to ``clock_driver_ck3_fall`` of ``signoff/chains.toml`` on ``chain_doe4_k3_s16``, a 16-stage row of ``doe_nor4_k3`` that stands in for ``dom_or16_k3``, checked against the driver's Liberty by ``make clock-row``. The specification's own row stays pending as ``project:spec:clock_driver``, and the straps' resistance, which sign-off's extraction leaves out, is finding C3 below.
    * - R6
      - A ``tap_end`` between stages had no data track and cut the data path. Its via stacks broke M3.b against the CK1 strap and shared the one free Metal2 column.
      - high
