@@ -34,7 +34,7 @@ The dynamic cells dominate char. The CK arc of each domino bit is screened over 
 
 ## Over budget since the clock driver
 
-At 10c923b `make test` took 3617.5 s on two cores. That is past the 50 minutes that we hold and, by about 20 s, past the 60 minutes that CI allows, so this part of the budget is not met and is listed in `signoff/pending` as `project:budget:two_core`. Two steps grew. Char went from 1036.1 s to 2082.4 s, because `clkdrv3` and its array carry a load grid of their own up to 250 fF on a netlist of 144 and 432 devices, and the array's shared PH inputs drive three drivers at once, so it cannot take its slice's tables. `row_tap_clkdrv3` is characterised in full, like the other rows. Sign-off of `signoff/lineslice.toml` took about 17 minutes (arcs 987 s and logic 474 s, against 762 s and 162 s at 5e7fb9d), and `signoff/chains.toml` about 2 minutes. The run started 3 minutes after `.ci/run` began, char ended at 38 minutes, and sign-off of both configurations at 57.
+At 10c923b `make test` took 3617.5 s on two cores. That is past the 50 minutes that we hold and, by about 20 s, past the 60 minutes that CI allows, so this part of the budget is not met and is listed in `signoff/pending` as `project:budget:two_core`. Two steps grew. Char went from 1036.1 s to 2082.4 s, because `clkdrv3` and its array carry a load grid of their own up to 250 fF on a netlist of 144 and 432 devices, and the array's shared PH inputs drive three drivers at once, so it cannot take its slice's tables. `row_tap_clkdrv3` is characterised in full, like the other rows. Sign-off of `signoff/lineslice.toml` took about 17 minutes (arcs 987 s and logic 474 s, against 762 s and 162 s at 5e7fb9d), and `signoff/chains.toml` about 2 minutes. Char started 3 minutes after `.ci/run` began and ended at 38 minutes, and sign-off of both configurations ended at 57.
 
 No lever of the plan that is open today closes the gap, and we eased no check to close it. The next lever is the one the plan names for the rows: a mixed abutment chain `chain_mix` in `signoff/chains.toml`, whose bench stands in for logic and arcs, covers every junction of the rows, and then `row_tap_inv`, `row_tap_inv_x3`, `row_tap_dom`, `row_tap_doe` and `row_tap_clkdrv3` leave the Liberty library and char. Before the clock driver, `row_tap_doe` alone was 45% of char's deck time, and by the driver's own estimate `row_tap_clkdrv3` adds about 660 s of ngspice time. That step must come before any further cell.
 
