@@ -189,6 +189,7 @@ proc ::lineslice::docgen::template_md {path} {
     lappend lines ""
     lappend lines "Inputs other than A are [layer $pin_layer] pins on fixed columns from column $first_input_column up.\
         Each pin ends over a [layer $tab_layer] tab of the VSS rail, so `chain` can tie an unused input low with one Via1.\
+        A [layer $pin_layer] bar along the ends of the tied pins gives each cut its end enclosure (M2.c1), which a pin only as wide as the via cannot.\
         Two flipped bits that share VSS keep their pin ends [um [expr {2 * $pin_end_inset}]] apart, which must not be less than the kit's Metal2 spacing (M2.b)."
     lappend lines ""
 

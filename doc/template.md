@@ -87,7 +87,7 @@ Static and tap slices carry the data track straight through. The Metal3 track at
 | pin end inset from the bottom edge, at least | 0.105 |
 | tab under the pin end | Metal1, rising from the VSS rail |
 
-Inputs other than A are Metal2 pins on fixed columns from column 3 up. Each pin ends over a Metal1 tab of the VSS rail, so `chain` can tie an unused input low with one Via1. Two flipped bits that share VSS keep their pin ends 0.21 apart, which must not be less than the kit's Metal2 spacing (M2.b).
+Inputs other than A are Metal2 pins on fixed columns from column 3 up. Each pin ends over a Metal1 tab of the VSS rail, so `chain` can tie an unused input low with one Via1. A Metal2 bar along the ends of the tied pins gives each cut its end enclosure (M2.c1), which a pin only as wide as the via cannot. Two flipped bits that share VSS keep their pin ends 0.21 apart, which must not be less than the kit's Metal2 spacing (M2.b).
 
 ## Wells and implants
 
