@@ -187,22 +187,22 @@ The rows below were not found by a reviewer. They came out of building ``clkdrv3
      - The chain draws a Metal2 bar 0.20 um tall along the pin ends of the tied inputs, which joins only nets that are VSS already. The DOE placer puts its dynamic riser 0.42 um right of the last input's pin (it was 0.41 um), so the bar keeps M2.b to it.
      - ``tests/magic/test_chain.tcl`` (the cut and the bar read back from each built chain), signoff drc and lvs on the three chains
    * - C2
-     - IN timed from the PH1 source falls a clock driver's delay before CK1 does, and cuts the overlap of stage 1 with its own clock. At slow both chains lost every 1 at stage 1, whose Y reached 0.23 V.
+     - IN timed from the PH1 source falls a clock driver's delay before CK1 does, and cuts the overlap of stage 1 with its own clock. In a ``signoff sim`` run at slow on an uncommitted tree before 9e1ced0, both chains lost every 1 at stage 1, whose Y reached 0.23 V.
      - medium
      - IN is a domino output of phase 1, so the bench makes it the pattern times the chain's own CK1, in ngspice and in Icarus alike.
      - the chain benches of ``signoff/chains.toml`` at typ and slow, ``tests/test_chain_bench.tcl``
    * - C3
-     - The straps' resistance is not in sign-off's extraction. The strap of a 16-stage row is 288.48 um of 0.20 um Metal3, about 149 ohm. With Magic's resistance extraction the far ends of CK2 and CK3 rise in 45.7 and 41.9 ps, past 40 ps, while the C-only netlist gives 38.2 and 34.3 ps.
+     - The straps' resistance is not in sign-off's extraction. The strap of a 16-stage row is 288.48 um of 0.20 um Metal3, about 149 ohm. With Magic's resistance extraction (``tests/cases/clock_row/rc_row.tcl`` at 3402d54) the far ends of CK2 and CK3 rise in 45.7 and 41.9 ps, past 40 ps, while the C-only netlist gives 38.2 and 34.3 ps (``signoff/chains.toml`` in CI at 0a6c7c3).
      - medium
      - None yet. The rows of ``signoff/chains.toml`` judge the netlist that sign-off simulates, and the miss is listed with its figures.
-     - ``make clock-row`` (the strap's RC by hand beside the bench), ``tests/cases/clock_row/rc_row.tcl`` run by hand, pending ``project:spec:clock_driver:strap_rc``
+     - ``make clock-row`` (the strap's RC in closed form beside the bench), ``tests/cases/clock_row/rc_row.tcl`` run once outside CI, pending ``project:spec:clock_driver:strap_rc``
    * - C4
-     - The head of a DOE chain (the first tap, ``clkdrv3``, three stages and the second tap) drops VDD by more than 24 mV at the driver's PH1 pin when every sheet and via of the kit is at its most, although ``clkdrv3`` carries a pair of supply stacks over each phase.
+     - The head of a DOE chain (the first tap, ``clkdrv3``, three stages and the second tap) drops VDD by 24.33 and 26.38 mV (``make rail-drop`` in CI at 0a6c7c3) at the driver's PH1 pin when every sheet and via of the kit is at its most, although ``clkdrv3`` carries a pair of supply stacks over each phase.
      - medium
      - None yet. The bench judges every resistance at its most together, which is stricter than L1, which asked for the vias alone.
      - ``make rail-drop`` (``scripts/rail_drop.tcl``, ``doc/rail_drop.md``), pending ``project:spec:rail_drop:chain_doe4_k3:rail_drop_head_most_mv`` and ``project:spec:rail_drop:chain_doe4_k3_s16:rail_drop_head_most_mv``
    * - C5
-     - Sign-off's logic check of ``chain_doe4_k3_s16`` against its structural Verilog took 594 s on two cores, a fifth of the CI budget, because the chain bench refused a chain that lags IN by more than its four fill cycles.
+     - Sign-off's logic check of ``chain_doe4_k3_s16`` against its structural Verilog took 594 s on about two cores in a whole run on an uncommitted tree of the chain bench's branch after 2424430, a sixth of the CI limit, because the chain bench refused a chain that lags IN by more than its four fill cycles.
      - medium
      - A chain that lags by more whole cycles than four fills for as many cycles as it lags, so the 16-stage chain has a chain bench of its own, which stands in for its logic and arcs.
      - ``tests/test_chain_bench.tcl``, the rows ``chain_doe4_s16_correct`` and ``chain_doe4_s16_margin`` of ``signoff/chains.toml``

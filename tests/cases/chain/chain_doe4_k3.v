@@ -1,4 +1,4 @@
-// chain_doe4_k3 written out by hand in the form that chain gives, for the chain check
+// chain_doe4_k3 in the form that chain gives, a test input of the chain check rather than chain's output
 `timescale 1ns/1ps
 
 module chain_doe4_k3 (IN, OUT, PH1, PH2, PH3);

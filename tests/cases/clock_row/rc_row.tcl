@@ -1,4 +1,4 @@
-# The clock-driver row with the straps' resistance; run by hand from the project's root
+# The clock-driver row with the straps' resistance; run from the project's root, outside CI
 # after make library (tclsh tests/cases/clock_row/rc_row.tcl), not in CI
 
 set root [pwd]

@@ -1,4 +1,4 @@
-* clkdrv3 for the rail bench's tests: an inverter pair a phase, written by hand
+* clkdrv3 for the rail bench's tests: an inverter pair a phase, a netlist of our own rather than an extraction
 .subckt clkdrv3 D PH1 PH2 PH3 CK1 CK2 CK3 VDD VSS
 X0 ph1_inverted PH1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 X1 ph1_inverted PH1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u

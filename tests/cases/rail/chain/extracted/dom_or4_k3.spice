@@ -1,4 +1,4 @@
-* dom_or4_k3 for the rail bench's tests: a footed domino OR4 written by hand
+* dom_or4_k3 for the rail bench's tests: a footed domino OR4 of our own rather than an extraction
 .subckt dom_or4_k3 A B C D CK Y CK1 CK2 CK3 VDD VSS
 X0 dynamic CK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 X1 dynamic A foot VSS sg13_lv_nmos w=0.74u l=0.13u

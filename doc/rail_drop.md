@@ -66,4 +66,4 @@ In `chain_dom4_k3` the drop falls off quickly past the head. At typ stage 1 sees
 
 ## Tests
 
-`tests/test_rail.tcl` checks the network builder on a hand-worked pair of slices, a tap with one stack on each net and a stage beside it. Their resistances to the stripes are worked out by hand (17.7 ohm from the stage to the VDD stripe), and an ngspice operating point of the same network must give a 17.7 mV drop for 1 mA drawn at the stage. The tests also cover a mirrored tap, a place where a slice draws apart, the split of a hand-written driver into its phases, the worst of unequal drops in both orders and the head's subset of them, 23.999 mV against 24 mV, missing and garbled values, logs and netlists, and two short chains in `tests/cases/rail/chain` run through the whole script.
+`tests/test_rail.tcl` checks the network builder on a hand-worked pair of slices, a tap with one stack on each net and a stage beside it. Their resistances to the stripes are worked out in closed form (17.7 ohm from the stage to the VDD stripe), and an ngspice operating point of the same network must give a 17.7 mV drop for 1 mA drawn at the stage. The tests also cover a mirrored tap, a place where a slice draws apart, the split of a hand-written driver into its phases, the worst of unequal drops in both orders and the head's subset of them, 23.999 mV against 24 mV, missing and garbled values, logs and netlists, and two short chains in `tests/cases/rail/chain` run through the whole script.

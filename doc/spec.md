@@ -172,7 +172,7 @@ The Icarus check compiles the chain's structural Verilog with the Verilog views 
 
 The specification's clock-driver row is written for sixteen stages of `dom_or16_k3`, which is not built yet. Until it is, the bench `benches/clock_driver_row.sp` runs `clkdrv3` into `chain_doe4_k3_s16`, which holds sixteen stages of `doe_nor4_k3` (the widest first-release slice) with their taps and a load stage, and the specification's own row stays pending. PH1 to PH3 carry the chain bench's clock at 1 GHz. IN stays low, which leaves every stage clocking, because a stage's clock load hardly depends on its data. The deck measures the third rising and falling edge of each phase from 20% to 80%, probed on the chain's inner nets CK1 to CK3, and six rows of `signoff/chains.toml` hold each edge to 40 ps at typ, the one corner the row names. Against a run with a 0.25 ps step, the deck's 1 ps step moved no edge by more than 0.011 ps.
 
-signoff extracts capacitance only, so each phase is one node in the bench and the resistance of its Metal3 strap is left out. We estimate it by hand. The strap is 0.20 um wide and runs the row's whole length, 288.48 um, and the kit's tech LEF gives Metal3 0.103 ohm per square, which makes 148.6 ohm. The phase's whole capacitance is taken as spread evenly along it: its wiring in the row's extracted netlist and the devices of the stages on it. A stage's devices are its CK pin capacitance in our typical library less the wiring of its CK stub, 7.890 - 2.838 = 5.052 fF for `doe_nor4_k3`, because the row's extraction already counts the stub. The far end of an open uniform RC line crosses 20% and 80% of a step 0.565 RC apart. We add that to the bench's edge in quadrature, as for a ramp into an RC line, and give the plain sum as a bound.
+signoff extracts capacitance only, so each phase is one node in the bench and the resistance of its Metal3 strap is left out. We estimate it in closed form. The strap is 0.20 um wide and runs the row's whole length, 288.48 um, and the kit's tech LEF gives Metal3 0.103 ohm per square, which makes 148.6 ohm. The phase's whole capacitance is taken as spread evenly along it: its wiring in the row's extracted netlist and the devices of the stages on it. A stage's devices are its CK pin capacitance in our typical library less the wiring of its CK stub, 7.890 - 2.838 = 5.052 fF for `doe_nor4_k3`, because the row's extraction already counts the stub. The far end of an open uniform RC line crosses 20% and 80% of a step 0.565 RC apart. We add that to the bench's edge in quadrature, as for a ramp into an RC line, and give the plain sum as a bound.
 
 | phase | stages | capacitance (fF) | RC (ps) | line's edge (ps) | edge | bench (ps) | far end, quadrature (ps) | far end, sum (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -185,7 +185,7 @@ signoff extracts capacitance only, so each phase is one node in the bench and th
 
 The bench's figures are those of `signoff run signoff/chains.toml --only spec` at commit f883a4a. By the estimate, CK2's rising edge reaches 39.8 ps at the far end, 0.2 ps inside the limit, and the sum puts it at 49.3 ps.
 
-A run with Magic's resistance extraction shows that the margin is not there. `tests/cases/clock_row/rc_row.tcl` extracts the row with `parasitics = "rc"` in a configuration of its own and measures every piece of the three phases with the bench's sources. Its slowest pieces rise in 35.48, 45.70 and 41.92 ps on CK1, CK2 and CK3, and fall in 31.65, 37.99 and 36.64 ps. With the straps' resistance the row therefore misses 40 ps on CK2 and CK3 rising. The script was run once by hand at commit f883a4a and is not part of CI. The rows of `signoff/chains.toml` judge the C-only netlist that sign-off simulates and stay at 40 ps, and the miss is a finding against `clkdrv3` and its strap.
+A run with Magic's resistance extraction shows that the margin is not there. `tests/cases/clock_row/rc_row.tcl` extracts the row with `parasitics = "rc"` in a configuration of its own and measures every piece of the three phases with the bench's sources. Its slowest pieces rise in 35.48, 45.70 and 41.92 ps on CK1, CK2 and CK3, and fall in 31.65, 37.99 and 36.64 ps. With the straps' resistance the row therefore misses 40 ps on CK2 and CK3 rising. The script was run once outside CI at commit f883a4a and is not part of CI. The rows of `signoff/chains.toml` judge the C-only netlist that sign-off simulates and stay at 40 ps, and the miss is a finding against `clkdrv3` and its strap.
 
 `make clock-row` checks the bench once against a second calculation. It takes each phase's load without the wiring inside `clkdrv3`, which the driver's own tables hold, and looks up `clkdrv3`'s Liberty transition at that load and at the bench's input edge, 12 ps from 20% to 80% (the chain bench's 20 ps ramp runs from rail to rail). Every edge of the bench must lie within 25% of its lookup, so that a factor of 2 shows. The same run prints the strap estimate above and holds `doc/datasheets/clkdrv3_row.tcl`, the load of the `clkdrv3` datasheet, to what the build gives (`make clock-row-record` writes it again).
 
