@@ -639,6 +639,30 @@ proc ::lineslice::datasheet::names {items} {
     return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
+# One section a corner, each with its figure table
+proc ::lineslice::datasheet::corner_sections {cell peer corner_rows} {
+    variable corners
+    set lines {}
+    foreach {corner rows} $corner_rows {
+        set voltage [format %.2f [dict get $corners $corner voltage]]
+        lappend lines "## [dict get $corners $corner title] ($voltage V, [dict get $corners $corner temperature] C)"
+        lappend lines ""
+        lappend lines {*}[figure_table $cell $peer $rows]
+        lappend lines ""
+    }
+    return $lines
+}
+
+# The libraries of each corner, ours with the run that wrote it and the kit's
+proc ::lineslice::datasheet::source_table {sources} {
+    set lines [list [row corner "our library" "written by" "kit library"] [row --- --- --- ---]]
+    foreach {corner source} $sources {
+        lassign $source our_file comment kit_file
+        lappend lines [row $corner "`$our_file`" $comment "`$kit_file`"]
+    }
+    return $lines
+}
+
 # A figure without a counterpart at the peer shows a dash for the peer and the ratio
 proc ::lineslice::datasheet::figure_table {cell peer rows} {
     variable dash
@@ -857,25 +881,14 @@ proc ::lineslice::datasheet::markdown {topology peer thresholds area_rows corner
     lappend lines {*}[figure_table $cell $peer $area_rows]
     lappend lines ""
 
-    foreach {corner rows} $corner_rows {
-        set voltage [format %.2f [dict get $corners $corner voltage]]
-        lappend lines "## [dict get $corners $corner title] ($voltage V, [dict get $corners $corner temperature] C)"
-        lappend lines ""
-        lappend lines {*}[figure_table $cell $peer $rows]
-        lappend lines ""
-    }
+    lappend lines {*}[corner_sections $cell $peer $corner_rows]
 
     lappend lines "## Sources"
     lappend lines ""
     lappend lines "The figures are made by `make datasheets` from the libraries below.\
         The kit's libraries are in `\$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`, and the run that wrote each of ours is given by its `comment` attribute."
     lappend lines ""
-    lappend lines [row corner "our library" "written by" "kit library"]
-    lappend lines [row --- --- --- ---]
-    foreach {corner source} $sources {
-        lassign $source our_file comment kit_file
-        lappend lines [row $corner "`$our_file`" $comment "`$kit_file`"]
-    }
+    lappend lines {*}[source_table $sources]
     return "[join $lines \n]\n"
 }
 
@@ -1028,13 +1041,7 @@ proc ::lineslice::datasheet::driver_markdown {topology record record_path choice
     lappend lines ""
     lappend lines {*}[figure_table $cell "$count x $buffer" $area_rows]
     lappend lines ""
-    foreach {corner rows} $corner_rows {
-        set voltage [format %.2f [dict get $corners $corner voltage]]
-        lappend lines "## [dict get $corners $corner title] ($voltage V, [dict get $corners $corner temperature] C)"
-        lappend lines ""
-        lappend lines {*}[figure_table $cell $buffer $rows]
-        lappend lines ""
-    }
+    lappend lines {*}[corner_sections $cell $buffer $corner_rows]
 
     lappend lines "## Sources"
     lappend lines ""
@@ -1043,12 +1050,7 @@ proc ::lineslice::datasheet::driver_markdown {topology record record_path choice
         The load comes from `[shown_path $record_path]`, which `make clock-row-record` writes from [names [lmap path [dict get $record sources] {string cat "`$path`"}]],\
         and which `make clock-row` holds to what the build gives."
     lappend lines ""
-    lappend lines [row corner "our library" "written by" "kit library"]
-    lappend lines [row --- --- --- ---]
-    foreach {corner source} $sources {
-        lassign $source our_file comment kit_file
-        lappend lines [row $corner "`$our_file`" $comment "`$kit_file`"]
-    }
+    lappend lines {*}[source_table $sources]
     return "[join $lines \n]\n"
 }
 
