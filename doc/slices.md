@@ -62,7 +62,7 @@ The placer finds each device's phase and part by its drain: `phk_inverted` for t
 | input NMOS, PMOS | 6, 6 | 0.90, 1.20 |
 | output NMOS, PMOS | 18, 18 | 0.85, 1.20 |
 
-We sized each phase for its share of a 16-stage row of `doe_nor4_k3`, the widest first-release dynamic slice, with a tap slice after every third stage and a load stage. From the Liberty pin capacitances at typ, the worst phase is CK2, which carries six CK pins (7.89 fF each) and the strap and track of 17 DOE slices (3.27 fF each) and of 7 tap slices (2.11 fF each), 117.7 fF in all. CK1 carries 88.9 fF and CK3 108.4 fF. The output inverter was then widened until a lumped 120 fF on each phase gave edges within the specification's 40 ps at typ, with some room for coupling.
+We sized each phase for its share of a 16-stage row of `doe_nor4_k3`, the widest first-release dynamic slice, with a tap slice after every third stage and a load stage. From the pin capacitances of the typ library that commit ddb4f5b wrote, the worst phase is CK2, which carries six CK pins (7.89 fF each) and the strap and track of 17 DOE slices (3.27 fF each) and of 7 tap slices (2.11 fF each), 117.7 fF in all. CK1 carries 88.9 fF and CK3 108.4 fF. The output inverter was then widened until a lumped 120 fF on each phase gave edges within the specification's 40 ps at typ, with some room for coupling.
 
 The bench `benches/clkdrv3_edges.sp` drives each PH with 20 ps edges (20% to 80%) on the extracted driver and loads each phase with a lumped capacitor. It reports the slowest edge (20% to 80%) of the three phases. The output's rising edge, through the PMOS, is the slower one. The table comes from runs of the bench through `signoff sim` on the driver of commit 97ddca2, whose layout the later commits keep. CI does not run it, because no row of the specification reads it.
 
