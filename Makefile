@@ -8,7 +8,7 @@ export PYTHON_EXE
 JOBS ?= $(shell nproc)
 
 SLICES := inv_1 tap_end clkdrv3 dom_or4_k3 doe_nor4_k3
-TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 clkdrv3_x3 row_tap_clkdrv3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3 row_tap_doe
+TILED := inv_1_x3 tap_end_x3 row_tap_inv row_tap_inv_x3 clkdrv3_x3 row_tap_clkdrv3 dom_or4_k3_x3 row_tap_dom doe_nor4_k3_x3
 CELLS := $(SLICES) $(TILED)
 
 .PHONY: all library rules rules-table rules-doc char views docs docs-current datasheets datasheets-current unit lef-read lef-read-negative magic-tests check signoff signoff-chains cross state-check state-check-negative setup-check chain-decks chain-decks-current chain-verilog-check chain-verilog-negative rail-drop clock-row clock-row-record pending test clean

@@ -167,10 +167,10 @@ Later changes to the plan (the Rules section, the state model of dynamic gates, 
      - Two cases: Cnt.f at 0.125 um loads and moves the contacts, and 0.13 um fails to load.
      - ``tests/magic/test_gen.tcl``: "T5: with Cnt.f at 0.13 um the table fails to load" passes. The 0.125 um case is a listed miss, because every diffusion contact of the library sits 0.125 um from its gate, which the stack gate pitch sets, and none at Cnt.f, so no contact moves. It is pending as ``project:template:cnt_f_moves``.
 
-Findings of the first chains
-----------------------------
+Findings from the build
+-----------------------
 
-The rows below were not found by a reviewer. They came out of building ``clkdrv3`` and the first chains and running their benches, and each was fixed or is listed where it stands.
+The rows below were not found by a reviewer. They came out of building and running the library, and each was fixed or is listed where it stands.
 
 .. list-table::
    :header-rows: 1
@@ -206,4 +206,8 @@ The rows below were not found by a reviewer. They came out of building ``clkdrv3
      - medium
      - A chain that lags by more whole cycles than four fills for as many cycles as it lags, so the 16-stage chain has a chain bench of its own, which stands in for its logic and arcs.
      - ``tests/test_chain_bench.tcl``, the rows ``chain_doe4_s16_correct`` and ``chain_doe4_s16_margin`` of ``signoff/chains.toml``
-
+   * - C6
+     - In ``row_tap_doe``, N1 reached the DOE slice's A after its setup to the shared CK, so N2 pulsed to full swing with IN high.
+     - high
+     - The row was withdrawn.
+     - chain benches, whose stages take separate phases

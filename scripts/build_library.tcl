@@ -15,7 +15,6 @@ set steps {
     {lineslice array dom_or4_k3 -bits 3}
     {lineslice row row_tap_dom tap_end dom_or4_k3 inv_1 tap_end}
     {lineslice array doe_nor4_k3 -bits 3}
-    {lineslice row row_tap_doe tap_end dom_or4_k3 doe_nor4_k3 inv_1 tap_end}
     {lineslice chain -style dom -fanin 4 -stages 10 -phases 3}
     {lineslice chain -style doe -fanin 4 -stages 10 -phases 3}
     {lineslice chain -style doe -fanin 4 -stages 16 -phases 3}

@@ -15,7 +15,6 @@ set steps {
     {lineslice views row_tap_dom}
     {lineslice views doe_nor4_k3}
     {lineslice views doe_nor4_k3_x3}
-    {lineslice views row_tap_doe}
     {lineslice views chain_dom4_k3}
     {lineslice views chain_doe4_k3}
     {lineslice views chain_doe4_k3_s16}

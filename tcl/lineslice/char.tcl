@@ -1559,8 +1559,7 @@ proc ::lineslice::char::precharge_tail {description load} {
 # Time added to the hold after the clock's evaluating edge and to the first window of a
 # data run in evaluation, ns, where a precharged output falls on a rising input. Such
 # an output has just risen on the clock, and the NAND of a DOE gate pulls its output up
-# through one narrow PMOS, so at the slow corner and 60 fF the outputs of row_tap_doe
-# need 1.84 ns after a 600 ps input edge.
+# through one narrow PMOS, so it is given as long as a precharge.
 proc ::lineslice::char::evaluation_tail {description load} {
     variable falls_in_evaluation
     set cell [dict get $description cell]

@@ -2,7 +2,7 @@
 
 lineslice draws pitch-matched dynamic-logic slices (domino and Delayed Output Evaluation) for gate-level pipelines in IHP SG13G2 at 1.2 V. It runs inside Magic 8.3 with the kit's tech file, generates every slice from a transistor topology in `cells/`, and tiles slices by abutment. Each slice is a LEF block with its own views: Magic layout, SPICE schematic, LEF, Verilog and Liberty at three corners.
 
-The library holds the footed domino OR4 `dom_or4_k3`, the DOE NOR4 `doe_nor4_k3`, the static output inverter `inv_1`, the three-phase clock driver `clkdrv3` and the tap and row-end slice `tap_end`, with three-bit arrays of each (R0, MX, R0), and the rows `tap_end inv_1 inv_1 tap_end` (`row_tap_inv`, with a three-bit array of its own), `tap_end dom_or4_k3 inv_1 tap_end` (`row_tap_dom`) `tap_end dom_or4_k3 doe_nor4_k3 inv_1 tap_end` (`row_tap_doe`) and `tap_end clkdrv3 inv_1 tap_end` (`row_tap_clkdrv3`). The chains `chain_dom4_k3` and `chain_doe4_k3` place ten stages of the domino or DOE slice behind the clock driver `clkdrv3`, and `chain_doe4_k3_s16` sixteen. Everything else the plan names is listed in `signoff/pending`, one row each.
+The library holds the footed domino OR4 `dom_or4_k3`, the DOE NOR4 `doe_nor4_k3`, the static output inverter `inv_1`, the three-phase clock driver `clkdrv3` and the tap and row-end slice `tap_end`, with three-bit arrays of each (R0, MX, R0), and the rows `tap_end inv_1 inv_1 tap_end` (`row_tap_inv`, with a three-bit array of its own), `tap_end dom_or4_k3 inv_1 tap_end` (`row_tap_dom`) and `tap_end clkdrv3 inv_1 tap_end` (`row_tap_clkdrv3`). The chains `chain_dom4_k3` and `chain_doe4_k3` place ten stages of the domino or DOE slice behind the clock driver `clkdrv3`, and `chain_doe4_k3_s16` sixteen. Everything else the plan names is listed in `signoff/pending`, one row each.
 
 ## Set-up
 

@@ -52,7 +52,7 @@ A transient drives one input up and, after the settling time, down again, so one
 
 The internal energy of an edge is the energy drawn from VDD over the edge's window, less the leakage over the window and less C VDD^2 for each output that rises in it. So rise_power plus fall_power plus C VDD^2 is the supply energy of one full input cycle. In a cell with several outputs, each output's internal_power holds the whole energy of its input's edge, which is what sign-off compares it with, so a power tool that adds the outputs counts it more than once. Leakage is the power of every source at an operating point, a high input's source included, because the gate current flows from it. It is taken for every state of the inputs that reach a device, and `cell_leakage_power` is their mean. Beyond eight such inputs the states grow too many (32768 for `dom_or4_k3_x3`), so they are taken one bit of a tiled cell at a time, with the other bits' inputs low, and `cell_leakage_power` is the all-low value plus each bit's mean above it. Pin capacitance is the charge that the input's source delivers over one edge at the standard slew and load, over the swing, for each edge apart. Pins wired to no device, such as the clock tracks of `inv_1`, get a transient of their own.
 
-A tiled cell whose instances share no net but supplies and tracks that all of them carry and that no function names is a cell of bits: the three-bit arrays `inv_1_x3`, `tap_end_x3`, `row_tap_inv_x3`, `dom_or4_k3_x3` and `doe_nor4_k3_x3`. Each bit is then its slice with pins of its own, so the cell takes its delay, transition and energy tables from its slices at the same corner, under its own pin names. Its own netlist still runs every arc and side state, at the standard slew and load only, and each of those figures must lie within 1% of the slice's delay or transition, and within 3% or 0.2 fJ of its energy, or the cell fails. Its pin capacitances and leakage are its own. A full run of every array at 2026-12-20, before this rule, found the bits within 0.3% of their slices' delays and transitions at the standard point and within 0.6% anywhere on the grid, and their energies within 2.4% or 0.14 fJ (the middle bit of `row_tap_inv_x3`, whose neighbours add wire). The arrays had taken 57% of characterisation time. A row whose slices drive one another, such as `row_tap_doe`, is characterised whole.
+A tiled cell whose instances share no net but supplies and tracks that all of them carry and that no function names is a cell of bits: the three-bit arrays `inv_1_x3`, `tap_end_x3`, `row_tap_inv_x3`, `dom_or4_k3_x3` and `doe_nor4_k3_x3`. Each bit is then its slice with pins of its own, so the cell takes its delay, transition and energy tables from its slices at the same corner, under its own pin names. Its own netlist still runs every arc and side state, at the standard slew and load only, and each of those figures must lie within 1% of the slice's delay or transition, and within 3% or 0.2 fJ of its energy, or the cell fails. Its pin capacitances and leakage are its own. A full run of every array at 2026-12-20, before this rule, found the bits within 0.3% of their slices' delays and transitions at the standard point and within 0.6% anywhere on the grid, and their energies within 2.4% or 0.14 fJ (the middle bit of `row_tap_inv_x3`, whose neighbours add wire). The arrays had taken 57% of characterisation time. A row whose slices drive one another, such as `row_tap_dom`, is characterised whole.
 
 ### Dynamic cells
 
@@ -72,11 +72,11 @@ There is no input-fall arc, because an input that falls while CK is high leaves 
 
 Leakage states with CK high are reached by a short transient from precharge, because an operating point may settle with the dynamic node discharged. A state whose power moves by more than 1% between the first and last quarter of its 2 ns window has not reached its operating point, so its transient runs on to 100 us and the last 10 us are averaged, which must move by no more than 1% from the 10 us before. This happens in `doe_nor4_k3`, whose NAND stack node floats once the dynamic node has discharged and charges through the upper NMOS in subthreshold for microseconds. With D and CK high at typ, the 2 ns window gave 15.5 nW, against 378.02 pW over the last 10 us of 100 us, which is the value in the typ library committed at ca006b2 (`tests/cases/char/doe_nor4_k3_leak_follow.sp`, run once with `ngspice -b` after `make char` on the netlist of signoff extract at 8c1ae84, not in CI). In the CI run at 8c1ae84 no leakage state of a cell without a DOE slice moved by more than 0.00003% in its window, so their leakage is that of the 2 ns window.
 
-An input of a DOE gate that is already high when CK rises must discharge the dynamic node before the delayed clock opens the NAND, or Y pulses high. The description lists such inputs against their clock (`setup {CK {A B C D}}`), and each gets a `setup_rising` group to CK with a `rise_constraint` table. The setup is the latest arrival of the input's rising edge (50%) before CK's rising edge (50%) at which Y stays below 10% of VDD, with every other input low and 10 fF on Y. It is negative where the input may arrive after CK, as at the standard slew (-29.87 ps for A at typ in the library committed at ca006b2). In a tiled cell every output timed against the clock is watched, and one that is high in precharge, such as OUT of `row_tap_doe` behind its inverter, must stay above 90% of VDD.
+An input of a DOE gate that is already high when CK rises must discharge the dynamic node before the delayed clock opens the NAND, or Y pulses high. The description lists such inputs against their clock (`setup {CK {A B C D}}`), and each gets a `setup_rising` group to CK with a `rise_constraint` table. The setup is the latest arrival of the input's rising edge (50%) before CK's rising edge (50%) at which Y stays below 10% of VDD, with every other input low and 10 fF on Y. It is negative where the input may arrive after CK, as at the standard slew (-29.87 ps for A at typ in the library committed at ca006b2). In a tiled cell every output timed against the clock is watched, and one that is high in precharge, such as an output behind an inverter, must stay above 90% of VDD.
 
 Each point is bisected in one ngspice process, and these processes share the job pool with the other decks. The early end of the bracket has the input settled 50 ps before CK starts to rise and must hold Y low, and the late end starts the input 400 ps after CK has risen and must let Y pulse. Thirteen halvings follow, which leave at most 0.23 ps of the widest bracket (1.87 ns), and the table takes the early end of the last bracket. Every trial runs to 700 ps after the later of the two ramps, where each output must be back within 2% of VDD of its precharged level. char then repeats the bisection on the logged values, so a trial away from the point it asks for, a missing or garbled value, or a bracket end that does not behave fails the cell.
 
-A tiled cell takes the setup tables of its slices at the same corner, under its own pin names, because the bisections of a three-bit array were most of its characterisation time, and bit 0 of `doe_nor4_k3_x3` came within 0.2 ps of the slice when both were run, on a tree of the session that built the cell that was never committed; its logs were not kept. An input that the cell drives from inside, such as the DOE slice's A behind the domino slice of `row_tap_doe`, gets none.
+A tiled cell takes the setup tables of its slices at the same corner, under its own pin names, because the bisections of a three-bit array were most of its characterisation time, and bit 0 of `doe_nor4_k3_x3` came within 0.2 ps of the slice when both were run, on a tree of the session that built the cell that was never committed; its logs were not kept. An input that the cell drives from inside gets none. No cell of the library drives a DOE slice's input from a slice on the same clock, because nothing would then hold that input to its setup.
 
 The table has input slews of 10, 100 and 600 ps by CK slews of 10, 40 and 250 ps. The setup is nearly straight in the input's slew, so three points span the grid, and it is convex in CK's slew, so interpolation errs on the safe side. In a study on the schematic in the session that built the cell, whose decks were not kept, on a grid of five input slews and four CK slews (10 to 250 ps) at all three corners, the interpolated setup was never more than 0.02 ps below the simulated one and at most 16 ps above it (600 ps input, 100 ps CK, fast). The CK axis stops at 250 ps because the gate fails beyond it however early the input rises. In the same study, with A high from precharge, Y peaked at 20% of VDD for a 600 ps CK edge at typ and at 18% for a 400 ps edge at fast, so CK has a `max_transition` of 0.25 ns in this cell. OpenSTA checks the setup against CK whether or not CK has `clock : true`, and sign-off reads neither, so CK carries no clock attribute here either. Sign-off does not simulate constraints of a cell with `vectors`, so our own bench checks them. A separate deck with Gear integration and a 0.5 ps step (`tests/cases/char/doe_nor4_k3_setup.sp`, run once with `ngspice -b` on the schematic, not in CI) found the setup of A at typ, 100 ps on A and 40 ps on CK, at -2.718 ps against -2.749 ps from char.
 
