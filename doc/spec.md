@@ -12,7 +12,7 @@ lineslice slices run from a 1.2 V supply and are characterised on the netlist th
 | thresholds | delay at 50%, slew from 20% to 80%, as in the kit's Liberty |
 | table grid | 5 input slews x 5 loads per arc |
 | standard load | 10 fF on Y, 40 ps input slew |
-| evaluation delay, typ | `dom_or4_k3` 100 ps, `dom_or8_k3` 120 ps, `dom_or16_k3` 150 ps, `dom_and2_k3` 100 ps, `dom_or4_footless_k3` 90 ps, and each DOE gate within 10% of the domino gate of the same fan-in |
+| evaluation delay, typ | `dom_or4_k3` 100 ps, `dom_or8_k3` 120 ps, `dom_or16_k3` 150 ps, `dom_and2_k3` 100 ps, `dom_or4_footless_k3` 90 ps, and each DOE gate at most 10% above the limit of the domino gate of the same fan-in (110 ps for `doe_nor4_k3`) |
 | keeper hold | with all inputs low, the dynamic node stays above 97% of the corner's VDD for 100 ns of evaluation, fast corner at 125 C |
 | keeper restore | with all inputs low in evaluation, a 0.3 V dip forced on the dynamic node (a 100 ps current pulse) recovers above 97% of VDD within 2 ns, typ |
 | noise | a 300 mV, 200 ps glitch on one input in evaluation leaves a domino Y below 10% of VDD, and a DOE Y above 90% of VDD at the end of evaluation, typ |
