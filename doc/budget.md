@@ -28,6 +28,8 @@ CI must finish within 60 minutes on the machine that runs it, and we hold `make 
 | 2307ea1 | `.ci/run` on a clean clone, with `row_tap_doe` withdrawn (fourteen cells), passed | 2406.5 s on six cores (`taskset -c 2-7`), beside a two-core run of the same tree that was stopped in sign-off | 5250.5 s, with `make char` of 904e916 on cores 2 to 7 over its last 27 minutes |
 | 2307ea1 | of which char alone | 1065.1 s on six cores | 2740.4 s |
 | 904e916 | `make char` on a clean clone, the same day as the runs of 2307ea1, beside the two-core run | 1519.5 s on six cores | not run |
+| 15f69e7 | `.ci/run` on a clean clone, the same build and checks, passed, with no other run of ours on the machine | not run | 4936.4 s |
+| 15f69e7 | of which char alone | not run | 2313.2 s |
 
 Of the sign-off run at ca006b2 on 8 cores, arcs takes 249 s and logic 78 s, the liberty check 23 s, the planted faults 20 s, the kit's KLayout DRC 18 s and the specification benches 11 s, and the remaining checks 2 to 8 s each. On two cores at 5e7fb9d, arcs took 762 s and logic 162 s, and the run stayed 8 minutes inside the 50 that we hold. On two cores at de26c5b, arcs took 394 s and logic 100 s. That run built, characterised and signed off the same twelve cells as the one at 5e7fb9d, and we have not found why it took 912 s less, so we plan on the slower figure. The gen tests at f6e86ea (89 of them, fifteen matched by `signoff extract`) took 22.8 s alone under `taskset -c 0,1`. After sign-off, the state checks, the setup check and the cross-checks take about 2 minutes on 8 cores, most of it ngspice on one core at a time.
 
@@ -41,5 +43,5 @@ At 10c923b `make test` took 3617.5 s on two cores. That is past the 50 minutes t
 
 No lever of the plan that is open today closes the gap, and we eased no check to close it. The next lever is the one the plan names for the rows: a mixed abutment chain `chain_mix` in `signoff/chains.toml`, whose bench stands in for logic and arcs, covers every junction of the rows, and then `row_tap_inv`, `row_tap_inv_x3`, `row_tap_dom` and `row_tap_clkdrv3` leave the Liberty library and char. By the driver's own estimate `row_tap_clkdrv3` adds about 660 s of ngspice time. That step must come before any further cell.
 
-`row_tap_doe` has since been withdrawn, because its DOE slice could not meet setup behind a domino slice on the same clock (design review C6). On six cores on one day, char of 904e916, which still held the row, took 1519.5 s and char of 2307ea1 took 1065.1 s, so the row was 30% of char. The two-core run at 2307ea1 still took 5250.5 s. The machine ran slower that day than at 10c923b, and sign-off's arcs and logic checks took 1477 s and 742 s on two cores, against 987 s and 474 s at 10c923b for one cell more. Char started 6 minutes after `.ci/run` began and ended at 52, and sign-off of both configurations ended at 82. The budget is still not met.
+`row_tap_doe` has since been withdrawn, because its DOE slice could not meet setup behind a domino slice on the same clock (design review C6). On six cores on one day, char of 904e916, which still held the row, took 1519.5 s and char of 2307ea1 took 1065.1 s, so the row was 30% of char. The two-core run at 2307ea1 still took 5250.5 s. The machine ran slower that day than at 10c923b, and sign-off's arcs and logic checks took 1477 s and 742 s on two cores, against 987 s and 474 s at 10c923b for one cell more. Char started 6 minutes after `.ci/run` began and ended at 52, and sign-off of both configurations ended at 82. At 15f69e7, whose change touched only the specification's text, the two-core run had the machine to itself and took 4936.4 s. Char started 5 minutes after `.ci/run` began and ended at 44, sign-off's arcs and logic checks took 1655 s and 872 s, and sign-off of both configurations ended at 78. The budget is still not met.
 
