@@ -43,5 +43,7 @@ At 10c923b `make test` took 3617.5 s on two cores. That is past the 50 minutes t
 
 No lever of the plan that is open today closes the gap, and we eased no check to close it. The next lever is the one the plan names for the rows: a mixed abutment chain `chain_mix` in `signoff/chains.toml`, whose bench stands in for logic and arcs, covers every junction of the rows, and then `row_tap_inv`, `row_tap_inv_x3`, `row_tap_dom` and `row_tap_clkdrv3` leave the Liberty library and char. By the driver's own estimate `row_tap_clkdrv3` adds about 660 s of ngspice time. That step must come before any further cell.
 
-`row_tap_doe` has since been withdrawn, because its DOE slice could not meet setup behind a domino slice on the same clock (design review C6). On six cores on one day, char of 904e916, which still held the row, took 1519.5 s and char of 2307ea1 took 1065.1 s, so the row was 30% of char. The two-core run at 2307ea1 still took 5250.5 s. The machine ran slower that day than at 10c923b, and sign-off's arcs and logic checks took 1477 s and 742 s on two cores, against 987 s and 474 s at 10c923b for one cell more. Char started 6 minutes after `.ci/run` began and ended at 52, and sign-off of both configurations ended at 82. At 15f69e7, whose change touched only the specification's text, the two-core run took 4936.4 s with no other run of ours on the machine. Char started 5 minutes after `.ci/run` began and ended at 44, sign-off's arcs and logic checks took 1655 s and 872 s, and sign-off of both configurations ended at 78. The budget is still not met.
+`row_tap_doe` has since been withdrawn, because its DOE slice could not meet setup behind a domino slice on the same clock (design review C6). On six cores on one day, char of 904e916, which still held the row, took 1519.5 s and char of 2307ea1 took 1065.1 s, so the row was 30% of char. The two-core run at 2307ea1 still took 5250.5 s. The machine ran slower that day than at 10c923b, and sign-off's arcs and logic checks took 1477 s and 742 s on two cores, against 987 s and 474 s at 10c923b for one cell more. Char started 6 minutes after `.ci/run` began and ended at 52, and sign-off of both configurations ended at 82.
+
+At 15f69e7, whose change touched only the specification's text, the two-core run took 4936.4 s with no other run of ours on the machine. Char started 5 minutes after `.ci/run` began and ended at 44, sign-off's arcs and logic checks took 1655 s and 872 s, and sign-off of both configurations ended at 78. The budget is still not met.
 
